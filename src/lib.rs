@@ -1,0 +1,3 @@
+// udlex library
+
+pub mod liberty;

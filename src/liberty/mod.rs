@@ -1,0 +1,5 @@
+// Liberty reading and writing
+
+pub mod tree;
+
+pub use tree::{Group, Item, Value};

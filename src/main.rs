@@ -1,0 +1,5 @@
+// udlex command line
+
+fn main() {
+    println!("udlex");
+}
