@@ -1,0 +1,25 @@
+* probe the capture at offset u_x
+  let u_rc = u_sc / 0.6
+  let u_rd = u_sd / 0.6
+  let u_tc = 5e-9 + u_rc / 2 + u_rd / 2
+  let u_t2 = u_tc + u_sign * u_x
+  let u_tobs = u_tc + u_kobs * u_tref
+  let u_tset = u_tobs + 2 * u_qslew
+  let u_tend = u_t2 + u_rd / 2
+  let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 1e-9
+  alterparam sclk = $&u_sc
+  alterparam sdata = $&u_sd
+  alterparam tc = $&u_tc
+  alterparam t2 = $&u_t2
+  reset
+  tran 1p $&u_tstop 0 $&u_tmax
+  meas tran u_vobs find v({{observe}}) at=$&u_tobs
+  meas tran u_vmin min v({{observe}}) from=$&u_tset to=$&u_tstop
+  meas tran u_vmax max v({{observe}}) from=$&u_tset to=$&u_tstop
+  let u_okobs = u_qexp * (u_vobs ge u_obs_high) + (1 - u_qexp) * (u_vobs le u_obs_low)
+  let u_okset = u_qexp * (u_vmin ge u_set_high) + (1 - u_qexp) * (u_vmax le u_set_low)
+  let u_result = u_okobs * u_okset
+  set u_passtext = $&u_result
+  setplot const
+  destroy all
+  let u_pass = $u_passtext

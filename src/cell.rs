@@ -1,0 +1,165 @@
+// Cell descriptions
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub cell: String,
+    pub kind: String,
+    pub clock: String,
+    #[serde(rename = "pin")]
+    pub pins: Vec<Pin>,
+    pub ff: Option<Flop>,
+    #[serde(default)]
+    pub idle: BTreeMap<String, u8>,
+    pub outputs: BTreeMap<String, Sense>,
+    #[serde(default, rename = "constraint")]
+    pub constraints: Vec<Constraint>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pin {
+    pub name: String,
+    pub direction: String,
+    #[serde(default)]
+    pub clock: bool,
+    pub function: Option<String>,
+    pub nextstate_type: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Flop {
+    pub state: [String; 2],
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Sense {
+    /// The output shows the stored value.
+    State,
+    /// The output shows its complement.
+    Inverse,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Constraint {
+    pub pin: String,
+    pub related: String,
+    pub kinds: Vec<String>,
+}
+
+impl Cell {
+    pub fn load(path: &Path) -> Result<Cell> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let cell: Cell = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+        cell.check().with_context(|| format!("in {}", path.display()))?;
+        Ok(cell)
+    }
+
+    /// Loads `cells/CELL.toml` below the project root.
+    pub fn named(root: &Path, name: &str) -> Result<Cell> {
+        let cell = Cell::load(&root.join("cells").join(format!("{name}.toml")))?;
+        if cell.cell != name {
+            bail!("cells/{name}.toml describes {}", cell.cell);
+        }
+        Ok(cell)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.kind != "flop" {
+            bail!("cell kind '{}' is not characterised yet", self.kind);
+        }
+        for name in self.idle.keys().chain(self.outputs.keys()).chain(std::iter::once(&self.clock)) {
+            if self.pin(name).is_none() {
+                bail!("pin {name} is not among the cell's pins");
+            }
+        }
+        for (name, level) in &self.idle {
+            if *level > 1 {
+                bail!("idle level of {name} must be 0 or 1");
+            }
+        }
+        for constraint in &self.constraints {
+            for name in [&constraint.pin, &constraint.related] {
+                if self.pin(name).is_none() {
+                    bail!("constraint pin {name} is not among the cell's pins");
+                }
+            }
+            for kind in &constraint.kinds {
+                if !matches!(kind.as_str(), "setup_rising" | "hold_rising") {
+                    bail!("constraint kind {kind} is not characterised yet");
+                }
+            }
+        }
+        Ok(())
+    }
+
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &Pin> {
+        self.pins.iter().filter(|pin| pin.direction == "input")
+    }
+
+    /// The data pin that the clock captures, from `next_state`.
+    pub fn data_pin(&self) -> Result<&str> {
+        let flop = self.ff.as_ref().context("the cell has no ff group")?;
+        match self.pin(&flop.next_state) {
+            Some(pin) => Ok(&pin.name),
+            None => bail!("next_state '{}' is not a single pin", flop.next_state),
+        }
+    }
+
+    /// The output that shows the stored value, used to judge captures.
+    pub fn state_output(&self) -> Result<&str> {
+        self.outputs
+            .iter()
+            .find(|(_, sense)| **sense == Sense::State)
+            .map(|(name, _)| name.as_str())
+            .context("no output shows the stored value")
+    }
+}
+
+/// The SPICE node name used for a pin in every deck.
+pub fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn project() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn loads_the_flip_flops() {
+        let cell = Cell::named(project(), "sg13g2_dfrbp_1").unwrap();
+        assert_eq!(cell.data_pin().unwrap(), "D");
+        assert_eq!(cell.state_output().unwrap(), "Q");
+        assert_eq!(cell.outputs.len(), 2);
+        let cell = Cell::named(project(), "sg13g2_dfrbpq_2").unwrap();
+        assert_eq!(cell.outputs.len(), 1);
+    }
+
+    #[test]
+    fn refuses_an_unknown_pin() {
+        let text = std::fs::read_to_string(project().join("cells/sg13g2_dfrbp_1.toml")).unwrap();
+        let broken = text.replace("RESET_B = 1", "RESET = 1");
+        let cell: Cell = toml::from_str(&broken).unwrap();
+        assert!(cell.check().unwrap_err().to_string().contains("RESET"));
+    }
+}

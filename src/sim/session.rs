@@ -1,0 +1,460 @@
+// Session decks and control script
+
+use super::template::{Fields, fill, si};
+use crate::cell::{Cell, node};
+use crate::kit::{Corner, Kit, extract_subckt};
+use anyhow::{Context, Result, bail};
+use std::path::Path;
+
+const DELAY_DECK: &str = include_str!("../../decks/flop_delay.sp");
+const DELAY_CONTROL: &str = include_str!("../../decks/flop_delay.ctl");
+const DELAY_MEASURE: &str = include_str!("../../decks/flop_delay_measure.ctl");
+const CAPACITANCE_DECK: &str = include_str!("../../decks/pin_capacitance.sp");
+const CAPACITANCE_CONTROL: &str = include_str!("../../decks/pin_capacitance.ctl");
+const CONSTRAINT_DECK: &str = include_str!("../../decks/flop_constraint.sp");
+const REFERENCE_CONTROL: &str = include_str!("../../decks/flop_reference.ctl");
+const TABLE_CONTROL: &str = include_str!("../../decks/flop_table.ctl");
+const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
+const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
+
+/// Index grids in seconds and farads.
+#[derive(Clone, Debug)]
+pub struct Grids {
+    pub delay_slews: Vec<f64>,
+    pub delay_loads: Vec<f64>,
+    pub data_slews: Vec<f64>,
+    pub clock_slews: Vec<f64>,
+    pub constraint_load: f64,
+    pub capacitance_ramp: f64,
+}
+
+impl Default for Grids {
+    fn default() -> Grids {
+        let slews = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5];
+        let loads = [0.001, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
+        let constraint = [0.01, 0.1, 0.4, 1.1, 2.5];
+        Grids {
+            delay_slews: slews.iter().map(|ns| ns * 1e-9).collect(),
+            delay_loads: loads.iter().map(|pf| pf * 1e-12).collect(),
+            data_slews: constraint.iter().map(|ns| ns * 1e-9).collect(),
+            clock_slews: constraint.iter().map(|ns| ns * 1e-9).collect(),
+            constraint_load: 1e-15,
+            capacitance_ramp: 0.1e-9,
+        }
+    }
+}
+
+impl Grids {
+    /// The fast edge that sets up state, the smallest slew of the grid.
+    pub fn fast(&self) -> f64 {
+        self.delay_slews[0].min(self.data_slews[0])
+    }
+}
+
+/// Bisection settings, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Bisection {
+    pub width: f64,
+    pub widen_step: f64,
+    pub max_widen: u32,
+    pub tolerance: f64,
+    pub step: f64,
+    pub rerun_step: f64,
+}
+
+impl Default for Bisection {
+    fn default() -> Bisection {
+        Bisection {
+            width: 100e-12,
+            widen_step: 100e-12,
+            max_widen: 8,
+            tolerance: 0.5e-12,
+            step: 10e-12,
+            rerun_step: 5e-12,
+        }
+    }
+}
+
+/// When a capture counts as a pass.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Criterion {
+    /// The output crosses 50% no later than 1.1 times the reference delay.
+    Pushout,
+    /// The output has moved 45% of VDD at the reference edge plus k times the reference delay.
+    Level { k: f64 },
+}
+
+impl Criterion {
+    pub fn name(&self) -> String {
+        match self {
+            Criterion::Pushout => "pushout".to_string(),
+            Criterion::Level { k } => format!("level k={k}"),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Check {
+    Setup,
+    Hold,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+/// One constraint table: a check on a data edge against the rising clock.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Table {
+    pub check: Check,
+    pub pin: String,
+    pub related: String,
+    pub edge: Edge,
+}
+
+impl Table {
+    pub fn timing_type(&self) -> &'static str {
+        match self.check {
+            Check::Setup => "setup_rising",
+            Check::Hold => "hold_rising",
+        }
+    }
+
+    pub fn name(&self) -> String {
+        format!("{}:{}:{}", self.timing_type(), self.pin, self.edge.name())
+    }
+
+    /// Data levels before the conditioning edge, after it, and after the measured data edge,
+    /// the value the clock must capture, and which reference delay applies.
+    fn waveform(&self) -> (u8, u8, u8, u8, Edge) {
+        match (self.check, self.edge) {
+            (Check::Setup, Edge::Rise) => (0, 0, 1, 1, Edge::Rise),
+            (Check::Setup, Edge::Fall) => (1, 1, 0, 0, Edge::Fall),
+            (Check::Hold, Edge::Rise) => (1, 0, 1, 0, Edge::Fall),
+            (Check::Hold, Edge::Fall) => (0, 1, 0, 1, Edge::Rise),
+        }
+    }
+}
+
+/// Every constraint table that a cell description asks for.
+pub fn constraint_tables(cell: &Cell) -> Vec<Table> {
+    let mut tables = Vec::new();
+    for constraint in &cell.constraints {
+        for kind in &constraint.kinds {
+            let check = if kind == "setup_rising" { Check::Setup } else { Check::Hold };
+            for edge in [Edge::Rise, Edge::Fall] {
+                tables.push(Table { check, pin: constraint.pin.clone(), related: constraint.related.clone(), edge });
+            }
+        }
+    }
+    tables
+}
+
+/// What one session runs.
+#[derive(Clone, Debug)]
+pub struct Plan {
+    pub cell: Cell,
+    pub corner: Corner,
+    pub grids: Grids,
+    pub bisection: Bisection,
+    pub criterion: Criterion,
+    pub delays: bool,
+    pub capacitance: bool,
+    pub tables: Vec<Table>,
+}
+
+impl Plan {
+    pub fn full(cell: Cell, corner: Corner) -> Plan {
+        let tables = constraint_tables(&cell);
+        Plan {
+            cell,
+            corner,
+            grids: Grids::default(),
+            bisection: Bisection::default(),
+            criterion: Criterion::Pushout,
+            delays: true,
+            capacitance: true,
+            tables,
+        }
+    }
+
+    /// Keeps only the named constraint tables and drops every other block.
+    pub fn only_tables(mut self, names: &[String]) -> Result<Plan> {
+        for name in names {
+            if !self.tables.iter().any(|table| &table.name() == name) {
+                let known: Vec<String> = self.tables.iter().map(Table::name).collect();
+                bail!("{} has no table {name} (known: {})", self.cell.cell, known.join(", "));
+            }
+        }
+        self.tables.retain(|table| names.contains(&table.name()));
+        self.delays = false;
+        self.capacitance = false;
+        Ok(self)
+    }
+}
+
+/// Writes the netlist, decks, `.spiceinit` and control script into a run folder.
+pub fn prepare(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    kit.copy_spiceinit(folder)?;
+
+    let subckt = extract_subckt(netlist, &plan.cell.cell)?;
+    std::fs::write(folder.join("cell.sp"), &subckt.text)?;
+
+    let common = deck_fields(kit, plan, &subckt.ports)?;
+    let decks = [
+        ("delay.sp", DELAY_DECK, plan.delays),
+        ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
+        ("constraint.sp", CONSTRAINT_DECK, !plan.tables.is_empty()),
+    ];
+    for (name, template, wanted) in decks {
+        if wanted {
+            let fields = deck_extra(plan, name, common.clone())?;
+            std::fs::write(folder.join(name), fill(template, &fields)?)?;
+        }
+    }
+    std::fs::write(folder.join("session.sp"), control_script(plan)?)?;
+    Ok(())
+}
+
+fn deck_fields(kit: &Kit, plan: &Plan, ports: &[String]) -> Result<Fields> {
+    let cell = &plan.cell;
+    let mut nodes = Vec::new();
+    for port in ports {
+        match port.as_str() {
+            "VDD" | "VSS" => nodes.push(node(port)),
+            name if cell.pin(name).is_some() => nodes.push(node(name)),
+            name => bail!("port {name} of {} is not described in cells/{}.toml", cell.cell, cell.cell),
+        }
+    }
+    for pin in &cell.pins {
+        if !ports.contains(&pin.name) {
+            bail!("pin {} is not a port of the kit's {}", pin.name, cell.cell);
+        }
+    }
+
+    let mut fields = Fields::new();
+    fields
+        .set("cell", &cell.cell)
+        .set("corner", plan.corner.name)
+        .set("models", kit.models().display())
+        .set("section", plan.corner.section)
+        .set("netlist", "cell.sp")
+        .set("temp", plan.corner.temp)
+        .set("vdd", plan.corner.vdd)
+        .set("fast", si(plan.grids.fast()))
+        .set("constraint_load", si(plan.grids.constraint_load))
+        .set("ramp", si(plan.grids.capacitance_ramp))
+        .set("dut", format!("xdut {} {}", nodes.join(" "), cell.cell));
+    Ok(fields)
+}
+
+fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
+    let cell = &plan.cell;
+    let outputs: Vec<String> = cell.outputs.keys().map(|name| node(name)).collect();
+    match deck {
+        "capacitance.sp" => {
+            let mut levels = Vec::new();
+            let mut sources = Vec::new();
+            for pin in cell.inputs() {
+                let name = node(&pin.name);
+                levels.push(format!(".param l0_{name}=0 l1_{name}=0 l2_{name}=0"));
+                sources.push(format!(
+                    "v{name} {name} 0 pwl(0 {{l0_{name}*vdd}} {{up-ramp/2}} {{l0_{name}*vdd}} {{up+ramp/2}} {{l1_{name}*vdd}} \
+                     {{down-ramp/2}} {{l1_{name}*vdd}} {{down+ramp/2}} {{l2_{name}*vdd}})"
+                ));
+            }
+            let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 1f")).collect();
+            fields.set("levels", levels.join("\n")).set("sources", sources.join("\n")).set("loads", loads.join("\n"));
+        }
+        _ => {
+            let clock = cell.clock.clone();
+            let data = cell.data_pin()?.to_string();
+            let mut idle = Vec::new();
+            for pin in cell.inputs() {
+                if pin.name == clock || pin.name == data {
+                    continue;
+                }
+                let Some(level) = cell.idle.get(&pin.name) else {
+                    bail!("input {} of {} has no idle level", pin.name, cell.cell);
+                };
+                let name = node(&pin.name);
+                idle.push(format!("v{name} {name} 0 {{{level}*vdd}}"));
+            }
+            let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 {{cload}}")).collect();
+            fields
+                .set("idle", idle.join("\n"))
+                .set("clock", node(&clock))
+                .set("data", node(&data))
+                .set("loads", loads.join("\n"));
+        }
+    }
+    Ok(fields)
+}
+
+/// The `.control` script of one session.
+pub fn control_script(plan: &Plan) -> Result<String> {
+    let cell = &plan.cell;
+    let vdd = plan.corner.vdd;
+    let step = si(plan.bisection.step);
+    let mut script = String::new();
+    script.push_str(&format!("* udlex session {} at {}, criterion {}\n", cell.cell, plan.corner.name, plan.criterion.name()));
+    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
+
+    // clock-to-output tables
+    if plan.delays {
+        let mut measures = String::new();
+        for (output, sense) in &cell.outputs {
+            for edge in ["a", "b"] {
+                let rises = (edge == "a") == (*sense == crate::cell::Sense::State);
+                let fields = Fields::new()
+                    .with("node", node(output))
+                    .with("pin", output)
+                    .with("clock_pin", &cell.clock)
+                    .with("half", 0.5 * vdd)
+                    .with("low", 0.2 * vdd)
+                    .with("high", 0.8 * vdd)
+                    .with("direction", if rises { "rise" } else { "fall" })
+                    .with("output_edge", if rises { "rise" } else { "fall" })
+                    .with("edge", edge);
+                measures.push_str(&fill(DELAY_MEASURE, &fields)?);
+            }
+        }
+        let fields = Fields::new()
+            .with("slews", list(&plan.grids.delay_slews))
+            .with("loads", list(&plan.grids.delay_loads))
+            .with("step", &step)
+            .with("measures", measures.trim_end());
+        script.push_str("source delay.sp\n");
+        script.push_str(&fill(DELAY_CONTROL, &fields)?);
+        script.push_str("remcirc\n");
+    }
+
+    // input capacitance in every state of the other inputs
+    if plan.capacitance {
+        script.push_str("source capacitance.sp\n");
+        let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
+        let ramp = plan.grids.capacitance_ramp;
+        for pin in &inputs {
+            let others: Vec<&String> = inputs.iter().filter(|other| *other != pin).collect();
+            for mask in 0..(1u32 << others.len()) {
+                let mut alter = Vec::new();
+                let mut state = Vec::new();
+                for (bit, other) in others.iter().enumerate() {
+                    let level = (mask >> bit) & 1;
+                    let name = node(other);
+                    alter.push(format!("alterparam l0_{name}={level}\nalterparam l1_{name}={level}\nalterparam l2_{name}={level}"));
+                    state.push(format!("{other}{level}"));
+                }
+                let name = node(pin);
+                alter.push(format!("alterparam l0_{name}=0\nalterparam l1_{name}=1\nalterparam l2_{name}=0"));
+                let fields = Fields::new()
+                    .with("pin", pin)
+                    .with("node", &name)
+                    .with("state", state.join("_"))
+                    .with("alter", alter.join("\n"))
+                    .with("step", &step)
+                    .with("vdd", vdd)
+                    .with("rise_from", si(1e-9 - ramp))
+                    .with("rise_to", si(1e-9 + ramp + 0.3e-9))
+                    .with("fall_from", si(3e-9 - ramp))
+                    .with("fall_to", si(3e-9 + ramp + 0.3e-9));
+                script.push_str(&fill(CAPACITANCE_CONTROL, &fields)?);
+            }
+        }
+        script.push_str("remcirc\n");
+    }
+
+    // references, then one bisection a table point
+    if !plan.tables.is_empty() {
+        let observe = cell.state_output()?;
+        let grids = &plan.grids;
+        script.push_str("source constraint.sp\n");
+        script.push_str(&format!("compose u_dslews values {}\n", list(&grids.data_slews)));
+        script.push_str(&format!("compose u_cslews values {}\n", list(&grids.clock_slews)));
+        let fields = Fields::new()
+            .with("observe", node(observe))
+            .with("observe_pin", observe)
+            .with("clock_pin", &cell.clock)
+            .with("columns", grids.clock_slews.len())
+            .with("fast", si(grids.fast()))
+            .with("reference_offset", si(2e-9))
+            .with("step", &step)
+            .with("half", 0.5 * vdd)
+            .with("low", 0.2 * vdd)
+            .with("high", 0.8 * vdd);
+        script.push_str(&fill(REFERENCE_CONTROL, &fields)?);
+
+        let (kobs, obs_high, obs_low) = match plan.criterion {
+            Criterion::Pushout => (1.1, 0.5 * vdd, 0.5 * vdd),
+            Criterion::Level { k } => (k, 0.45 * vdd, 0.55 * vdd),
+        };
+        for table in &plan.tables {
+            let (a0, a1, a2, captured, reference) = table.waveform();
+            let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)))?;
+            let bisect = bisect_block(&table.name(), grids.clock_slews.len(), &plan.bisection, &probe)?;
+            let fields = Fields::new()
+                .with("name", table.name())
+                .with("data_pin", &table.pin)
+                .with("data_edge", table.edge.name())
+                .with("clock_pin", &table.related)
+                .with("captured", captured)
+                .with("points", grids.data_slews.len() * grids.clock_slews.len())
+                .with("rows", grids.data_slews.len())
+                .with("columns", grids.clock_slews.len())
+                .with("sign", if table.check == Check::Setup { -1 } else { 1 })
+                .with("kobs", kobs)
+                .with("obs_high", obs_high)
+                .with("obs_low", obs_low)
+                .with("set_high", 0.9 * vdd)
+                .with("set_low", 0.1 * vdd)
+                .with("a0", a0)
+                .with("a1", a1)
+                .with("a2", a2)
+                .with("reference_edge", reference.name())
+                .with("bisect", indent(&bisect, "      "));
+            script.push_str(&fill(TABLE_CONTROL, &fields)?);
+        }
+        script.push_str("remcirc\n");
+    }
+
+    script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
+    Ok(script)
+}
+
+/// The bisection controller around a probe that sets `u_pass` from `u_x` and `u_tmax`.
+pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &str) -> Result<String> {
+    let fields = Fields::new()
+        .with("name", name)
+        .with("columns", columns)
+        .with("width", si(bisection.width))
+        .with("widen_step", si(bisection.widen_step))
+        .with("max_widen", bisection.max_widen)
+        .with("tolerance", si(bisection.tolerance))
+        .with("step", si(bisection.step))
+        .with("rerun_step", si(bisection.rerun_step))
+        .with("probe", probe.trim_end());
+    fill(BISECT_CONTROL, &fields)
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| si(*value)).collect::<Vec<_>>().join(" ")
+}
+
+fn indent(text: &str, prefix: &str) -> String {
+    text.lines()
+        .map(|line| if line.is_empty() { String::new() } else { format!("{prefix}{line}") })
+        .collect::<Vec<_>>()
+        .join("\n")
+}

@@ -1,0 +1,101 @@
+# Shift register timing
+
+proc fail {message} {
+    puts "Error: $message"
+    exit 1
+}
+
+proc finite {value} {
+    return [expr {[string is double -strict $value] && abs($value) < 1e20}]
+}
+
+# Read the library and netlist
+foreach name {LIB OUT} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+}
+set liberty $::env(LIB)
+set netlist [file join $::env(OUT) shift.v]
+foreach path [list $liberty $netlist] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+if {[catch {read_liberty $liberty} message]} {
+    fail "read_liberty failed: $message"
+}
+if {[catch {read_verilog $netlist} message]} {
+    fail "read_verilog failed: $message"
+}
+
+# Link without black boxes
+if {![link_design -no_black_boxes shift]} {
+    fail "link_design left cells unresolved in $liberty"
+}
+foreach instance [get_cells *] {
+    if {[get_property $instance liberty_cell] eq "NULL"} {
+        fail "instance [get_full_name $instance] has no library cell"
+    }
+}
+
+# Give constraints in ns and pF, because the written library may use other units
+set_cmd_units -time ns -capacitance pF
+
+# Constrain a 2.0 ns clock with 0.2 ns port delays
+create_clock -name clk -period 2.0 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_delay 0.2 -clock clk [get_ports {din rst_n}]
+set_output_delay 0.2 -clock clk [get_ports dout]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [get_ports dout]
+
+# Check every flip-flop is timed
+set registers [all_registers -cells]
+if {[llength $registers] != 4} {
+    fail "expected 4 flip-flops, found [llength $registers]"
+}
+foreach register $registers {
+    set name [get_full_name $register]
+    set data [get_pins -quiet $name/D]
+    if {$data eq ""} {
+        fail "flip-flop $name has no D pin"
+    }
+    foreach {kind property} {setup slack_max hold slack_min} {
+        if {![finite [get_property $data $property]]} {
+            fail "flip-flop $name has no $kind check on D"
+        }
+    }
+}
+
+# Note reset pins without recovery or removal checks
+# The written library can leave these checks out, so their absence is reported but not failed.
+foreach register $registers {
+    set reset [get_pins -quiet [get_full_name $register]/RESET_B]
+    if {$reset ne "" && ![finite [get_property $reset slack_max]]} {
+        puts "Note: [get_full_name $reset] has no recovery or removal check"
+    }
+}
+
+# Check for unconstrained endpoints
+if {![check_setup -verbose]} {
+    fail "check_setup reported problems"
+}
+
+# Report paths
+report_checks -path_delay max -fields {slew capacitance} -digits 3
+report_checks -path_delay min -fields {slew capacitance} -digits 3
+
+# Report worst slack
+set setup_slack [worst_slack -max]
+set hold_slack [worst_slack -min]
+foreach value [list $setup_slack $hold_slack] {
+    if {![finite $value]} {
+        fail "worst slack $value is not a finite number"
+    }
+}
+puts [format "setup_slack_ns = %.4f" $setup_slack]
+puts [format "hold_slack_ns = %.4f" $hold_slack]
+if {$setup_slack < 0 || $hold_slack < 0} {
+    fail "negative slack"
+}
