@@ -1,9 +1,10 @@
 * bisection of {{name}} at point u_k
-* the bracket is centred on a value extrapolated in slew from the two nearest points found
+* the bracket is centred on the given value, or else on one extrapolated in slew from the
+* two nearest points found
 * a larger offset always gives more time, so the passing end is u_hi
-let u_have = 0
-let u_centre = 0
-if u_j ge 2
+let u_have = u_given
+let u_centre = u_given_centre
+if (u_have eq 0) * (u_j ge 2)
   let u_n1 = u_k - 1
   let u_n2 = u_k - 2
   let u_f1 = u_found[u_n1]
@@ -57,7 +58,8 @@ else
   let u_hi = {{width}}
 end
 
-* search: 0 probe lo, 1 probe hi, 2 widened lo, 3 widened hi, 4 halve, 5 rerun lo, 6 rerun hi, 7 decide, 9 done
+* stages: 0 probe lo, 1 probe hi, 2 widened lo, 3 widened hi, 4 halve, 5 rerun below,
+* 6 rerun above, 7 decide, 9 done
 * status: 1 found, 2 one-sided after the last widening, 3 rerun changed, 4 ends inverted
 let u_stage = 0
 let u_status = 0
@@ -68,11 +70,20 @@ let u_phi = 0
 let u_pass = 0
 while u_stage lt 9
   let u_tmax = {{step}}
-  if (u_stage eq 0) + (u_stage eq 2) + (u_stage eq 5)
+  if (u_stage eq 0) + (u_stage eq 2)
     let u_x = u_lo
   end
-  if (u_stage eq 1) + (u_stage eq 3) + (u_stage eq 6)
+  if (u_stage eq 1) + (u_stage eq 3)
     let u_x = u_hi
+  end
+* the reruns take the final bracket widened about its middle to exactly the tolerance,
+* because an end that lies closer to the boundary than the change of step moves it would
+* flip however well the search has converged
+  if u_stage eq 5
+    let u_x = (u_lo + u_hi) / 2 - {{tolerance}} / 2
+  end
+  if u_stage eq 6
+    let u_x = (u_lo + u_hi) / 2 + {{tolerance}} / 2
   end
   if u_stage eq 4
     let u_x = (u_lo + u_hi) / 2

@@ -1,10 +1,7 @@
 * {{cell}} setup and hold at {{corner}}
-.lib {{models}} {{section}}
-.include {{netlist}}
-.temp {{temp}}
+{{preamble}}
 * tight step control, so that halving the maximum step moves a boundary by far less than the bisection tolerance
 .option noinit reltol=1e-5 trtol=1
-.param vdd={{vdd}}
 .param sclk=10p sdata=10p sfast={{fast}} cload={{constraint_load}}
 .param tc=5n t1=1.8n t2=4n a0=0 a1=0 a2=1
 .param rc={sclk/0.6} rd={sdata/0.6} rf={sfast/0.6}

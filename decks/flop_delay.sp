@@ -1,10 +1,6 @@
 * {{cell}} clock-to-output delay at {{corner}}
-.lib {{models}} {{section}}
-.include {{netlist}}
-.temp {{temp}}
-* tight step control, so that halving the maximum step moves a boundary by far less than the bisection tolerance
-.option noinit reltol=1e-5 trtol=1
-.param vdd={{vdd}}
+{{preamble}}
+.option noinit
 .param slew=10p sfast={{fast}} cload=1f
 .param ta=2n tf=3n td2=3.5n tb=4.5n
 .param rc={slew/0.6} rf={sfast/0.6}

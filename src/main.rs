@@ -1,13 +1,18 @@
 // udlex command line
 
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use udlex::cell::Cell;
+use udlex::char::fit;
 use udlex::kit::{Kit, corner};
-use udlex::sim::records::write_jsonl;
+use udlex::liberty::{merge::merge, read_file, write_file};
+use udlex::pending;
+use udlex::sim::records::{Record, read_jsonl, write_jsonl};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Criterion, Plan, prepare};
+use udlex::sim::session::{Criterion, Grids, Models, Plan, prepare, write_decks};
+use udlex::verify::math::worst;
+use udlex::verify::{Allowed, control_script as verify_script, judge, points as verify_points};
 
 #[derive(Parser)]
 #[command(name = "udlex", about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -18,43 +23,244 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Simulate one cell at one corner into build/runs/CORNER/CELL
+    /// Simulate one cell at one corner into RUNS/CORNER/CELL/measure.jsonl
     Sim {
         #[arg(long)]
         cell: String,
         #[arg(long)]
         corner: String,
-        /// pushout or level
+        /// Capture criterion: pushout or level
         #[arg(long, default_value = "pushout")]
         criterion: String,
-        /// k of the level criterion
+        /// Observation time of the level criterion, in reference delays after the edge
         #[arg(long, default_value_t = 1.0)]
         k: f64,
+        /// Re-simulate only these constraint tables, such as setup_rising:D:rise
+        #[arg(long, value_delimiter = ',')]
+        tables: Vec<String>,
+        /// Kit name, which must be ihp-sg13g2
+        #[arg(long, default_value = udlex::kit::KIT_NAME)]
+        kit: String,
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
+        #[arg(long, default_value = "build/char")]
+        out: PathBuf,
+    },
+    /// Fit RUNS/CORNER/CELL/measure.jsonl into OUT/CORNER/CELL.lib
+    Fit {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/char")]
+        out: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// Search every setup and hold table of a cell at its two unseen slew pairs, as a signoff bench
+    Verify {
+        #[arg(long)]
+        cell: String,
+        /// The library to judge; {corner} stands for $SIGNOFF_CORNER
+        #[arg(long, default_value = "build/lib/{corner}/udlex_{corner}.lib")]
+        lib: String,
+    },
+    /// Join the cells of several libraries with equal headers
+    Merge {
+        inputs: Vec<PathBuf>,
+        #[arg(short, long)]
+        output: PathBuf,
     },
 }
 
-fn main() -> Result<()> {
-    let cli = Cli::parse();
+fn main() {
+    if let Err(error) = run(Cli::parse()) {
+        eprintln!("udlex: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Sim { cell, corner: corner_name, criterion, k, runs } => {
-            let kit = Kit::from_env()?;
+        Command::Sim { cell, corner: corner_name, criterion, k, tables, kit, runs, out } => {
+            let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
+            let kit = Kit::locate(Path::new(&pdk_root), &kit)?;
             let corner = corner(&corner_name)?;
             let cell = Cell::named(&std::env::current_dir()?, &cell)?;
+
+            // remove the earlier Liberty first, so a failed run leaves none behind
+            let written = out.join(corner.name).join(format!("{}.lib", cell.cell));
+            if written.exists() {
+                std::fs::remove_file(&written)?;
+            }
+
             let mut plan = Plan::full(cell, corner);
             plan.criterion = match criterion.as_str() {
                 "pushout" => Criterion::Pushout,
                 "level" => Criterion::Level { k },
-                other => anyhow::bail!("unknown criterion {other} (pushout or level)"),
+                other => bail!("unknown criterion {other} (pushout or level)"),
             };
             let folder = runs.join(plan.corner.name).join(&plan.cell.cell);
+            let measures = folder.join("measure.jsonl");
             let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
-            prepare(&kit, &plan, &netlist, &folder)?;
-            let records = run_session(&folder)?;
-            write_jsonl(&records, &folder.join("measure.jsonl"))?;
-            println!("{}: {} records", folder.display(), records.len());
+
+            if tables.is_empty() {
+                if measures.exists() {
+                    std::fs::remove_file(&measures)?;
+                }
+                println!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
+                prepare(&kit, &plan, &netlist, &folder)?;
+                let records = run_session(&folder)?;
+                write_jsonl(&records, &measures)?;
+                report(&folder, &records)?;
+            } else {
+                let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
+                let plan = plan.only_tables(&tables)?;
+                let partial = folder.join("tables");
+                println!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, tables.join(", "));
+                prepare(&kit, &plan, &netlist, &partial)?;
+                let fresh = run_session(&partial)?;
+                let mut records: Vec<Record> = kept
+                    .into_iter()
+                    .filter(|record| {
+                        !(record.kind == "constraint" || record.kind == "probe")
+                            || !record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
+                    })
+                    .collect();
+                records.extend(fresh.iter().filter(|record| record.kind == "constraint" || record.kind == "probe").cloned());
+                write_jsonl(&records, &measures)?;
+                report(&partial, &fresh)?;
+            }
         }
+        Command::Fit { cell, corner: corner_name, runs, out, pending: pending_path } => {
+            let corner = corner(&corner_name)?;
+            let cell = Cell::named(&std::env::current_dir()?, &cell)?;
+            let written = out.join(corner.name).join(format!("{}.lib", cell.cell));
+            if written.exists() {
+                std::fs::remove_file(&written)?;
+            }
+            let kit = Kit::from_env()?;
+            let folder = runs.join(corner.name).join(&cell.cell);
+            let records = read_jsonl(&folder.join("measure.jsonl"))?;
+            let generator = format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
+            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &generator)?;
+
+            // every left-out table needs its own pending row, and every such row a left-out table
+            let rows = pending::read(&pending_path)?;
+            let listed = pending::arc_rows(&rows, &cell.cell, corner.name);
+            let mut problems = Vec::new();
+            for left in &result.left_out {
+                println!("udlex fit: left out {}: {}", left.key, left.reason);
+                if !listed.iter().any(|row| row.key == left.key) {
+                    problems.push(format!("{} is left out but has no row in {}", left.key, pending_path.display()));
+                }
+            }
+            for row in &listed {
+                if !result.left_out.iter().any(|left| left.key == row.key) {
+                    problems.push(format!("{} stands in {} but nothing is left out under it", row.key, pending_path.display()));
+                }
+            }
+            if !problems.is_empty() {
+                bail!("{}", problems.join("\n"));
+            }
+
+            std::fs::create_dir_all(written.parent().unwrap())?;
+            write_file(&result.library, &written)?;
+            println!("udlex fit: wrote {}", written.display());
+        }
+        Command::Verify { cell, lib } => verify(&cell, &lib)?,
+        Command::Merge { inputs, output } => {
+            let mut libraries = Vec::new();
+            for input in &inputs {
+                libraries.push((input.display().to_string(), read_file(input)?));
+            }
+            let merged = merge(&libraries)?;
+            if let Some(parent) = output.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            write_file(&merged, &output)?;
+            println!("udlex merge: {} cells into {}", merged.groups_of("cell").count(), output.display());
+        }
+    }
+    Ok(())
+}
+
+/// Runs the verify bench in $SIGNOFF_DIR and prints the worst ratio as its figure.
+fn verify(cell_name: &str, lib: &str) -> Result<()> {
+    let environment = |name: &str| std::env::var(name).with_context(|| format!("{name} is not set; udlex verify runs as a signoff bench"));
+    let corner = corner(&environment("SIGNOFF_CORNER")?)?;
+    let vdd: f64 = environment("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
+    let temp: f64 = environment("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP")?;
+    if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
+        bail!("signoff's corner {} is at {vdd} V and {temp} C, not the {} V and {} C that udlex has for it", corner.name, corner.vdd, corner.temp);
+    }
+    let header = PathBuf::from(environment("SIGNOFF_HEADER")?);
+    let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
+    let folder = PathBuf::from(environment("SIGNOFF_DIR")?).join("verify");
+    let allowed = Allowed::from_env()?;
+
+    let kit = Kit::from_env()?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let lib = PathBuf::from(lib.replace("{corner}", corner.name));
+    let library = read_file(&lib)?;
+    let points = verify_points(&library, &cell)?;
+    println!("udlex verify: {} at {}, {} points from {}", cell.cell, corner.name, points.len(), lib.display());
+
+    let mut plan = Plan::full(cell, corner);
+    plan.delays = false;
+    plan.capacitance = false;
+    let netlist = std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
+    let models = Models::Given { header, netlist: netlist_path };
+    write_decks(&kit, &plan, &netlist, &models, &folder)?;
+    std::fs::write(folder.join("session.sp"), verify_script(&plan, &points, &allowed)?)?;
+    let records = run_session(&folder)?;
+    let ratios = judge(&points, &allowed, &records)?;
+
+    for ((name, ratio), point) in ratios.iter().zip(&points) {
+        println!(
+            "udlex verify: {name} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
+            point.data_slew * 1e9,
+            point.clock_slew * 1e9,
+            point.written * 1e12,
+            point.allowed(&allowed) * 1e12
+        );
+    }
+    let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
+    println!("udlex verify: worst point {name}");
+    println!("constraint_ratio = {worst:.4}");
+    Ok(())
+}
+
+/// Prints the transient count and each constraint table's widenings and transients.
+fn report(folder: &Path, records: &[Record]) -> Result<()> {
+    let total = records.iter().find(|record| record.kind == "session").map(|record| record.number("transients")).transpose()?;
+    println!("udlex sim: {} ran {} transients", folder.display(), total.unwrap_or(0.0));
+    let mut tables: Vec<(String, usize, f64, f64, f64, usize)> = Vec::new();
+    for record in records.iter().filter(|record| record.kind == "constraint") {
+        let name = record.text("table")?;
+        let index = match tables.iter().position(|entry| entry.0 == name) {
+            Some(index) => index,
+            None => {
+                tables.push((name, 0, 0.0, 0.0, 0.0, 0));
+                tables.len() - 1
+            }
+        };
+        let entry = &mut tables[index];
+        entry.1 += 1;
+        entry.2 += record.number("widen")?;
+        entry.3 += record.number("transients")?;
+        entry.4 = entry.4.max(record.number("transients")?);
+        if record.number("status")? != 1.0 {
+            entry.5 += 1;
+        }
+    }
+    for (name, points, widenings, transients, most, failed) in tables {
+        println!(
+            "udlex sim: {name}: {points} points, {widenings} widenings, {:.1} transients a point (at most {most}), {failed} failed",
+            transients / points as f64
+        );
     }
     Ok(())
 }

@@ -1,5 +1,6 @@
 // Liberty reading and writing
 
+pub mod merge;
 pub mod parse;
 pub mod tree;
 pub mod units;

@@ -4,7 +4,7 @@ use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
 use crate::kit::{Corner, Kit, extract_subckt};
 use anyhow::{Context, Result, bail};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 const DELAY_DECK: &str = include_str!("../../decks/flop_delay.sp");
 const DELAY_CONTROL: &str = include_str!("../../decks/flop_delay.ctl");
@@ -14,6 +14,8 @@ const CAPACITANCE_CONTROL: &str = include_str!("../../decks/pin_capacitance.ctl"
 const CONSTRAINT_DECK: &str = include_str!("../../decks/flop_constraint.sp");
 const REFERENCE_CONTROL: &str = include_str!("../../decks/flop_reference.ctl");
 const TABLE_CONTROL: &str = include_str!("../../decks/flop_table.ctl");
+const CHECK_CONTROL: &str = include_str!("../../decks/flop_check.ctl");
+const POINT_CONTROL: &str = include_str!("../../decks/flop_point.ctl");
 const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
 const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
 
@@ -204,15 +206,44 @@ impl Plan {
     }
 }
 
+/// Where a deck takes its models and its cell from.
+#[derive(Clone, Debug)]
+pub enum Models {
+    /// The corner's section of cornerMOSlv.lib and the cell extracted from the kit's netlist.
+    Kit,
+    /// A header and a netlist given by another tool, included as they are.
+    Given { header: PathBuf, netlist: PathBuf },
+}
+
 /// Writes the netlist, decks, `.spiceinit` and control script into a run folder.
 pub fn prepare(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path) -> Result<()> {
+    write_decks(kit, plan, netlist, &Models::Kit, folder)?;
+    std::fs::write(folder.join("session.sp"), control_script(plan)?)?;
+    Ok(())
+}
+
+/// Writes the decks that a plan needs and returns the cell's port list.
+pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folder: &Path) -> Result<Vec<String>> {
     std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
     kit.copy_spiceinit(folder)?;
 
     let subckt = extract_subckt(netlist, &plan.cell.cell)?;
-    std::fs::write(folder.join("cell.sp"), &subckt.text)?;
+    let preamble = match models {
+        Models::Kit => {
+            std::fs::write(folder.join("cell.sp"), &subckt.text)?;
+            format!(
+                ".lib {} {}\n.include cell.sp\n.temp {}\n.param vdd={}",
+                kit.models().display(),
+                plan.corner.section,
+                plan.corner.temp,
+                plan.corner.vdd
+            )
+        }
+        Models::Given { header, netlist } => format!(".include {}\n.include {}", header.display(), netlist.display()),
+    };
 
-    let common = deck_fields(kit, plan, &subckt.ports)?;
+    let mut common = deck_fields(plan, &subckt.ports)?;
+    common.set("preamble", preamble);
     let decks = [
         ("delay.sp", DELAY_DECK, plan.delays),
         ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
@@ -224,11 +255,10 @@ pub fn prepare(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path) -> Result<(
             std::fs::write(folder.join(name), fill(template, &fields)?)?;
         }
     }
-    std::fs::write(folder.join("session.sp"), control_script(plan)?)?;
-    Ok(())
+    Ok(subckt.ports)
 }
 
-fn deck_fields(kit: &Kit, plan: &Plan, ports: &[String]) -> Result<Fields> {
+fn deck_fields(plan: &Plan, ports: &[String]) -> Result<Fields> {
     let cell = &plan.cell;
     let mut nodes = Vec::new();
     for port in ports {
@@ -248,11 +278,6 @@ fn deck_fields(kit: &Kit, plan: &Plan, ports: &[String]) -> Result<Fields> {
     fields
         .set("cell", &cell.cell)
         .set("corner", plan.corner.name)
-        .set("models", kit.models().display())
-        .set("section", plan.corner.section)
-        .set("netlist", "cell.sp")
-        .set("temp", plan.corner.temp)
-        .set("vdd", plan.corner.vdd)
         .set("fast", si(plan.grids.fast()))
         .set("constraint_load", si(plan.grids.constraint_load))
         .set("ramp", si(plan.grids.capacitance_ramp))
@@ -378,52 +403,19 @@ pub fn control_script(plan: &Plan) -> Result<String> {
 
     // references, then one bisection a table point
     if !plan.tables.is_empty() {
-        let observe = cell.state_output()?;
         let grids = &plan.grids;
         script.push_str("source constraint.sp\n");
         script.push_str(&format!("compose u_dslews values {}\n", list(&grids.data_slews)));
         script.push_str(&format!("compose u_cslews values {}\n", list(&grids.clock_slews)));
-        let fields = Fields::new()
-            .with("observe", node(observe))
-            .with("observe_pin", observe)
-            .with("clock_pin", &cell.clock)
-            .with("columns", grids.clock_slews.len())
-            .with("fast", si(grids.fast()))
-            .with("reference_offset", si(2e-9))
-            .with("step", &step)
-            .with("half", 0.5 * vdd)
-            .with("low", 0.2 * vdd)
-            .with("high", 0.8 * vdd);
-        script.push_str(&fill(REFERENCE_CONTROL, &fields)?);
-
-        let (kobs, obs_high, obs_low) = match plan.criterion {
-            Criterion::Pushout => (1.1, 0.5 * vdd, 0.5 * vdd),
-            Criterion::Level { k } => (k, 0.45 * vdd, 0.55 * vdd),
-        };
+        script.push_str(&reference_block(plan, grids.clock_slews.len())?);
         for table in &plan.tables {
-            let (a0, a1, a2, captured, reference) = table.waveform();
-            let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)))?;
-            let bisect = bisect_block(&table.name(), grids.clock_slews.len(), &plan.bisection, &probe)?;
+            let point = point_block(plan, table, &plan.bisection, grids.clock_slews.len())?;
             let fields = Fields::new()
-                .with("name", table.name())
-                .with("data_pin", &table.pin)
-                .with("data_edge", table.edge.name())
-                .with("clock_pin", &table.related)
-                .with("captured", captured)
+                .with("check", check_block(plan, table)?)
                 .with("points", grids.data_slews.len() * grids.clock_slews.len())
                 .with("rows", grids.data_slews.len())
                 .with("columns", grids.clock_slews.len())
-                .with("sign", if table.check == Check::Setup { -1 } else { 1 })
-                .with("kobs", kobs)
-                .with("obs_high", obs_high)
-                .with("obs_low", obs_low)
-                .with("set_high", 0.9 * vdd)
-                .with("set_low", 0.1 * vdd)
-                .with("a0", a0)
-                .with("a1", a1)
-                .with("a2", a2)
-                .with("reference_edge", reference.name())
-                .with("bisect", indent(&bisect, "      "));
+                .with("point", indent(&point, "    "));
             script.push_str(&fill(TABLE_CONTROL, &fields)?);
         }
         script.push_str("remcirc\n");
@@ -431,6 +423,64 @@ pub fn control_script(plan: &Plan) -> Result<String> {
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     Ok(script)
+}
+
+/// Reference clock-to-output delays for every clock slew in `u_cslews`.
+pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
+    let cell = &plan.cell;
+    let vdd = plan.corner.vdd;
+    let observe = cell.state_output()?;
+    let fields = Fields::new()
+        .with("observe", node(observe))
+        .with("observe_pin", observe)
+        .with("clock_pin", &cell.clock)
+        .with("columns", columns)
+        .with("fast", si(plan.grids.fast()))
+        .with("reference_offset", si(2e-9))
+        .with("step", si(plan.bisection.step))
+        .with("half", 0.5 * vdd)
+        .with("low", 0.2 * vdd)
+        .with("high", 0.8 * vdd);
+    fill(REFERENCE_CONTROL, &fields)
+}
+
+/// Waveform and pass levels of one table.
+pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
+    let vdd = plan.corner.vdd;
+    let (a0, a1, a2, captured, _) = table.waveform();
+    let (kobs, obs_high, obs_low) = match plan.criterion {
+        Criterion::Pushout => (1.1, 0.5 * vdd, 0.5 * vdd),
+        Criterion::Level { k } => (k, 0.45 * vdd, 0.55 * vdd),
+    };
+    let fields = Fields::new()
+        .with("name", table.name())
+        .with("data_pin", &table.pin)
+        .with("data_edge", table.edge.name())
+        .with("clock_pin", &table.related)
+        .with("captured", captured)
+        .with("sign", if table.check == Check::Setup { -1 } else { 1 })
+        .with("kobs", kobs)
+        .with("obs_high", obs_high)
+        .with("obs_low", obs_low)
+        .with("set_high", 0.9 * vdd)
+        .with("set_low", 0.1 * vdd)
+        .with("a0", a0)
+        .with("a1", a1)
+        .with("a2", a2);
+    fill(CHECK_CONTROL, &fields)
+}
+
+/// One search at the slews `u_sd` and `u_sc`, with `u_j` indexing the reference delays.
+pub fn point_block(plan: &Plan, table: &Table, bisection: &Bisection, columns: usize) -> Result<String> {
+    let observe = plan.cell.state_output()?;
+    let (_, _, _, _, reference) = table.waveform();
+    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)))?;
+    let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
+    let fields = Fields::new()
+        .with("name", table.name())
+        .with("reference_edge", reference.name())
+        .with("bisect", indent(&bisect, "  "));
+    fill(POINT_CONTROL, &fields)
 }
 
 /// The bisection controller around a probe that sets `u_pass` from `u_x` and `u_tmax`.
@@ -448,11 +498,11 @@ pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &s
     fill(BISECT_CONTROL, &fields)
 }
 
-fn list(values: &[f64]) -> String {
+pub fn list(values: &[f64]) -> String {
     values.iter().map(|value| si(*value)).collect::<Vec<_>>().join(" ")
 }
 
-fn indent(text: &str, prefix: &str) -> String {
+pub fn indent(text: &str, prefix: &str) -> String {
     text.lines()
         .map(|line| if line.is_empty() { String::new() } else { format!("{prefix}{line}") })
         .collect::<Vec<_>>()

@@ -1,0 +1,14 @@
+* {{name}}: {{data_pin}} {{data_edge}} against {{clock_pin}}, {{captured}} captured
+setplot const
+let u_sign = {{sign}}
+let u_given = 0
+let u_given_centre = 0
+let u_qexp = {{captured}}
+let u_kobs = {{kobs}}
+let u_obs_high = {{obs_high}}
+let u_obs_low = {{obs_low}}
+let u_set_high = {{set_high}}
+let u_set_low = {{set_low}}
+alterparam a0 = {{a0}}
+alterparam a1 = {{a1}}
+alterparam a2 = {{a2}}

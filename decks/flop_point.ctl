@@ -1,0 +1,7 @@
+let u_tref = u_trefs_{{reference_edge}}[u_j]
+let u_qslew = u_qslews_{{reference_edge}}[u_j]
+if (u_tref gt 0) * (u_qslew gt 0)
+{{bisect}}
+else
+  echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=-1e30 low=-1e30 widen=0 transients=0 status=5
+end

@@ -1,0 +1,116 @@
+// Fitting measurements into Liberty
+
+pub mod capacitance;
+pub mod constraint;
+pub mod delay;
+pub mod header;
+
+use crate::cell::Cell;
+use crate::kit::Corner;
+use crate::liberty::{Group, Value};
+use crate::sim::records::Record;
+use crate::sim::session::{Grids, constraint_tables};
+use anyhow::{Result, bail};
+
+/// A table or arc that failed, with its pending key and the reason.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    pub key: String,
+    pub reason: String,
+}
+
+/// The library of one cell at one corner, and what was left out of it.
+pub struct Fit {
+    pub library: Group,
+    pub left_out: Vec<LeftOut>,
+}
+
+/// Builds the Liberty of one cell from its session records.
+pub fn fit(cell: &Cell, corner: &Corner, area: f64, grids: &Grids, records: &[Record], generator: &str) -> Result<Fit> {
+    let mut library = header::library(corner, grids, generator);
+    let mut left_out = Vec::new();
+    let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
+
+    let mut group = Group::new("cell", vec![Value::bare(&cell.cell)]);
+    group.simple("area", Value::number(area));
+    for (pin, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
+        let mut pg = Group::new("pg_pin", vec![Value::bare(pin)]);
+        pg.simple("voltage_name", Value::bare(pin)).simple("pg_type", Value::bare(kind));
+        group.push(pg);
+    }
+    if let Some(flop) = &cell.ff {
+        let mut ff = Group::new("ff", flop.state.iter().map(Value::bare).collect());
+        ff.simple("clocked_on", Value::quoted(&flop.clocked_on)).simple("next_state", Value::quoted(&flop.next_state));
+        if let Some(clear) = &flop.clear {
+            ff.simple("clear", Value::quoted(clear));
+        }
+        if let Some(preset) = &flop.preset {
+            ff.simple("preset", Value::quoted(preset));
+        }
+        group.push(ff);
+    }
+
+    let capacitances = capacitance::fit(cell, records)?;
+    let tables = constraint_tables(cell);
+    for pin in &cell.pins {
+        let mut pin_group = Group::new("pin", vec![Value::bare(&pin.name)]);
+        pin_group.simple("direction", Value::bare(&pin.direction));
+        pin_group.simple("related_power_pin", Value::quoted("VDD")).simple("related_ground_pin", Value::quoted("VSS"));
+        if pin.direction == "input" {
+            if pin.clock {
+                pin_group.simple("clock", Value::bare("true"));
+            }
+            if let Some(kind) = &pin.nextstate_type {
+                pin_group.simple("nextstate_type", Value::quoted(kind));
+            }
+            let Some(pin_capacitance) = capacitances.get(&pin.name) else {
+                bail!("no capacitance was measured on {}", pin.name);
+            };
+            pin_capacitance.write(&mut pin_group);
+            pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap())));
+
+            for timing_type in ["setup_rising", "hold_rising"] {
+                let mine: Vec<_> =
+                    tables.iter().filter(|table| table.pin == pin.name && table.timing_type() == timing_type).collect();
+                if mine.is_empty() {
+                    continue;
+                }
+                let mut timing = Group::new("timing", vec![]);
+                timing.simple("related_pin", Value::quoted(&mine[0].related));
+                timing.simple("timing_type", Value::bare(timing_type));
+                let mut written = 0;
+                for table in mine {
+                    match constraint::fit(table, grids, records) {
+                        Ok(values) => {
+                            timing.push(values);
+                            written += 1;
+                        }
+                        Err(error) => {
+                            left_out.push(LeftOut { key: arc_key(&table.name()), reason: format!("{error:#}") })
+                        }
+                    }
+                }
+                if written > 0 {
+                    pin_group.push(timing);
+                }
+            }
+        } else {
+            if let Some(function) = &pin.function {
+                pin_group.simple("function", Value::quoted(function));
+            }
+            pin_group.simple("max_capacitance", Value::number(header::pf(*grids.delay_loads.last().unwrap())));
+            match delay::fit(cell, &pin.name, grids, records) {
+                Ok(timing) => {
+                    pin_group.push(timing);
+                }
+                Err(error) => left_out.push(LeftOut {
+                    key: arc_key(&format!("rising_edge:{}:{}", cell.clock, pin.name)),
+                    reason: format!("{error:#}"),
+                }),
+            }
+        }
+        group.push(pin_group);
+    }
+    library.push(group);
+    Ok(Fit { library, left_out })
+}

@@ -1,0 +1,183 @@
+// Constraint check at unseen slews
+
+pub mod math;
+
+use crate::cell::Cell;
+use crate::liberty::{Group, Header, numbers};
+use crate::sim::records::Record;
+use crate::sim::session::{Bisection, Check, Edge, Plan, Table, check_block, list, point_block, reference_block};
+use crate::sim::template::si;
+use crate::table;
+use anyhow::{Context, Result, bail};
+use math::{allowed_error, error_ratio, search_bracket, unseen_points};
+
+/// The allowed constraint error of a corner: a share of the value with a floor.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Allowed {
+    pub pct: f64,
+    pub floor: f64,
+}
+
+impl Allowed {
+    /// Reads the corner's parameters as signoff passes them to a bench.
+    pub fn from_env() -> Result<Allowed> {
+        let read = |name: &str| -> Result<f64> {
+            let text = std::env::var(name).with_context(|| format!("{name} is not set, so the allowed error is unknown"))?;
+            text.trim().parse::<f64>().with_context(|| format!("{name}={text} is not a number"))
+        };
+        let pct = read("SIGNOFF_CONSTRAINT_ERROR_PCT")?;
+        let floor_ps = read("SIGNOFF_CONSTRAINT_ERROR_PS")?;
+        if !(pct > 0.0 && floor_ps > 0.0) {
+            bail!("the allowed constraint error must be positive ({pct}%, {floor_ps} ps)");
+        }
+        Ok(Allowed { pct, floor: floor_ps * 1e-12 })
+    }
+
+    pub fn of(&self, written: f64) -> f64 {
+        allowed_error(written, self.pct, self.floor)
+    }
+}
+
+/// One unseen point of one table, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub table: Table,
+    pub data_slew: f64,
+    pub clock_slew: f64,
+    pub written: f64,
+}
+
+impl Point {
+    pub fn allowed(&self, allowed: &Allowed) -> f64 {
+        allowed.of(self.written)
+    }
+
+    pub fn name(&self, index: usize) -> String {
+        format!("{}@{index}", self.table.name())
+    }
+}
+
+/// The two unseen points of every setup and hold table of a cell.
+pub fn points(library: &Group, cell: &Cell) -> Result<Vec<Point>> {
+    let header = Header::read(library).map_err(anyhow::Error::msg)?;
+    let Some(group) = library.group("cell", &cell.cell) else {
+        bail!("cell {} is not in the library", cell.cell);
+    };
+    let mut result = Vec::new();
+    for pin in group.groups_of("pin") {
+        let pin_name = pin.name().unwrap_or_default();
+        for timing in pin.groups_of("timing") {
+            let Some(kind) = timing.get("timing_type") else { continue };
+            let check = match kind.text() {
+                "setup_rising" => Check::Setup,
+                "hold_rising" => Check::Hold,
+                _ => continue,
+            };
+            let related = timing.get("related_pin").context("a constraint without related_pin")?.text().to_string();
+            for values in timing.groups() {
+                let edge = match values.kind.as_str() {
+                    "rise_constraint" => Edge::Rise,
+                    "fall_constraint" => Edge::Fall,
+                    _ => continue,
+                };
+                let spec = Table { check, pin: pin_name.to_string(), related: related.clone(), edge };
+                let lookup = read_table(library, values, &header).with_context(|| format!("reading {}", spec.name()))?;
+                for (data_slew, clock_slew) in unseen_points(&lookup.index_1, &lookup.index_2).map_err(anyhow::Error::msg)? {
+                    let written = lookup.lookup(data_slew, clock_slew);
+                    result.push(Point { table: spec.clone(), data_slew, clock_slew, written });
+                }
+            }
+        }
+    }
+    if result.is_empty() {
+        bail!("cell {} has no setup or hold table", cell.cell);
+    }
+    Ok(result)
+}
+
+/// A constraint table in seconds, with its indices from the table or else its template.
+fn read_table(library: &Group, values: &Group, header: &Header) -> Result<table::Table> {
+    let template = values.name().and_then(|name| library.group("lu_table_template", name));
+    let index = |name: &str| -> Result<Vec<f64>> {
+        let args = values
+            .get_complex(name)
+            .or_else(|| template.and_then(|group| group.get_complex(name)))
+            .with_context(|| format!("no {name}"))?;
+        let numbers = numbers(&args[0]).map_err(anyhow::Error::msg)?;
+        Ok(numbers.iter().map(|value| header.to_seconds(*value)).collect())
+    };
+    let index_1 = index("index_1")?;
+    let index_2 = index("index_2")?;
+    let rows = values.get_complex("values").context("no values")?;
+    let mut matrix = Vec::new();
+    for row in rows {
+        let row = numbers(row).map_err(anyhow::Error::msg)?;
+        matrix.push(row.iter().map(|value| header.to_seconds(*value)).collect());
+    }
+    table::Table::new(index_1, index_2, matrix).map_err(anyhow::Error::msg)
+}
+
+/// The control script that searches every point, starting at the written value.
+pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Result<String> {
+    let mut clock_slews: Vec<f64> = Vec::new();
+    for point in points {
+        if !clock_slews.iter().any(|slew| (slew - point.clock_slew).abs() < 1e-18) {
+            clock_slews.push(point.clock_slew);
+        }
+    }
+
+    let mut script = format!("* udlex verify {} at {}\n", plan.cell.cell, plan.corner.name);
+    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\nsource constraint.sp\n");
+    script.push_str(&format!("compose u_cslews values {}\n", list(&clock_slews)));
+    script.push_str(&format!("compose u_dslews values {}\n", list(&[points[0].data_slew])));
+    script.push_str(&reference_block(plan, clock_slews.len())?);
+    script.push_str(&format!("let u_found = vector({}) * 0\nlet u_okv = vector({}) * 0\n", points.len(), points.len()));
+
+    for (index, point) in points.iter().enumerate() {
+        let column = clock_slews.iter().position(|slew| (slew - point.clock_slew).abs() < 1e-18).unwrap();
+        let (low, high, stop) = search_bracket(point.written, point.allowed(allowed));
+        let bisection = Bisection { width: high - low, max_widen: 0, tolerance: stop, ..plan.bisection.clone() };
+        script.push_str(&check_block(plan, &point.table)?);
+        script.push_str(&format!(
+            "let u_i = {index}\nlet u_j = {column}\nlet u_k = {index}\nlet u_sd = {}\nlet u_sc = {}\nlet u_given = 1\nlet u_given_centre = {}\n",
+            si(point.data_slew),
+            si(point.clock_slew),
+            si(point.written)
+        ));
+        script.push_str(&point_block(plan, &point.table, &bisection, clock_slews.len())?);
+        script.push('\n');
+    }
+    script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
+    Ok(script)
+}
+
+/// The ratio of each point's error to its allowed error. A boundary outside the search
+/// bracket gives 2, the least it can be.
+pub fn judge(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<Vec<(String, f64)>> {
+    let mut ratios = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let found: Vec<&Record> = records
+            .iter()
+            .filter(|record| record.kind == "constraint")
+            .filter(|record| record.number("i").map(|i| i as usize == index).unwrap_or(false))
+            .collect();
+        let [record] = found.as_slice() else {
+            bail!("point {} has {} results", point.name(index), found.len());
+        };
+        if record.text("table")? != point.table.name() {
+            bail!("{}: result of {} where {} was expected", record.source, record.text("table")?, point.table.name());
+        }
+        let ratio = match record.number("status")? as i64 {
+            1 => error_ratio(record.measured("value")?, point.written, allowed.pct, allowed.floor),
+            2 => 2.0,
+            status => bail!(
+                "{}: the search at {} failed: {}",
+                record.source,
+                point.name(index),
+                crate::char::constraint::status_text(status)
+            ),
+        };
+        ratios.push((point.name(index), ratio));
+    }
+    Ok(ratios)
+}

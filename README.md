@@ -1,0 +1,57 @@
+# udlex
+
+udlex characterises the sequential cells of the IHP SG13G2 standard-cell library in ngspice and writes Liberty that OpenSTA and Yosys read. Setup and hold are found by bisection on the data offset, as in "Measurement of the Metastability Window of a CMOS D-FF Using the Bisection Method" (section III). Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty is read for comparison only.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the tool and characterises the fixed sample into `build/lib/tt/udlex_tt.lib` |
+| `make check` | runs the tests, maps and times the shift register, and runs `signoff run signoff/udlex.toml` |
+| `make lib CORNERS=tt` | characterises every cell at the given corners and copies the per-cell files into `lib/CORNER/` |
+
+`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list.
+
+You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
+
+## Flow
+
+| Stage | Command | Reads | Writes |
+|---|---|---|---|
+| Simulate | `udlex sim --cell C --corner K` | kit netlist, `cells/C.toml`, `decks/` | `build/runs/K/C/` with the decks, `session.sp`, `session.log` and `measure.jsonl` |
+| Fit | `udlex fit --cell C --corner K` | `measure.jsonl`, `signoff/pending` | `build/char/K/C.lib` |
+| Merge | `udlex merge A.lib B.lib -o OUT` | per-cell Liberty with equal headers | one library |
+| Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
+
+One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`.
+
+The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. The cells of the fixed sample (`sg13g2_dfrbp_1` at tt) are characterised afresh by every `make`, and signoff compares them with their committed copies.
+
+## Conventions
+
+| Item | Value |
+|---|---|
+| Units | time 1 ns, capacitance 1 pF, voltage 1 V, current 1 uA, leakage 1 pW |
+| Delay thresholds | 50% of VDD on input and output |
+| Slew thresholds | 20% and 80%, `slew_derate_from_library` 1.0 |
+| Input waveform | a straight ramp from rail to rail lasting slew / 0.6 |
+| Delay grid | input slew 0.01 to 2.5 ns and load 0.001 to 0.3 pF, 8 by 8 |
+| Constraint grid | data slew (`index_1`) and clock slew (`index_2`), 0.01, 0.1, 0.4, 1.1 and 2.5 ns |
+| Constraint load | 1 fF on every output |
+| Setup | clock 50% time minus data 50% time at the limit |
+| Hold | data 50% time minus clock 50% time at the limit |
+| Input capacitance | charge over swing of a 0.1 ns ramp, in every state of the other inputs; the largest of each edge is written, with its range |
+
+## Setup and hold
+
+Each table point is found by bisection on the data offset inside the ngspice session. The first point of a table starts with a bracket from 0 to 100 ps. Later points centre a 100 ps bracket on a value extrapolated in slew from the two nearest points already found. When both ends give the same outcome, the bracket moves by 100 ps towards the boundary, at most 8 times, and each move is counted. The bracket is then halved until it is narrower than 0.5 ps. Two more runs at half the maximum step (5 ps) must confirm the result: one 0.25 ps below the middle of the final bracket must fail and one 0.25 ps above it must pass. The written value is the passing end of the final bracket. A point takes 12 transients when no widening is needed.
+
+A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must then stay within 10% of VDD of its rail. The reference delay is measured for every clock slew with the data 2 ns before the edge. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
+
+Constraint decks run with `reltol=1e-5` and `trtol=1`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance.
+
+## Checks
+
+`make check` runs `cargo test`, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
+
+Anything not met yet stands on `signoff/pending`, which CI prints. A constraint table whose search fails is left out of the written library, and `udlex fit` refuses to write the cell unless the table stands on the pending list as `arc:CELL/CORNER/TABLE` with its reason.
