@@ -1,6 +1,7 @@
 * {{name}}: {{data_pin}} {{data_edge}} against {{clock_pin}}, {{captured}} captured
 setplot const
 let u_sign = {{sign}}
+let u_hold = {{hold}}
 let u_given = 0
 let u_given_centre = 0
 let u_qexp = {{captured}}

@@ -1,16 +1,17 @@
 * {{cell}} setup and hold at {{corner}}
 {{preamble}}
-* tight step control, so that halving the maximum step moves a boundary by far less than the bisection tolerance
-.option noinit reltol=1e-5 trtol=1
+* tight step control, so that halving the maximum step moves a boundary by far less than
+* the bisection tolerance
+.option noinit reltol=1e-7 trtol=1
 .param sclk=10p sdata=10p sfast={{fast}} cload={{constraint_load}}
-.param tc=5n t1=1.8n t2=4n a0=0 a1=0 a2=1
+.param tc=3n t1=0.9n t2=2n a0=0 a1=0 a2=1
 .param rc={sclk/0.6} rd={sdata/0.6} rf={sfast/0.6}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {{idle}}
 * one edge to store a0, then the measured edge at tc
-v{{clock}} {{clock}} 0 pwl(0 0 {0.5n-rf/2} 0 {0.5n+rf/2} {vdd} {1.5n-rf/2} {vdd} {1.5n+rf/2} 0
+v{{clock}} {{clock}} 0 pwl(0 0 {0.3n-rf/2} 0 {0.3n+rf/2} {vdd} {0.8n-rf/2} {vdd} {0.8n+rf/2} 0
 + {tc-rc/2} 0 {tc+rc/2} {vdd})
 * the data moves once near t1 with a fast edge, then at t2 with its own slew
 v{{data}} {{data}} 0 pwl(0 {a0*vdd} {t1-rf/2} {a0*vdd} {t1+rf/2} {a1*vdd}
@@ -18,4 +19,5 @@ v{{data}} {{data}} 0 pwl(0 {a0*vdd} {t1-rf/2} {a0*vdd} {t1+rf/2} {a1*vdd}
 
 {{dut}}
 {{loads}}
+.save v({{observe}})
 .end

@@ -4,7 +4,9 @@ foreach u_slewtext {{slews}}
   foreach u_loadtext {{loads}}
     let u_rc = $u_slewtext / 0.6
     let u_settle = 1e-9 + 25e-9 / 1e-12 * $u_loadtext
-    let u_ta = 2e-9 + u_rc / 2
+* the fast edge at 0.2 ns must have settled both outputs before edge A, or a heavily
+* loaded output starts short of its rail and switches early
+    let u_ta = 1e-9 + u_settle + u_rc / 2
     let u_tf = u_ta + u_rc + u_settle / 2
     let u_td2 = u_tf + u_rc / 2 + 0.2e-9
     let u_tb1 = u_td2 + 1e-9 + u_rc / 2

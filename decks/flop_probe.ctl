@@ -1,8 +1,5 @@
 * probe the capture at offset u_x
-  let u_rc = u_sc / 0.6
-  let u_rd = u_sd / 0.6
-  let u_tc = 5e-9 + u_rc / 2 + u_rd / 2
-  let u_t2 = u_tc + u_sign * u_x
+{{timing}}
   let u_tobs = u_tc + u_kobs * u_tref
   let u_tset = u_tobs + 2 * u_qslew
   let u_tend = u_t2 + u_rd / 2

@@ -8,10 +8,10 @@ let u_j = 0
 while u_j lt {{columns}}
   let u_sc = u_cslews[u_j]
   let u_sd = {{fast}}
-  let u_rc = u_sc / 0.6
-  let u_rd = u_sd / 0.6
-  let u_tc = 5e-9 + u_rc / 2 + u_rd / 2
-  let u_t2 = u_tc - {{reference_offset}}
+  let u_x = {{reference_offset}}
+  let u_sign = -1
+  let u_hold = 0
+{{timing}}
   let u_tstop = u_tc + 3e-9
   let u_from = u_tc - u_rc / 2
   let u_edge = 0

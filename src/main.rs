@@ -12,7 +12,7 @@ use udlex::sim::records::{Record, read_jsonl, write_jsonl};
 use udlex::sim::runner::run_session;
 use udlex::sim::session::{Criterion, Grids, Models, Plan, prepare, write_decks};
 use udlex::verify::math::worst;
-use udlex::verify::{Allowed, control_script as verify_script, judge, points as verify_points};
+use udlex::verify::{Allowed, Coverage, control_script as verify_script, judge, points as verify_points};
 
 #[derive(Parser)]
 #[command(name = "udlex", about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -66,6 +66,18 @@ enum Command {
         /// The library to judge; {corner} stands for $SIGNOFF_CORNER
         #[arg(long, default_value = "build/lib/{corner}/udlex_{corner}.lib")]
         lib: String,
+        /// Search the middle of every interval pair of the tables fitted from RUNS/CORNER/CELL,
+        /// on the kit's netlist, instead of running as a signoff bench
+        #[arg(long)]
+        intervals: bool,
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "signoff/udlex.limits.toml")]
+        limits: PathBuf,
     },
     /// Join the cells of several libraries with equal headers
     Merge {
@@ -145,21 +157,16 @@ fn run(cli: Cli) -> Result<()> {
             let folder = runs.join(corner.name).join(&cell.cell);
             let records = read_jsonl(&folder.join("measure.jsonl"))?;
             let generator = format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
-            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &generator)?;
-
-            // every left-out table needs its own pending row, and every such row a left-out table
             let rows = pending::read(&pending_path)?;
-            let listed = pending::arc_rows(&rows, &cell.cell, corner.name);
+            let listed = listed_tables(&rows, &cell.cell, corner.name);
+            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &listed, &generator)?;
+
+            // a table that failed in its runs must stand on the pending list
             let mut problems = Vec::new();
             for left in &result.left_out {
                 println!("udlex fit: left out {}: {}", left.key, left.reason);
-                if !listed.iter().any(|row| row.key == left.key) {
+                if !rows.iter().any(|row| row.key == left.key) {
                     problems.push(format!("{} is left out but has no row in {}", left.key, pending_path.display()));
-                }
-            }
-            for row in &listed {
-                if !result.left_out.iter().any(|left| left.key == row.key) {
-                    problems.push(format!("{} stands in {} but nothing is left out under it", row.key, pending_path.display()));
                 }
             }
             if !problems.is_empty() {
@@ -170,7 +177,11 @@ fn run(cli: Cli) -> Result<()> {
             write_file(&result.library, &written)?;
             println!("udlex fit: wrote {}", written.display());
         }
-        Command::Verify { cell, lib } => verify(&cell, &lib)?,
+        Command::Verify { cell, lib, intervals: false, .. } => verify(&cell, &lib)?,
+        Command::Verify { cell, intervals: true, corner: corner_name, runs, pending: pending_path, limits, .. } => {
+            let corner = corner(corner_name.as_deref().context("--intervals needs --corner")?)?;
+            verify_intervals(&cell, corner, &runs, &pending_path, &limits)?
+        }
         Command::Merge { inputs, output } => {
             let mut libraries = Vec::new();
             for input in &inputs {
@@ -205,32 +216,100 @@ fn verify(cell_name: &str, lib: &str) -> Result<()> {
     let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
     let lib = PathBuf::from(lib.replace("{corner}", corner.name));
     let library = read_file(&lib)?;
-    let points = verify_points(&library, &cell)?;
+    let points = verify_points(&library, &cell, Coverage::Unseen)?;
     println!("udlex verify: {} at {}, {} points from {}", cell.cell, corner.name, points.len(), lib.display());
 
+    let netlist = std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
+    let models = Models::Given { header, netlist: netlist_path };
+    let ratios = search(&kit, cell, corner, &netlist, &models, &points, &allowed, &folder)?;
+    let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
+    println!("udlex verify: worst point {name}");
+    println!("constraint_ratio = {worst:.4}");
+    Ok(())
+}
+
+/// Searches points in a run folder and prints each one's ratio.
+#[allow(clippy::too_many_arguments)]
+fn search(
+    kit: &Kit,
+    cell: Cell,
+    corner: udlex::kit::Corner,
+    netlist: &str,
+    models: &Models,
+    points: &[udlex::verify::Point],
+    allowed: &Allowed,
+    folder: &Path,
+) -> Result<Vec<(String, f64)>> {
     let mut plan = Plan::full(cell, corner);
     plan.delays = false;
     plan.capacitance = false;
-    let netlist = std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
-    let models = Models::Given { header, netlist: netlist_path };
-    write_decks(&kit, &plan, &netlist, &models, &folder)?;
-    std::fs::write(folder.join("session.sp"), verify_script(&plan, &points, &allowed)?)?;
-    let records = run_session(&folder)?;
-    let ratios = judge(&points, &allowed, &records)?;
-
-    for ((name, ratio), point) in ratios.iter().zip(&points) {
+    write_decks(kit, &plan, netlist, models, folder)?;
+    std::fs::write(folder.join("session.sp"), verify_script(&plan, points, allowed)?)?;
+    let records = run_session(folder)?;
+    let ratios = judge(points, allowed, &records)?;
+    for ((name, ratio), point) in ratios.iter().zip(points) {
         println!(
             "udlex verify: {name} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
             point.data_slew * 1e9,
             point.clock_slew * 1e9,
             point.written * 1e12,
-            point.allowed(&allowed) * 1e12
+            point.allowed(allowed) * 1e12
         );
     }
-    let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
-    println!("udlex verify: worst point {name}");
-    println!("constraint_ratio = {worst:.4}");
+    Ok(ratios)
+}
+
+/// Checks every interval middle of the tables of a full run, and that exactly the tables
+/// that miss stand on the pending list.
+fn verify_intervals(cell_name: &str, corner: udlex::kit::Corner, runs: &Path, pending_path: &Path, limits: &Path) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let allowed = Allowed::from_limits(limits, corner.name)?;
+    let folder = runs.join(corner.name).join(&cell.cell);
+    let records = read_jsonl(&folder.join("measure.jsonl"))?;
+    let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &[], "udlex verify --intervals")?;
+    let points = verify_points(&result.library, &cell, Coverage::Intervals)?;
+    println!("udlex verify: {} at {}, {} interval middles of {}", cell.cell, corner.name, points.len(), folder.display());
+
+    let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
+    let ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &folder.join("intervals"))?;
+
+    // worst ratio of each table
+    let mut tables: Vec<(String, f64, String)> = Vec::new();
+    for ((name, ratio), point) in ratios.iter().zip(&points) {
+        let table = point.table.name();
+        match tables.iter_mut().find(|entry| entry.0 == table) {
+            Some(entry) if *ratio > entry.1 => {
+                entry.1 = *ratio;
+                entry.2 = name.clone();
+            }
+            Some(_) => {}
+            None => tables.push((table, *ratio, name.clone())),
+        }
+    }
+    let rows = pending::read(pending_path)?;
+    let listed = listed_tables(&rows, &cell.cell, corner.name);
+    let mut problems = Vec::new();
+    for (table, ratio, name) in &tables {
+        let key = format!("arc:{}/{}/{table}", cell.cell, corner.name);
+        println!("udlex verify: {table}: worst {ratio:.3} times the allowed error, at {name}");
+        if *ratio > 1.0 && !listed.contains(table) {
+            problems.push(format!("{key} misses by {ratio:.2} times the allowed error at {name} but has no row in {}", pending_path.display()));
+        }
+        if *ratio <= 1.0 && listed.contains(table) {
+            problems.push(format!("{key} now holds at every interval middle; remove its row from {}", pending_path.display()));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
     Ok(())
+}
+
+/// Names of the tables of one cell and corner that stand on the pending list.
+fn listed_tables(rows: &[pending::Row], cell: &str, corner: &str) -> Vec<String> {
+    let prefix = format!("arc:{cell}/{corner}/");
+    rows.iter().filter_map(|row| row.key.strip_prefix(&prefix).map(str::to_string)).collect()
 }
 
 /// Prints the transient count and each constraint table's widenings and transients.

@@ -26,7 +26,16 @@ pub struct Fit {
 }
 
 /// Builds the Liberty of one cell from its session records.
-pub fn fit(cell: &Cell, corner: &Corner, area: f64, grids: &Grids, records: &[Record], generator: &str) -> Result<Fit> {
+/// Tables named in `listed` stand on the pending list and are left out whatever their runs gave.
+pub fn fit(
+    cell: &Cell,
+    corner: &Corner,
+    area: f64,
+    grids: &Grids,
+    records: &[Record],
+    listed: &[String],
+    generator: &str,
+) -> Result<Fit> {
     let mut library = header::library(corner, grids, generator);
     let mut left_out = Vec::new();
     let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
@@ -80,6 +89,10 @@ pub fn fit(cell: &Cell, corner: &Corner, area: f64, grids: &Grids, records: &[Re
                 timing.simple("timing_type", Value::bare(timing_type));
                 let mut written = 0;
                 for table in mine {
+                    if listed.contains(&table.name()) {
+                        left_out.push(LeftOut { key: arc_key(&table.name()), reason: "listed on the pending list".to_string() });
+                        continue;
+                    }
                     match constraint::fit(table, grids, records) {
                         Ok(values) => {
                             timing.push(values);

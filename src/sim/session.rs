@@ -16,6 +16,7 @@ const REFERENCE_CONTROL: &str = include_str!("../../decks/flop_reference.ctl");
 const TABLE_CONTROL: &str = include_str!("../../decks/flop_table.ctl");
 const CHECK_CONTROL: &str = include_str!("../../decks/flop_check.ctl");
 const POINT_CONTROL: &str = include_str!("../../decks/flop_point.ctl");
+const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
 const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
 const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
 
@@ -34,7 +35,7 @@ impl Default for Grids {
     fn default() -> Grids {
         let slews = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5];
         let loads = [0.001, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
-        let constraint = [0.01, 0.1, 0.4, 1.1, 2.5];
+        let constraint = [0.01, 0.055, 0.1, 0.25, 0.4, 0.75, 1.1, 1.8, 2.5];
         Grids {
             delay_slews: slews.iter().map(|ns| ns * 1e-9).collect(),
             delay_loads: loads.iter().map(|pf| pf * 1e-12).collect(),
@@ -319,6 +320,7 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
             }
             let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 {{cload}}")).collect();
             fields
+                .set("observe", node(cell.state_output()?))
                 .set("idle", idle.join("\n"))
                 .set("clock", node(&clock))
                 .set("data", node(&data))
@@ -405,8 +407,8 @@ pub fn control_script(plan: &Plan) -> Result<String> {
     if !plan.tables.is_empty() {
         let grids = &plan.grids;
         script.push_str("source constraint.sp\n");
-        script.push_str(&format!("compose u_dslews values {}\n", list(&grids.data_slews)));
-        script.push_str(&format!("compose u_cslews values {}\n", list(&grids.clock_slews)));
+        script.push_str(&compose("u_dslews", &grids.data_slews));
+        script.push_str(&compose("u_cslews", &grids.clock_slews));
         script.push_str(&reference_block(plan, grids.clock_slews.len())?);
         for table in &plan.tables {
             let point = point_block(plan, table, &plan.bisection, grids.clock_slews.len())?;
@@ -437,11 +439,17 @@ pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
         .with("columns", columns)
         .with("fast", si(plan.grids.fast()))
         .with("reference_offset", si(2e-9))
+        .with("timing", timing_block(plan)?)
         .with("step", si(plan.bisection.step))
         .with("half", 0.5 * vdd)
         .with("low", 0.2 * vdd)
         .with("high", 0.8 * vdd);
     fill(REFERENCE_CONTROL, &fields)
+}
+
+/// Times of the measured clock and data edges for the offset `u_x`.
+fn timing_block(plan: &Plan) -> Result<String> {
+    fill(TIMING_CONTROL, &Fields::new().with("fast", si(plan.grids.fast())))
 }
 
 /// Waveform and pass levels of one table.
@@ -459,6 +467,7 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
         .with("clock_pin", &table.related)
         .with("captured", captured)
         .with("sign", if table.check == Check::Setup { -1 } else { 1 })
+        .with("hold", (table.check == Check::Hold) as u8)
         .with("kobs", kobs)
         .with("obs_high", obs_high)
         .with("obs_low", obs_low)
@@ -474,7 +483,7 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
 pub fn point_block(plan: &Plan, table: &Table, bisection: &Bisection, columns: usize) -> Result<String> {
     let observe = plan.cell.state_output()?;
     let (_, _, _, _, reference) = table.waveform();
-    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)))?;
+    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)).with("timing", timing_block(plan)?))?;
     let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
     let fields = Fields::new()
         .with("name", table.name())
@@ -496,6 +505,16 @@ pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &s
         .with("rerun_step", si(bisection.rerun_step))
         .with("probe", probe.trim_end());
     fill(BISECT_CONTROL, &fields)
+}
+
+/// A const vector of the given values. nutmeg cannot index a vector of one element, so a
+/// single value is given twice.
+pub fn compose(name: &str, values: &[f64]) -> String {
+    if values.len() == 1 {
+        format!("compose {name} values {} {}\n", si(values[0]), si(values[0]))
+    } else {
+        format!("compose {name} values {}\n", list(values))
+    }
 }
 
 pub fn list(values: &[f64]) -> String {

@@ -5,9 +5,9 @@ pub mod math;
 use crate::cell::Cell;
 use crate::liberty::{Group, Header, numbers};
 use crate::sim::records::Record;
-use crate::sim::session::{Bisection, Check, Edge, Plan, Table, check_block, list, point_block, reference_block};
+use crate::sim::session::{Bisection, Check, Edge, Plan, Table, check_block, compose, point_block, reference_block};
 use crate::sim::template::si;
-use crate::table;
+use crate::table::{self, interval_midpoints};
 use anyhow::{Context, Result, bail};
 use math::{allowed_error, error_ratio, search_bracket, unseen_points};
 
@@ -27,6 +27,30 @@ impl Allowed {
         };
         let pct = read("SIGNOFF_CONSTRAINT_ERROR_PCT")?;
         let floor_ps = read("SIGNOFF_CONSTRAINT_ERROR_PS")?;
+        if !(pct > 0.0 && floor_ps > 0.0) {
+            bail!("the allowed constraint error must be positive ({pct}%, {floor_ps} ps)");
+        }
+        Ok(Allowed { pct, floor: floor_ps * 1e-12 })
+    }
+
+    /// Reads a corner's parameters from a signoff limits file.
+    pub fn from_limits(path: &std::path::Path, corner: &str) -> Result<Allowed> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let limits: toml::Value = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+        let corners = limits.get("corner").and_then(|value| value.as_array()).context("the limits have no [[corner]]")?;
+        let entry = corners
+            .iter()
+            .find(|entry| entry.get("name").and_then(|name| name.as_str()) == Some(corner))
+            .with_context(|| format!("{} has no corner {corner}", path.display()))?;
+        let param = |name: &str| -> Result<f64> {
+            let value = entry
+                .get("params")
+                .and_then(|params| params.get(name))
+                .with_context(|| format!("corner {corner} of {} has no parameter {name}", path.display()))?;
+            value.as_float().or_else(|| value.as_integer().map(|number| number as f64)).with_context(|| format!("{name} is not a number"))
+        };
+        let pct = param("constraint_error_pct")?;
+        let floor_ps = param("constraint_error_ps")?;
         if !(pct > 0.0 && floor_ps > 0.0) {
             bail!("the allowed constraint error must be positive ({pct}%, {floor_ps} ps)");
         }
@@ -57,8 +81,17 @@ impl Point {
     }
 }
 
-/// The two unseen points of every setup and hold table of a cell.
-pub fn points(library: &Group, cell: &Cell) -> Result<Vec<Point>> {
+/// Which slew pairs of a table are searched.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Coverage {
+    /// The two unseen points, off the diagonal.
+    Unseen,
+    /// The middle of every interval pair of the grid, like and unlike slews alike.
+    Intervals,
+}
+
+/// The searched points of every setup and hold table of a cell.
+pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<Point>> {
     let header = Header::read(library).map_err(anyhow::Error::msg)?;
     let Some(group) = library.group("cell", &cell.cell) else {
         bail!("cell {} is not in the library", cell.cell);
@@ -82,7 +115,19 @@ pub fn points(library: &Group, cell: &Cell) -> Result<Vec<Point>> {
                 };
                 let spec = Table { check, pin: pin_name.to_string(), related: related.clone(), edge };
                 let lookup = read_table(library, values, &header).with_context(|| format!("reading {}", spec.name()))?;
-                for (data_slew, clock_slew) in unseen_points(&lookup.index_1, &lookup.index_2).map_err(anyhow::Error::msg)? {
+                let pairs = match coverage {
+                    Coverage::Unseen => unseen_points(&lookup.index_1, &lookup.index_2).map_err(anyhow::Error::msg)?.to_vec(),
+                    Coverage::Intervals => {
+                        let mut pairs = Vec::new();
+                        for data_slew in interval_midpoints(&lookup.index_1) {
+                            for clock_slew in interval_midpoints(&lookup.index_2) {
+                                pairs.push((data_slew, clock_slew));
+                            }
+                        }
+                        pairs
+                    }
+                };
+                for (data_slew, clock_slew) in pairs {
                     let written = lookup.lookup(data_slew, clock_slew);
                     result.push(Point { table: spec.clone(), data_slew, clock_slew, written });
                 }
@@ -128,8 +173,8 @@ pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Resul
 
     let mut script = format!("* udlex verify {} at {}\n", plan.cell.cell, plan.corner.name);
     script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\nsource constraint.sp\n");
-    script.push_str(&format!("compose u_cslews values {}\n", list(&clock_slews)));
-    script.push_str(&format!("compose u_dslews values {}\n", list(&[points[0].data_slew])));
+    script.push_str(&compose("u_cslews", &clock_slews));
+    script.push_str(&compose("u_dslews", &[points[0].data_slew]));
     script.push_str(&reference_block(plan, clock_slews.len())?);
     script.push_str(&format!("let u_found = vector({}) * 0\nlet u_okv = vector({}) * 0\n", points.len(), points.len()));
 

@@ -1,0 +1,69 @@
+// A small session on the kit, from deck to Liberty
+
+use std::path::Path;
+use udlex::cell::Cell;
+use udlex::char::fit;
+use udlex::kit::{Kit, corner};
+use udlex::liberty::{numbers, write_string};
+use udlex::sim::runner::run_session;
+use udlex::sim::session::{Grids, Plan, prepare};
+
+#[test]
+fn a_small_grid_gives_a_complete_cell() {
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let cell = Cell::named(root, "sg13g2_dfrbpq_2").unwrap();
+    let mut plan = Plan::full(cell.clone(), corner("tt").unwrap());
+    plan.grids = Grids {
+        delay_slews: vec![0.01e-9, 0.4e-9],
+        delay_loads: vec![1e-15, 0.1e-12],
+        data_slews: vec![0.01e-9],
+        clock_slews: vec![0.01e-9, 0.4e-9],
+        ..Grids::default()
+    };
+
+    let folder = std::env::temp_dir().join(format!("udlex-session-{}", std::process::id()));
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    prepare(&kit, &plan, &netlist, &folder).unwrap();
+    println!("running {}", folder.display());
+    let records = run_session(&folder).unwrap();
+
+    let session = records.iter().find(|record| record.kind == "session").unwrap();
+    let transients = session.number("transients").unwrap();
+    println!("{transients} transients");
+    for record in records.iter().filter(|record| record.kind == "constraint") {
+        assert_eq!(record.number("status").unwrap(), 1.0, "{}", record.source);
+        assert!(record.number("transients").unwrap() <= 12.0 + record.number("widen").unwrap());
+    }
+
+    let result = fit(&cell, &plan.corner, 1.0, &plan.grids, &records, &[], "test").unwrap();
+    assert!(result.left_out.is_empty(), "{:?}", result.left_out);
+    let text = write_string(&result.library);
+    let library = &result.library;
+    let group = library.group("cell", "sg13g2_dfrbpq_2").unwrap();
+
+    // setup at the fastest slews lies between 50 and 250 ps and hold below 100 ps, the ranges of the kit's tables
+    let pin = group.group("pin", "D").unwrap();
+    for timing in pin.groups_of("timing") {
+        let kind = timing.get("timing_type").unwrap().text().to_string();
+        let values = timing.groups().next().unwrap().get_complex("values").unwrap();
+        let first = numbers(&values[0]).unwrap()[0];
+        println!("{kind}: {first} ns at the fastest slews");
+        match kind.as_str() {
+            "setup_rising" => assert!((0.05..0.25).contains(&first), "{first}"),
+            "hold_rising" => assert!((-0.2..0.1).contains(&first), "{first}"),
+            other => panic!("unexpected {other}"),
+        }
+    }
+
+    // a heavier load gives a longer delay, a slower clock too
+    assert_eq!(pin.groups_of("timing").count(), 2);
+    let output = group.group("pin", "Q").unwrap();
+    let timing = output.groups_of("timing").next().unwrap();
+    let rise = timing.groups().find(|table| table.kind == "cell_rise").unwrap();
+    let rows = rise.get_complex("values").unwrap();
+    let (fast, slow) = (numbers(&rows[0]).unwrap(), numbers(&rows[1]).unwrap());
+    assert!(fast[1] > fast[0] && slow[0] > fast[0], "{fast:?} {slow:?}");
+    assert!(text.contains("rise_capacitance"));
+    std::fs::remove_dir_all(&folder).ok();
+}

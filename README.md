@@ -48,7 +48,7 @@ Each table point is found by bisection on the data offset inside the ngspice ses
 
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must then stay within 10% of VDD of its rail. The reference delay is measured for every clock slew with the data 2 ns before the edge. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
-Constraint decks run with `reltol=1e-5` and `trtol=1`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance.
+Constraint decks run with `reltol=1e-6` and `trtol=1`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance.
 
 ## Checks
 
