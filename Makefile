@@ -15,7 +15,7 @@ CORNERS ?= tt
 SOURCES := Cargo.toml Cargo.lock $(shell find src decks -type f)
 MERGED_INPUTS := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(SAMPLE_CELLS)),build/char/$(SAMPLE_CORNER)/$(cell).lib,lib/$(SAMPLE_CORNER)/$(cell).lib))
 
-.PHONY: all check lib clean
+.PHONY: all check lib refit clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -42,16 +42,29 @@ build/shift/ok: build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib designs/sh
 check: build/test.ok build/shift/ok
 	$(TIMED) signoff signoff run signoff/udlex.toml
 
-# Characterise every cell at every corner of CORNERS and keep the files in lib/
-FULL := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/full/$(corner)/$(cell)))
+# Refit the sample from its cached measurements, without simulating again
+refit: $(UDLEX)
+	for cell in $(SAMPLE_CELLS); do $(UDLEX) fit --cell $$cell --corner $(SAMPLE_CORNER) || exit 1; done
+	$(UDLEX) merge $(MERGED_INPUTS) -o build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib
+
+# Characterise every cell at every corner of CORNERS, check the middle of every table
+# interval, and keep the fitted files in lib/
+FULL := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/full/$(corner)/$(cell).done))
 
 lib: $(FULL)
 
-build/full/%: $(UDLEX)
-	$(TIMED) $(subst /,-,$*) bash -c 'set -e; corner=$(word 1,$(subst /, ,$*)); cell=$(word 2,$(subst /, ,$*)); \
-	  $(UDLEX) sim --cell $$cell --corner $$corner; $(UDLEX) fit --cell $$cell --corner $$corner; \
-	  mkdir -p lib/$$corner; cp build/char/$$corner/$$cell.lib lib/$$corner/$$cell.lib'
+build/full/%.sim: $(UDLEX)
+	$(TIMED) sim-$(subst /,-,$*) $(UDLEX) sim --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 	mkdir -p $(dir $@) && touch $@
+
+build/full/%.checked: build/full/%.sim signoff/pending
+	$(TIMED) intervals-$(subst /,-,$*) $(UDLEX) verify --intervals --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+	touch $@
+
+build/full/%.done: build/full/%.checked
+	$(UDLEX) fit --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+	mkdir -p lib/$(dir $*) && cp build/char/$*.lib lib/$*.lib
+	touch $@
 
 clean:
 	rm -rf build

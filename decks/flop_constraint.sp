@@ -2,7 +2,7 @@
 {{preamble}}
 * tight step control, so that halving the maximum step moves a boundary by far less than
 * the bisection tolerance
-.option noinit reltol=1e-7 trtol=1
+.option noinit reltol=1e-6 trtol=0.3
 .param sclk=10p sdata=10p sfast={{fast}} cload={{constraint_load}}
 .param tc=3n t1=0.9n t2=2n a0=0 a1=0 a2=1
 .param rc={sclk/0.6} rd={sdata/0.6} rf={sfast/0.6}

@@ -3,7 +3,7 @@
   let u_tobs = u_tc + u_kobs * u_tref
   let u_tset = u_tobs + 2 * u_qslew
   let u_tend = u_t2 + u_rd / 2
-  let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 1e-9
+  let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 0.3e-9
   alterparam sclk = $&u_sc
   alterparam sdata = $&u_sd
   alterparam tc = $&u_tc

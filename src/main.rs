@@ -79,6 +79,13 @@ enum Command {
         #[arg(long, default_value = "signoff/udlex.limits.toml")]
         limits: PathBuf,
     },
+    /// Check the pending list against the built libraries of every corner
+    Pending {
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/lib")]
+        libs: PathBuf,
+    },
     /// Join the cells of several libraries with equal headers
     Merge {
         inputs: Vec<PathBuf>,
@@ -181,6 +188,21 @@ fn run(cli: Cli) -> Result<()> {
         Command::Verify { cell, intervals: true, corner: corner_name, runs, pending: pending_path, limits, .. } => {
             let corner = corner(corner_name.as_deref().context("--intervals needs --corner")?)?;
             verify_intervals(&cell, corner, &runs, &pending_path, &limits)?
+        }
+        Command::Pending { pending: pending_path, libs } => {
+            let rows = pending::read(&pending_path)?;
+            let corners: Vec<(&str, bool)> = udlex::kit::CORNERS
+                .iter()
+                .map(|corner| (corner.name, libs.join(corner.name).join(format!("udlex_{}.lib", corner.name)).is_file()))
+                .collect();
+            for (corner, built) in &corners {
+                println!("udlex pending: corner {corner} {}", if *built { "has a library" } else { "has no library" });
+            }
+            let problems = pending::problems(&rows, &corners);
+            if !problems.is_empty() {
+                bail!("{}", problems.join("\n"));
+            }
+            println!("udlex pending: {} rows, none an accuracy check", rows.len());
         }
         Command::Merge { inputs, output } => {
             let mut libraries = Vec::new();

@@ -64,3 +64,50 @@ mod tests {
         assert!(parse("lonely-key\n", "pending").unwrap_err().to_string().contains("pending:1"));
     }
 }
+
+/// Problems of the pending list: an accuracy check on it, a corner with neither a library
+/// nor a row, or a corner with both.
+pub fn problems(rows: &[Row], corners: &[(&str, bool)]) -> Vec<String> {
+    let mut problems = Vec::new();
+    for row in rows {
+        let parts: Vec<&str> = row.key.split(':').collect();
+        if parts.len() >= 2 && matches!(parts[1], "goals" | "reference" | "spec") {
+            problems.push(format!("{} is an accuracy check, which may not stand on the pending list", row.key));
+        }
+    }
+    for (corner, built) in corners {
+        let key = format!("udlex:liberty:{corner}/present");
+        let listed = rows.iter().any(|row| row.key == key);
+        match (built, listed) {
+            (false, false) => problems.push(format!("corner {corner} has no library and no row {key}")),
+            (true, true) => problems.push(format!("corner {corner} has a library but {key} still stands")),
+            _ => {}
+        }
+    }
+    problems
+}
+
+#[cfg(test)]
+mod checks {
+    use super::*;
+
+    fn rows(text: &str) -> Vec<Row> {
+        parse(text, "pending").unwrap()
+    }
+
+    #[test]
+    fn refuses_accuracy_checks() {
+        let list = rows("udlex:goals:kit_median_error_tt_constraints_pct  over\nudlex:spec:constraint_x  over\nudlex:reference:tt/plain  over\n");
+        assert_eq!(problems(&list, &[]).len(), 3);
+        let list = rows("udlex:liberty:ss/present  not yet\nudlex:goalsetter  own row\nmiss:spec-like  own row\n");
+        assert!(problems(&list, &[("ss", false)]).is_empty());
+    }
+
+    #[test]
+    fn a_corner_needs_a_library_or_a_row_but_not_both() {
+        let list = rows("udlex:liberty:ss/present  not yet\n");
+        assert!(problems(&list, &[("tt", true), ("ss", false)]).is_empty());
+        assert_eq!(problems(&list, &[("ss", true)]).len(), 1);
+        assert_eq!(problems(&list, &[("ff", false)]).len(), 1);
+    }
+}

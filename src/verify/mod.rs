@@ -226,3 +226,82 @@ pub fn judge(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<
     }
     Ok(ratios)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::read_file;
+    use crate::sim::records::parse_line;
+    use std::path::Path;
+
+    fn project() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn reads_points_through_the_library_units() {
+        let library = read_file(&project().join("tests/cases/verify/flop_ps.lib")).unwrap();
+        let cell = Cell::named(project(), "sg13g2_dfrbpq_2").unwrap();
+        let points = points(&library, &cell, Coverage::Unseen).unwrap();
+        assert_eq!(points.len(), 2);
+
+        // data 55 ps with clock 550 ps: rows 100 and 150 across columns 80 and 40, 70
+        let first = &points[0];
+        assert!((first.data_slew - 55e-12).abs() < 1e-18 && (first.clock_slew - 550e-12).abs() < 1e-18);
+        let expected = 0.25 * (80.0 + 40.0 + 120.0 + 70.0) * 1e-12;
+        assert!((first.written - expected).abs() < 1e-18, "{}", first.written);
+
+        // data 550 ps with clock 55 ps: rows 150 and 400 across columns 150, 120 and 400, 360
+        let second = &points[1];
+        let expected = 0.25 * (150.0 + 120.0 + 400.0 + 360.0) * 1e-12;
+        assert!((second.written - expected).abs() < 1e-18, "{}", second.written);
+
+        let all = super::points(&library, &cell, Coverage::Intervals).unwrap();
+        assert_eq!(all.len(), 4);
+    }
+
+    #[test]
+    fn a_cell_missing_from_the_library_fails() {
+        let library = read_file(&project().join("tests/cases/verify/flop_ps.lib")).unwrap();
+        let cell = Cell::named(project(), "sg13g2_dfrbp_1").unwrap();
+        assert!(points(&library, &cell, Coverage::Unseen).is_err());
+    }
+
+    fn point(written_ps: f64) -> Point {
+        Point {
+            table: Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise },
+            data_slew: 55e-12,
+            clock_slew: 550e-12,
+            written: written_ps * 1e-12,
+        }
+    }
+
+    fn result(index: usize, value: &str, status: u8) -> Record {
+        let line = format!(
+            "udlex constraint table=setup_rising:D:rise i={index} j=0 value={value} low=0 widen=0 transients=10 status={status}"
+        );
+        parse_line(&line, "session.log:9").unwrap().unwrap()
+    }
+
+    #[test]
+    fn judges_each_point_by_hand() {
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let points = [point(100.0), point(20.0)];
+        let records = [result(0, "107e-12", 1), result(1, "17e-12", 1)];
+        let ratios = judge(&points, &allowed, &records).unwrap();
+        assert!((ratios[0].1 - 1.4).abs() < 1e-9 && (ratios[1].1 - 1.5).abs() < 1e-9, "{ratios:?}");
+
+        // a boundary outside the bracket counts 2, a failed search fails the bench
+        assert_eq!(judge(&points[..1], &allowed, &[result(0, "100e-12", 2)]).unwrap()[0].1, 2.0);
+        assert!(judge(&points[..1], &allowed, &[result(0, "100e-12", 3)]).is_err());
+        assert!(judge(&points, &allowed, &records[..1]).unwrap_err().to_string().contains("0 results"));
+    }
+
+    #[test]
+    fn the_allowed_error_comes_from_the_locked_limits() {
+        let allowed = Allowed::from_limits(&project().join("signoff/udlex.limits.toml"), "tt").unwrap();
+        assert_eq!(allowed, Allowed { pct: 5.0, floor: 2e-12 });
+        assert!(Allowed::from_limits(&project().join("signoff/udlex.limits.toml"), "nocorner").is_err());
+        assert!(Allowed::from_limits(&project().join("Cargo.toml"), "tt").is_err());
+    }
+}

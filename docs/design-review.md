@@ -1,0 +1,19 @@
+# Design review status
+
+The shared design review lists eleven findings against the first plan of udlex (DR-1 to DR-11). The table below gives, for each one, the test or run that shows its fix in this project, or says plainly which part is not built yet. Findings that came up while the first slice was built follow as DR-12 and DR-13. Runs named here are sessions of `udlex sim` at tt whose logs lie in `build/runs/tt/CELL/session.log`, and the numbers come from the run listed under "Runs" at the end.
+
+| ID | Finding | Status in the project | Shown by |
+|---|---|---|---|
+| DR-1 | a failed measure inside a search ended the session | Fixed. Every probe reads `find v(q) at=`, `min` and `max` over a window, so it always returns a number. A `when` measure outside a search keeps the value -1e30, which the parser reads as a failed measure that fails its table, naming the log line. Any other ngspice error fails the session. | `sim::records` tests (`a_failed_measure_names_its_line`, `garbled_lines_fail_with_the_line`), `sim::runner` test `tolerates_only_a_failed_when_measure`, `char::delay` test `a_missing_point_or_failed_measure_fails` |
+| DR-2 | the pass tests assumed that Q moves after the clock | Fixed for the flip-flop setup and hold, the only arcs built so far. Each table has its own captured value and reference edge, and the output must stay within 10% of VDD of the expected rail after it settles, which also catches a late flip back. Removal, latch and clock-gate arcs are not built yet and stand on the pending list (`constraints:all-pins`, the cell rows). | `decks/flop_probe.ctl`, `decks/flop_check.ctl`, test `session::a_small_grid_gives_a_complete_cell` |
+| DR-3 | the criterion comparison was decided by the parameters | The output-level criterion is built with one k for a run (`--criterion level --k`), observed at the clock's 50% time plus k reference delays. The study that compares the two criteria is not built yet (`study:metastability-window`). | `udlex sim --criterion level` |
+| DR-4 | the leakage-unit fault was caught by a refusal | Not built yet. `udlex merge` still refuses any difference of header, units included. Conversion to the first file's units comes with the edit operations (`edit:operations`), and the leakage fault with leakage (`fault:leakage-unit`). | |
+| DR-5 | a failed fresh session fell back to the committed file | Fixed. `udlex sim` and `udlex fit` delete the cell's `build/char` file before they start, and the merged library depends on the fresh sample file in the Makefile, so a failed sample session stops `make`. Verify benches run only on cells in the merged library. The tt kit-median goal stands in the locked limits. | `Makefile` rules for `build/char/tt/%.lib`, test `kit_name::udlex_refuses_the_kit_nokit` |
+| DR-6 | misses could not be listed under the locked pending list | Fixed by the lock, which holds `arc:*` and `miss:*`. `udlex fit` refuses to write a cell whose failed table has no `arc:CELL/CORNER/TABLE` row, and leaves out every table that has one. | `udlex fit`, `udlex verify --intervals` |
+| DR-7 | the CI sample alone nearly filled the hour | Fixed as planned: 10 ps maximum step, two confirming runs at 5 ps, one reference delay for each clock slew and output edge, and brackets centred by extrapolation in slew. A point takes 12 transients without widening. | test `bisection::no_widening_takes_twelve_transients`, the transient counts that `udlex sim` prints |
+| DR-8 | verify re-bisected every table from scratch at five points | Fixed: two points a table, off the diagonal (see DR-12 of the second review in `doc/design_review.rst`), a search from the written value plus and minus twice the allowed error that stops at a tenth of it, and a ratio of 2 for a boundary outside that bracket. | `verify::math` tests, `udlex verify` in `signoff/udlex.toml` |
+| DR-9 | the faults re-simulated far more than assumed | `udlex sim --tables` re-simulates named constraint tables into the cached measurements. The fit-stage faults rebuild from the cached measurements with `make refit`. The pass-device fault is not built yet (`fault:pass-device-length`). | `udlex sim --tables`, `make refit` |
+| DR-10 | the full library and the ring study did not fit a session | `make lib CORNERS=...` runs one session a cell, in parallel under `make -j`, and then checks every interval middle. The ring study is not built yet (`study:ring-scaling`). | `Makefile` target `lib` |
+| DR-11 | CI had no margin | Each session prints its transient count and each table's widenings. The stage times of CI are printed by `tools/timed`. | `.ci/run` output |
+| DR-12 | the two confirming runs at half step failed points whose search had converged | Fixed. A bracket end lies anywhere within 0.39 ps of the boundary, so it flips whenever halving the step moves the boundary by more than its distance, however small. The confirming runs now lie 0.25 ps either side of the middle of the final bracket, which still demands that the boundary at 5 ps lies within the 0.5 ps tolerance. | test `bisection::a_boundary_that_moves_less_than_the_tolerance_keeps_the_point` |
+| DR-13 | the boundary moved with the maximum step by more than the tolerance | Fixed by running constraint decks at `reltol=1e-7` and `trtol=1`. With ngspice's defaults the setup boundary of `sg13g2_dfrbp_1` at the smallest slews moved by 0.9 ps when the step was halved. At `reltol=1e-6` it moved by 0.09 ps at the slowest hold point, and one point of 100 failed its confirming runs. At `reltol=1e-7` it moved by 0.02 ps. | scans of setup at (0.01 ns, 0.01 ns) and hold at (2.5 ns, 2.5 ns) |
