@@ -10,9 +10,9 @@ use udlex::liberty::{merge::merge, read_file, write_file};
 use udlex::pending;
 use udlex::sim::records::{Record, read_jsonl, write_jsonl};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Criterion, Grids, Models, Plan, prepare, write_decks};
+use udlex::sim::session::{Criterion, Grids, Models, Plan, prepare};
 use udlex::verify::math::worst;
-use udlex::verify::{Allowed, Coverage, control_script as verify_script, judge, points as verify_points};
+use udlex::verify::{Allowed, Coverage, points as verify_points, search};
 
 #[derive(Parser)]
 #[command(name = "udlex", about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -248,37 +248,6 @@ fn verify(cell_name: &str, lib: &str) -> Result<()> {
     println!("udlex verify: worst point {name}");
     println!("constraint_ratio = {worst:.4}");
     Ok(())
-}
-
-/// Searches points in a run folder and prints each one's ratio.
-#[allow(clippy::too_many_arguments)]
-fn search(
-    kit: &Kit,
-    cell: Cell,
-    corner: udlex::kit::Corner,
-    netlist: &str,
-    models: &Models,
-    points: &[udlex::verify::Point],
-    allowed: &Allowed,
-    folder: &Path,
-) -> Result<Vec<(String, f64)>> {
-    let mut plan = Plan::full(cell, corner);
-    plan.delays = false;
-    plan.capacitance = false;
-    write_decks(kit, &plan, netlist, models, folder)?;
-    std::fs::write(folder.join("session.sp"), verify_script(&plan, points, allowed)?)?;
-    let records = run_session(folder)?;
-    let ratios = judge(points, allowed, &records)?;
-    for ((name, ratio), point) in ratios.iter().zip(points) {
-        println!(
-            "udlex verify: {name} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
-            point.data_slew * 1e9,
-            point.clock_slew * 1e9,
-            point.written * 1e12,
-            point.allowed(allowed) * 1e12
-        );
-    }
-    Ok(ratios)
 }
 
 /// Checks every interval middle of the tables of a full run, and that exactly the tables

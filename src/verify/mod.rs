@@ -3,13 +3,18 @@
 pub mod math;
 
 use crate::cell::Cell;
+use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
 use crate::sim::records::Record;
-use crate::sim::session::{Bisection, Check, Edge, Plan, Table, check_block, compose, point_block, reference_block};
+use crate::sim::runner::run_session;
+use crate::sim::session::{
+    Bisection, Check, Edge, Models, Plan, Table, check_block, compose, point_block, reference_block, write_decks,
+};
 use crate::sim::template::si;
 use crate::table::{self, interval_midpoints};
 use anyhow::{Context, Result, bail};
 use math::{allowed_error, error_ratio, search_bracket, unseen_points};
+use std::path::Path;
 
 /// The allowed constraint error of a corner: a share of the value with a floor.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -223,6 +228,37 @@ pub fn judge(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<
             ),
         };
         ratios.push((point.name(index), ratio));
+    }
+    Ok(ratios)
+}
+
+/// Searches points in a run folder and prints each one's ratio.
+#[allow(clippy::too_many_arguments)]
+pub fn search(
+    kit: &Kit,
+    cell: Cell,
+    corner: Corner,
+    netlist: &str,
+    models: &Models,
+    points: &[Point],
+    allowed: &Allowed,
+    folder: &Path,
+) -> Result<Vec<(String, f64)>> {
+    let mut plan = Plan::full(cell, corner);
+    plan.delays = false;
+    plan.capacitance = false;
+    write_decks(kit, &plan, netlist, models, folder)?;
+    std::fs::write(folder.join("session.sp"), control_script(&plan, points, allowed)?)?;
+    let records = run_session(folder)?;
+    let ratios = judge(points, allowed, &records)?;
+    for ((name, ratio), point) in ratios.iter().zip(points) {
+        println!(
+            "udlex verify: {name} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
+            point.data_slew * 1e9,
+            point.clock_slew * 1e9,
+            point.written * 1e12,
+            point.allowed(allowed) * 1e12
+        );
     }
     Ok(ratios)
 }

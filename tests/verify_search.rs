@@ -1,0 +1,51 @@
+// The verify search against the characterised tables
+
+use std::path::Path;
+use udlex::cell::Cell;
+use udlex::kit::{Kit, corner};
+use udlex::liberty::{Group, numbers, read_file};
+use udlex::sim::session::{Check, Edge, Models, Table};
+use udlex::verify::{Allowed, Point, search};
+
+fn value(pin: &Group, timing_type: &str, kind: &str, row: usize, column: usize) -> f64 {
+    let timing = pin
+        .groups_of("timing")
+        .find(|timing| timing.get("timing_type").map(|value| value.text()) == Some(timing_type))
+        .unwrap();
+    let table = timing.groups().find(|table| table.kind == kind).unwrap();
+    let rows = table.get_complex("values").unwrap();
+    numbers(&rows[row]).unwrap()[column] * 1e-9
+}
+
+/// Searches a grid point of the committed setup table of a rising D edge once more, and
+/// once against the falling edge's value, which a swapped edge would have written there.
+#[test]
+fn a_second_search_agrees_with_the_table_and_catches_a_swapped_edge() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let cell = Cell::named(root, "sg13g2_dfrbpq_2").unwrap();
+    let library = read_file(&root.join("lib/tt/sg13g2_dfrbpq_2.lib")).unwrap();
+    let pin = library.group("cell", "sg13g2_dfrbpq_2").unwrap().group("pin", "D").unwrap();
+
+    // data slew 0.25 ns, clock slew 1.8 ns
+    let (row, column, data_slew, clock_slew) = (3, 7, 0.25e-9, 1.8e-9);
+    let rise = value(pin, "setup_rising", "rise_constraint", row, column);
+    let fall = value(pin, "setup_rising", "fall_constraint", row, column);
+    let allowed = Allowed::from_limits(&root.join("signoff/udlex.limits.toml"), "tt").unwrap();
+    println!("setup at 0.25 ns data, 1.8 ns clock: rise {:.2} ps, fall {:.2} ps", rise * 1e12, fall * 1e12);
+    assert!((rise - fall).abs() > 3.0 * allowed.of(rise), "the edges must differ for the test to mean anything");
+
+    let table = Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise };
+    let points = [
+        Point { table: table.clone(), data_slew, clock_slew, written: rise },
+        Point { table, data_slew, clock_slew, written: fall },
+    ];
+    let folder = std::env::temp_dir().join(format!("udlex-verify-search-{}", std::process::id()));
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    let ratios = search(&kit, cell, corner("tt").unwrap(), &netlist, &Models::Kit, &points, &allowed, &folder).unwrap();
+    std::fs::remove_dir_all(&folder).ok();
+
+    println!("ratios {ratios:?}");
+    assert!(ratios[0].1 <= 0.25, "the same point searched again gives {}", ratios[0].1);
+    assert!(ratios[1].1 > 1.0, "the falling edge's value passes for the rising edge: {}", ratios[1].1);
+}
