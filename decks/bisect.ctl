@@ -58,6 +58,14 @@ else
   let u_hi = {{width}}
 end
 
+* hold the measured edges at one time for every probe of the point, because moving them
+* shifts the step grid, and that alone moves the outcome near the boundary
+let u_reach = abs(u_lo)
+if abs(u_hi) gt u_reach
+  let u_reach = abs(u_hi)
+end
+let u_reach = u_reach + 0.5e-9
+
 * stages: 0 probe lo, 1 probe hi, 2 widened lo, 3 widened hi, 4 halve, 5 rerun below,
 * 6 rerun above, 7 decide, 9 done
 * status: 1 found, 2 one-sided after the last widening, 3 rerun changed, 4 ends inverted

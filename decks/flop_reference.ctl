@@ -9,6 +9,7 @@ while u_j lt {{columns}}
   let u_sc = u_cslews[u_j]
   let u_sd = {{fast}}
   let u_x = {{reference_offset}}
+  let u_reach = u_x
   let u_sign = -1
   let u_hold = 0
 {{timing}}
