@@ -2,7 +2,11 @@
 
 use std::path::{Path, PathBuf};
 
-use udlex::liberty::{Group, Item, ParseError, Value, numbers, parse_str, read_file, write_string};
+use udlex::liberty::check::check_numbers;
+use udlex::liberty::{
+    Group, Item, ParseError, Value, numbers, parse_bytes, parse_str, parse_with_offsets,
+    read_checked, read_file, write_string,
+};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
@@ -19,11 +23,12 @@ fn round_trip(name: &str) -> Group {
 }
 
 fn garbled(name: &str) -> ParseError {
-    let error =
-        read_file(&case(&format!("garbled/{name}"))).expect_err("garbled file was accepted");
+    let path = case(&format!("garbled/{name}"));
+    let error = read_file(&path).expect_err("garbled file was accepted");
     let message = error.to_string();
     println!("{message}");
     assert!(message.starts_with(&format!("{name}:{}:", error.line)), "{message}");
+    assert_eq!(read_checked(&path).map(|_| ()), Err(error.clone()), "checked read differs");
     error
 }
 
@@ -185,6 +190,35 @@ fn non_text_bytes() {
 }
 
 #[test]
+fn bad_number_in_a_row() {
+    // Take the row as text, then refuse it where tables are read as numbers
+    let path = case("garbled/bad_number.lib");
+    let library = read_file(&path).unwrap_or_else(|error| panic!("{error}"));
+    println!("bad_number.lib: {} statements read as text", library.items.len());
+
+    let error = read_checked(&path).expect_err("1.2.3 was read as a number");
+    let message = error.to_string();
+    println!("{message}");
+    assert_eq!((error.line, error.column), (14, 21));
+    assert_eq!(error.found, "`1.2.3`");
+    assert!(
+        message.starts_with("bad_number.lib:14:21: expected a number in `values`"),
+        "{message}"
+    );
+}
+
+#[test]
+fn cases_read_as_numbers() {
+    for name in ["pg_pin.lib", "bus.lib", "define.lib", "three_state.lib", "escaped_row.lib"] {
+        let (library, lists) = read_checked(&case(name)).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(library, read_file(&case(name)).unwrap());
+        println!("{name}: {lists} table lists read as numbers");
+    }
+    let (_, lists) = read_checked(&case("escaped_row.lib")).unwrap();
+    assert_eq!(lists, 4);
+}
+
+#[test]
 fn missing_file() {
     let error = read_file(&case("no_such_file.lib")).unwrap_err();
     println!("{error}");
@@ -206,12 +240,11 @@ fn every_prefix_is_refused() {
 }
 
 #[test]
-fn mutations_never_panic() {
-    let text = std::fs::read_to_string(case("pg_pin.lib")).unwrap();
-    let bytes: Vec<char> = text.chars().collect();
-    let symbols = ['{', '}', '(', ')', ';', ':', ',', '"', '\\', '\n', '/', '*', ' ', 'x'];
+fn byte_edits_never_panic() {
+    let original = std::fs::read(case("pg_pin.lib")).unwrap();
+    let symbols = b"{}();:,\"\\\n/* x0.-";
 
-    // Replace up to three characters from a fixed seed, so a failure repeats.
+    // Draw every edit from a fixed seed, so a failure repeats
     let mut state: u64 = 0x2545_f491_4f6c_dd1d;
     let mut next = || {
         state ^= state << 13;
@@ -219,30 +252,61 @@ fn mutations_never_panic() {
         state ^= state << 17;
         state
     };
-    let (mut accepted, mut refused) = (0, 0);
-    for _ in 0..3000 {
-        let mut mutated = bytes.clone();
-        for _ in 0..1 + next() % 3 {
-            let at = (next() % mutated.len() as u64) as usize;
-            mutated[at] = symbols[(next() % symbols.len() as u64) as usize];
+
+    // Replace, insert or delete one byte, half of them with Liberty punctuation
+    let (mut accepted, mut refused, mut not_text, mut not_numbers) = (0, 0, 0, 0);
+    for edit in 0..2000 {
+        let mut bytes = original.clone();
+        let at = (next() % bytes.len() as u64) as usize;
+        let byte = if next() % 2 == 0 {
+            symbols[(next() % symbols.len() as u64) as usize]
+        } else {
+            (next() % 256) as u8
+        };
+        match next() % 3 {
+            0 => bytes[at] = byte,
+            1 => bytes.insert(at, byte),
+            _ => {
+                bytes.remove(at);
+            }
         }
-        let mutated: String = mutated.into_iter().collect();
-        match parse_str(&mutated, "mutated.lib") {
+
+        let result = std::panic::catch_unwind(|| parse_bytes(&bytes, "edited.lib"));
+        let Ok(result) = result else {
+            panic!("edit {edit} at byte {at} panicked:\n{}", String::from_utf8_lossy(&bytes));
+        };
+        match result {
             Ok(library) => {
                 let written = write_string(&library);
-                let reread = parse_str(&written, "rewritten.lib").unwrap_or_else(|error| {
-                    panic!("{error}\nfrom\n{mutated}\nwritten as\n{written}")
-                });
-                assert_eq!(library, reread, "accepted text did not round trip:\n{mutated}");
+                let reread = parse_str(&written, "rewritten.lib")
+                    .unwrap_or_else(|error| panic!("edit {edit}: {error}\nwritten as\n{written}"));
+                assert_eq!(library, reread, "edit {edit} did not round trip");
                 accepted += 1;
+
+                // Read the tables of an accepted edit as numbers
+                let text = std::str::from_utf8(&bytes).unwrap();
+                let (library, offsets) = parse_with_offsets(text, "edited.lib").unwrap();
+                if let Err(error) = check_numbers(&library, text, &offsets, "edited.lib") {
+                    assert!(error.line >= 1 && error.column >= 1, "edit {edit}: {error}");
+                    not_numbers += 1;
+                }
             }
             Err(error) => {
-                assert!(error.line >= 1, "{error}");
+                assert!(error.line >= 1 && error.column >= 1, "edit {edit}: {error}");
+                assert!(error.to_string().starts_with("edited.lib:"), "edit {edit}: {error}");
+                if std::str::from_utf8(&bytes).is_err() {
+                    assert!(error.expected == "UTF-8 text", "edit {edit}: {error}");
+                    not_text += 1;
+                }
                 refused += 1;
             }
         }
     }
-    println!("pg_pin.lib mutations: {accepted} accepted and round tripped, {refused} refused");
+    println!(
+        "pg_pin.lib byte edits: {accepted} accepted and round tripped ({not_numbers} with a table entry that is not a number), {refused} refused ({not_text} not UTF-8)"
+    );
+    assert_eq!(accepted + refused, 2000);
+    assert!(accepted > 0 && refused > 0 && not_text > 0 && not_numbers > 0);
 }
 
 #[test]

@@ -3,7 +3,7 @@
 use std::path::PathBuf;
 use std::time::Instant;
 
-use udlex::liberty::{Group, Item, Value, parse_str, read_file, write_string};
+use udlex::liberty::{Group, Item, Value, parse_str, read_checked, read_file, write_string};
 
 const KIT_LIB: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
 
@@ -82,6 +82,11 @@ fn round_trip(corner: &str) {
     assert_eq!(count_tables(&library), tables, "table count");
     assert_eq!(library.groups_of("cell").count(), cells, "cell count");
 
+    // Read every table list as numbers
+    let (checked, lists) = read_checked(&path).unwrap_or_else(|error| panic!("{error}"));
+    assert!(checked == library, "{corner}: checked read gave another tree");
+    assert!(lists >= tables, "{corner}: {lists} lists read as numbers");
+
     // Write, read back and write again
     let start = Instant::now();
     let written = write_string(&library);
@@ -99,7 +104,7 @@ fn round_trip(corner: &str) {
     );
 
     println!(
-        "{corner}: {cells} cells, {groups} groups, {tables} tables, parse {:.1} ms, write {:.1} ms",
+        "{corner}: {cells} cells, {groups} groups, {tables} tables, {lists} number lists, parse {:.1} ms, write {:.1} ms",
         parse_time.as_secs_f64() * 1e3,
         write_time.as_secs_f64() * 1e3
     );

@@ -1,12 +1,15 @@
 // Liberty reading and writing
 
+pub mod check;
 pub mod merge;
 pub mod parse;
+pub mod summary;
 pub mod tree;
 pub mod units;
 pub mod write;
 
-pub use parse::{ParseError, numbers, parse_str, read_file};
+pub use check::read_checked;
+pub use parse::{ParseError, numbers, parse_bytes, parse_str, parse_with_offsets, read_file};
 pub use tree::{Group, Item, Value};
 pub use units::Header;
 pub use write::{write_file, write_string};

@@ -46,34 +46,58 @@ impl fmt::Display for ParseError {
 impl std::error::Error for ParseError {}
 
 pub fn parse_str(text: &str, origin: &str) -> Result<Group, ParseError> {
-    let reader = Reader { text };
+    parse(text, origin, None)
+}
+
+/// Parses like `parse_str` and also returns the byte offset of every argument of every
+/// complex attribute, in file order.
+///
+/// A walk of the tree that visits items in order and enters each group where it stands
+/// meets the same arguments in the same order, so the n-th argument it meets starts at
+/// the n-th offset. `define` statements and group arguments are not counted.
+pub fn parse_with_offsets(text: &str, origin: &str) -> Result<(Group, Vec<usize>), ParseError> {
+    let mut offsets = Vec::new();
+    let library = parse(text, origin, Some(&mut offsets))?;
+    Ok((library, offsets))
+}
+
+fn parse(text: &str, origin: &str, offsets: Option<&mut Vec<usize>>) -> Result<Group, ParseError> {
+    let mut reader = Reader { text, offsets };
     match reader.library(text) {
         Ok((_, library)) => Ok(library),
         Err(nom::Err::Error(fault)) | Err(nom::Err::Failure(fault)) => {
-            let (line, column) = locate(text, fault.at);
-            Err(ParseError {
-                origin: origin.to_string(),
-                line,
-                column,
-                expected: fault.expected.into_owned(),
-                found: describe(fault.at),
-            })
+            Err(error_at(text, fault.at, origin, fault.expected.into_owned(), describe(fault.at)))
         }
-        Err(nom::Err::Incomplete(_)) => {
-            let (line, column) = locate(text, &text[text.len()..]);
-            Err(ParseError {
-                origin: origin.to_string(),
-                line,
-                column,
-                expected: "more input".to_string(),
-                found: "end of file".to_string(),
-            })
-        }
+        Err(nom::Err::Incomplete(_)) => Err(error_at(
+            text,
+            &text[text.len()..],
+            origin,
+            "more input".to_string(),
+            "end of file".to_string(),
+        )),
     }
+}
+
+/// Builds an error at a position inside `text`, given as the rest of the text from there.
+pub(crate) fn error_at(
+    text: &str,
+    at: &str,
+    origin: &str,
+    expected: String,
+    found: String,
+) -> ParseError {
+    let (line, column) = locate(text, at);
+    ParseError { origin: origin.to_string(), line, column, expected, found }
 }
 
 /// Reads a Liberty file, naming it by its file name in errors.
 pub fn read_file(path: &Path) -> Result<Group, ParseError> {
+    let (origin, bytes) = read_bytes(path)?;
+    parse_bytes(&bytes, &origin)
+}
+
+/// Reads a file into bytes, with the file name to use in errors.
+pub(crate) fn read_bytes(path: &Path) -> Result<(String, Vec<u8>), ParseError> {
     let origin = path
         .file_name()
         .map(|name| name.to_string_lossy().into_owned())
@@ -86,38 +110,44 @@ pub fn read_file(path: &Path) -> Result<Group, ParseError> {
         expected: "a readable file".to_string(),
         found: error.to_string(),
     })?;
+    Ok((origin, bytes))
+}
 
-    // Locate the first bad byte
-    let text = match String::from_utf8(bytes) {
-        Ok(text) => text,
-        Err(error) => {
-            let bytes = error.as_bytes();
-            let valid = error.utf8_error().valid_up_to();
-            let prefix = std::str::from_utf8(&bytes[..valid]).unwrap_or_default();
-            let (line, column) = locate(prefix, &prefix[prefix.len()..]);
-            return Err(ParseError {
-                origin,
-                line,
-                column,
-                expected: "UTF-8 text".to_string(),
-                found: format!("byte 0x{:02x}", bytes[valid]),
-            });
-        }
-    };
+/// Parses bytes that are meant to be UTF-8 Liberty text.
+pub fn parse_bytes(bytes: &[u8], origin: &str) -> Result<Group, ParseError> {
+    parse_str(text(bytes, origin)?, origin)
+}
 
-    parse_str(&text, &origin)
+/// Checks that bytes are UTF-8 and names the first bad byte otherwise.
+pub(crate) fn text<'a>(bytes: &'a [u8], origin: &str) -> Result<&'a str, ParseError> {
+    std::str::from_utf8(bytes).map_err(|error| {
+        let valid = error.valid_up_to();
+        let prefix = std::str::from_utf8(&bytes[..valid]).unwrap_or_default();
+        error_at(
+            prefix,
+            &prefix[prefix.len()..],
+            origin,
+            "UTF-8 text".to_string(),
+            format!("byte 0x{:02x}", bytes[valid]),
+        )
+    })
 }
 
 /// Splits a comma list such as a `values` row or an `index_1` string into numbers.
 pub fn numbers(value: &Value) -> Result<Vec<f64>, String> {
-    let text = value.text();
+    numbers_by_field(value.text()).map_err(|(_, message)| message)
+}
+
+/// Splits a comma list into numbers, or gives the index of the first bad field.
+pub(crate) fn numbers_by_field(text: &str) -> Result<Vec<f64>, (usize, String)> {
     text.split(',')
-        .map(|field| {
+        .enumerate()
+        .map(|(index, field)| {
             let field = field.trim();
             match field.parse::<f64>() {
                 Ok(number) if number.is_finite() => Ok(number),
-                _ if field.is_empty() => Err(format!("empty entry in \"{text}\"")),
-                _ => Err(format!("\"{field}\" is not a number in \"{text}\"")),
+                _ if field.is_empty() => Err((index, format!("empty entry in \"{text}\""))),
+                _ => Err((index, format!("\"{field}\" is not a number in \"{text}\""))),
             }
         })
         .collect()
@@ -313,34 +343,6 @@ fn bare(input: &str) -> Res<'_, Value> {
     Ok((&input[end..], Value::Bare(input[..end].to_string())))
 }
 
-/// Reads an argument list after its opening parenthesis.
-fn arguments(input: &str) -> Res<'_, Vec<Value>> {
-    let (mut input, _) = blank(input)?;
-    let mut args = Vec::new();
-    if let Ok((rest, _)) = symbol(')')(input) {
-        return Ok((rest, args));
-    }
-
-    loop {
-        let (rest, argument) = match value(input) {
-            Ok(parsed) => parsed,
-            Err(nom::Err::Error(_)) => return failure(input, "a value or `)`"),
-            Err(error) => return Err(error),
-        };
-        args.push(argument);
-
-        let (rest, _) = blank(rest)?;
-        if let Ok((rest, _)) = symbol(')')(rest) {
-            return Ok((rest, args));
-        }
-        let Ok((rest, _)) = symbol(',')(rest) else {
-            return failure(rest, "`,` or `)`");
-        };
-        let (rest, _) = blank(rest)?;
-        input = rest;
-    }
-}
-
 /// Ends an attribute.
 ///
 /// Some generators leave out the semicolon at the end of a line or before a
@@ -360,12 +362,13 @@ fn terminator(input: &str) -> Res<'_, ()> {
 
 // Read statements
 
-struct Reader<'a> {
+struct Reader<'a, 'b> {
     text: &'a str,
+    offsets: Option<&'b mut Vec<usize>>,
 }
 
-impl<'a> Reader<'a> {
-    fn library(&self, input: &'a str) -> Res<'a, Group> {
+impl<'a> Reader<'a, '_> {
+    fn library(&mut self, input: &'a str) -> Res<'a, Group> {
         let (start, _) = blank(input)?;
         if !matches!(word(start), Ok((_, "library"))) {
             return failure(start, "a `library` group");
@@ -387,7 +390,7 @@ impl<'a> Reader<'a> {
         Ok((after, library))
     }
 
-    fn statement(&self, input: &'a str, depth: usize) -> Res<'a, Item> {
+    fn statement(&mut self, input: &'a str, depth: usize) -> Res<'a, Item> {
         let Ok((after_name, name)) = word(input) else {
             return failure(input, "an attribute or group name, or `}`");
         };
@@ -409,10 +412,18 @@ impl<'a> Reader<'a> {
         let Ok((rest, _)) = symbol('(')(rest) else {
             return failure(rest, format!("`:` or `(` after `{name}`"));
         };
-        let (rest, args) = arguments(rest)?;
+        let counted = self.offsets.as_ref().map(|offsets| offsets.len());
+        let (rest, args) = self.arguments(rest)?;
+
+        // Count only the arguments of complex attributes
+        let (body, _) = blank(rest)?;
+        if (body.starts_with('{') || name == "define")
+            && let (Some(offsets), Some(count)) = (self.offsets.as_deref_mut(), counted)
+        {
+            offsets.truncate(count);
+        }
 
         // Read a group
-        let (body, _) = blank(rest)?;
         if let Ok((body, _)) = symbol('{')(body) {
             let (rest, items) = self.body(body, name, input, depth + 1)?;
             let group = Group { kind: name.to_string(), args, items };
@@ -428,8 +439,39 @@ impl<'a> Reader<'a> {
         }
     }
 
+    /// Reads an argument list after its opening parenthesis.
+    fn arguments(&mut self, input: &'a str) -> Res<'a, Vec<Value>> {
+        let (mut input, _) = blank(input)?;
+        let mut args = Vec::new();
+        if let Ok((rest, _)) = symbol(')')(input) {
+            return Ok((rest, args));
+        }
+
+        loop {
+            let (rest, argument) = match value(input) {
+                Ok(parsed) => parsed,
+                Err(nom::Err::Error(_)) => return failure(input, "a value or `)`"),
+                Err(error) => return Err(error),
+            };
+            args.push(argument);
+            if let Some(offsets) = self.offsets.as_deref_mut() {
+                offsets.push(self.text.len() - input.len());
+            }
+
+            let (rest, _) = blank(rest)?;
+            if let Ok((rest, _)) = symbol(')')(rest) {
+                return Ok((rest, args));
+            }
+            let Ok((rest, _)) = symbol(',')(rest) else {
+                return failure(rest, "`,` or `)`");
+            };
+            let (rest, _) = blank(rest)?;
+            input = rest;
+        }
+    }
+
     fn body(
-        &self,
+        &mut self,
         input: &'a str,
         kind: &str,
         opened: &'a str,
@@ -504,6 +546,16 @@ mod tests {
         let text = format!("library (demo) {{{}", "g () {".repeat(1000));
         let error = parse_str(&text, "deep.lib").unwrap_err();
         assert!(error.expected.contains("nested"), "{error}");
+    }
+
+    #[test]
+    fn records_complex_argument_offsets() {
+        let text =
+            "library (x) {\n  define (a, b, c);\n  g (y) {\n    v (1, \"2\");\n  }\n  w (3);\n}\n";
+        let (library, offsets) = parse_with_offsets(text, "offsets.lib").unwrap();
+        assert_eq!(library, parse_str(text, "offsets.lib").unwrap());
+        let starts: Vec<&str> = offsets.iter().map(|&offset| &text[offset..offset + 1]).collect();
+        assert_eq!(starts, ["1", "\"", "3"]);
     }
 
     #[test]
