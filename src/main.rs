@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use udlex::cell::Cell;
 use udlex::char::fit;
 use udlex::kit::{Kit, corner};
-use udlex::liberty::{merge::merge, read_file, write_file};
+use udlex::liberty::{merge::merge, read_checked, read_file, summary::summary, write_file};
 use udlex::pending;
 use udlex::sim::records::{Record, read_jsonl, write_jsonl};
 use udlex::sim::runner::run_session;
@@ -86,6 +86,14 @@ enum Command {
         #[arg(long, default_value = "build/lib")]
         libs: PathBuf,
     },
+    /// Read a Liberty file, check its tables as numbers and write it back
+    Fmt {
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Print the cells, units, thresholds and slew derate of a Liberty file
+    Summary { input: PathBuf },
     /// Join the cells of several libraries with equal headers
     Merge {
         inputs: Vec<PathBuf>,
@@ -204,6 +212,12 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("udlex pending: {} rows, none an accuracy check", rows.len());
         }
+        Command::Fmt { input, output } => format_library(&input, &output)?,
+        Command::Summary { input } => {
+            let (library, lists) = read_checked(&input)?;
+            let origin = input.display().to_string();
+            print!("{}", summary(&library, &origin, lists).map_err(anyhow::Error::msg)?);
+        }
         Command::Merge { inputs, output } => {
             let mut libraries = Vec::new();
             for input in &inputs {
@@ -217,6 +231,22 @@ fn run(cli: Cli) -> Result<()> {
             println!("udlex merge: {} cells into {}", merged.groups_of("cell").count(), output.display());
         }
     }
+    Ok(())
+}
+
+/// Reads a library and writes it back in udlex's layout.
+fn format_library(input: &Path, output: &Path) -> Result<()> {
+    let (library, lists) = read_checked(input)?;
+    if let Some(parent) = output.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    write_file(&library, output).with_context(|| format!("writing {}", output.display()))?;
+    println!(
+        "udlex fmt: {} cells and {lists} table lists from {} into {}",
+        library.groups_of("cell").count(),
+        input.display(),
+        output.display()
+    );
     Ok(())
 }
 
