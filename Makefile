@@ -35,11 +35,16 @@ build/test.ok: $(UDLEX) $(shell find tests -type f)
 	$(TIMED) cargo-test cargo test --release --locked
 	touch $@
 
+# Round trip of the six kit corners through udlex fmt, compared in OpenSTA
+build/roundtrip.ok: $(UDLEX) tools/liberty-roundtrip tcl/liberty_compare.tcl
+	$(TIMED) roundtrip tools/liberty-roundtrip build/roundtrip
+	touch $@
+
 build/shift/ok: build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib designs/shift/shift.v designs/shift/synth.tcl tcl/sta_shift.tcl
 	$(TIMED) shift designs/shift/check.sh $< build/shift
 	touch $@
 
-check: build/test.ok build/shift/ok
+check: build/test.ok build/roundtrip.ok build/shift/ok
 	$(TIMED) signoff signoff run signoff/udlex.toml
 
 # Refit the sample from its cached measurements, without simulating again

@@ -50,9 +50,29 @@ A capture is judged from level samples of the state output, so every run gives a
 
 Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `docs/design-review.md` gives the measurements behind these settings.
 
+## Liberty reader and writer
+
+udlex reads Liberty into an ordered tree of groups, simple attributes, complex attributes and `define` statements, and writes the tree back in the same order with its own indentation. Comments and line breaks of the source are not kept, but every statement is, including the header with its units and thresholds. Every library that udlex writes, from `udlex fit` to `udlex merge`, goes through this writer.
+
+| Command | What it does |
+|---|---|
+| `udlex fmt IN -o OUT` | reads IN and writes it back to OUT |
+| `udlex summary IN` | prints the cells, the units as written and in SI, the delay and slew thresholds and `slew_derate_from_library` |
+
+Both commands read every `values`, `index_1`, `index_2` and `index_3` list as numbers. A file that cannot be read fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` ``, and nothing is written.
+
+`make check` runs `tools/liberty-roundtrip build/roundtrip` (the make target `build/roundtrip.ok`) on the six shipped corners, which are read in place from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. For each corner it writes a copy with `udlex fmt` into `build/roundtrip/CORNER/copy.lib`. OpenSTA then reads the original and the copy with `tcl/liberty_compare.tcl`, in two separate processes because both libraries have the same name. The script lists every cell with `report_lib_cell` and writes the library back out with `sta::write_liberty`. The check fails unless the following hold for every corner:
+
+- the two listings are equal once the file path in them is replaced,
+- the two libraries written by OpenSTA are equal byte for byte,
+- OpenSTA prints no warning for the copy that it does not print for the original, compared without file names and line numbers,
+- the two `udlex summary` outputs are equal and give the same cell count as the listing.
+
+A missing tool, kit file or output, an OpenSTA error or an OpenSTA run longer than 600 s also fails the check. OpenSTA 3.1 prints no warning for any of the six shipped corners, so every copy must read without a warning as well.
+
 ## Checks
 
-`make check` runs `cargo test`, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
+`make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
 
 `make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above is the 5 by 5 grid of the plan with every interval halved, because that grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were checked (the hold table of a rising D edge had a failed point), by up to 12.5 ps, in the interval check of the 5 by 5 run described in `docs/design-review.md`.
 
