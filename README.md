@@ -70,6 +70,10 @@ Both commands read every `values`, `index_1`, `index_2` and `index_3` list as nu
 
 A missing tool, kit file or output, an OpenSTA error or an OpenSTA run longer than 600 s also fails the check. OpenSTA 3.1 prints no warning for any of the six shipped corners, so every copy must read without a warning as well.
 
+`cargo test --test liberty_roundtrip_script` runs the check on a fake kit, in which every corner is a copy of `tests/cases/liberty/roundtrip_small.lib`. With the real `udlex` it must pass. Stand-ins for `udlex fmt` that change a table value by one unit in its fifth decimal, drop a `when` of a timing arc, drop a pin, add an OpenSTA warning or write nothing must each make it fail, and so must a missing or garbled corner, an unset `PDK_ROOT`, a missing `udlex` and a `PATH` without `sta`. The test fails when `sta` is not on `PATH`.
+
+Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes table values with five decimals, so a change below 0.00001 of the library unit is not caught, although the kit gives its table values to six significant digits. OpenSTA also writes no `leakage_power` group and lists none, so a lost `when` of a leakage group is not caught either. The tree comparison in `tests/liberty_roundtrip.rs` catches both in the writer that `udlex fmt` uses.
+
 ## Checks
 
 `make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
