@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 use udlex::cell::Cell;
 use udlex::char::fit;
 use udlex::kit::{Kit, corner};
-use udlex::liberty::{merge::merge, read_file, write_file};
+use udlex::liberty::edit::{ratio, replace, scale, split, subset};
+use udlex::liberty::merge::{corner_files, merge};
+use udlex::liberty::{Group, read_file, write_file};
 use udlex::pending;
 use udlex::sim::records::{Record, read_jsonl, write_jsonl};
 use udlex::sim::runner::run_session;
@@ -86,9 +88,50 @@ enum Command {
         #[arg(long, default_value = "build/lib")]
         libs: PathBuf,
     },
-    /// Join the cells of several libraries with equal headers
+    /// Join the cells of several libraries in the units of the first, or the per-cell files
+    /// of one corner with --corner K DIR
     Merge {
         inputs: Vec<PathBuf>,
+        /// Join DIR/K/*.lib, the one input being DIR
+        #[arg(long)]
+        corner: Option<String>,
+        /// A freshly written CELL.lib that stands in for DIR/K/CELL.lib
+        #[arg(long, requires = "corner")]
+        fresh: Vec<PathBuf>,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Keep the named cells and the whole header
+    Subset {
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Write one library a cell, each with the full header, as OUT/CELL.lib
+    Split {
+        input: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// Divide every delay, transition and constraint by R, the frequency ratio of target over source
+    Scale {
+        #[arg(long, allow_hyphen_values = true)]
+        ratio: String,
+        input: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+    /// Replace one group of a cell, such as pin(D)/timing(setup_rising), with the same group of another library
+    Replace {
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        group: String,
+        #[arg(long)]
+        from: PathBuf,
+        input: PathBuf,
         #[arg(short, long)]
         output: PathBuf,
     },
@@ -204,20 +247,98 @@ fn run(cli: Cli) -> Result<()> {
             }
             println!("udlex pending: {} rows, none an accuracy check", rows.len());
         }
-        Command::Merge { inputs, output } => {
-            let mut libraries = Vec::new();
-            for input in &inputs {
-                libraries.push((input.display().to_string(), read_file(input)?));
+        Command::Merge { inputs, corner: None, output, .. } => {
+            let generator = format!("udlex merge {}", shown(&inputs));
+            merge_files(&inputs, &output, &generator)?;
+        }
+        Command::Merge { inputs, corner: Some(corner_name), fresh, output } => {
+            corner(&corner_name)?;
+            let [dir] = inputs.as_slice() else {
+                bail!("merge --corner takes one folder, which holds a folder for each corner");
+            };
+            let files = corner_files(dir, &corner_name, &fresh)?;
+            for file in &fresh {
+                println!("udlex merge: {} stands in for {}", file.display(), dir.join(&corner_name).join(file.file_name().unwrap()).display());
             }
-            let merged = merge(&libraries)?;
-            if let Some(parent) = output.parent() {
-                std::fs::create_dir_all(parent)?;
+            let mut generator = format!("udlex merge --corner {corner_name} {}", dir.display());
+            for file in &fresh {
+                generator.push_str(&format!(" --fresh {}", file.display()));
             }
-            write_file(&merged, &output)?;
-            println!("udlex merge: {} cells into {}", merged.groups_of("cell").count(), output.display());
+            merge_files(&files, &output, &generator)?;
+        }
+        Command::Subset { cells, input, output } => {
+            let library = read(&input)?;
+            clear(&output, &[&input])?;
+            let generator = format!("udlex subset --cells {} {}", cells.join(","), input.display());
+            let kept = subset(&input.display().to_string(), &library, &cells, &generator)?;
+            save(&kept, &output)?;
+        }
+        Command::Split { input, out } => {
+            let library = read(&input)?;
+            let generator = format!("udlex split {} --out {}", input.display(), out.display());
+            let files = split(&input.display().to_string(), &library, &generator)?;
+            for (name, single) in &files {
+                save(single, &out.join(name))?;
+            }
+        }
+        Command::Scale { ratio: text, input, output } => {
+            let ratio = ratio(&text)?;
+            let library = read(&input)?;
+            clear(&output, &[&input])?;
+            let scaled = scale(&library, ratio, &format!("udlex scale --ratio {text} {}", input.display()))?;
+            save(&scaled, &output)?;
+        }
+        Command::Replace { cell, group, from, input, output } => {
+            let library = read(&input)?;
+            let other = read(&from)?;
+            clear(&output, &[&input, &from])?;
+            let generator = format!("udlex replace --cell {cell} --group {group} --from {} {}", from.display(), input.display());
+            let name = input.display().to_string();
+            let replaced = replace(&name, &library, &cell, &group, &from.display().to_string(), &other, &generator)?;
+            save(&replaced, &output)?;
         }
     }
     Ok(())
+}
+
+fn shown(paths: &[PathBuf]) -> String {
+    paths.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(" ")
+}
+
+fn read(path: &Path) -> Result<Group> {
+    read_file(path).with_context(|| format!("reading {}", path.display()))
+}
+
+/// Removes an earlier output, so a failed edit leaves none behind, unless it is an input.
+fn clear(output: &Path, inputs: &[&Path]) -> Result<()> {
+    let same = |input: &&Path| std::fs::canonicalize(input).ok() == std::fs::canonicalize(output).ok();
+    if output.exists() && !inputs.iter().any(same) {
+        std::fs::remove_file(output).with_context(|| format!("removing the earlier {}", output.display()))?;
+    }
+    Ok(())
+}
+
+fn save(library: &Group, output: &Path) -> Result<()> {
+    if let Some(parent) = output.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    write_file(library, output).with_context(|| format!("writing {}", output.display()))?;
+    println!("udlex: wrote {} with {} cells", output.display(), library.groups_of("cell").count());
+    Ok(())
+}
+
+fn merge_files(inputs: &[PathBuf], output: &Path, generator: &str) -> Result<()> {
+    if inputs.is_empty() {
+        bail!("merge needs at least one library");
+    }
+    let mut libraries = Vec::new();
+    for input in inputs {
+        libraries.push((input.display().to_string(), read(input)?));
+    }
+    let paths: Vec<&Path> = inputs.iter().map(PathBuf::as_path).collect();
+    clear(output, &paths)?;
+    let merged = merge(&libraries, generator)?;
+    save(&merged, output)
 }
 
 /// Runs the verify bench in $SIGNOFF_DIR and prints the worst ratio as its figure.

@@ -1,5 +1,7 @@
 // Liberty reading and writing
 
+pub mod convert;
+pub mod edit;
 pub mod merge;
 pub mod parse;
 pub mod tree;
