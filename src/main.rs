@@ -252,23 +252,28 @@ fn run(cli: Cli) -> Result<()> {
             merge_files(&inputs, &output, &generator)?;
         }
         Command::Merge { inputs, corner: Some(corner_name), fresh, output } => {
-            corner(&corner_name)?;
-            let [dir] = inputs.as_slice() else {
-                bail!("merge --corner takes one folder, which holds a folder for each corner");
+            // List the inputs first, so an earlier output is removed however the merge fails
+            let listed = match inputs.as_slice() {
+                [dir] => corner_files(dir, &corner_name, &fresh),
+                _ => Err(anyhow::anyhow!("merge --corner takes one folder, which holds a folder for each corner")),
             };
-            let files = corner_files(dir, &corner_name, &fresh)?;
-            for file in &fresh {
-                println!("udlex merge: {} stands in for {}", file.display(), dir.join(&corner_name).join(file.file_name().unwrap()).display());
-            }
+            let mut known = listed.as_ref().cloned().unwrap_or_default();
+            known.extend(fresh.iter().cloned());
+            clear(&output, &known)?;
+            corner(&corner_name)?;
+            let files = listed?;
+
+            let dir = &inputs[0];
             let mut generator = format!("udlex merge --corner {corner_name} {}", dir.display());
             for file in &fresh {
+                println!("udlex merge: {} stands in for {}", file.display(), dir.join(&corner_name).join(file.file_name().unwrap()).display());
                 generator.push_str(&format!(" --fresh {}", file.display()));
             }
             merge_files(&files, &output, &generator)?;
         }
         Command::Subset { cells, input, output } => {
+            clear(&output, std::slice::from_ref(&input))?;
             let library = read(&input)?;
-            clear(&output, &[&input])?;
             let generator = format!("udlex subset --cells {} {}", cells.join(","), input.display());
             let kept = subset(&input.display().to_string(), &library, &cells, &generator)?;
             save(&kept, &output)?;
@@ -282,16 +287,16 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
         Command::Scale { ratio: text, input, output } => {
+            clear(&output, std::slice::from_ref(&input))?;
             let ratio = ratio(&text)?;
             let library = read(&input)?;
-            clear(&output, &[&input])?;
             let scaled = scale(&library, ratio, &format!("udlex scale --ratio {text} {}", input.display()))?;
             save(&scaled, &output)?;
         }
         Command::Replace { cell, group, from, input, output } => {
+            clear(&output, &[input.clone(), from.clone()])?;
             let library = read(&input)?;
             let other = read(&from)?;
-            clear(&output, &[&input, &from])?;
             let generator = format!("udlex replace --cell {cell} --group {group} --from {} {}", from.display(), input.display());
             let name = input.display().to_string();
             let replaced = replace(&name, &library, &cell, &group, &from.display().to_string(), &other, &generator)?;
@@ -310,8 +315,8 @@ fn read(path: &Path) -> Result<Group> {
 }
 
 /// Removes an earlier output, so a failed edit leaves none behind, unless it is an input.
-fn clear(output: &Path, inputs: &[&Path]) -> Result<()> {
-    let same = |input: &&Path| std::fs::canonicalize(input).ok() == std::fs::canonicalize(output).ok();
+fn clear(output: &Path, inputs: &[PathBuf]) -> Result<()> {
+    let same = |input: &PathBuf| std::fs::canonicalize(input).ok() == std::fs::canonicalize(output).ok();
     if output.exists() && !inputs.iter().any(same) {
         std::fs::remove_file(output).with_context(|| format!("removing the earlier {}", output.display()))?;
     }
@@ -331,12 +336,11 @@ fn merge_files(inputs: &[PathBuf], output: &Path, generator: &str) -> Result<()>
     if inputs.is_empty() {
         bail!("merge needs at least one library");
     }
+    clear(output, inputs)?;
     let mut libraries = Vec::new();
     for input in inputs {
         libraries.push((input.display().to_string(), read(input)?));
     }
-    let paths: Vec<&Path> = inputs.iter().map(PathBuf::as_path).collect();
-    clear(output, &paths)?;
     let merged = merge(&libraries, generator)?;
     save(&merged, output)
 }

@@ -39,7 +39,7 @@ fn check_unique_cells(name: &str, library: &Group) -> Result<()> {
 
 /// Keeps the named cells and the whole header.
 pub fn subset(name: &str, library: &Group, cells: &[String], generator: &str) -> Result<Group> {
-    if cells.is_empty() {
+    if cells.iter().all(|cell| cell.trim().is_empty()) {
         bail!("no cells named; give --cells A,B");
     }
     for (index, cell) in cells.iter().enumerate() {
@@ -120,7 +120,8 @@ fn divide(group: &mut Group, ratio: f64, path: &str) -> Result<(), String> {
                 {
                     for row in args.iter_mut() {
                         let numbers = super::numbers(row).map_err(|error| format!("{path}/{}: {error}", group.kind))?;
-                        let text: Vec<String> = numbers.iter().map(|number| format_number(number / ratio)).collect();
+                        let text: Vec<String> =
+                            numbers.iter().map(|number| quotient(*number, ratio, path)).collect::<Result<_, _>>()?;
                         *row = Value::quoted(text.join(", "));
                     }
                 }
@@ -132,7 +133,7 @@ fn divide(group: &mut Group, ratio: f64, path: &str) -> Result<(), String> {
         match item {
             Item::Simple { name, value } if TIME_ATTRIBUTES.contains(&name.as_str()) => {
                 let number = value.as_f64().ok_or_else(|| format!("{path}: {name} \"{}\" is not a number", value.text()))?;
-                *value = Value::number(number / ratio);
+                *value = Value::bare(quotient(number, ratio, path)?);
             }
             Item::Group(inner) => {
                 let inner_path = format!("{path}/{} ({})", inner.kind, inner.name().unwrap_or(""));
@@ -142,6 +143,14 @@ fn divide(group: &mut Group, ratio: f64, path: &str) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+fn quotient(number: f64, ratio: f64, path: &str) -> Result<String, String> {
+    let result = number / ratio;
+    if !result.is_finite() {
+        return Err(format!("{path}: {number} divided by the ratio {ratio} is out of range"));
+    }
+    Ok(format_number(result))
 }
 
 /// One step of a group path such as `pin(D)/timing(setup_rising,CLK)`.

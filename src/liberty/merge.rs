@@ -248,13 +248,13 @@ fn check_header(merged: &mut Group, origins: &mut Vec<(String, String)>, first_n
             Item::Group(group) if group.kind == "cell" => {}
             Item::Group(group) => {
                 let key = group_key(group);
-                let known = merged.groups().find(|known| group_key(known) == key).map(|known| same_group(known, group));
+                let known = merged.groups().find(|known| group_key(known) == key).map(|known| difference(known, group));
                 match known {
-                    Some(true) => {}
-                    Some(false) => {
+                    Some(None) => {}
+                    Some(Some(statement)) => {
                         let origin = origins.iter().find(|(known, _)| *known == key).map(|(_, file)| file.as_str()).unwrap_or(first_name);
                         if is_template(group) {
-                            bail!("template {} differs between {origin} and {name}", group.name().unwrap_or(""));
+                            bail!("template {} differs between {origin} and {name} in {statement}", group.name().unwrap_or(""));
                         }
                         if group.kind == "operating_conditions" {
                             bail!("operating conditions differ: {key} is not the same in {origin} and {name}");
@@ -332,6 +332,33 @@ pub fn is_cell(item: &Item) -> bool {
 
 fn is_comment(item: &Item) -> bool {
     matches!(item, Item::Simple { name, .. } if name == "comment")
+}
+
+/// The first statement in which two groups of the same kind and name differ.
+fn difference(left: &Group, right: &Group) -> Option<String> {
+    if same_group(left, right) {
+        return None;
+    }
+    let name = |item: &Item| match item {
+        Item::Simple { name, .. } | Item::Complex { name, .. } => name.clone(),
+        Item::Define { .. } => "define".to_string(),
+        Item::Group(group) => group_key(group),
+    };
+    for (index, item) in left.items.iter().enumerate() {
+        let other = right.items.get(index);
+        let same = match (item, other) {
+            (Item::Group(item), Some(Item::Group(other))) => same_group(item, other),
+            (Item::Simple { name, value }, Some(Item::Simple { name: other_name, value: other })) => name == other_name && same_value(value, other),
+            (Item::Complex { name, args }, Some(Item::Complex { name: other_name, args: other })) => {
+                name == other_name && args.len() == other.len() && args.iter().zip(other).all(|(left, right)| same_value(left, right))
+            }
+            (item, other) => Some(item) == other,
+        };
+        if !same {
+            return Some(name(item));
+        }
+    }
+    Some(right.items.get(left.items.len()).map(name).unwrap_or_else(|| "its statements".to_string()))
 }
 
 /// Two groups are the same when their statements match in order, numbers compared to the
