@@ -13,7 +13,12 @@ SAMPLE_CELLS := sg13g2_dfrbp_1
 CORNERS ?= tt
 
 SOURCES := Cargo.toml Cargo.lock $(shell find src decks -type f)
-MERGED_INPUTS := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(SAMPLE_CELLS)),build/char/$(SAMPLE_CORNER)/$(cell).lib,lib/$(SAMPLE_CORNER)/$(cell).lib))
+
+# The merged library joins the committed per-cell files of the sample corner, with each
+# sample cell taken from its fresh file. A missing fresh file stops the merge.
+SAMPLE_FILES := $(foreach cell,$(SAMPLE_CELLS),build/char/$(SAMPLE_CORNER)/$(cell).lib)
+COMMITTED := $(wildcard lib/$(SAMPLE_CORNER)/*.lib)
+MERGE := $(UDLEX) merge --corner $(SAMPLE_CORNER) lib $(addprefix --fresh ,$(SAMPLE_FILES))
 
 .PHONY: all check lib refit clean
 .DELETE_ON_ERROR:
@@ -28,8 +33,8 @@ $(UDLEX): $(SOURCES)
 build/char/$(SAMPLE_CORNER)/%.lib: $(UDLEX) cells/%.toml
 	$(TIMED) sample-$* bash -c '$(UDLEX) sim --cell $* --corner $(SAMPLE_CORNER) && $(UDLEX) fit --cell $* --corner $(SAMPLE_CORNER)'
 
-build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib: $(MERGED_INPUTS) $(UDLEX)
-	$(UDLEX) merge $(MERGED_INPUTS) -o $@
+build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib: $(SAMPLE_FILES) $(COMMITTED) $(UDLEX)
+	$(MERGE) -o $@
 
 build/test.ok: $(UDLEX) $(shell find tests -type f)
 	$(TIMED) cargo-test cargo test --release --locked
@@ -45,7 +50,7 @@ check: build/test.ok build/shift/ok
 # Refit the sample from its cached measurements, without simulating again
 refit: $(UDLEX)
 	for cell in $(SAMPLE_CELLS); do $(UDLEX) fit --cell $$cell --corner $(SAMPLE_CORNER) || exit 1; done
-	$(UDLEX) merge $(MERGED_INPUTS) -o build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib
+	$(MERGE) -o build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib
 
 # Characterise every cell at every corner of CORNERS, check the middle of every table
 # interval, and keep the fitted files in lib/

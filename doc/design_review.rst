@@ -57,8 +57,15 @@ change. The pass-device fault is not built yet and stands on the pending list.
 Templates of the same name with other indices
 ---------------------------------------------
 
-``udlex merge`` refuses two libraries whose headers differ in anything but the comment,
-templates included, so the merge of the first slice cannot attach a table to a template of
-the same name with other indices. Conversion between units and ``udlex replace`` are not
-built yet (``edit:operations``). When they are, each table must carry its own indices
-from its template, and ``replace`` must apply the same refusals as ``merge``.
+``udlex merge`` refuses two libraries that define a template of the same name with other
+contents, after converting both to the first file's units, and names both files. A table
+that holds only ``values`` can then never be read against another file's indices.
+``udlex replace`` carries each table's template with it instead. When the target library
+has a template of that name with other contents, the template is added under the next free
+suffix (``delay_2x2_2``) and the moved tables are renamed to it, so the target's own tables
+keep their template. ``replace`` also applies the threshold, derate and operating-condition
+refusals of ``merge``. The case is kept as ``tests/cases/edit/template_clash.lib``, whose
+``delay_2x2`` has slews of 0.05 and 1 ns against 0.01 and 0.1 ns in ``flops_ns.lib``.
+The tests ``edit_merge::merge_refuses_a_template_of_the_same_name_with_other_indices`` and
+``edit_replace::replace_carries_a_template_of_the_same_name_with_other_indices`` hold it,
+the second by reading OpenSTA's own copy of the replaced table.

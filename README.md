@@ -20,12 +20,33 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 |---|---|---|---|
 | Simulate | `udlex sim --cell C --corner K` | kit netlist, `cells/C.toml`, `decks/` | `build/runs/K/C/` with the decks, `session.sp`, `session.log` and `measure.jsonl` |
 | Fit | `udlex fit --cell C --corner K` | `measure.jsonl`, `signoff/pending` | `build/char/K/C.lib` |
-| Merge | `udlex merge A.lib B.lib -o OUT` | per-cell Liberty with equal headers | one library |
+| Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
 
 One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`.
 
 The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. The cells of the fixed sample (`sg13g2_dfrbp_1` at tt) are characterised afresh by every `make`, and signoff compares them with their committed copies.
+
+## Editing libraries
+
+The edit commands read and write Liberty and keep the order of every group they do not change. Each written library names the command that generated it in its `comment`. A command that fails leaves no output file, and an earlier output of the same name is removed first.
+
+| Command | What it does |
+|---|---|
+| `udlex subset --cells A,B IN -o OUT` | keeps the named cells, in file order, and the whole header |
+| `udlex split IN --out DIR` | writes `DIR/CELL.lib` for every cell, each with the full header |
+| `udlex merge A.lib B.lib ... -o OUT` | joins the cells of several libraries in the units of the first |
+| `udlex merge --corner K DIR [--fresh F.lib ...] -o OUT` | joins `DIR/K/*.lib` in file-name order, each fresh file standing in for the file of the same name |
+| `udlex scale --ratio R IN -o OUT` | divides every delay, transition and constraint value by R |
+| `udlex replace --cell C --group PATH --from OTHER IN -o OUT` | replaces one group of cell C with the same group of OTHER |
+
+`merge` converts every value of the later files to the units of the first: delay, transition and constraint tables with their index values, template indices, capacitances and their ranges, leakage, internal power (in capacitance times voltage squared), voltages, currents and pulling resistance. A number whose unit udlex cannot tell stops the merge when the units differ. The merge refuses a cell that appears twice, and inputs whose thresholds, slew derate or operating conditions (`nom_*`, `operating_conditions`, `voltage_map`) differ. It also refuses a template of the same name with other contents, and any other library attribute that differs, because the cells of both files would be read under the first file's header. Each message names both files. A split followed by a merge of its files gives the input again, apart from the comment.
+
+`make` builds `build/lib/tt/udlex_tt.lib` with `udlex merge --corner tt lib --fresh build/char/tt/sg13g2_dfrbp_1.lib`. The fresh sample files are prerequisites of the merged library, so a failed sample session stops `make`. A fresh file that is missing fails the merge, which never falls back to the committed copy. The first file in name order sets the units of the merged library.
+
+A group path is a list of steps such as `pin(D)/timing(setup_rising,CLK)/rise_constraint`. A step names a group by its arguments, or, for groups without arguments, by `timing_type` and `related_pin` (timing), `related_pin` and `when` (internal_power) or `when` (leakage_power). A timing group without `timing_type` is `combinational`. A step without parentheses matches every group of its kind. The path must match exactly one group in both files. `replace` applies the refusals of `merge` and converts the group to the units of IN. Each table keeps the template it was written for. When IN has a template of the same name with other contents, the template is added as `NAME_2` (or the next free suffix) and the table is renamed to it.
+
+`scale` leaves capacitance, leakage, power, index values and `max_transition` alone, and also divides `min_pulse_width_high`, `min_pulse_width_low` and `min_period`. A ratio below 1 makes the library slower. The ratio must be a positive number, and a table that `scale` cannot classify stops it.
 
 ## Conventions
 

@@ -7,8 +7,8 @@ The shared design review lists eleven findings against the first plan of udlex (
 | DR-1 | a failed measure inside a search ended the session | Fixed. Every probe reads `find v(q) at=`, `min` and `max` over a window, so it always returns a number. A `when` measure outside a search keeps the value -1e30, which the parser reads as a failed measure that fails its table, naming the log line. Any other ngspice error fails the session. | `sim::records` tests (`a_failed_measure_names_its_line`, `garbled_lines_fail_with_the_line`), `sim::runner` test `tolerates_only_a_failed_when_measure`, `char::delay` test `a_missing_point_or_failed_measure_fails` |
 | DR-2 | the pass tests assumed that Q moves after the clock | Fixed for the flip-flop setup and hold, the only arcs built so far. Each table has its own captured value and reference edge, and the output must stay within 10% of VDD of the expected rail after it settles, which also catches a late flip back. Removal, latch and clock-gate arcs are not built yet and stand on the pending list (`constraints:all-pins`, the cell rows). | `decks/flop_probe.ctl`, `decks/flop_check.ctl`, test `session::a_small_grid_gives_a_complete_cell` |
 | DR-3 | the criterion comparison was decided by the parameters | The output-level criterion is built with one k for a run (`--criterion level --k`), observed at the clock's 50% time plus k reference delays. The study that compares the two criteria is not built yet (`study:metastability-window`). | `udlex sim --criterion level` |
-| DR-4 | the leakage-unit fault was caught by a refusal | Not built yet. `udlex merge` still refuses any difference of header, units included. Conversion to the first file's units comes with the edit operations (`edit:operations`), and the leakage fault with leakage (`fault:leakage-unit`). | |
-| DR-5 | a failed fresh session fell back to the committed file | Fixed. `udlex sim` and `udlex fit` delete the cell's `build/char` file before they start, and the merged library depends on the fresh sample file in the Makefile, so a failed sample session stops `make`. Verify benches run only on cells in the merged library. The tt kit-median goal stands in the locked limits. | `Makefile` rules for `build/char/tt/%.lib`, test `kit_name::udlex_refuses_the_kit_nokit` |
+| DR-4 | the leakage-unit fault was caught by a refusal | Fixed in `udlex merge`, which converts every value to the first file's units and refuses only differing thresholds, slew derate, operating conditions, templates and other library attributes, and duplicate cells. A file that says 1nW over pW values now merges, with its leakage 1000 times too large. The planted fault itself comes with leakage (`fault:leakage-unit`). | tests `edit_merge::leakage_of_half_a_nanowatt_becomes_500_picowatts`, `edit_merge::merge_converts_every_value_to_the_first_units` |
+| DR-5 | a failed fresh session fell back to the committed file | Fixed. `udlex sim` and `udlex fit` delete the cell's `build/char` file before they start. The merged library is built by `udlex merge --corner tt lib --fresh build/char/tt/CELL.lib` with each fresh sample file as a make prerequisite, so a failed sample session stops `make`, and a missing fresh file fails the merge. Verify benches run only on cells in the merged library. The tt kit-median goal stands in the locked limits. | `Makefile` rules for `build/char/tt/%.lib` and the merged library, tests `kit_name::udlex_refuses_the_kit_nokit`, `edit_merge::merge_by_corner_joins_the_folder_and_takes_fresh_files` |
 | DR-6 | misses could not be listed under the locked pending list | Fixed by the lock, which holds `arc:*` and `miss:*`. `udlex fit` refuses to write a cell whose failed table has no `arc:CELL/CORNER/TABLE` row, and leaves out every table that has one. | `udlex fit`, `udlex verify --intervals` |
 | DR-7 | the CI sample alone nearly filled the hour | Fixed as planned: 10 ps maximum step, two confirming runs at 5 ps, one reference delay for each clock slew and output edge, and brackets centred by extrapolation in slew. A point takes 12 transients without widening. | test `bisection::no_widening_takes_twelve_transients`, the transient counts that `udlex sim` prints |
 | DR-8 | verify re-bisected every table from scratch at five points | Fixed: two points a table, off the diagonal (see DR-12 of the second review in `doc/design_review.rst`), a search from the written value plus and minus twice the allowed error that stops at a tenth of it, and a ratio of 2 for a boundary outside that bracket. | `verify::math` tests, `udlex verify` in `signoff/udlex.toml` |
