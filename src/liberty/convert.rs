@@ -160,6 +160,7 @@ impl Conversion {
         let quantities: Vec<Quantity> = match name {
             "rise_capacitance_range" | "fall_capacitance_range" => vec![Quantity::Capacitance; args.len()],
             "voltage_map" => vec![Quantity::Plain, Quantity::Voltage],
+            "fanout_length" | "wire_load_from_area" => return Ok(()),
             "capacitive_load_unit" if kind == "library" => return Ok(()),
             _ if args.iter().all(|arg| arg.as_f64().is_none()) => return Ok(()),
             _ => return Err(format!("{path}: the unit of {name} is not known, so it cannot be converted")),
@@ -286,6 +287,8 @@ pub fn simple_quantity(kind: &str, name: &str) -> Option<Quantity> {
         ("leakage_power", "value") => Quantity::Leakage,
         ("operating_conditions", "voltage") => Quantity::Voltage,
         ("operating_conditions", "process" | "temperature") => Quantity::Plain,
+        ("wire_load", "resistance") => Quantity::Resistance,
+        ("wire_load", "area" | "slope") => Quantity::Plain,
         (
             _,
             "max_transition" | "min_transition" | "default_max_transition" | "min_pulse_width_high"
@@ -294,15 +297,16 @@ pub fn simple_quantity(kind: &str, name: &str) -> Option<Quantity> {
         (
             _,
             "capacitance" | "rise_capacitance" | "fall_capacitance" | "max_capacitance" | "min_capacitance"
-            | "default_max_capacitance" | "default_input_pin_cap" | "default_output_pin_cap" | "default_inout_pin_cap",
+            | "default_max_capacitance" | "default_input_pin_cap" | "default_output_pin_cap" | "default_inout_pin_cap"
+            | "default_wire_load_capacitance",
         ) => Quantity::Capacitance,
         (_, "cell_leakage_power" | "default_cell_leakage_power" | "default_leakage_power_density") => Quantity::Leakage,
         (_, "nom_voltage" | "vil" | "vih" | "vimin" | "vimax" | "vol" | "voh" | "vomin" | "vomax") => Quantity::Voltage,
-        (_, "pulling_resistance") => Quantity::Resistance,
+        (_, "pulling_resistance" | "default_wire_load_resistance") => Quantity::Resistance,
         (_, "drive_current") => Quantity::Current,
         (
             _,
-            "area" | "fanout_load" | "max_fanout" | "min_fanout" | "default_fanout_load" | "default_max_fanout"
+            "area" | "default_wire_load_area" | "fanout_load" | "max_fanout" | "min_fanout" | "default_fanout_load" | "default_max_fanout"
             | "nom_process" | "nom_temperature" | "slew_derate_from_library" | "function" | "when" | "next_state"
             | "clocked_on" | "clear" | "preset" | "enable" | "data_in" | "three_state" | "x_function" | "bit_width"
             | "bit_from" | "bit_to" | "drive_strength" | "dont_touch" | "dont_use",
@@ -347,6 +351,19 @@ mod tests {
         let bare = header("time_unit : \"1ns\";");
         let conversion = Conversion::between(&bare, &target);
         assert!(conversion.factor(Quantity::Leakage).unwrap_err().contains("leakage_power_unit"));
+    }
+
+    #[test]
+    fn wire_loads_convert_their_capacitance_and_resistance() {
+        let target = header("time_unit : \"1ns\"; pulling_resistance_unit : \"1kohm\";");
+        let source = header("time_unit : \"1ns\"; pulling_resistance_unit : \"1ohm\";");
+        let text = "library (x) { wire_load (small) { capacitance : 0.5; resistance : 2000; area : 3; slope : 4; fanout_length (1, 5); } }";
+        let library = parse_str(text, "case").unwrap();
+        let mut wire_load = library.group("wire_load", "small").unwrap().clone();
+        Conversion::between(&source, &target).group(&mut wire_load, &[]).unwrap();
+        let number = |name: &str| wire_load.get(name).unwrap().as_f64().unwrap();
+        assert_eq!((number("capacitance"), number("resistance"), number("area"), number("slope")), (0.5, 2.0, 3.0, 4.0));
+        assert_eq!(wire_load.get_complex("fanout_length").unwrap()[1].text(), "5");
     }
 
     #[test]
