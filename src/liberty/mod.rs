@@ -1,6 +1,8 @@
 // Liberty reading and writing
 
 pub mod check;
+pub mod convert;
+pub mod edit;
 pub mod merge;
 pub mod parse;
 pub mod summary;
