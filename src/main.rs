@@ -104,16 +104,16 @@ fn main() {
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Sim { cell, corner: corner_name, criterion, k, tables, kit, runs, out } => {
+            // remove the earlier Liberty first, so a failed run leaves none behind
+            let written = out.join(&corner_name).join(format!("{cell}.lib"));
+            if written.exists() {
+                std::fs::remove_file(&written)?;
+            }
+
             let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
             let kit = Kit::locate(Path::new(&pdk_root), &kit)?;
             let corner = corner(&corner_name)?;
             let cell = Cell::named(&std::env::current_dir()?, &cell)?;
-
-            // remove the earlier Liberty first, so a failed run leaves none behind
-            let written = out.join(corner.name).join(format!("{}.lib", cell.cell));
-            if written.exists() {
-                std::fs::remove_file(&written)?;
-            }
 
             let mut plan = Plan::full(cell, corner);
             plan.criterion = match criterion.as_str() {
@@ -154,12 +154,12 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
         Command::Fit { cell, corner: corner_name, runs, out, pending: pending_path } => {
-            let corner = corner(&corner_name)?;
-            let cell = Cell::named(&std::env::current_dir()?, &cell)?;
-            let written = out.join(corner.name).join(format!("{}.lib", cell.cell));
+            let written = out.join(&corner_name).join(format!("{cell}.lib"));
             if written.exists() {
                 std::fs::remove_file(&written)?;
             }
+            let corner = corner(&corner_name)?;
+            let cell = Cell::named(&std::env::current_dir()?, &cell)?;
             let kit = Kit::from_env()?;
             let folder = runs.join(corner.name).join(&cell.cell);
             let records = read_jsonl(&folder.join("measure.jsonl"))?;

@@ -7,14 +7,19 @@ use udlex::liberty::{Group, numbers, read_file};
 use udlex::sim::session::{Check, Edge, Models, Table};
 use udlex::verify::{Allowed, Point, search};
 
-fn value(pin: &Group, timing_type: &str, kind: &str, row: usize, column: usize) -> f64 {
+/// The entry of a table at grid slews given in ns.
+fn value(pin: &Group, timing_type: &str, kind: &str, data_ns: f64, clock_ns: f64) -> f64 {
     let timing = pin
         .groups_of("timing")
         .find(|timing| timing.get("timing_type").map(|value| value.text()) == Some(timing_type))
         .unwrap();
     let table = timing.groups().find(|table| table.kind == kind).unwrap();
+    let position = |name: &str, slew: f64| {
+        let index = numbers(&table.get_complex(name).unwrap()[0]).unwrap();
+        index.iter().position(|value| (value - slew).abs() < 1e-9).expect("the slew must be on the grid")
+    };
     let rows = table.get_complex("values").unwrap();
-    numbers(&rows[row]).unwrap()[column] * 1e-9
+    numbers(&rows[position("index_1", data_ns)]).unwrap()[position("index_2", clock_ns)] * 1e-9
 }
 
 /// Searches a grid point of the committed setup table of a rising D edge once more, and
@@ -27,10 +32,9 @@ fn a_second_search_agrees_with_the_table_and_catches_a_swapped_edge() {
     let library = read_file(&root.join("lib/tt/sg13g2_dfrbpq_2.lib")).unwrap();
     let pin = library.group("cell", "sg13g2_dfrbpq_2").unwrap().group("pin", "D").unwrap();
 
-    // data slew 0.25 ns, clock slew 1.8 ns
-    let (row, column, data_slew, clock_slew) = (3, 7, 0.25e-9, 1.8e-9);
-    let rise = value(pin, "setup_rising", "rise_constraint", row, column);
-    let fall = value(pin, "setup_rising", "fall_constraint", row, column);
+    let (data_slew, clock_slew) = (0.25e-9, 1.8e-9);
+    let rise = value(pin, "setup_rising", "rise_constraint", 0.25, 1.8);
+    let fall = value(pin, "setup_rising", "fall_constraint", 0.25, 1.8);
     let allowed = Allowed::from_limits(&root.join("signoff/udlex.limits.toml"), "tt").unwrap();
     println!("setup at 0.25 ns data, 1.8 ns clock: rise {:.2} ps, fall {:.2} ps", rise * 1e12, fall * 1e12);
     assert!((rise - fall).abs() > 3.0 * allowed.of(rise), "the edges must differ for the test to mean anything");

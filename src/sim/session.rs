@@ -35,7 +35,7 @@ impl Default for Grids {
     fn default() -> Grids {
         let slews = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5];
         let loads = [0.001, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
-        let constraint = [0.01, 0.055, 0.1, 0.25, 0.4, 0.75, 1.1, 1.8, 2.5];
+        let constraint = [0.01, 0.055, 0.1, 0.25, 0.4, 0.55, 0.75, 1.1, 1.8, 2.5];
         Grids {
             delay_slews: slews.iter().map(|ns| ns * 1e-9).collect(),
             delay_loads: loads.iter().map(|pf| pf * 1e-12).collect(),

@@ -11,9 +11,21 @@ The shared design review lists eleven findings against the first plan of udlex (
 | DR-5 | a failed fresh session fell back to the committed file | Fixed. `udlex sim` and `udlex fit` delete the cell's `build/char` file before they start, and the merged library depends on the fresh sample file in the Makefile, so a failed sample session stops `make`. Verify benches run only on cells in the merged library. The tt kit-median goal stands in the locked limits. | `Makefile` rules for `build/char/tt/%.lib`, test `kit_name::udlex_refuses_the_kit_nokit` |
 | DR-6 | misses could not be listed under the locked pending list | Fixed by the lock, which holds `arc:*` and `miss:*`. `udlex fit` refuses to write a cell whose failed table has no `arc:CELL/CORNER/TABLE` row, and leaves out every table that has one. | `udlex fit`, `udlex verify --intervals` |
 | DR-7 | the CI sample alone nearly filled the hour | Fixed as planned: 10 ps maximum step, two confirming runs at 5 ps, one reference delay for each clock slew and output edge, and brackets centred by extrapolation in slew. A point takes 12 transients without widening. | test `bisection::no_widening_takes_twelve_transients`, the transient counts that `udlex sim` prints |
-| DR-8 | verify re-bisected every table from scratch at five points | Fixed: two points a table, off the diagonal (see DR-12 of the second review in `doc/design_review.rst`), a search from the written value plus and minus twice the allowed error that stops at a tenth of it, and a ratio of 2 for a boundary outside that bracket. | `verify::math` tests, `udlex verify` in `signoff/udlex.toml` |
+| DR-8 | verify re-bisected every table from scratch at five points | Fixed: two points a table, off the diagonal (the first case of the second review in `doc/design_review.rst`), a search from the written value plus and minus twice the allowed error that stops at a tenth of it, and a ratio of 2 for a boundary outside that bracket. | `verify::math` tests, `udlex verify` in `signoff/udlex.toml` |
 | DR-9 | the faults re-simulated far more than assumed | `udlex sim --tables` re-simulates named constraint tables into the cached measurements. The fit-stage faults rebuild from the cached measurements with `make refit`. The pass-device fault is not built yet (`fault:pass-device-length`). | `udlex sim --tables`, `make refit` |
 | DR-10 | the full library and the ring study did not fit a session | `make lib CORNERS=...` runs one session a cell, in parallel under `make -j`, and then checks every interval middle. The ring study is not built yet (`study:ring-scaling`). | `Makefile` target `lib` |
 | DR-11 | CI had no margin | Each session prints its transient count and each table's widenings. The stage times of CI are printed by `tools/timed`. | `.ci/run` output |
 | DR-12 | the two confirming runs at half step failed points whose search had converged | Fixed. A bracket end lies anywhere within 0.39 ps of the boundary, so it flips whenever halving the step moves the boundary by more than its distance, however small. The confirming runs now lie 0.25 ps either side of the middle of the final bracket, which still demands that the boundary at 5 ps lies within the 0.5 ps tolerance. | test `bisection::a_boundary_that_moves_less_than_the_tolerance_keeps_the_point` |
-| DR-13 | the boundary moved with the maximum step by more than the tolerance | Fixed by running constraint decks at `reltol=1e-7` and `trtol=1`. With ngspice's defaults the setup boundary of `sg13g2_dfrbp_1` at the smallest slews moved by 0.9 ps when the step was halved. At `reltol=1e-6` it moved by 0.09 ps at the slowest hold point, and one point of 100 failed its confirming runs. At `reltol=1e-7` it moved by 0.02 ps. | scans of setup at (0.01 ns, 0.01 ns) and hold at (2.5 ns, 2.5 ns) |
+| DR-13 | the boundary moved with the maximum step by more than the tolerance | Fixed by running constraint decks at `reltol=1e-6` and `trtol=0.3`. With ngspice's defaults the setup boundary of `sg13g2_dfrbp_1` at the smallest slews moved by 0.9 ps when the step was halved. At `reltol=1e-6` and `trtol=1` the hold boundary at the slowest slews moved by 0.09 ps, and one point of 100 failed its confirming runs in run A. The settings chosen move it by 0.03 ps at most, at the cost of `reltol=1e-6`, where `reltol=1e-7` with `trtol=1` moved it by 0.02 ps for 30% more time. | scans S1 |
+| DR-14 | the outcome near the boundary moved with the absolute time of the edges | Fixed by holding the measured clock and data edges at one time for every probe of a point. In run B the measured clock edge moved with each offset, and one hold point of `sg13g2_dfrbp_1` failed its confirming run. A scan of that point at 0.005 ps resolution gave the same boundary at both steps, 0.07 ps above a bracket end that had passed, so the outcome was not monotonic at that scale. | run B, scan S2 |
+| DR-15 | the constraint grid of the plan was far too coarse for the allowed error | Fixed by the interval check of `make lib` and a finer grid. Two unseen points a table never visit the inner intervals, where the 5 by 5 grid missed by up to 12.5 ps. | runs A, B and C |
+
+## Runs
+
+| Run | What | Result |
+|---|---|---|
+| A | `udlex sim` of both cells at tt on the 5 by 5 grid, `reltol=1e-6` and `trtol=1`, then `udlex verify --intervals` | 1329 and 1331 transients, 830 to 890 s a cell. One hold point of `sg13g2_dfrbp_1` failed its confirming runs. 13 of 48 interval middles of `sg13g2_dfrbp_1` and 18 of 64 of `sg13g2_dfrbpq_2` missed, by up to 12.5 ps |
+| B | the same on the 9 by 9 grid (every interval halved), `trtol=0.3`, measured edges moving with the offset | 3989 and 3986 transients, 2494 and 2351 s. One hold point of `sg13g2_dfrbp_1` failed its confirming run (DR-14). 7 of 448 interval middles missed, all between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error |
+| C | `make lib CORNERS=tt` on the 10 by 10 grid, the committed files of `lib/tt/` | see the table below |
+| S1 | bisection scans to 0.005 ps of three setup and hold points of `sg13g2_dfrbpq_2` at 10 ps and 5 ps maximum step, for nine pairs of `reltol` and `trtol` | the figures of DR-13 |
+| S2 | the same scan of the failed hold point of run B | the figures of DR-14 |
