@@ -64,7 +64,7 @@ let u_reach = abs(u_lo)
 if abs(u_hi) gt u_reach
   let u_reach = abs(u_hi)
 end
-let u_reach = u_reach + 0.5e-9
+let u_reach = u_reach + 0.25e-9
 
 * stages: 0 probe lo, 1 probe hi, 2 widened lo, 3 widened hi, 4 halve, 5 rerun below,
 * 6 rerun above, 7 decide, 9 done

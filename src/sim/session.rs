@@ -439,7 +439,7 @@ pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
         .with("columns", columns)
         .with("fast", si(plan.grids.fast()))
         .with("reference_offset", si(2e-9))
-        .with("timing", timing_block(plan)?)
+        .with("timing", timing_block()?)
         .with("step", si(plan.bisection.step))
         .with("half", 0.5 * vdd)
         .with("low", 0.2 * vdd)
@@ -448,8 +448,8 @@ pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
 }
 
 /// Times of the measured clock and data edges for the offset `u_x`.
-fn timing_block(plan: &Plan) -> Result<String> {
-    fill(TIMING_CONTROL, &Fields::new().with("fast", si(plan.grids.fast())))
+fn timing_block() -> Result<String> {
+    fill(TIMING_CONTROL, &Fields::new())
 }
 
 /// Waveform and pass levels of one table.
@@ -483,7 +483,7 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
 pub fn point_block(plan: &Plan, table: &Table, bisection: &Bisection, columns: usize) -> Result<String> {
     let observe = plan.cell.state_output()?;
     let (_, _, _, _, reference) = table.waveform();
-    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)).with("timing", timing_block(plan)?))?;
+    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)).with("timing", timing_block()?))?;
     let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
     let fields = Fields::new()
         .with("name", table.name())
