@@ -1,5 +1,6 @@
-let u_tref = u_trefs_{{reference_edge}}[u_j]
-let u_qslew = u_qslews_{{reference_edge}}[u_j]
+let u_r = u_refcol[u_j]
+let u_tref = u_trefs_{{reference_edge}}[u_r]
+let u_qslew = u_qslews_{{reference_edge}}[u_r]
 if (u_tref gt 0) * (u_qslew gt 0)
 {{bisect}}
 else

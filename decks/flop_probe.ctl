@@ -2,7 +2,9 @@
 {{timing}}
   let u_tobs = u_tc + u_kobs * u_tref
   let u_tset = u_tobs + 2 * u_qslew
-  let u_tend = u_t2 + u_rd / 2
+* a hold search watches the output until the data edge has ended, a setup search only
+* until it has settled, because its data moves on towards the value already captured
+  let u_tend = (u_t2 + u_rd / 2) * u_hold + u_tset * (1 - u_hold)
   let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 0.3e-9
   alterparam sclk = $&u_sc
   alterparam sdata = $&u_sd

@@ -6,7 +6,7 @@ let u_qslews_rise = vector({{columns}}) * 0 - 1e30
 let u_qslews_fall = vector({{columns}}) * 0 - 1e30
 let u_j = 0
 while u_j lt {{columns}}
-  let u_sc = u_cslews[u_j]
+  let u_sc = u_rslews[u_j]
   let u_sd = {{fast}}
   let u_x = {{reference_offset}}
   let u_reach = u_x

@@ -19,6 +19,17 @@ pub struct Cell {
     pub outputs: BTreeMap<String, Sense>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<Constraint>,
+    pub grid: Option<Grid>,
+}
+
+/// Constraint grids in ns, the same slews on both axes of a table.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    /// The grid of every constraint table not named in `tables`.
+    pub constraint: Option<Vec<f64>>,
+    #[serde(default)]
+    pub tables: BTreeMap<String, Vec<f64>>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -90,6 +101,19 @@ impl Cell {
                 bail!("idle level of {name} must be 0 or 1");
             }
         }
+        if let Some(grid) = &self.grid {
+            for name in grid.tables.keys() {
+                if !self.table_names().contains(name) {
+                    bail!("the grid names {name}, which is not a constraint table of the cell");
+                }
+            }
+            for slews in grid.constraint.iter().chain(grid.tables.values()) {
+                let increasing = slews.windows(2).all(|pair| pair[0] < pair[1]);
+                if slews.len() < 2 || !increasing || slews.iter().any(|slew| !(*slew > 0.0)) {
+                    bail!("a constraint grid must hold two or more positive slews in increasing order");
+                }
+            }
+        }
         for constraint in &self.constraints {
             for name in [&constraint.pin, &constraint.related] {
                 if self.pin(name).is_none() {
@@ -103,6 +127,19 @@ impl Cell {
             }
         }
         Ok(())
+    }
+
+    /// Names of the constraint tables, such as setup_rising:D:rise.
+    pub fn table_names(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for constraint in &self.constraints {
+            for kind in &constraint.kinds {
+                for edge in ["rise", "fall"] {
+                    names.push(format!("{kind}:{}:{edge}", constraint.pin));
+                }
+            }
+        }
+        names
     }
 
     pub fn pin(&self, name: &str) -> Option<&Pin> {
@@ -153,6 +190,19 @@ mod tests {
         assert_eq!(cell.outputs.len(), 2);
         let cell = Cell::named(project(), "sg13g2_dfrbpq_2").unwrap();
         assert_eq!(cell.outputs.len(), 1);
+    }
+
+    #[test]
+    fn refuses_a_grid_for_an_unknown_table_or_out_of_order() {
+        let text = std::fs::read_to_string(project().join("cells/sg13g2_dfrbp_1.toml")).unwrap();
+        let cell: Cell = toml::from_str(&text).unwrap();
+        assert!(cell.check().is_ok());
+        let renamed = text.replace("\"setup_rising:D:fall\" =", "\"setup_rising:Q:fall\" =");
+        let cell: Cell = toml::from_str(&renamed).unwrap();
+        assert!(cell.check().unwrap_err().to_string().contains("setup_rising:Q:fall"));
+        let unordered = text.replace("constraint = [0.01, 0.055,", "constraint = [0.055, 0.01,");
+        let cell: Cell = toml::from_str(&unordered).unwrap();
+        assert!(cell.check().is_err());
     }
 
     #[test]

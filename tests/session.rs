@@ -6,7 +6,7 @@ use udlex::char::fit;
 use udlex::kit::{Kit, corner};
 use udlex::liberty::{numbers, write_string};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Grids, Plan, prepare};
+use udlex::sim::session::{Grids, Plan, TableGrid, prepare};
 
 #[test]
 fn a_small_grid_gives_a_complete_cell() {
@@ -17,8 +17,7 @@ fn a_small_grid_gives_a_complete_cell() {
     plan.grids = Grids {
         delay_slews: vec![0.01e-9, 0.4e-9],
         delay_loads: vec![1e-15, 0.1e-12],
-        data_slews: vec![0.01e-9],
-        clock_slews: vec![0.01e-9, 0.4e-9],
+        constraint: TableGrid { data: vec![0.01e-9], clock: vec![0.01e-9, 0.4e-9] },
         ..Grids::default()
     };
 

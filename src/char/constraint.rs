@@ -1,6 +1,6 @@
 // Setup and hold tables
 
-use super::header::{CONSTRAINT_TEMPLATE, ns, table};
+use super::header::{constraint_template, ns, table};
 use crate::liberty::Group;
 use crate::sim::records::Record;
 use crate::sim::session::{Edge, Grids, Table};
@@ -10,8 +10,9 @@ use anyhow::{Result, bail};
 /// been found by its search.
 pub fn fit(spec: &Table, grids: &Grids, records: &[Record]) -> Result<Group> {
     let name = spec.name();
-    let rows = grids.data_slews.len();
-    let columns = grids.clock_slews.len();
+    let grid = grids.table(&name);
+    let rows = grid.data.len();
+    let columns = grid.clock.len();
     let mut values = vec![vec![f64::NAN; columns]; rows];
     for record in records.iter().filter(|record| record.kind == "constraint") {
         if record.text("table")? != name {
@@ -39,13 +40,13 @@ pub fn fit(spec: &Table, grids: &Grids, records: &[Record]) -> Result<Group> {
         }
     }
 
-    let data: Vec<f64> = grids.data_slews.iter().map(|value| ns(*value)).collect();
-    let clock: Vec<f64> = grids.clock_slews.iter().map(|value| ns(*value)).collect();
+    let data: Vec<f64> = grid.data.iter().map(|value| ns(*value)).collect();
+    let clock: Vec<f64> = grid.clock.iter().map(|value| ns(*value)).collect();
     let kind = match spec.edge {
         Edge::Rise => "rise_constraint",
         Edge::Fall => "fall_constraint",
     };
-    Ok(table(kind, CONSTRAINT_TEMPLATE, &data, &clock, &values))
+    Ok(table(kind, &constraint_template(grid), &data, &clock, &values))
 }
 
 pub fn status_text(status: i64) -> &'static str {
@@ -63,10 +64,10 @@ pub fn status_text(status: i64) -> &'static str {
 mod tests {
     use super::*;
     use crate::sim::records::parse_line;
-    use crate::sim::session::Check;
+    use crate::sim::session::{Check, TableGrid};
 
     fn grids() -> Grids {
-        Grids { data_slews: vec![1e-11, 1e-10], clock_slews: vec![1e-11, 1e-10], ..Grids::default() }
+        Grids { constraint: TableGrid { data: vec![1e-11, 1e-10], clock: vec![1e-11, 1e-10] }, ..Grids::default() }
     }
 
     fn spec() -> Table {

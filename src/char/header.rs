@@ -2,10 +2,14 @@
 
 use crate::kit::Corner;
 use crate::liberty::{Group, Value};
-use crate::sim::session::Grids;
+use crate::sim::session::{Grids, TableGrid};
+use anyhow::{Result, bail};
 
 pub const DELAY_TEMPLATE: &str = "delay_template";
-pub const CONSTRAINT_TEMPLATE: &str = "constraint_template";
+/// The template of a constraint grid, named by its size.
+pub fn constraint_template(grid: &TableGrid) -> String {
+    format!("constraint_{}x{}", grid.data.len(), grid.clock.len())
+}
 
 /// Seconds to the written time unit (1 ns).
 pub fn ns(seconds: f64) -> f64 {
@@ -21,8 +25,9 @@ pub fn index(values: &[f64]) -> Value {
     Value::quoted(values.iter().map(|value| Value::number(*value).to_string()).collect::<Vec<_>>().join(", "))
 }
 
-/// The header of a one-corner library, with the kit's units and thresholds.
-pub fn library(corner: &Corner, grids: &Grids, generator: &str) -> Group {
+/// The header of a one-corner library, with the kit's units and thresholds and a template
+/// for each constraint grid of `tables`.
+pub fn library(corner: &Corner, grids: &Grids, tables: &[String], generator: &str) -> Result<Group> {
     let name = format!("udlex_{}", corner.name);
     let mut library = Group::new("library", vec![Value::bare(&name)]);
     library
@@ -67,16 +72,28 @@ pub fn library(corner: &Corner, grids: &Grids, generator: &str) -> Group {
         .complex("index_2", vec![index(&loads)]);
     library.push(delay);
 
-    let data: Vec<f64> = grids.data_slews.iter().map(|value| ns(*value)).collect();
-    let clock: Vec<f64> = grids.clock_slews.iter().map(|value| ns(*value)).collect();
-    let mut constraint = Group::new("lu_table_template", vec![Value::bare(CONSTRAINT_TEMPLATE)]);
-    constraint
-        .simple("variable_1", Value::bare("constrained_pin_transition"))
-        .simple("variable_2", Value::bare("related_pin_transition"))
-        .complex("index_1", vec![index(&data)])
-        .complex("index_2", vec![index(&clock)]);
-    library.push(constraint);
-    library
+    let mut written: Vec<(String, &TableGrid)> = Vec::new();
+    for name in tables {
+        let grid = grids.table(name);
+        let template = constraint_template(grid);
+        match written.iter().find(|(known, _)| *known == template) {
+            Some((_, other)) if *other != grid => bail!("two constraint grids of one size would share the template {template}"),
+            Some(_) => continue,
+            None => written.push((template, grid)),
+        }
+    }
+    for (template, grid) in written {
+        let data: Vec<f64> = grid.data.iter().map(|value| ns(*value)).collect();
+        let clock: Vec<f64> = grid.clock.iter().map(|value| ns(*value)).collect();
+        let mut constraint = Group::new("lu_table_template", vec![Value::bare(template)]);
+        constraint
+            .simple("variable_1", Value::bare("constrained_pin_transition"))
+            .simple("variable_2", Value::bare("related_pin_transition"))
+            .complex("index_1", vec![index(&data)])
+            .complex("index_2", vec![index(&clock)]);
+        library.push(constraint);
+    }
+    Ok(library)
 }
 
 /// A `values` table as written under a template.

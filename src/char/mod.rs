@@ -36,7 +36,9 @@ pub fn fit(
     listed: &[String],
     generator: &str,
 ) -> Result<Fit> {
-    let mut library = header::library(corner, grids, generator);
+    let tables = constraint_tables(cell);
+    let names: Vec<String> = tables.iter().map(|table| table.name()).collect();
+    let mut library = header::library(corner, grids, &names, generator)?;
     let mut left_out = Vec::new();
     let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
 
@@ -60,7 +62,6 @@ pub fn fit(
     }
 
     let capacitances = capacitance::fit(cell, records)?;
-    let tables = constraint_tables(cell);
     for pin in &cell.pins {
         let mut pin_group = Group::new("pin", vec![Value::bare(&pin.name)]);
         pin_group.simple("direction", Value::bare(&pin.direction));

@@ -4,6 +4,7 @@ use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
 use crate::kit::{Corner, Kit, extract_subckt};
 use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const DELAY_DECK: &str = include_str!("../../decks/flop_delay.sp");
@@ -20,13 +21,29 @@ const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
 const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
 const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
 
+/// Data slews (`index_1`) and clock slews (`index_2`) of a constraint table, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableGrid {
+    pub data: Vec<f64>,
+    pub clock: Vec<f64>,
+}
+
+impl TableGrid {
+    /// The same slews, given in ns, on both axes.
+    pub fn square(ns: &[f64]) -> TableGrid {
+        let slews: Vec<f64> = ns.iter().map(|value| value * 1e-9).collect();
+        TableGrid { data: slews.clone(), clock: slews }
+    }
+}
+
 /// Index grids in seconds and farads.
 #[derive(Clone, Debug)]
 pub struct Grids {
     pub delay_slews: Vec<f64>,
     pub delay_loads: Vec<f64>,
-    pub data_slews: Vec<f64>,
-    pub clock_slews: Vec<f64>,
+    /// The grid of every constraint table not named in `tables`.
+    pub constraint: TableGrid,
+    pub tables: BTreeMap<String, TableGrid>,
     pub constraint_load: f64,
     pub capacitance_ramp: f64,
 }
@@ -35,12 +52,11 @@ impl Default for Grids {
     fn default() -> Grids {
         let slews = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5];
         let loads = [0.001, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
-        let constraint = [0.01, 0.055, 0.1, 0.25, 0.4, 0.55, 0.75, 1.1, 1.8, 2.5];
         Grids {
             delay_slews: slews.iter().map(|ns| ns * 1e-9).collect(),
             delay_loads: loads.iter().map(|pf| pf * 1e-12).collect(),
-            data_slews: constraint.iter().map(|ns| ns * 1e-9).collect(),
-            clock_slews: constraint.iter().map(|ns| ns * 1e-9).collect(),
+            constraint: TableGrid::square(&[0.01, 0.055, 0.1, 0.25, 0.4, 0.75, 1.1, 1.8, 2.5]),
+            tables: BTreeMap::new(),
             constraint_load: 1e-15,
             capacitance_ramp: 0.1e-9,
         }
@@ -48,9 +64,41 @@ impl Default for Grids {
 }
 
 impl Grids {
+    /// The grids that a cell description gives, over the defaults.
+    pub fn for_cell(cell: &Cell) -> Grids {
+        let mut grids = Grids::default();
+        if let Some(grid) = &cell.grid {
+            if let Some(slews) = &grid.constraint {
+                grids.constraint = TableGrid::square(slews);
+            }
+            for (name, slews) in &grid.tables {
+                grids.tables.insert(name.clone(), TableGrid::square(slews));
+            }
+        }
+        grids
+    }
+
+    pub fn table(&self, name: &str) -> &TableGrid {
+        self.tables.get(name).unwrap_or(&self.constraint)
+    }
+
+    /// Every clock slew of the given tables, in increasing order.
+    pub fn clock_slews<'a>(&self, names: impl Iterator<Item = &'a str>) -> Vec<f64> {
+        let mut slews: Vec<f64> = Vec::new();
+        for name in names {
+            for slew in &self.table(name).clock {
+                if !slews.iter().any(|known| (known - slew).abs() < 1e-18) {
+                    slews.push(*slew);
+                }
+            }
+        }
+        slews.sort_by(f64::total_cmp);
+        slews
+    }
+
     /// The fast edge that sets up state, the smallest slew of the grid.
     pub fn fast(&self) -> f64 {
-        self.delay_slews[0].min(self.data_slews[0])
+        self.delay_slews[0].min(self.constraint.data[0])
     }
 }
 
@@ -181,9 +229,9 @@ impl Plan {
     pub fn full(cell: Cell, corner: Corner) -> Plan {
         let tables = constraint_tables(&cell);
         Plan {
+            grids: Grids::for_cell(&cell),
             cell,
             corner,
-            grids: Grids::default(),
             bisection: Bisection::default(),
             criterion: Criterion::Pushout,
             delays: true,
@@ -407,16 +455,25 @@ pub fn control_script(plan: &Plan) -> Result<String> {
     if !plan.tables.is_empty() {
         let grids = &plan.grids;
         script.push_str("source constraint.sp\n");
-        script.push_str(&compose("u_dslews", &grids.data_slews));
-        script.push_str(&compose("u_cslews", &grids.clock_slews));
-        script.push_str(&reference_block(plan, grids.clock_slews.len())?);
+        let references = grids.clock_slews(plan.tables.iter().map(|table| table.name()).collect::<Vec<_>>().iter().map(String::as_str));
+        script.push_str(&compose("u_rslews", &references));
+        script.push_str(&reference_block(plan, references.len())?);
         for table in &plan.tables {
-            let point = point_block(plan, table, &plan.bisection, grids.clock_slews.len())?;
+            let grid = grids.table(&table.name());
+            let columns: Vec<f64> = grid
+                .clock
+                .iter()
+                .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap() as f64)
+                .collect();
+            script.push_str(&compose("u_dslews", &grid.data));
+            script.push_str(&compose("u_cslews", &grid.clock));
+            script.push_str(&compose("u_refcol", &columns));
+            let point = point_block(plan, table, &plan.bisection, grid.clock.len())?;
             let fields = Fields::new()
                 .with("check", check_block(plan, table)?)
-                .with("points", grids.data_slews.len() * grids.clock_slews.len())
-                .with("rows", grids.data_slews.len())
-                .with("columns", grids.clock_slews.len())
+                .with("points", grid.data.len() * grid.clock.len())
+                .with("rows", grid.data.len())
+                .with("columns", grid.clock.len())
                 .with("point", indent(&point, "    "));
             script.push_str(&fill(TABLE_CONTROL, &fields)?);
         }

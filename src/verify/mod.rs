@@ -178,7 +178,10 @@ pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Resul
 
     let mut script = format!("* udlex verify {} at {}\n", plan.cell.cell, plan.corner.name);
     script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\nsource constraint.sp\n");
+    let columns: Vec<f64> = (0..clock_slews.len()).map(|column| column as f64).collect();
+    script.push_str(&compose("u_rslews", &clock_slews));
     script.push_str(&compose("u_cslews", &clock_slews));
+    script.push_str(&compose("u_refcol", &columns));
     script.push_str(&compose("u_dslews", &[points[0].data_slew]));
     script.push_str(&reference_block(plan, clock_slews.len())?);
     script.push_str(&format!("let u_found = vector({}) * 0\nlet u_okv = vector({}) * 0\n", points.len(), points.len()));
