@@ -42,8 +42,9 @@ check never visits.
 searches the middle of every interval pair of every constraint table, like and unlike
 slews alike. A table that misses anywhere must stand on the pending list as an ``arc:``
 row with its measured error and is left out of the written library. CI keeps the
-two-point check. The grid is the plan's 5 by 5 grid with every interval halved and one
-more point at 0.55 ns in each axis, which the check showed to be needed.
+two-point check. The grid is the plan's 5 by 5 grid with every interval halved, and the
+tables of a falling D edge take one more point at 0.55 ns in each axis, which the check
+showed to be needed. Each table's grid is set in its cell description.
 
 Planted faults without cached measurements
 ------------------------------------------

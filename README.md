@@ -36,7 +36,7 @@ The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each 
 | Slew thresholds | 20% and 80%, `slew_derate_from_library` 1.0 |
 | Input waveform | a straight ramp from rail to rail lasting slew / 0.6 |
 | Delay grid | input slew 0.01 to 2.5 ns and load 0.001 to 0.3 pF, 8 by 8 |
-| Constraint grid | data slew (`index_1`) and clock slew (`index_2`), each 0.01, 0.055, 0.1, 0.25, 0.4, 0.55, 0.75, 1.1, 1.8 and 2.5 ns |
+| Constraint grid | data slew (`index_1`) and clock slew (`index_2`), each 0.01, 0.055, 0.1, 0.25, 0.4, 0.75, 1.1, 1.8 and 2.5 ns, with 0.55 ns added for the tables of a falling D edge; set for each table in `cells/CELL.toml` |
 | Constraint load | 1 fF on every output |
 | Setup | clock 50% time minus data 50% time at the limit |
 | Hold | data 50% time minus clock 50% time at the limit |
@@ -54,6 +54,6 @@ Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default 
 
 `make check` runs `cargo test`, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
 
-`make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so a point at 0.55 ns was added. `docs/design-review.md` names the runs.
+`make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `docs/design-review.md` names the runs.
 
 Anything not met yet stands on `signoff/pending`, which CI prints, and `udlex pending` refuses an accuracy check on it. A constraint table whose search fails is left out of the written library, and `udlex fit` refuses to write the cell unless the table stands on the pending list as `arc:CELL/CORNER/TABLE` with its reason.
