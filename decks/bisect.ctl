@@ -67,8 +67,9 @@ end
 let u_reach = u_reach + 0.25e-9
 
 * stages: 0 probe lo, 1 probe hi, 2 widened lo, 3 widened hi, 4 halve, 5 rerun below,
-* 6 rerun above, 7 decide, 9 done
-* status: 1 found, 2 one-sided after the last widening, 3 rerun changed, 4 ends inverted
+* 6 rerun above, 7 decide, 8 stop at a missing stored value, 9 done
+* status: 1 found, 2 one-sided after the last widening, 3 rerun changed, 4 ends inverted,
+* 6 the stored value was not there before the measured edge
 let u_stage = 0
 let u_status = 0
 let u_widen = 0
@@ -104,7 +105,14 @@ while u_stage lt 9
   setplot const
   let u_ntran = u_ntran + 1
   echo udlex probe table={{name}} i=$&u_i j=$&u_j stage=$&u_stage offset=$&u_x pass=$&u_pass
+  if u_stateok eq 0
+    let u_status = 6
+    let u_stage = 8
+  end
 
+  if u_stage eq 8
+    let u_stage = 9
+  else
   if u_stage eq 0
     let u_plo = u_pass
     let u_stage = 1
@@ -148,6 +156,7 @@ while u_stage lt 9
         end
       end
     end
+  end
   end
 
 * widen towards the side that both ends point to, keeping the nearer end

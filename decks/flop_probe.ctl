@@ -12,13 +12,17 @@
   alterparam t2 = $&u_t2
   reset
   tran 1p $&u_tstop 0 $&u_tmax
+  meas tran u_vstart find v({{observe}}) at=1e-12
   meas tran u_vobs find v({{observe}}) at=$&u_tobs
   meas tran u_vmin min v({{observe}}) from=$&u_tset to=$&u_tstop
   meas tran u_vmax max v({{observe}}) from=$&u_tset to=$&u_tstop
   let u_okobs = u_qexp * (u_vobs ge u_obs_high) + (1 - u_qexp) * (u_vobs le u_obs_low)
   let u_okset = u_qexp * (u_vmin ge u_set_high) + (1 - u_qexp) * (u_vmax le u_set_low)
   let u_result = u_okobs * u_okset
+  let u_held = abs(u_vstart - u_start_level) lt u_start_band
   set u_passtext = $&u_result
+  set u_heldtext = $&u_held
   setplot const
   destroy all
   let u_pass = $u_passtext
+  let u_stateok = $u_heldtext

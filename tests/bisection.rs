@@ -1,25 +1,28 @@
 // Bisection controller in ngspice
 
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use udlex::sim::records::{Record, parse_log};
 use udlex::sim::session::{Bisection, bisect_block};
 
 /// A probe with no circuit: the capture passes when the offset reaches the threshold,
 /// which moves by `shift` when the maximum step is below 7 ps.
 const STUB_PROBE: &str = "  let u_limit = u_threshold + u_shift * (u_tmax lt 7e-12)
-  let u_pass = (u_x ge u_limit) * (1 - u_reversed) + (u_x lt u_limit) * u_reversed";
+  let u_pass = (u_x ge u_limit) * (1 - u_reversed) + (u_x lt u_limit) * u_reversed
+  let u_stateok = 1 - u_lost * (u_x gt u_threshold)";
 
 struct Point {
     threshold_ps: f64,
     shift_ps: f64,
     reversed: bool,
+    lost: bool,
     j: usize,
     found_ps: Vec<f64>,
 }
 
 impl Point {
     fn at(threshold_ps: f64) -> Point {
-        Point { threshold_ps, shift_ps: 0.0, reversed: false, j: 0, found_ps: Vec::new() }
+        Point { threshold_ps, shift_ps: 0.0, reversed: false, lost: false, j: 0, found_ps: Vec::new() }
     }
 }
 
@@ -33,17 +36,18 @@ fn run(point: &Point, bisection: &Bisection) -> (Record, Vec<Record>) {
         script.push_str(&format!("let u_found[{index}] = {value}e-12\nlet u_okv[{index}] = 1\n"));
     }
     script.push_str(&format!(
-        "let u_i = 0\nlet u_j = {}\nlet u_k = {}\nlet u_threshold = {}e-12\nlet u_shift = {}e-12\nlet u_reversed = {}\n",
+        "let u_i = 0\nlet u_j = {}\nlet u_k = {}\nlet u_threshold = {}e-12\nlet u_shift = {}e-12\nlet u_reversed = {}\nlet u_lost = {}\n",
         point.j,
         point.j,
         point.threshold_ps,
         point.shift_ps,
-        point.reversed as u8
+        point.reversed as u8,
+        point.lost as u8
     ));
     script.push_str(&block);
     script.push_str("\nquit\n.endc\n.end\n");
 
-    let folder = std::env::temp_dir().join(format!("udlex-bisection-{}-{}", std::process::id(), rand_name(point)));
+    let folder = std::env::temp_dir().join(format!("udlex-bisection-{}-{}", std::process::id(), run_name(point)));
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("session.sp"), &script).unwrap();
     let output = Command::new("ngspice")
@@ -69,8 +73,10 @@ fn run(point: &Point, bisection: &Bisection) -> (Record, Vec<Record>) {
     (result, probes)
 }
 
-fn rand_name(point: &Point) -> String {
-    format!("{}-{}-{}", point.threshold_ps, point.shift_ps, point.j).replace('.', "p").replace('-', "m")
+/// A folder name of its own for each run, since the tests run in parallel.
+fn run_name(_point: &Point) -> String {
+    static RUNS: AtomicUsize = AtomicUsize::new(0);
+    RUNS.fetch_add(1, Ordering::SeqCst).to_string()
 }
 
 #[test]
@@ -150,6 +156,15 @@ fn a_boundary_that_moves_less_than_the_tolerance_keeps_the_point() {
         let high = probes[probes.len() - 1].number("offset").unwrap();
         assert!(((high - low) * 1e12 - 0.5).abs() < 1e-6, "reruns span {} ps", (high - low) * 1e12);
     }
+}
+
+#[test]
+fn a_lost_stored_value_stops_the_point() {
+    let mut point = Point::at(37.3);
+    point.lost = true;
+    let (result, probes) = run(&point, &Bisection::default());
+    assert_eq!(result.number("status").unwrap(), 6.0);
+    assert_eq!(probes.len(), 2, "the search stops at the first probe that lost it");
 }
 
 #[test]

@@ -56,6 +56,7 @@ pub fn status_text(status: i64) -> &'static str {
         3 => "a bracket end changed its outcome at half the maximum step",
         4 => "the smaller offset passed and the larger one failed",
         5 => "the reference delay was not measured",
+        6 => "the stored value was not there before the measured edge",
         _ => "unknown status",
     }
 }

@@ -530,6 +530,8 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
         .with("obs_low", obs_low)
         .with("set_high", 0.9 * vdd)
         .with("set_low", 0.1 * vdd)
+        .with("start_level", a0 as f64 * vdd)
+        .with("start_band", 0.1 * vdd)
         .with("a0", a0)
         .with("a1", a1)
         .with("a2", a2);
