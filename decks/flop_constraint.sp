@@ -14,7 +14,7 @@ vvss vss 0 0
 * until its one edge at t2, so the measured clock edge at tc is the first
 v{{clock}} {{clock}} 0 pwl(0 0 {tc-rc/2} 0 {tc+rc/2} {vdd})
 v{{data}} {{data}} 0 pwl(0 {a1*vdd} {t2-rd/2} {a1*vdd} {t2+rd/2} {a2*vdd})
-.nodeset v({{observe}})={a0*vdd}
+.nodeset v(xdut.{{state_node}})={a0*vdd} v({{observe}})={a0*vdd}
 
 {{dut}}
 {{loads}}

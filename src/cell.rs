@@ -17,6 +17,8 @@ pub struct Cell {
     #[serde(default)]
     pub idle: BTreeMap<String, u8>,
     pub outputs: BTreeMap<String, Sense>,
+    /// The internal node of the kit's netlist that holds the stored value
+    pub state_node: Option<String>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<Constraint>,
     pub grid: Option<Grid>,

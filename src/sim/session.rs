@@ -367,7 +367,9 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
                 idle.push(format!("v{name} {name} 0 {{{level}*vdd}}"));
             }
             let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 {{cload}}")).collect();
+            let state_node = cell.state_node.clone().with_context(|| format!("cells/{}.toml names no state_node", cell.cell))?;
             fields
+                .set("state_node", state_node.to_ascii_lowercase())
                 .set("observe", node(cell.state_output()?))
                 .set("idle", idle.join("\n"))
                 .set("clock", node(&clock))
