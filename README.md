@@ -46,6 +46,8 @@ The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each 
 
 Each table point is found by bisection on the data offset inside the ngspice session. The first point of a table starts with a bracket from 0 to 100 ps. Later points centre a 100 ps bracket on a value extrapolated in slew from the two nearest points already found. When both ends give the same outcome, the bracket moves by 100 ps towards the boundary, at most 8 times, and each move is counted. The bracket is then halved until it is narrower than 0.5 ps. Two more runs at half the maximum step (5 ps) must confirm the result: one 0.25 ps below the middle of the final bracket must fail and one 0.25 ps above it must pass. The written value is the passing end of the final bracket. A point takes 12 transients when no widening is needed.
 
+Each run starts from an operating point in which the flip-flop already holds the value before the measured edge: the storage node named `state_node` in `cells/CELL.toml` and the state output are given that value with `.nodeset`, the clock is low, and the data holds its first level until its one edge. The run fails the point if the output is not within 10% of VDD of that value at the start. The measured clock edge then comes 0.2 ns or more after the start.
+
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must then stay within 10% of VDD of its rail. The reference delay is measured for every clock slew with the data 2 ns before the edge. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
 Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `docs/design-review.md` gives the measurements behind these settings.
