@@ -18,8 +18,8 @@ The shared design review lists eleven findings against the first plan of udlex (
 | DR-12 | the two confirming runs at half step failed points whose search had converged | Fixed. A bracket end lies anywhere within 0.39 ps of the boundary, so it flips whenever halving the step moves the boundary by more than its distance, however small. The confirming runs now lie 0.25 ps either side of the middle of the final bracket, which still demands that the boundary at 5 ps lies within the 0.5 ps tolerance. | test `bisection::a_boundary_that_moves_less_than_the_tolerance_keeps_the_point` |
 | DR-13 | the boundary moved with the maximum step by more than the tolerance | Fixed by running constraint decks at `reltol=1e-6` and `trtol=0.3`. With ngspice's defaults the setup boundary of `sg13g2_dfrbp_1` at the smallest slews moved by 0.9 ps when the step was halved. At `reltol=1e-6` and `trtol=1` the hold boundary at the slowest slews moved by 0.09 ps, and one point of 100 failed its confirming runs in run A. The settings chosen move it by 0.03 ps at most, at the cost of `reltol=1e-6`, where `reltol=1e-7` with `trtol=1` moved it by 0.02 ps for 30% more time. | scans S1 |
 | DR-14 | the outcome near the boundary moved with the absolute time of the edges | Fixed by holding the measured clock and data edges at one time for every probe of a point. In run B the measured clock edge moved with each offset, and one hold point of `sg13g2_dfrbp_1` failed its confirming run. A scan of that point at 0.005 ps resolution gave the same boundary at both steps, 0.07 ps above a bracket end that had passed, so the outcome was not monotonic at that scale. | run B, scan S2 |
-| DR-16 | the CI sample did not fit the hour | With the grids of DR-15 and a clock pulse that stored the old value before each measured edge, a session of `sg13g2_dfrbp_1` took about 50 minutes. The pulse and its internal switching took a third of the time steps of a run. Each run now starts from an operating point that holds the old value (a `.nodeset` on the cell's storage node and output), checked at the start of the run, and ends 0.3 ns after the output settles, or after the data edge for a hold search. | run C, test `bisection::a_lost_stored_value_stops_the_point` |
 | DR-15 | the constraint grid of the plan was far too coarse for the allowed error | Fixed by the interval check of `make lib` and a finer grid. Two unseen points a table never visit the inner intervals, where the 5 by 5 grid missed by up to 12.5 ps. | runs A, B and C |
+| DR-16 | the CI sample did not fit the hour | With the grids of DR-15 and a clock pulse that stored the old value before each measured edge, a session of `sg13g2_dfrbp_1` took about 50 minutes. The pulse and its internal switching took a third of the time steps of a run. Each run now starts from an operating point that holds the old value (a `.nodeset` on the cell's storage node and output), checked at the start of the run, and ends 0.3 ns after the output settles, or after the data edge for a hold search. | run C, test `bisection::a_lost_stored_value_stops_the_point` |
 
 ## Runs
 
