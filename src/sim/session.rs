@@ -367,7 +367,9 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
                 idle.push(format!("v{name} {name} 0 {{{level}*vdd}}"));
             }
             let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 {{cload}}")).collect();
+            let state_node = cell.state_node.clone().with_context(|| format!("cells/{}.toml names no state_node", cell.cell))?;
             fields
+                .set("state_node", state_node.to_ascii_lowercase())
                 .set("observe", node(cell.state_output()?))
                 .set("idle", idle.join("\n"))
                 .set("clock", node(&clock))
@@ -530,6 +532,8 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
         .with("obs_low", obs_low)
         .with("set_high", 0.9 * vdd)
         .with("set_low", 0.1 * vdd)
+        .with("start_level", a0 as f64 * vdd)
+        .with("start_band", 0.1 * vdd)
         .with("a0", a0)
         .with("a1", a1)
         .with("a2", a2);
