@@ -166,7 +166,7 @@ fn run(cli: Cli) -> Result<()> {
             let generator = format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
             let rows = pending::read(&pending_path)?;
             let listed = listed_tables(&rows, &cell.cell, corner.name);
-            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &listed, &generator)?;
+            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::for_cell(&cell), &records, &listed, &generator)?;
 
             // a table that failed in its runs must stand on the pending list
             let mut problems = Vec::new();
@@ -258,7 +258,14 @@ fn verify_intervals(cell_name: &str, corner: udlex::kit::Corner, runs: &Path, pe
     let allowed = Allowed::from_limits(limits, corner.name)?;
     let folder = runs.join(corner.name).join(&cell.cell);
     let records = read_jsonl(&folder.join("measure.jsonl"))?;
-    let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::default(), &records, &[], "udlex verify --intervals")?;
+    let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::for_cell(&cell), &records, &[], "udlex verify --intervals")?;
+    let rows = pending::read(pending_path)?;
+    let listed = listed_tables(&rows, &cell.cell, corner.name);
+    for left in &result.left_out {
+        if !rows.iter().any(|row| row.key == left.key) {
+            bail!("{} is left out but has no row in {}: {}", left.key, pending_path.display(), left.reason);
+        }
+    }
     let points = verify_points(&result.library, &cell, Coverage::Intervals)?;
     println!("udlex verify: {} at {}, {} interval middles of {}", cell.cell, corner.name, points.len(), folder.display());
 
@@ -278,8 +285,6 @@ fn verify_intervals(cell_name: &str, corner: udlex::kit::Corner, runs: &Path, pe
             None => tables.push((table, *ratio, name.clone())),
         }
     }
-    let rows = pending::read(pending_path)?;
-    let listed = listed_tables(&rows, &cell.cell, corner.name);
     let mut problems = Vec::new();
     for (table, ratio, name) in &tables {
         let key = format!("arc:{}/{}/{table}", cell.cell, corner.name);
