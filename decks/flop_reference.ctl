@@ -1,9 +1,9 @@
 * reference clock-to-{{observe}} delay, data {{reference_offset}} s before the edge
 setplot const
-let u_trefs_rise = vector({{columns}}) * 0 - 1e30
-let u_trefs_fall = vector({{columns}}) * 0 - 1e30
-let u_qslews_rise = vector({{columns}}) * 0 - 1e30
-let u_qslews_fall = vector({{columns}}) * 0 - 1e30
+let u_trefs_rise = vector({{length}}) * 0 - 1e30
+let u_trefs_fall = vector({{length}}) * 0 - 1e30
+let u_qslews_rise = vector({{length}}) * 0 - 1e30
+let u_qslews_fall = vector({{length}}) * 0 - 1e30
 let u_j = 0
 while u_j lt {{columns}}
   let u_sc = u_rslews[u_j]

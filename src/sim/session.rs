@@ -473,7 +473,7 @@ pub fn control_script(plan: &Plan) -> Result<String> {
             let point = point_block(plan, table, &plan.bisection, grid.clock.len())?;
             let fields = Fields::new()
                 .with("check", check_block(plan, table)?)
-                .with("points", grid.data.len() * grid.clock.len())
+                .with("points", (grid.data.len() * grid.clock.len()).max(2))
                 .with("rows", grid.data.len())
                 .with("columns", grid.clock.len())
                 .with("point", indent(&point, "    "));
@@ -496,6 +496,7 @@ pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
         .with("observe_pin", observe)
         .with("clock_pin", &cell.clock)
         .with("columns", columns)
+        .with("length", columns.max(2))
         .with("fast", si(plan.grids.fast()))
         .with("reference_offset", si(2e-9))
         .with("timing", timing_block()?)
@@ -569,7 +570,7 @@ pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &s
 }
 
 /// A const vector of the given values. nutmeg cannot index a vector of one element, so a
-/// single value is given twice.
+/// single value is given twice, and every vector the scripts index holds two or more.
 pub fn compose(name: &str, values: &[f64]) -> String {
     if values.len() == 1 {
         format!("compose {name} values {} {}\n", si(values[0]), si(values[0]))

@@ -184,7 +184,8 @@ pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Resul
     script.push_str(&compose("u_refcol", &columns));
     script.push_str(&compose("u_dslews", &[points[0].data_slew]));
     script.push_str(&reference_block(plan, clock_slews.len())?);
-    script.push_str(&format!("let u_found = vector({}) * 0\nlet u_okv = vector({}) * 0\n", points.len(), points.len()));
+    let length = points.len().max(2);
+    script.push_str(&format!("let u_found = vector({length}) * 0\nlet u_okv = vector({length}) * 0\n"));
 
     for (index, point) in points.iter().enumerate() {
         let column = clock_slews.iter().position(|slew| (slew - point.clock_slew).abs() < 1e-18).unwrap();
