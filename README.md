@@ -9,6 +9,7 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make` | builds the tool and characterises the fixed sample into `build/lib/tt/udlex_tt.lib` |
 | `make check` | runs the tests, maps and times the shift register, and runs `signoff run signoff/udlex.toml` |
 | `make lib CORNERS=tt` | characterises every cell at the given corners, checks the middle of every constraint-table interval, and copies the per-cell files into `lib/CORNER/` |
+| `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
 
 `.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list.
 
@@ -26,6 +27,10 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`.
 
 The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. The cells of the fixed sample (`sg13g2_dfrbp_1` at tt) are characterised afresh by every `make`, and signoff compares them with their committed copies.
+
+## What the library holds
+
+The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. The RESET_B arcs, recovery and removal, pulse widths, leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
 
 ## Conventions
 
@@ -57,5 +62,7 @@ Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default 
 `make check` runs `cargo test`, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
 
 `make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `docs/design-review.md` names the runs.
+
+Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that the fit stage rebuilds with `make refit` from the sample's cached measurements: setup and hold exchanged, the data edges of the setup tables exchanged, and the setup table of a rising D edge written transposed. Each must fail the verify row of `sg13g2_dfrbp_1`. Because they refit the sample cell, they must move to the new sample cell whenever the sample changes. `cargo test` checks that every patch still applies.
 
 Anything not met yet stands on `signoff/pending`, which CI prints, and `udlex pending` refuses an accuracy check on it. A constraint table whose search fails is left out of the written library, and `udlex fit` refuses to write the cell unless the table stands on the pending list as `arc:CELL/CORNER/TABLE` with its reason.
