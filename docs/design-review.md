@@ -28,5 +28,6 @@ The shared design review lists eleven findings against the first plan of udlex (
 | A | `udlex sim` of both cells at tt on the 5 by 5 grid, `reltol=1e-6` and `trtol=1`, then `udlex verify --intervals` | 1329 and 1331 transients, 830 to 890 s a cell. One hold point of `sg13g2_dfrbp_1` failed its confirming runs. 13 of 48 interval middles of `sg13g2_dfrbp_1` and 18 of 64 of `sg13g2_dfrbpq_2` missed, by up to 12.5 ps |
 | B | the same on the 9 by 9 grid (every interval halved), `trtol=0.3`, measured edges moving with the offset | 3989 and 3986 transients, 2494 and 2351 s. One hold point of `sg13g2_dfrbp_1` failed its confirming run (DR-14). 7 of 448 interval middles missed, all between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error |
 | C | `make lib CORNERS=tt` with the grids of `cells/`, which made the committed files of `lib/tt/` | 4444 transients for each cell, 1716 s for `sg13g2_dfrbp_1` and 1597 s for `sg13g2_dfrbpq_2`. 12.0 transients a point, one widening a table, no failed point. Every one of the 290 interval middles of each cell held, the worst at 0.88 times the allowed error (setup of a falling D edge at 0.0325 ns data and 0.175 ns clock slew) |
+| D | `.ci/run` on clean clones under `taskset -c 0,1` and on six free cores, with an empty HOME | green in 1605 s and 1552 s. The sample session of `sg13g2_dfrbp_1` took 1468 s and 1464 s, with the same 4444 transients and tables as run C. signoff gave SIGNOFF OPEN, a constraint kit median of 5.7% at tt and verify ratios of 0.44 (`sg13g2_dfrbp_1`) and 0.38 (`sg13g2_dfrbpq_2`), and caught the three planted faults |
 | S1 | bisection scans to 0.005 ps of three setup and hold points of `sg13g2_dfrbpq_2` at 10 ps and 5 ps maximum step, for nine pairs of `reltol` and `trtol` | the figures of DR-13 |
 | S2 | the same scan of the failed hold point of run B | the figures of DR-14 |
