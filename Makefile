@@ -4,10 +4,14 @@ SHELL := bash
 UDLEX := target/release/udlex
 TIMED := tools/timed
 
-# cells of the written library, and the fixed sample that CI characterises afresh
+# cells of the written library, and the fixed sample that CI characterises afresh: the
+# delays, the capacitances and the tables of SAMPLE_TABLES, with every other constraint
+# table taken from the sample's committed measurements
 CELLS := sg13g2_dfrbp_1 sg13g2_dfrbpq_2
 SAMPLE_CORNER := tt
 SAMPLE_CELLS := sg13g2_dfrbp_1
+SAMPLE_TABLES := setup_rising:D:rise
+MEASURED := tests/cases/sample
 
 # corners of a full characterisation with make lib
 CORNERS ?= tt
@@ -20,7 +24,7 @@ SAMPLE_FILES := $(foreach cell,$(SAMPLE_CELLS),build/char/$(SAMPLE_CORNER)/$(cel
 COMMITTED := $(wildcard lib/$(SAMPLE_CORNER)/*.lib)
 MERGE := $(UDLEX) merge --corner $(SAMPLE_CORNER) lib $(addprefix --fresh ,$(SAMPLE_FILES))
 
-.PHONY: all check lib refit clean
+.PHONY: all check lib refit fixture clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -30,8 +34,9 @@ $(UDLEX): $(SOURCES)
 	$(TIMED) build cargo build --release --locked
 
 # Simulate and fit a sample cell; a failed session leaves no file, so make stops here
-build/char/$(SAMPLE_CORNER)/%.lib: $(UDLEX) cells/%.toml
-	$(TIMED) sample-$* bash -c '$(UDLEX) sim --cell $* --corner $(SAMPLE_CORNER) && $(UDLEX) fit --cell $* --corner $(SAMPLE_CORNER)'
+build/char/$(SAMPLE_CORNER)/%.lib: $(UDLEX) cells/%.toml $(MEASURED)/%.$(SAMPLE_CORNER).jsonl
+	$(TIMED) sample-$* bash -c '$(UDLEX) sim --cell $* --corner $(SAMPLE_CORNER) --tables $(SAMPLE_TABLES) \
+		--constraints $(MEASURED)/$*.$(SAMPLE_CORNER).jsonl && $(UDLEX) fit --cell $* --corner $(SAMPLE_CORNER)'
 
 build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib: $(SAMPLE_FILES) $(COMMITTED) $(UDLEX)
 	$(MERGE) -o $@
@@ -75,6 +80,18 @@ build/full/%.done: build/full/%.checked
 	$(UDLEX) fit --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
 	mkdir -p lib/$(dir $*) && cp build/char/$*.lib lib/$*.lib
 	touch $@
+
+# Keep the constraint points of each sample cell from the last make lib, for CI and the
+# planted fit faults
+fixture:
+	mkdir -p $(MEASURED)
+	for cell in $(SAMPLE_CELLS); do \
+		runs=build/runs/$(SAMPLE_CORNER)/$$cell/measure.jsonl; \
+		test -f build/full/$(SAMPLE_CORNER)/$$cell.done || { echo "make lib CORNERS=$(SAMPLE_CORNER) first"; exit 1; }; \
+		{ printf '{"kind":"generated","fields":{"command":"make fixture, from %s of make lib CORNERS=%s"},"source":"Makefile"}\n' $$runs $(SAMPLE_CORNER); \
+		  grep '"kind":"constraint"' $$runs; } > $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl || exit 1; \
+		echo "wrote $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl"; \
+	done
 
 clean:
 	rm -rf build

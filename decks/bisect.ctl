@@ -204,4 +204,4 @@ end
 let u_found[u_k] = u_hi
 let u_okv[u_k] = u_status eq 1
 let u_total = u_total + u_ntran
-echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=$&u_hi low=$&u_lo widen=$&u_widen transients=$&u_ntran status=$&u_status
+echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=$&u_hi low=$&u_lo widen=$&u_widen transients=$&u_ntran reach=$&u_reach status=$&u_status

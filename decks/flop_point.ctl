@@ -4,5 +4,5 @@ let u_qslew = u_qslews_{{reference_edge}}[u_r]
 if (u_tref gt 0) * (u_qslew gt 0)
 {{bisect}}
 else
-  echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=-1e30 low=-1e30 widen=0 transients=0 status=5
+  echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=-1e30 low=-1e30 widen=0 transients=0 reach=0 status=5
 end

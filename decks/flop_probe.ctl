@@ -6,20 +6,26 @@
 * until it has settled, because its data moves on towards the value already captured
   let u_tend = (u_t2 + u_rd / 2) * u_hold + u_tset * (1 - u_hold)
   let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 0.3e-9
+{{load_seed}}
   alterparam sclk = $&u_sc
   alterparam sdata = $&u_sd
+  alterparam ta = $&u_ta
+  alterparam tb = $&u_tb
+  alterparam td = $&u_td
   alterparam tc = $&u_tc
   alterparam t2 = $&u_t2
   reset
   tran 1p $&u_tstop 0 $&u_tmax
-  meas tran u_vstart find v({{observe}}) at=1e-12
+  meas tran u_smin min v(xdut.{{state_node}}) from=$&u_t0 to=$&u_tfirst
+  meas tran u_smax max v(xdut.{{state_node}}) from=$&u_t0 to=$&u_tfirst
   meas tran u_vobs find v({{observe}}) at=$&u_tobs
   meas tran u_vmin min v({{observe}}) from=$&u_tset to=$&u_tstop
   meas tran u_vmax max v({{observe}}) from=$&u_tset to=$&u_tstop
   let u_okobs = u_qexp * (u_vobs ge u_obs_high) + (1 - u_qexp) * (u_vobs le u_obs_low)
   let u_okset = u_qexp * (u_vmin ge u_set_high) + (1 - u_qexp) * (u_vmax le u_set_low)
   let u_result = u_okobs * u_okset
-  let u_held = abs(u_vstart - u_start_level) lt u_start_band
+* the stored value must be on the storage node until the first measured edge begins
+  let u_held = (abs(u_smin - u_start_level) lt u_start_band) * (abs(u_smax - u_start_level) lt u_start_band)
   set u_passtext = $&u_result
   set u_heldtext = $&u_held
   setplot const

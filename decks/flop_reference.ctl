@@ -17,8 +17,12 @@ while u_j lt {{columns}}
   let u_from = u_tc - u_rc / 2
   let u_edge = 0
   while u_edge lt 2
+{{load_seed}}
     alterparam sclk = $&u_sc
     alterparam sdata = $&u_sd
+    alterparam ta = $&u_ta
+    alterparam tb = $&u_tb
+    alterparam td = $&u_td
     alterparam tc = $&u_tc
     alterparam t2 = $&u_t2
     alterparam a0 = $&u_edge

@@ -1,73 +1,309 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-A second reading of the plan and the specification raised five cases. Each was checked
-against the design as built, with the shortest simulation that shows it where one serves.
-The ones that held are entered here with what was done about them.
+The table holds every case raised against the design of udlex: the eleven findings of the
+first review of the plan (DR-1 to DR-11), the findings that came up while the first slice
+was built (DR-12 to DR-17), the five cases of the second review of the plan (SR-1 to SR-5)
+and the seven findings of the review of the plan after the first build (R2-1 to R2-7).
+Each row names the test or run that covers its fix, or says plainly which part is not
+built yet. Severity is high where the case gives wrong numbers in a written library or a
+check that cannot fail, medium where it fails a run or costs a budget, and low otherwise.
+The runs are listed below the table.
 
-Unseen points on the diagonal
------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 34 24
 
-Constraint tables share one slew grid on both axes. The two unseen points of the first
-plan lay on the diagonal (first interval in both axes, last interval in both axes), where
-bilinear interpolation gives the mean of the four corners whatever the order of the axes,
-so a table written with data and clock slew exchanged passed the check unchanged.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - A failed measure inside a search ended the session: at offset 0 of a setup search
+       Q never crosses 50%, and ``meas ... when`` reports "out of interval".
+     - medium
+     - Every probe reads levels with ``find ... at=``, ``min`` and ``max``, so it always
+       returns a number. A ``when`` measure outside a search keeps -1e30, which fails its
+       table and names the log line. Any other ngspice error fails the session.
+     - tests ``sim::records`` (``a_failed_measure_names_its_line``,
+       ``garbled_lines_fail_with_the_line``), ``sim::runner``
+       (``tolerates_only_a_failed_when_measure``), ``char::delay``
+       (``a_missing_point_or_failed_measure_fails``)
+   * - DR-2
+     - The pass tests assumed that Q moves after the clock, so removal, latch and
+       clock-gate searches converge on the wrong side.
+     - high
+     - Each flip-flop table has its own captured value and reference edge, and the output
+       must stay within 10% of VDD of its rail once settled. Removal, latch and clock-gate
+       arcs are not built yet and stand under ``constraints:all-pins`` and the cell rows of
+       the pending list.
+     - test ``session::a_small_grid_gives_a_complete_cell``; ``decks/flop_probe.ctl``
+   * - DR-3
+     - The criterion comparison was decided by its parameters, so the study would always
+       say "never larger".
+     - medium
+     - The output-level criterion is observed at the clock's 50% time plus k reference
+       delays, with one k a run (``udlex sim --criterion level --k``). The study is not
+       built yet (``study:metastability-window``).
+     - not built yet
+   * - DR-4
+     - The leakage-unit fault was caught by merge refusing the header, not on value.
+     - medium
+     - ``udlex merge`` converts every value to the first file's units and refuses only
+       differing thresholds, derate, operating conditions, templates and duplicate cells.
+       The fault itself comes with leakage (``fault:leakage-unit``).
+     - tests ``edit_merge::leakage_of_half_a_nanowatt_becomes_500_picowatts``,
+       ``edit_merge::merge_converts_every_value_to_the_first_units``
+   * - DR-5
+     - A failed fresh session fell back to the committed per-cell file.
+     - high
+     - ``udlex sim`` and ``udlex fit`` delete the cell's earlier output first. The fresh
+       sample files are make prerequisites of the merged library, and ``udlex merge
+       --corner`` fails on a missing fresh file.
+     - test ``edit_merge::merge_by_corner_joins_the_folder_and_takes_fresh_files``;
+       ``Makefile``
+   * - DR-6
+     - Misses could not be listed under the locked pending list.
+     - medium
+     - The lock holds ``arc:*`` and ``miss:*``. ``udlex fit`` refuses to write a cell whose
+       failed table has no ``arc:CELL/CORNER/TABLE`` row, and leaves out every listed table.
+     - test ``char::constraint::a_missing_or_failed_point_fails_the_table``; ``udlex fit``
+   * - DR-7
+     - The CI sample alone nearly filled the hour (16 s a point).
+     - medium
+     - 10 ps maximum step, two confirming runs at 5 ps, one reference delay for each clock
+       slew and output edge, brackets centred by extrapolation. A point takes 12 transients
+       without widening.
+     - test ``bisection::no_widening_takes_twelve_transients``; the counts that ``udlex
+       sim`` prints
+   * - DR-8
+     - Verify re-bisected every table from scratch at five points.
+     - medium
+     - Two points a table, off the diagonal (SR-1). The search starts at the written value
+       plus and minus twice the allowed error and stops at a tenth of it, and a boundary
+       outside that bracket counts 2.
+     - tests ``verify::math`` and ``verify::tests::judges_each_point_by_hand``
+   * - DR-9
+     - The faults re-simulated far more than assumed.
+     - medium
+     - ``udlex sim --tables`` re-simulates named tables. The fit faults refit the sample
+       from its committed constraint points (SR-4). The pass-device fault is not built yet
+       (``fault:pass-device-length``).
+     - ``[[fault]]`` entries of ``signoff/udlex.toml``; test
+       ``faults::every_fault_patch_applies_and_says_what_it_is``
+   * - DR-10
+     - The full library and the ring study did not fit a session.
+     - medium
+     - ``make lib CORNERS=...`` runs one corner a run, its sessions in parallel under
+       ``make -j``. The ring study is not built yet (``study:ring-scaling``).
+     - run F
+   * - DR-11
+     - CI had no margin.
+     - medium
+     - Each session prints its transients, ``tools/timed`` prints each stage's time, and
+       the stages are counted against 0.75 s a transient (R2-2).
+     - runs E and G
+   * - DR-12
+     - The two confirming runs at half step failed points whose search had converged,
+       because a bracket end flips whenever the boundary moves past it, however little.
+     - medium
+     - The confirming runs lie 0.25 ps either side of the middle of the final bracket.
+     - test ``bisection::a_boundary_that_moves_less_than_the_tolerance_keeps_the_point``
+   * - DR-13
+     - With ngspice's default tolerances, halving the maximum step moved the setup boundary
+       of ``sg13g2_dfrbp_1`` at the smallest slews by 0.9 ps.
+     - medium
+     - Constraint decks run at ``reltol=1e-6`` and ``trtol=0.3``, which move a boundary by
+       0.03 ps at most.
+     - scans S1
+   * - DR-14
+     - The outcome near the boundary moved with the absolute time of the edges, and one hold
+       point failed its confirming run.
+     - medium
+     - The measured clock and data edges stay at one time for every probe of a point.
+     - run B, scan S2
+   * - DR-15
+     - The 5 by 5 constraint grid of the plan missed the allowed error by up to 12.5 ps in
+       inner intervals.
+     - high
+     - ``make lib`` searches the middle of every interval pair (SR-3), and the grid has
+       every interval halved, with 0.55 ns added to the tables of a falling D edge.
+     - runs A, B, C and F
+   * - DR-16
+     - A clock pulse in every probe made a session of ``sg13g2_dfrbp_1`` take about 50
+       minutes, a third of the time steps being the pulse.
+     - medium
+     - One conditioning run for each stored value and clock slew seeds every node of the
+       cell for the probes of that state (R2-1), and the CI sample is a list of arcs (R2-2).
+     - runs F and G
+   * - DR-17
+     - A seed taken a fixed time after the storing pulse left the measured clock edge 2.5
+       to 7 ns after the pulse, depending on the slews and the offset. At 2.5 ns data slew
+       the clocked-in hold boundary moves by about 0.4 ps for every ns of that time
+       (sg13g2_dfrbp_1, hold with D rising at 2.5 ns data and 0.1 ns clock slew: -264.1,
+       -265.4 and -267.2 ps at 0.6, 3 and 8 ns), because the floating nodes discharge
+       slowly.
+     - medium
+     - Every run sees the measured clock edge 8 ns after the fall of the storing pulse
+       (50% to 50%): each conditioning run keeps its seeds at 24 instants, and each run
+       takes the instant that matches its own lead. The reference delay moves the data 2 ns
+       before the edge in both simulations, since a hold boundary at 2.5 ns data slew moves
+       about eight times as far as the reference delay.
+     - test ``second_simulation::library_constraints_agree_with_a_second_simulation`` at
+       hold points of 2.5 ns data slew; run F
+   * - SR-1
+     - Both unseen points lay on the diagonal, where a transposed table interpolates to the
+       same value, so a table written with its axes exchanged passed.
+     - high
+     - The points are the middle of the first data-slew interval with the middle of the
+       last clock-slew interval, and the reverse.
+     - fault ``transposed_table``; test ``verify::math::tests::unseen_points_catch_transposed_table``
+   * - SR-2
+     - SCE constraints measured for one captured value write the smaller of two setups.
+     - high
+     - Not built yet. The rule stands in the design: one search whose probe passes only
+       when both D=0 with SCD=1 and D=1 with SCD=0 pass, so the larger boundary is written
+       and verify keeps its bracket (R2-4).
+     - not built yet; pending rows ``constraints:all-pins`` and the scan cells
+   * - SR-3
+     - Adding grid points where the two unseen points missed moved the check into ever
+       narrower end intervals and left the inner ones unchecked.
+     - high
+     - ``make lib`` runs ``udlex verify --intervals``, which searches the middle of every
+       interval pair of every table, and a table that misses anywhere is left out and
+       listed. CI keeps the two unseen points.
+     - runs A, B, C and F
+   * - SR-4
+     - The planted fit faults had no cached measurements once the CI sample moved to
+       another cell.
+     - medium
+     - The constraint points of ``sg13g2_dfrbp_1`` at tt are committed in
+       ``tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`` (``make fixture``), and the sample
+       fit and the faults read them.
+     - the ``[[fault]]`` entries and ``[[rebuilt]]`` of ``signoff/udlex.toml``, run G
+   * - SR-5
+     - Merge and replace could attach a table to another file's template of the same name.
+     - medium
+     - ``udlex merge`` refuses a template of the same name with other contents.
+       ``udlex replace`` carries the template along under a free name and applies the
+       refusals of merge.
+     - tests ``edit_merge::merge_refuses_a_template_of_the_same_name_with_other_indices``,
+       ``edit_replace::replace_carries_a_template_of_the_same_name_with_other_indices``
+   * - R2-1
+     - The operating-point start made the constraint tables optimistic: floating stack
+       nodes settle to their leakage level in DC but keep the charge of the last clock
+       phase in a clocked circuit. The earlier tables, from an operating point, lay up to 23.2
+       ps low for hold at 2.5 ns data slew and up to 4.3 ps low for setup with D falling
+       (run F against run C). The second simulation puts hold with D rising at 0.25 ns data
+       and 0.01 ns clock slew at -115.76 ps clocked in and -123.26 ps from an operating
+       point.
+     - high
+     - Every constraint run starts from a clocked-in state. One conditioning run for each
+       stored value and clock slew stores the value with a clock pulse, and the voltage of
+       every net of the cell seeds each probe of that state with ``.ic``. ``udlex verify``
+       starts the same way.
+     - tests ``second_simulation::library_constraints_agree_with_a_second_simulation`` and
+       ``second_simulation::an_operating_point_start_moves_the_hold_boundary`` (written apart from the
+       decks, a pulse in every probe), ``clocked_start::a_pulse_in_every_probe_agrees_with_the_seeded_brackets``;
+       run F
+   * - R2-2
+     - The CI budget had no margin on a slower machine (3524 s on a loaded machine).
+     - high
+     - The budget is counted at 0.75 s a transient. The sample is the CLK to output tables,
+       pin capacitances and ``setup_rising:D:rise`` of ``sg13g2_dfrbp_1``, on top of its
+       committed constraint points.
+     - runs E and G
+   * - R2-3
+     - The full library in CI did not fit the hour.
+     - medium
+     - The verify bench shares its points out by clock slew over one session for each core.
+       The pass-device fault, which re-simulates only the grid points its verify points
+       read from, is not built yet.
+     - test ``verify::tests::shares_points_by_clock_slew``; run G
+   * - R2-4
+     - Two SCE searches broke the verify bracket, which then failed every SCE table.
+     - high
+     - Not built yet (SR-2).
+     - not built yet
+   * - R2-5
+     - A start check on the output failed transparent and gated outputs.
+     - medium
+     - The check is on the storage node named ``state_node`` in the cell description, over
+       the whole time before the first measured edge. The latch and clock gate are not
+       built yet.
+     - test ``clocked_start::a_storage_node_just_past_a_tenth_of_vdd_fails_the_start``
+   * - R2-6
+     - Showing a seeded start equal to a pulse within 0.1 ps asks for more than a search of
+       0.39 ps steps resolves.
+     - medium
+     - Equality is decided by outcomes: with a clock pulse in every probe, the lower end of
+       the final bracket of a committed point must fail and the upper end pass, at the
+       slowest slews of all four D tables and at two more points, hold among them.
+     - test ``clocked_start::a_pulse_in_every_probe_agrees_with_the_seeded_brackets``
+   * - R2-7
+     - Pulses shorter than their ramp could not be drawn, and PWL points went backwards.
+     - medium
+     - Not built yet. The rule stands in the design: a clipped triangle, and a deck whose
+       PWL time points do not increase fails. Pulse widths stand under
+       ``constraints:all-pins``.
+     - not built yet
 
-The points now lie off the diagonal: the middle of the first data-slew interval with the
-middle of the last clock-slew interval, and the reverse. The case is kept as the planted
-fault ``transposed_table`` in ``signoff/udlex.toml``, which writes the setup table of a
-rising D edge of ``sg13g2_dfrbp_1`` transposed and must fail the cell's verify row. The
-test ``verify::math::tests`` checks that a transposed table differs at both points.
+Runs
+----
 
-Scan-enable constraints measured for one captured value
--------------------------------------------------------
+Every run below was made on this project's machine, at tt, with ngspice 45.
 
-A rising SCE edge captures SCD in place of D, and the cell must meet setup and hold both
-when it switches from D=0 to SCD=1 and from D=1 to SCD=0, while Liberty holds one
-``rise_constraint``. The scan cells are not built yet. Their description must give both
-side settings for each SCE edge, the fit must write the larger constraint at each point,
-and the verify bench must search both settings and judge against the larger one. The case
-stands under ``constraints:all-pins`` and the scan-cell rows of the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
 
-Refined grids moved the accuracy check
---------------------------------------
-
-The first plan added grid points where the two unseen points missed, which moved those
-points into ever narrower end intervals and left the inner intervals unchecked. This held:
-on the 5 by 5 grid of the plan, 13 of the 48 interval middles of ``sg13g2_dfrbp_1`` that
-were searched missed the allowed error, most of them in inner intervals that the two-point
-check never visits.
-
-``make lib`` now runs ``udlex verify --intervals`` after each full characterisation, which
-searches the middle of every interval pair of every constraint table, like and unlike
-slews alike. A table that misses anywhere must stand on the pending list as an ``arc:``
-row with its measured error and is left out of the written library. CI keeps the
-two-point check. The grid is the plan's 5 by 5 grid with every interval halved, and the
-tables of a falling D edge take one more point at 0.55 ns in each axis, which the check
-showed to be needed. Each table's grid is set in its cell description.
-
-Planted faults without cached measurements
-------------------------------------------
-
-The fit-stage faults refit ``sg13g2_dfrbp_1`` from its cached measurements. While
-``sg13g2_dfrbp_1`` is the CI sample these exist in every CI run. Once the sample moves to
-``sg13g2_dlhq_1`` they will not, and a fault would refit nothing. The faults that are built
-(``setup_hold_exchanged``, ``data_edges_swapped``, ``transposed_table``) therefore name the
-sample cell, and when the sample changes they must move to the new sample cell in the same
-change. The pass-device fault is not built yet and stands on the pending list.
-
-Templates of the same name with other indices
----------------------------------------------
-
-``udlex merge`` refuses two libraries that define a template of the same name with other
-contents, after converting both to the first file's units, and names both files. A table
-that holds only ``values`` can then never be read against another file's indices.
-``udlex replace`` carries each table's template with it instead. When the target library
-has a template of that name with other contents, the template is added under the next free
-suffix (``delay_2x2_2``) and the moved tables are renamed to it, so the target's own tables
-keep their template. ``replace`` also applies the threshold, derate and operating-condition
-refusals of ``merge``. The case is kept as ``tests/cases/edit/template_clash.lib``, whose
-``delay_2x2`` has slews of 0.05 and 1 ns against 0.01 and 0.1 ns in ``flops_ns.lib``.
-The tests ``edit_merge::merge_refuses_a_template_of_the_same_name_with_other_indices`` and
-``edit_replace::replace_carries_a_template_of_the_same_name_with_other_indices`` hold it,
-the second by reading OpenSTA's own copy of the replaced table.
+   * - Run
+     - What
+     - Result
+   * - A
+     - ``udlex sim`` of both flip-flops on the 5 by 5 grid, ``reltol=1e-6`` and
+       ``trtol=1``, then ``udlex verify --intervals``
+     - 1329 and 1331 transients, 830 to 890 s a cell. 13 of 48 interval middles of
+       ``sg13g2_dfrbp_1`` and 18 of 64 of ``sg13g2_dfrbpq_2`` missed, by up to 12.5 ps
+   * - B
+     - the same on the 9 by 9 grid, ``trtol=0.3``, measured edges moving with the offset
+     - 3989 and 3986 transients, 2494 and 2351 s. One hold point failed its confirming
+       run (DR-14). 7 of 448 interval middles missed, all between 0.4 and 0.75 ns in one
+       axis, by up to 1.25 times the allowed error
+   * - C
+     - ``make lib CORNERS=tt`` from an operating-point start, which made the earlier
+       committed files
+     - 4444 transients a cell, 1716 and 1597 s. Every one of the 290 interval middles of
+       each cell held, the worst at 0.88 times the allowed error
+   * - D
+     - ``.ci/run`` on clean clones with the operating-point start and the whole of
+       ``sg13g2_dfrbp_1`` as sample
+     - green in 1605 s under ``taskset -c 0,1`` and 1552 s on six free cores
+   * - S1
+     - bisection scans to 0.005 ps of three points of ``sg13g2_dfrbpq_2`` at 10 ps and 5
+       ps maximum step, for nine pairs of ``reltol`` and ``trtol``
+     - the figures of DR-13
+   * - S2
+     - the same scan of the failed hold point of run B
+     - the figures of DR-14
+   * - E
+     - ``.ci/run`` on a clean clone before the clocked-in start, under ``taskset -c 0,1``
+     - green in 2236 s, on a machine loaded with run F's first try on its other cores:
+       build 55 s, ``cargo test`` 114 s beside the sample, sample 2022 s (4444 transients,
+       0.46 s a transient), round trip 3 s, shift register 0 s, signoff 156 s with the three
+       fit faults caught. SIGNOFF OPEN, constraint kit median 5.75% at tt
+   * - F
+     - ``make lib CORNERS=tt`` with the clocked-in start, which made the committed files of
+       ``lib/tt/`` and ``tests/cases/sample/``
+     - 4484 transients a cell, 40 of them conditioning runs, in 1273 s
+       (``sg13g2_dfrbp_1``) and 1260 s (``sg13g2_dfrbpq_2``) under ``make -j2`` on six
+       cores. 12.0 transients a point, one widening a table, no failed point. Every one of
+       the 290 interval middles of each cell held, the worst at 0.875 times the allowed
+       error. Largest change of a grid value against run C, ``sg13g2_dfrbp_1`` and
+       ``sg13g2_dfrbpq_2``: setup with D rising 0.78 and 0.82 ps, setup with D falling 4.30
+       and 4.04 ps, hold with D rising 23.18 and 20.05 ps, hold with D falling 19.53 and
+       18.98 ps, every one towards a larger value
+   * - G
+     - ``.ci/run`` on a clean clone with the clocked-in start and the sample of arcs
+     - @@G@@

@@ -161,6 +161,11 @@ impl Cell {
         }
     }
 
+    /// The internal node that holds the stored value, checked before every constraint run.
+    pub fn state_node(&self) -> Result<&str> {
+        self.state_node.as_deref().with_context(|| format!("cells/{}.toml names no state_node", self.cell))
+    }
+
     /// The output that shows the stored value, used to judge captures.
     pub fn state_output(&self) -> Result<&str> {
         self.outputs

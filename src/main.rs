@@ -10,9 +10,9 @@ use udlex::liberty::edit::{ratio, replace, scale, split, subset};
 use udlex::liberty::merge::{corner_files, merge};
 use udlex::liberty::{Group, read_checked, read_file, summary::summary, write_file};
 use udlex::pending;
-use udlex::sim::records::{Record, read_jsonl, write_jsonl};
-use udlex::sim::runner::run_session;
-use udlex::sim::session::{Criterion, Grids, Models, Plan, prepare};
+use udlex::sim::command::{Options as SimOptions, sim};
+use udlex::sim::records::read_jsonl;
+use udlex::sim::session::{Criterion, Grids, Models};
 use udlex::verify::math::worst;
 use udlex::verify::{Allowed, Coverage, points as verify_points, search};
 
@@ -40,6 +40,10 @@ enum Command {
         /// Re-simulate only these constraint tables, such as setup_rising:D:rise
         #[arg(long, value_delimiter = ',')]
         tables: Vec<String>,
+        /// Take every constraint table not named by --tables from these measurements, and
+        /// simulate the delays, the capacitances and the named tables afresh
+        #[arg(long)]
+        constraints: Option<PathBuf>,
         /// Kit name, which must be ihp-sg13g2
         #[arg(long, default_value = udlex::kit::KIT_NAME)]
         kit: String,
@@ -154,55 +158,13 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Sim { cell, corner: corner_name, criterion, k, tables, kit, runs, out } => {
-            // remove the earlier Liberty first, so a failed run leaves none behind
-            let written = out.join(&corner_name).join(format!("{cell}.lib"));
-            if written.exists() {
-                std::fs::remove_file(&written)?;
-            }
-
-            let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
-            let kit = Kit::locate(Path::new(&pdk_root), &kit)?;
-            let corner = corner(&corner_name)?;
-            let cell = Cell::named(&std::env::current_dir()?, &cell)?;
-
-            let mut plan = Plan::full(cell, corner);
-            plan.criterion = match criterion.as_str() {
+        Command::Sim { cell, corner, criterion, k, tables, constraints, kit, runs, out } => {
+            let criterion = match criterion.as_str() {
                 "pushout" => Criterion::Pushout,
                 "level" => Criterion::Level { k },
                 other => bail!("unknown criterion {other} (pushout or level)"),
             };
-            let folder = runs.join(plan.corner.name).join(&plan.cell.cell);
-            let measures = folder.join("measure.jsonl");
-            let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
-
-            if tables.is_empty() {
-                if measures.exists() {
-                    std::fs::remove_file(&measures)?;
-                }
-                println!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
-                prepare(&kit, &plan, &netlist, &folder)?;
-                let records = run_session(&folder)?;
-                write_jsonl(&records, &measures)?;
-                report(&folder, &records)?;
-            } else {
-                let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
-                let plan = plan.only_tables(&tables)?;
-                let partial = folder.join("tables");
-                println!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, tables.join(", "));
-                prepare(&kit, &plan, &netlist, &partial)?;
-                let fresh = run_session(&partial)?;
-                let mut records: Vec<Record> = kept
-                    .into_iter()
-                    .filter(|record| {
-                        !(record.kind == "constraint" || record.kind == "probe")
-                            || !record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
-                    })
-                    .collect();
-                records.extend(fresh.iter().filter(|record| record.kind == "constraint" || record.kind == "probe").cloned());
-                write_jsonl(&records, &measures)?;
-                report(&partial, &fresh)?;
-            }
+            sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })?
         }
         Command::Fit { cell, corner: corner_name, runs, out, pending: pending_path } => {
             let written = out.join(&corner_name).join(format!("{cell}.lib"));
@@ -461,36 +423,4 @@ fn verify_intervals(cell_name: &str, corner: udlex::kit::Corner, runs: &Path, pe
 fn listed_tables(rows: &[pending::Row], cell: &str, corner: &str) -> Vec<String> {
     let prefix = format!("arc:{cell}/{corner}/");
     rows.iter().filter_map(|row| row.key.strip_prefix(&prefix).map(str::to_string)).collect()
-}
-
-/// Prints the transient count and each constraint table's widenings and transients.
-fn report(folder: &Path, records: &[Record]) -> Result<()> {
-    let total = records.iter().find(|record| record.kind == "session").map(|record| record.number("transients")).transpose()?;
-    println!("udlex sim: {} ran {} transients", folder.display(), total.unwrap_or(0.0));
-    let mut tables: Vec<(String, usize, f64, f64, f64, usize)> = Vec::new();
-    for record in records.iter().filter(|record| record.kind == "constraint") {
-        let name = record.text("table")?;
-        let index = match tables.iter().position(|entry| entry.0 == name) {
-            Some(index) => index,
-            None => {
-                tables.push((name, 0, 0.0, 0.0, 0.0, 0));
-                tables.len() - 1
-            }
-        };
-        let entry = &mut tables[index];
-        entry.1 += 1;
-        entry.2 += record.number("widen")?;
-        entry.3 += record.number("transients")?;
-        entry.4 = entry.4.max(record.number("transients")?);
-        if record.number("status")? != 1.0 {
-            entry.5 += 1;
-        }
-    }
-    for (name, points, widenings, transients, most, failed) in tables {
-        println!(
-            "udlex sim: {name}: {points} points, {widenings} widenings, {:.1} transients a point (at most {most}), {failed} failed",
-            transients / points as f64
-        );
-    }
-    Ok(())
 }

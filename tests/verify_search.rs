@@ -1,26 +1,14 @@
 // The verify search against the characterised tables
 
+mod common;
+
 use std::path::Path;
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
-use udlex::liberty::{Group, numbers, read_file};
+use common::value;
+use udlex::liberty::read_file;
 use udlex::sim::session::{Check, Edge, Models, Table};
 use udlex::verify::{Allowed, Point, search};
-
-/// The entry of a table at grid slews given in ns.
-fn value(pin: &Group, timing_type: &str, kind: &str, data_ns: f64, clock_ns: f64) -> f64 {
-    let timing = pin
-        .groups_of("timing")
-        .find(|timing| timing.get("timing_type").map(|value| value.text()) == Some(timing_type))
-        .unwrap();
-    let table = timing.groups().find(|table| table.kind == kind).unwrap();
-    let position = |name: &str, slew: f64| {
-        let index = numbers(&table.get_complex(name).unwrap()[0]).unwrap();
-        index.iter().position(|value| (value - slew).abs() < 1e-9).expect("the slew must be on the grid")
-    };
-    let rows = table.get_complex("values").unwrap();
-    numbers(&rows[position("index_1", data_ns)]).unwrap()[position("index_2", clock_ns)] * 1e-9
-}
 
 /// Searches a grid point of the committed setup table of a rising D edge once more, and
 /// once against the falling edge's value, which a swapped edge would have written there.

@@ -81,7 +81,7 @@ mod tests {
             .enumerate()
             .map(|(number, (i, j, value, status))| {
                 let line = format!(
-                    "udlex constraint table=setup_rising:D:rise i={i} j={j} value={value} low=0 widen=0 transients=12 status={status}"
+                    "udlex constraint table=setup_rising:D:rise i={i} j={j} value={value} low=0 widen=0 transients=12 reach=3.5e-10 status={status}"
                 );
                 parse_line(&line, &format!("session.log:{}", number + 1)).unwrap().unwrap()
             })

@@ -1,6 +1,9 @@
 // Simulation sessions
 
+pub mod command;
+pub mod constraint;
 pub mod records;
 pub mod runner;
 pub mod session;
+pub mod start;
 pub mod template;

@@ -28,12 +28,13 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 6] = [
+const KINDS: [(&str, &[&str]); 7] = [
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),
     ("reference", &["related", "pin", "edge", "clock_slew", "delay", "transition"]),
     ("probe", &["table", "i", "j", "stage", "offset", "pass"]),
-    ("constraint", &["table", "i", "j", "value", "low", "widen", "transients", "status"]),
+    ("seed", &["state", "clock_slew", "stored", "data", "level"]),
+    ("constraint", &["table", "i", "j", "value", "low", "widen", "transients", "reach", "status"]),
     ("session", &["transients"]),
 ];
 

@@ -1,5 +1,7 @@
 // Session decks and control script
 
+use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
+use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
 use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
 use crate::kit::{Corner, Kit, extract_subckt};
@@ -12,14 +14,6 @@ const DELAY_CONTROL: &str = include_str!("../../decks/flop_delay.ctl");
 const DELAY_MEASURE: &str = include_str!("../../decks/flop_delay_measure.ctl");
 const CAPACITANCE_DECK: &str = include_str!("../../decks/pin_capacitance.sp");
 const CAPACITANCE_CONTROL: &str = include_str!("../../decks/pin_capacitance.ctl");
-const CONSTRAINT_DECK: &str = include_str!("../../decks/flop_constraint.sp");
-const REFERENCE_CONTROL: &str = include_str!("../../decks/flop_reference.ctl");
-const TABLE_CONTROL: &str = include_str!("../../decks/flop_table.ctl");
-const CHECK_CONTROL: &str = include_str!("../../decks/flop_check.ctl");
-const POINT_CONTROL: &str = include_str!("../../decks/flop_point.ctl");
-const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
-const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
-const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
 
 /// Data slews (`index_1`) and clock slews (`index_2`) of a constraint table, in seconds.
 #[derive(Clone, Debug, PartialEq)]
@@ -188,7 +182,7 @@ impl Table {
 
     /// Data levels before the conditioning edge, after it, and after the measured data edge,
     /// the value the clock must capture, and which reference delay applies.
-    fn waveform(&self) -> (u8, u8, u8, u8, Edge) {
+    pub fn waveform(&self) -> (u8, u8, u8, u8, Edge) {
         match (self.check, self.edge) {
             (Check::Setup, Edge::Rise) => (0, 0, 1, 1, Edge::Rise),
             (Check::Setup, Edge::Fall) => (1, 1, 0, 0, Edge::Fall),
@@ -223,6 +217,7 @@ pub struct Plan {
     pub delays: bool,
     pub capacitance: bool,
     pub tables: Vec<Table>,
+    pub start: Start,
 }
 
 impl Plan {
@@ -237,11 +232,20 @@ impl Plan {
             delays: true,
             capacitance: true,
             tables,
+            start: Start::Seeded,
         }
     }
 
     /// Keeps only the named constraint tables and drops every other block.
-    pub fn only_tables(mut self, names: &[String]) -> Result<Plan> {
+    pub fn only_tables(self, names: &[String]) -> Result<Plan> {
+        let mut plan = self.with_tables(names)?;
+        plan.delays = false;
+        plan.capacitance = false;
+        Ok(plan)
+    }
+
+    /// Keeps only the named constraint tables beside the delays and capacitances.
+    pub fn with_tables(mut self, names: &[String]) -> Result<Plan> {
         for name in names {
             if !self.tables.iter().any(|table| &table.name() == name) {
                 let known: Vec<String> = self.tables.iter().map(Table::name).collect();
@@ -249,8 +253,6 @@ impl Plan {
             }
         }
         self.tables.retain(|table| names.contains(&table.name()));
-        self.delays = false;
-        self.capacitance = false;
         Ok(self)
     }
 }
@@ -266,13 +268,13 @@ pub enum Models {
 
 /// Writes the netlist, decks, `.spiceinit` and control script into a run folder.
 pub fn prepare(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path) -> Result<()> {
-    write_decks(kit, plan, netlist, &Models::Kit, folder)?;
-    std::fs::write(folder.join("session.sp"), control_script(plan)?)?;
+    let nets = write_decks(kit, plan, netlist, &Models::Kit, folder)?;
+    std::fs::write(folder.join("session.sp"), control_script(plan, &nets)?)?;
     Ok(())
 }
 
-/// Writes the decks that a plan needs and returns the cell's port list.
-pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folder: &Path) -> Result<Vec<String>> {
+/// Writes the decks that a plan needs and returns the nets that a seeded start sets.
+pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folder: &Path) -> Result<Vec<Net>> {
     std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
     kit.copy_spiceinit(folder)?;
 
@@ -291,12 +293,16 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
         Models::Given { header, netlist } => format!(".include {}\n.include {}", header.display(), netlist.display()),
     };
 
+    let nets = seed_nets(&subckt, &plan.cell)?;
+    let (params, ics) = seed_lines(&nets);
     let mut common = deck_fields(plan, &subckt.ports)?;
-    common.set("preamble", preamble);
+    common.set("preamble", preamble).set("seed_params", params).set("seed_ic", ics).set("saved", saved(&nets));
+    let constraints = !plan.tables.is_empty();
     let decks = [
         ("delay.sp", DELAY_DECK, plan.delays),
         ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
-        ("constraint.sp", CONSTRAINT_DECK, !plan.tables.is_empty()),
+        ("constraint.sp", CONSTRAINT_DECK, constraints && plan.start == Start::Seeded),
+        ("pulse.sp", PULSE_DECK, constraints),
     ];
     for (name, template, wanted) in decks {
         if wanted {
@@ -304,7 +310,7 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
             std::fs::write(folder.join(name), fill(template, &fields)?)?;
         }
     }
-    Ok(subckt.ports)
+    Ok(nets)
 }
 
 fn deck_fields(plan: &Plan, ports: &[String]) -> Result<Fields> {
@@ -367,9 +373,8 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
                 idle.push(format!("v{name} {name} 0 {{{level}*vdd}}"));
             }
             let loads: Vec<String> = outputs.iter().map(|name| format!("c{name} {name} 0 {{cload}}")).collect();
-            let state_node = cell.state_node.clone().with_context(|| format!("cells/{}.toml names no state_node", cell.cell))?;
             fields
-                .set("state_node", state_node.to_ascii_lowercase())
+                .set("state_node", cell.state_node()?.to_ascii_lowercase())
                 .set("observe", node(cell.state_output()?))
                 .set("idle", idle.join("\n"))
                 .set("clock", node(&clock))
@@ -381,7 +386,7 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
 }
 
 /// The `.control` script of one session.
-pub fn control_script(plan: &Plan) -> Result<String> {
+pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
     let cell = &plan.cell;
     let vdd = plan.corner.vdd;
     let step = si(plan.bisection.step);
@@ -455,118 +460,15 @@ pub fn control_script(plan: &Plan) -> Result<String> {
 
     // references, then one bisection a table point
     if !plan.tables.is_empty() {
-        let grids = &plan.grids;
-        script.push_str("source constraint.sp\n");
-        let references = grids.clock_slews(plan.tables.iter().map(|table| table.name()).collect::<Vec<_>>().iter().map(String::as_str));
-        script.push_str(&compose("u_rslews", &references));
-        script.push_str(&reference_block(plan, references.len())?);
-        for table in &plan.tables {
-            let grid = grids.table(&table.name());
-            let columns: Vec<f64> = grid
-                .clock
-                .iter()
-                .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap() as f64)
-                .collect();
-            script.push_str(&compose("u_dslews", &grid.data));
-            script.push_str(&compose("u_cslews", &grid.clock));
-            script.push_str(&compose("u_refcol", &columns));
-            let point = point_block(plan, table, &plan.bisection, grid.clock.len())?;
-            let fields = Fields::new()
-                .with("check", check_block(plan, table)?)
-                .with("points", (grid.data.len() * grid.clock.len()).max(2))
-                .with("rows", grid.data.len())
-                .with("columns", grid.clock.len())
-                .with("point", indent(&point, "    "));
-            script.push_str(&fill(TABLE_CONTROL, &fields)?);
-        }
+        let names: Vec<String> = plan.tables.iter().map(Table::name).collect();
+        let references = plan.grids.clock_slews(names.iter().map(String::as_str));
+        script.push_str(&constraint::opening(plan, nets, &references)?);
+        script.push_str(&constraint::tables_block(plan, nets, &references)?);
         script.push_str("remcirc\n");
     }
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     Ok(script)
-}
-
-/// Reference clock-to-output delays for every clock slew in `u_cslews`.
-pub fn reference_block(plan: &Plan, columns: usize) -> Result<String> {
-    let cell = &plan.cell;
-    let vdd = plan.corner.vdd;
-    let observe = cell.state_output()?;
-    let fields = Fields::new()
-        .with("observe", node(observe))
-        .with("observe_pin", observe)
-        .with("clock_pin", &cell.clock)
-        .with("columns", columns)
-        .with("length", columns.max(2))
-        .with("fast", si(plan.grids.fast()))
-        .with("reference_offset", si(2e-9))
-        .with("timing", timing_block()?)
-        .with("step", si(plan.bisection.step))
-        .with("half", 0.5 * vdd)
-        .with("low", 0.2 * vdd)
-        .with("high", 0.8 * vdd);
-    fill(REFERENCE_CONTROL, &fields)
-}
-
-/// Times of the measured clock and data edges for the offset `u_x`.
-fn timing_block() -> Result<String> {
-    fill(TIMING_CONTROL, &Fields::new())
-}
-
-/// Waveform and pass levels of one table.
-pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
-    let vdd = plan.corner.vdd;
-    let (a0, a1, a2, captured, _) = table.waveform();
-    let (kobs, obs_high, obs_low) = match plan.criterion {
-        Criterion::Pushout => (1.1, 0.5 * vdd, 0.5 * vdd),
-        Criterion::Level { k } => (k, 0.45 * vdd, 0.55 * vdd),
-    };
-    let fields = Fields::new()
-        .with("name", table.name())
-        .with("data_pin", &table.pin)
-        .with("data_edge", table.edge.name())
-        .with("clock_pin", &table.related)
-        .with("captured", captured)
-        .with("sign", if table.check == Check::Setup { -1 } else { 1 })
-        .with("hold", (table.check == Check::Hold) as u8)
-        .with("kobs", kobs)
-        .with("obs_high", obs_high)
-        .with("obs_low", obs_low)
-        .with("set_high", 0.9 * vdd)
-        .with("set_low", 0.1 * vdd)
-        .with("start_level", a0 as f64 * vdd)
-        .with("start_band", 0.1 * vdd)
-        .with("a0", a0)
-        .with("a1", a1)
-        .with("a2", a2);
-    fill(CHECK_CONTROL, &fields)
-}
-
-/// One search at the slews `u_sd` and `u_sc`, with `u_j` indexing the reference delays.
-pub fn point_block(plan: &Plan, table: &Table, bisection: &Bisection, columns: usize) -> Result<String> {
-    let observe = plan.cell.state_output()?;
-    let (_, _, _, _, reference) = table.waveform();
-    let probe = fill(PROBE_CONTROL, &Fields::new().with("observe", node(observe)).with("timing", timing_block()?))?;
-    let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
-    let fields = Fields::new()
-        .with("name", table.name())
-        .with("reference_edge", reference.name())
-        .with("bisect", indent(&bisect, "  "));
-    fill(POINT_CONTROL, &fields)
-}
-
-/// The bisection controller around a probe that sets `u_pass` from `u_x` and `u_tmax`.
-pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &str) -> Result<String> {
-    let fields = Fields::new()
-        .with("name", name)
-        .with("columns", columns)
-        .with("width", si(bisection.width))
-        .with("widen_step", si(bisection.widen_step))
-        .with("max_widen", bisection.max_widen)
-        .with("tolerance", si(bisection.tolerance))
-        .with("step", si(bisection.step))
-        .with("rerun_step", si(bisection.rerun_step))
-        .with("probe", probe.trim_end());
-    fill(BISECT_CONTROL, &fields)
 }
 
 /// A const vector of the given values. nutmeg cannot index a vector of one element, so a

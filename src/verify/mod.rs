@@ -7,12 +7,13 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
-use crate::sim::session::{
-    Bisection, Check, Edge, Models, Plan, Table, check_block, compose, point_block, reference_block, write_decks,
-};
+use crate::sim::constraint::{check_block, opening, point_block};
+use crate::sim::session::{Bisection, Check, Edge, Models, Plan, Table, compose, write_decks};
+use crate::sim::start::Net;
 use crate::sim::template::si;
 use crate::table::{self, interval_midpoints};
 use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
 use math::{allowed_error, error_ratio, search_bracket, unseen_points};
 use std::path::Path;
 
@@ -168,7 +169,7 @@ fn read_table(library: &Group, values: &Group, header: &Header) -> Result<table:
 }
 
 /// The control script that searches every point, starting at the written value.
-pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Result<String> {
+pub fn control_script(plan: &Plan, nets: &[Net], points: &[Point], allowed: &Allowed) -> Result<String> {
     let mut clock_slews: Vec<f64> = Vec::new();
     for point in points {
         if !clock_slews.iter().any(|slew| (slew - point.clock_slew).abs() < 1e-18) {
@@ -177,13 +178,12 @@ pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Resul
     }
 
     let mut script = format!("* udlex verify {} at {}\n", plan.cell.cell, plan.corner.name);
-    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\nsource constraint.sp\n");
+    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
     let columns: Vec<f64> = (0..clock_slews.len()).map(|column| column as f64).collect();
-    script.push_str(&compose("u_rslews", &clock_slews));
     script.push_str(&compose("u_cslews", &clock_slews));
     script.push_str(&compose("u_refcol", &columns));
     script.push_str(&compose("u_dslews", &[points[0].data_slew]));
-    script.push_str(&reference_block(plan, clock_slews.len())?);
+    script.push_str(&opening(plan, nets, &clock_slews)?);
     let length = points.len().max(2);
     script.push_str(&format!("let u_found = vector({length}) * 0\nlet u_okv = vector({length}) * 0\n"));
 
@@ -198,7 +198,7 @@ pub fn control_script(plan: &Plan, points: &[Point], allowed: &Allowed) -> Resul
             si(point.clock_slew),
             si(point.written)
         ));
-        script.push_str(&point_block(plan, &point.table, &bisection, clock_slews.len())?);
+        script.push_str(&point_block(plan, nets, &point.table, &bisection, clock_slews.len(), clock_slews.len())?);
         script.push('\n');
     }
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
@@ -236,7 +236,8 @@ pub fn judge(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<
     Ok(ratios)
 }
 
-/// Searches points in a run folder and prints each one's ratio.
+/// Searches points in a run folder and prints each one's ratio. The points are shared out
+/// by clock slew over one ngspice session for each core, each in a folder of its own.
 #[allow(clippy::too_many_arguments)]
 pub fn search(
     kit: &Kit,
@@ -251,20 +252,62 @@ pub fn search(
     let mut plan = Plan::full(cell, corner);
     plan.delays = false;
     plan.capacitance = false;
-    write_decks(kit, &plan, netlist, models, folder)?;
-    std::fs::write(folder.join("session.sp"), control_script(&plan, points, allowed)?)?;
-    let records = run_session(folder)?;
-    let ratios = judge(points, allowed, &records)?;
-    for ((name, ratio), point) in ratios.iter().zip(points) {
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let parts = shares(points, cores);
+    println!("udlex verify: {} points in {} sessions", points.len(), parts.len());
+
+    let results: Vec<Result<Vec<(usize, f64)>>> = parts
+        .par_iter()
+        .enumerate()
+        .map(|(part, indices)| {
+            let chosen: Vec<Point> = indices.iter().map(|index| points[*index].clone()).collect();
+            let place = folder.join(format!("part{part}"));
+            let nets = write_decks(kit, &plan, netlist, models, &place)?;
+            std::fs::write(place.join("session.sp"), control_script(&plan, &nets, &chosen, allowed)?)?;
+            let records = run_session(&place)?;
+            let ratios = judge(&chosen, allowed, &records)?;
+            Ok(indices.iter().zip(ratios).map(|(index, (_, ratio))| (*index, ratio)).collect())
+        })
+        .collect();
+    let mut found = vec![None; points.len()];
+    for result in results {
+        for (index, ratio) in result? {
+            found[index] = Some(ratio);
+        }
+    }
+
+    let mut ratios = Vec::new();
+    for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
+        let ratio = ratio.with_context(|| format!("{} was not searched", point.name(index)))?;
         println!(
-            "udlex verify: {name} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
+            "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
+            point.name(index),
             point.data_slew * 1e9,
             point.clock_slew * 1e9,
             point.written * 1e12,
             point.allowed(allowed) * 1e12
         );
+        ratios.push((point.name(index), ratio));
     }
     Ok(ratios)
+}
+
+/// Splits the points into at most `cores` runs of nearly equal length, in order of clock
+/// slew, so that each session needs few references and clocked-in states.
+pub fn shares(points: &[Point], cores: usize) -> Vec<Vec<usize>> {
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by(|left, right| points[*left].clock_slew.total_cmp(&points[*right].clock_slew));
+    let count = cores.clamp(1, points.len().max(1));
+    let mut parts = Vec::new();
+    let mut start = 0;
+    for part in 0..count {
+        let end = (points.len() * (part + 1)) / count;
+        if end > start {
+            parts.push(order[start..end].to_vec());
+        }
+        start = end;
+    }
+    parts
 }
 
 #[cfg(test)]
@@ -318,7 +361,7 @@ mod tests {
 
     fn result(index: usize, value: &str, status: u8) -> Record {
         let line = format!(
-            "udlex constraint table=setup_rising:D:rise i={index} j=0 value={value} low=0 widen=0 transients=10 status={status}"
+            "udlex constraint table=setup_rising:D:rise i={index} j=0 value={value} low=0 widen=0 transients=10 reach=3.5e-10 status={status}"
         );
         parse_line(&line, "session.log:9").unwrap().unwrap()
     }
@@ -335,6 +378,18 @@ mod tests {
         assert_eq!(judge(&points[..1], &allowed, &[result(0, "100e-12", 2)]).unwrap()[0].1, 2.0);
         assert!(judge(&points[..1], &allowed, &[result(0, "100e-12", 3)]).is_err());
         assert!(judge(&points, &allowed, &records[..1]).unwrap_err().to_string().contains("0 results"));
+    }
+
+    #[test]
+    fn shares_points_by_clock_slew() {
+        let mut points: Vec<Point> = (0..5).map(|_| point(100.0)).collect();
+        for (point, slew) in points.iter_mut().zip([2.0, 1.0, 3.0, 1.0, 2.0]) {
+            point.clock_slew = slew * 1e-9;
+        }
+        assert_eq!(shares(&points, 2), [vec![1, 3], vec![0, 4, 2]]);
+        assert_eq!(shares(&points, 8).len(), 5);
+        assert_eq!(shares(&points, 1), [vec![1, 3, 0, 4, 2]]);
+        assert!(shares(&[], 4).is_empty());
     }
 
     #[test]

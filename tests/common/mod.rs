@@ -1,4 +1,4 @@
-// Helpers of the edit tests
+// Helpers of the integration tests
 
 #![allow(dead_code)]
 
@@ -179,4 +179,19 @@ pub fn all_numbers(group: &Group, out: &mut Vec<f64>) {
             _ => {}
         }
     }
+}
+
+/// The entry of a table at grid slews given in ns, in seconds.
+pub fn value(pin: &Group, timing_type: &str, kind: &str, data_ns: f64, clock_ns: f64) -> f64 {
+    let timing = pin
+        .groups_of("timing")
+        .find(|timing| timing.get("timing_type").map(|value| value.text()) == Some(timing_type))
+        .unwrap();
+    let table = timing.groups().find(|table| table.kind == kind).unwrap();
+    let position = |name: &str, slew: f64| {
+        let index = numbers(&table.get_complex(name).unwrap()[0]).unwrap();
+        index.iter().position(|value| (value - slew).abs() < 1e-9).expect("the slew must be on the grid")
+    };
+    let rows = table.get_complex("values").unwrap();
+    numbers(&rows[position("index_1", data_ns)]).unwrap()[position("index_2", clock_ns)] * 1e-9
 }

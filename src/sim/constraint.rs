@@ -1,0 +1,191 @@
+// Setup and hold blocks of a session
+
+use super::session::{Bisection, Check, Criterion, Plan, Table, compose, indent};
+use super::start::{GAP, Net, Start, load_block, seed_block, seed_vectors, state_index};
+use super::template::{Fields, fill, si};
+use crate::cell::node;
+use anyhow::Result;
+
+pub const CONSTRAINT_DECK: &str = include_str!("../../decks/flop_constraint.sp");
+pub const PULSE_DECK: &str = include_str!("../../decks/flop_pulse.sp");
+const REFERENCE_CONTROL: &str = include_str!("../../decks/flop_reference.ctl");
+const TABLE_CONTROL: &str = include_str!("../../decks/flop_table.ctl");
+const CHECK_CONTROL: &str = include_str!("../../decks/flop_check.ctl");
+const POINT_CONTROL: &str = include_str!("../../decks/flop_point.ctl");
+const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
+const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
+const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
+
+/// Loads the constraint deck, runs the clocked-in states of a seeded start, and measures
+/// the reference delays for every clock slew of `references`.
+pub fn opening(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<String> {
+    let mut script = String::new();
+    script.push_str(&compose("u_rslews", references));
+    match plan.start {
+        Start::Seeded => {
+            script.push_str("let u_pulse = 0\nsource pulse.sp\n");
+            script.push_str(&seed_vectors(nets, references.len()));
+            let mut states = vec![(0, 0), (1, 1)];
+            for table in &plan.tables {
+                let (stored, data, ..) = table.waveform();
+                if !states.contains(&(stored, data)) {
+                    states.push((stored, data));
+                }
+            }
+            let state_node = plan.cell.state_node()?;
+            for (stored, data) in states {
+                let block = seed_block(
+                    nets,
+                    state_node,
+                    stored,
+                    data,
+                    references.len(),
+                    plan.grids.fast(),
+                    plan.bisection.step,
+                    &timing_block()?,
+                )?;
+                script.push_str(&block);
+            }
+            script.push_str("remcirc\nsource constraint.sp\n");
+        }
+        Start::Pulse => script.push_str("let u_pulse = 1\nsource pulse.sp\n"),
+    }
+    script.push_str(&reference_block(plan, nets, references.len())?);
+    Ok(script)
+}
+
+/// One bisection a point of every table of the plan.
+pub fn tables_block(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<String> {
+    let mut script = String::new();
+    for table in &plan.tables {
+        let grid = plan.grids.table(&table.name());
+        let columns: Vec<f64> = grid
+            .clock
+            .iter()
+            .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap() as f64)
+            .collect();
+        script.push_str(&compose("u_dslews", &grid.data));
+        script.push_str(&compose("u_cslews", &grid.clock));
+        script.push_str(&compose("u_refcol", &columns));
+        let point = point_block(plan, nets, table, &plan.bisection, grid.clock.len(), references.len())?;
+        let fields = Fields::new()
+            .with("check", check_block(plan, table)?)
+            .with("points", (grid.data.len() * grid.clock.len()).max(2))
+            .with("rows", grid.data.len())
+            .with("columns", grid.clock.len())
+            .with("point", indent(&point, "    "));
+        script.push_str(&fill(TABLE_CONTROL, &fields)?);
+    }
+    Ok(script)
+}
+
+/// The seed parameters of the state given as a nutmeg expression, for slew column `u_j`
+/// or `u_r`; empty for a pulse start.
+fn seeds(plan: &Plan, nets: &[Net], state: &str, column: &str, references: usize) -> String {
+    match plan.start {
+        Start::Seeded => load_block(nets, state, column, references),
+        Start::Pulse => String::new(),
+    }
+}
+
+/// Reference clock-to-output delays for every clock slew in `u_rslews`.
+pub fn reference_block(plan: &Plan, nets: &[Net], columns: usize) -> Result<String> {
+    let cell = &plan.cell;
+    let vdd = plan.corner.vdd;
+    let observe = cell.state_output()?;
+    let state = format!("u_edge * {}", state_index(1, 1));
+    let fields = Fields::new()
+        .with("observe", node(observe))
+        .with("observe_pin", observe)
+        .with("clock_pin", &cell.clock)
+        .with("columns", columns)
+        .with("length", columns.max(2))
+        .with("fast", si(plan.grids.fast()))
+        .with("reference_offset", si(2e-9))
+        .with("timing", timing_block()?)
+        .with("load_seed", indent(&seeds(plan, nets, &state, "u_j", columns), "    "))
+        .with("step", si(plan.bisection.step))
+        .with("half", 0.5 * vdd)
+        .with("low", 0.2 * vdd)
+        .with("high", 0.8 * vdd);
+    fill(REFERENCE_CONTROL, &fields)
+}
+
+/// Times of the storing pulse and of the measured clock and data edges for the offset `u_x`.
+pub fn timing_block() -> Result<String> {
+    fill(TIMING_CONTROL, &Fields::new().with("gap", si(GAP)))
+}
+
+/// Waveform and pass levels of one table.
+pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
+    let vdd = plan.corner.vdd;
+    let (a0, a1, a2, captured, _) = table.waveform();
+    let (kobs, obs_high, obs_low) = match plan.criterion {
+        Criterion::Pushout => (1.1, 0.5 * vdd, 0.5 * vdd),
+        Criterion::Level { k } => (k, 0.45 * vdd, 0.55 * vdd),
+    };
+    let fields = Fields::new()
+        .with("name", table.name())
+        .with("data_pin", &table.pin)
+        .with("data_edge", table.edge.name())
+        .with("clock_pin", &table.related)
+        .with("captured", captured)
+        .with("sign", if table.check == Check::Setup { -1 } else { 1 })
+        .with("hold", (table.check == Check::Hold) as u8)
+        .with("kobs", kobs)
+        .with("obs_high", obs_high)
+        .with("obs_low", obs_low)
+        .with("set_high", 0.9 * vdd)
+        .with("set_low", 0.1 * vdd)
+        .with("start_level", a0 as f64 * vdd)
+        .with("start_band", 0.1 * vdd)
+        .with("a0", a0)
+        .with("a1", a1)
+        .with("a2", a2);
+    fill(CHECK_CONTROL, &fields)
+}
+
+/// One capture at offset `u_x` with maximum step `u_tmax`, which sets `u_pass` and `u_stateok`.
+/// A seeded start takes its seeds for the stored state `state` at slew column `column`.
+pub fn probe_block(plan: &Plan, nets: &[Net], state: usize, column: &str, references: usize) -> Result<String> {
+    let fields = Fields::new()
+        .with("observe", node(plan.cell.state_output()?))
+        .with("state_node", plan.cell.state_node()?.to_ascii_lowercase())
+        .with("timing", timing_block()?)
+        .with("load_seed", indent(&seeds(plan, nets, &state.to_string(), column, references), "  "));
+    fill(PROBE_CONTROL, &fields)
+}
+
+/// One search at the slews `u_sd` and `u_sc`, with `u_j` indexing `u_refcol`.
+pub fn point_block(
+    plan: &Plan,
+    nets: &[Net],
+    table: &Table,
+    bisection: &Bisection,
+    columns: usize,
+    references: usize,
+) -> Result<String> {
+    let (stored, data, _, _, reference) = table.waveform();
+    let probe = probe_block(plan, nets, state_index(stored, data), "u_r", references)?;
+    let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
+    let fields = Fields::new()
+        .with("name", table.name())
+        .with("reference_edge", reference.name())
+        .with("bisect", indent(&bisect, "  "));
+    fill(POINT_CONTROL, &fields)
+}
+
+/// The bisection controller around a probe that sets `u_pass` from `u_x` and `u_tmax`.
+pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &str) -> Result<String> {
+    let fields = Fields::new()
+        .with("name", name)
+        .with("columns", columns)
+        .with("width", si(bisection.width))
+        .with("widen_step", si(bisection.widen_step))
+        .with("max_widen", bisection.max_widen)
+        .with("tolerance", si(bisection.tolerance))
+        .with("step", si(bisection.step))
+        .with("rerun_step", si(bisection.rerun_step))
+        .with("probe", probe.trim_end());
+    fill(BISECT_CONTROL, &fields)
+}

@@ -10,6 +10,7 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make check` | runs the tests, maps and times the shift register, and runs `signoff run signoff/udlex.toml` |
 | `make lib CORNERS=tt` | characterises every cell at the given corners, checks the middle of every constraint-table interval, and copies the per-cell files into `lib/CORNER/` |
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
+| `make fixture` | after `make lib`, writes the sample's constraint points to `tests/cases/sample/` for CI |
 
 `.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list.
 
@@ -24,9 +25,9 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 | Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
 
-One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`.
+One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and every other constraint table is taken from FILE.
 
-The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. The cells of the fixed sample (`sg13g2_dfrbp_1` at tt) are characterised afresh by every `make`, and signoff compares them with their committed copies.
+The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 4500 transients, which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
 
 ## What the library holds
 
@@ -72,11 +73,20 @@ A group path is a list of steps such as `pin(D)/timing(setup_rising,CLK)/rise_co
 
 Each table point is found by bisection on the data offset inside the ngspice session. The first point of a table starts with a bracket from 0 to 100 ps. Later points centre a 100 ps bracket on a value extrapolated in slew from the two nearest points already found. When both ends give the same outcome, the bracket moves by 100 ps towards the boundary, at most 8 times, and each move is counted. The bracket is then halved until it is narrower than 0.5 ps. Two more runs at half the maximum step (5 ps) must confirm the result: one 0.25 ps below the middle of the final bracket must fail and one 0.25 ps above it must pass. The written value is the passing end of the final bracket. A point takes 12 transients when no widening is needed.
 
-Each run starts from an operating point in which the flip-flop already holds the value before the measured edge: the storage node named `state_node` in `cells/CELL.toml` and the state output are given that value with `.nodeset`, the clock is low, and the data holds its first level until its one edge. The run fails the point if the output is not within 10% of VDD of that value at the start. The measured clock edge then comes 0.2 ns or more after the start.
+Each run starts from a state that a clock edge stored. Before the searches, the session runs one conditioning transient for each stored value and clock slew (`decks/flop_pulse.sp`): the data holds the value to be stored while a clock pulse at that slew stores it, and 0.2 ns after the pulse has fallen the data moves to the level it keeps until its measured edge. The voltage of every net of the cell and of each output is kept at 24 instants of that transient. Each run of that state and slew sets the voltages of the instant that lies as far before the measured clock edge as the run itself starts, with `.ic` (`decks/flop_constraint.sp`), so every run needs no pulse of its own and sees the measured clock edge 8 ns after the fall of the storing pulse (50% to 50%, within 0.125 ns). An operating point is not such a state, because the floating nodes of the feedback stacks settle to their leakage level in DC but keep the charge of the last clock phase in a clocked circuit. That charge leaks away slowly, so the hold boundary at 2.5 ns data slew moves by about 0.4 ps for every ns between the pulse and the measured edge, and it lay 19 to 23 ps lower in the earlier tables, which started from an operating point.
 
-A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must then stay within 10% of VDD of its rail. The reference delay is measured for every clock slew with the data 2 ns before the edge. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
+| Search | Value stored before the measured edges | Data level until its edge | Value the clock must capture |
+|---|---|---|---|
+| setup, D rising | 0 | 0 | 1 |
+| setup, D falling | 1 | 1 | 0 |
+| hold, D rising | 1 | 0 | 0 |
+| hold, D falling | 0 | 1 | 1 |
 
-Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `docs/design-review.md` gives the measurements behind these settings.
+A hold search stores the value opposite to the one that must be captured, so the output has an edge to time. The storage node named `state_node` in `cells/CELL.toml` must stay within 10% of VDD of the stored value from the start of each run until its first measured edge begins, or the point fails. The measured clock edge comes 0.2 ns or more after the start. `cargo test --test clocked_start` runs the ends of the final bracket of six committed points with a clock pulse in every run instead: the lower end must fail and the upper end must pass.
+
+A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must stay within 10% of VDD of its rail from two reference output slews later to the end of the run. The reference delay is measured for every clock slew with the data moving to the captured value 2 ns before the edge, at a 10 ps slew. At 2.5 ns data slew a hold boundary moves about eight times as far as the reference delay does, because the output is pushed out only slowly as the offset shrinks. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
+
+Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `doc/design_review.rst` gives the measurements behind these settings.
 
 ## Liberty reader and writer
 
@@ -104,10 +114,12 @@ Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes
 
 ## Checks
 
-`make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
+`make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. Its runs start from clocked-in states in the same way as the characterisation, on signoff's netlist. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
 
-`make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `docs/design-review.md` names the runs.
+`make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
 
-Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that the fit stage rebuilds with `make refit` from the sample's cached measurements: setup and hold exchanged, the data edges of the setup tables exchanged, and the setup table of a rising D edge written transposed. Each must fail the verify row of `sg13g2_dfrbp_1`. Because they refit the sample cell, they must move to the new sample cell whenever the sample changes. `cargo test` checks that every patch still applies.
+Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that the fit stage rebuilds with `make refit`: setup and hold exchanged, the data edges of the setup tables exchanged, and the setup table of a rising D edge written transposed. Each must fail the verify row of `sg13g2_dfrbp_1`. The refit reads the sample's measurements, whose constraint tables come from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl` but for the one simulated afresh. `cargo test` checks that every patch still applies.
+
+The verify bench shares its points out by clock slew over one ngspice session for each core that it may use, each in a folder of its own.
 
 Anything not met yet stands on `signoff/pending`, which CI prints, and `udlex pending` refuses an accuracy check on it. A constraint table whose search fails is left out of the written library, and `udlex fit` refuses to write the cell unless the table stands on the pending list as `arc:CELL/CORNER/TABLE` with its reason.
