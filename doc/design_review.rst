@@ -150,8 +150,9 @@ The runs are listed below the table.
        takes the instant that matches its own lead. The reference delay moves the data 2 ns
        before the edge in both simulations, since a hold boundary at 2.5 ns data slew moves
        about eight times as far as the reference delay.
-     - test ``second_simulation::library_constraints_agree_with_a_second_simulation`` at
-       hold points of 2.5 ns data slew; run F
+     - tests ``second_simulation::library_constraints_agree_with_a_second_simulation`` at
+       hold points of 2.5 ns data slew, ``clocked_start::a_run_takes_the_seed_kept_nearest_its_lead``;
+       run F
    * - SR-1
      - Both unseen points lay on the diagonal, where a transposed table interpolates to the
        same value, so a table written with its axes exchanged passed.
@@ -306,4 +307,8 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        18.98 ps, every one towards a larger value
    * - G
      - ``.ci/run`` on a clean clone with the clocked-in start and the sample of arcs
-     - @@G@@
+     - green in 506 s under ``taskset -c 0,1``: build 33 s, ``cargo test`` 140 s beside the
+       sample, sample 350 s (1085 transients, 0.32 s a transient), round trip 2 s, shift
+       register 0 s, signoff 121 s with the three fit faults caught. A clean clone on six
+       other cores at the same time took 419 s. SIGNOFF OPEN, constraint kit median 6.58% at
+       tt, verify ratios 0.375 (``sg13g2_dfrbp_1``) and 0.4375 (``sg13g2_dfrbpq_2``)

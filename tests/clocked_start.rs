@@ -8,7 +8,7 @@ use udlex::sim::constraint::{check_block, opening, probe_block};
 use udlex::sim::records::{Record, read_jsonl};
 use udlex::sim::runner::run_session;
 use udlex::sim::session::{Check, Edge, Grids, Models, Plan, Table, compose, write_decks};
-use udlex::sim::start::{Start, state_index};
+use udlex::sim::start::{LEADS, Net, Start, load_block, seed_vectors, state_index};
 use udlex::sim::template::si;
 
 /// A point of a seeded search: its slews and the ends of its final bracket, in seconds.
@@ -218,4 +218,45 @@ fn a_storage_node_just_past_a_tenth_of_vdd_fails_the_start() {
     assert!(!start_check(1, 0.89));
     assert!(start_check(0, 0.09));
     assert!(!start_check(0, 0.11));
+}
+
+/// The seed of each run is the one kept nearest its own lead, within the kept leads.
+#[test]
+fn a_run_takes_the_seed_kept_nearest_its_lead() {
+    let nets = [Net { node: "xdut.net1".into(), param: "s_net1".into() }];
+    let mut script = String::from("* seed choice\n.param s_net1=0\nr1 a 0 1k\nv1 a 0 1\n.control\n");
+    script.push_str(&seed_vectors(&nets, 2));
+    script.push_str(&format!("let u_seed_net1 = vector({})\n", 4 * 2 * LEADS));
+    let cases = [(0.0, 0), (0.2e-9, 0), (0.32e-9, 0), (0.33e-9, 1), (5.94e-9, 23), (5.96e-9, 23), (20e-9, 23)];
+    for (lead, _) in cases {
+        script.push_str(&format!("let u_lead = {lead:e}\n"));
+        script.push_str(&load_block(&nets, "3", "1", 2));
+        script.push_str("echo seed kk=$&u_kk n=$&u_n v=$&u_v\n");
+    }
+    script.push_str("quit\n.endc\n.end\n");
+
+    let folder = std::env::temp_dir().join(format!("udlex-seed-choice-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("choice.sp"), script).unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", "choice.sp"]).current_dir(&folder).output().unwrap();
+    std::fs::remove_dir_all(&folder).ok();
+    let text = String::from_utf8_lossy(&output.stdout);
+    let found: Vec<(usize, usize, usize)> = text
+        .lines()
+        .filter_map(|line| line.strip_prefix("seed "))
+        .map(|line| {
+            let field = |key: &str| -> f64 {
+                let word = line.split_whitespace().find_map(|word| word.strip_prefix(key)).unwrap();
+                word.parse().unwrap()
+            };
+            (field("kk=") as usize, field("n=") as usize, field("v=") as usize)
+        })
+        .collect();
+    assert_eq!(found.len(), cases.len(), "{text}");
+    for ((lead, expected), (kk, n, value)) in cases.iter().zip(&found) {
+        println!("lead {lead:e} s: seed {kk}, vector index {n}");
+        assert_eq!(kk, expected, "lead {lead:e}");
+        assert_eq!(*n, (3 * 2 + 1) * LEADS + expected);
+        assert_eq!(value, n, "the seed parameter takes the entry it indexes");
+    }
 }
