@@ -359,9 +359,11 @@ fn library_constraints_agree_with_a_second_simulation() {
     // the hold points at 2.5 ns data slew moved most with the clocked-in start
     let points = [
         (Check::Setup, true, 0.1, 0.1),
+        (Check::Setup, false, 0.25, 0.55),
         (Check::Setup, false, 2.5, 2.5),
         (Check::Hold, true, 0.25, 0.01),
         (Check::Hold, true, 2.5, 0.1),
+        (Check::Hold, false, 0.25, 0.01),
         (Check::Hold, false, 2.5, 0.01),
     ];
 

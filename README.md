@@ -18,12 +18,12 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 |---|---|---|---|
 | build | | 33 s | 33 s |
 | sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 350 s | 814 s |
-| `cargo test`, beside the sample | about 250 | 140 s | 190 s, hidden by the sample |
+| `cargo test`, beside the sample | about 270 | 140 s | 200 s, hidden by the sample |
 | round trip of the kit corners, shift register | | 2 s | 2 s |
 | signoff model checks (its own runs) | | 93 s | 93 s |
 | signoff verify benches, two sessions a cell | 184 | 39 s | 69 s |
 | signoff faults, three refits and verify runs | 172 | 70 s | about 100 s |
-| whole run | about 1690 | 506 s | about 19 minutes |
+| whole run | about 1710 | 506 s | about 19 minutes |
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
