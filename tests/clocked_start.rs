@@ -196,12 +196,10 @@ fn start_check(stored: u8, level: f64) -> bool {
     script
         .push_str("let u_tref = u_trefs_rise[0]\nlet u_qslew = u_qslews_rise[0]\nlet u_sd = 1e-10\nlet u_sc = 1e-10\n");
     script.push_str("let u_x = 3e-10\nlet u_reach = 5.5e-10\nlet u_tmax = 1e-11\n");
-    let probe = probe_block(&plan, &nets, state_index(stored, stored), "0", 1).unwrap();
 
-    // start the storage node at the given level, after the seeds are set
-    let seeded = "  reset\n";
-    let (before, after) = probe.split_once(seeded).expect("the probe resets the circuit once");
-    script.push_str(&format!("{before}  alterparam s_net5 = {}\n{seeded}{after}", level * plan.corner.vdd));
+    // give every kept seed of the storage node the level under test
+    script.push_str(&format!("let u_seed_net5 = u_seed_net5 * 0 + {}\n", level * plan.corner.vdd));
+    script.push_str(&probe_block(&plan, &nets, state_index(stored, stored), "0", 1).unwrap());
     script.push_str("let u_total = u_total + 1\necho udlex probe table=start i=0 j=0 stage=0 offset=$&u_x pass=$&u_pass held=$&u_stateok\n");
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     std::fs::write(folder.join("session.sp"), script).unwrap();

@@ -104,7 +104,7 @@ fn of_tables(record: &Record, tables: &[String]) -> bool {
 }
 
 /// Prints the transient count and each constraint table's widenings and transients.
-pub fn report(folder: &Path, records: &[Record]) -> Result<()> {
+fn report(folder: &Path, records: &[Record]) -> Result<()> {
     let Some(session) = records.iter().find(|record| record.kind == "session") else {
         bail!("{}: the session printed no transient count", folder.display());
     };
