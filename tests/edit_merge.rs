@@ -28,7 +28,7 @@ fn without_comment(library: &Group) -> Group {
 
 #[test]
 fn case_tables_all_differ() {
-    for name in ["flops_ns.lib", "latch_ps.lib", "inv_ps.lib", "template_clash.lib"] {
+    for name in ["flops_ns.lib", "latch_ps.lib", "inv_ps.lib", "template_clash.lib", "waveform_ns.lib"] {
         let mut found = Vec::new();
         all_numbers(&read(&case(name)), &mut found);
         for (position, number) in found.iter().enumerate() {
@@ -141,9 +141,11 @@ fn merge_refuses_differing_thresholds_derate_and_conditions() {
     refused_merge(&folder, &threshold, &text(&case("flops_ns.lib")), &["input_threshold_pct_rise", "40", "50"]);
 
     // Refuse a threshold just past equal, and accept the same number written otherwise
-    let near = variant(&folder, "latch_ps.lib", "slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 80.01");
+    let near =
+        variant(&folder, "latch_ps.lib", "slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 80.01");
     refused_merge(&folder, &text(&case("flops_ns.lib")), &near, &["slew_upper_threshold_pct_fall"]);
-    let same = variant(&folder, "latch_ps.lib", "slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 80.0");
+    let same =
+        variant(&folder, "latch_ps.lib", "slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 80.0");
     assert!(udlex(&["merge", &text(&case("flops_ns.lib")), &same, "-o", &text(&folder.join("same.lib"))]).ok);
 
     let derate = variant(&folder, "latch_ps.lib", "slew_derate_from_library : 1", "slew_derate_from_library : 0.6");
@@ -151,7 +153,12 @@ fn merge_refuses_differing_thresholds_derate_and_conditions() {
     refused_merge(&folder, &derate, &text(&case("flops_ns.lib")), &["slew_derate_from_library"]);
 
     let temperature = variant(&folder, "latch_ps.lib", "    temperature : 25;", "    temperature : 125;");
-    refused_merge(&folder, &text(&case("flops_ns.lib")), &temperature, &["operating conditions", "operating_conditions (edit_tt) temperature"]);
+    refused_merge(
+        &folder,
+        &text(&case("flops_ns.lib")),
+        &temperature,
+        &["operating conditions", "operating_conditions (edit_tt) temperature"],
+    );
     let supply = variant(&folder, "latch_ps.lib", "nom_voltage : 1200", "nom_voltage : 1080");
     refused_merge(&folder, &text(&case("flops_ns.lib")), &supply, &["operating conditions", "nom_voltage"]);
     let map = variant(&folder, "latch_ps.lib", "voltage_map (VDD, 1200)", "voltage_map (VDD, 1320)");
@@ -193,12 +200,13 @@ fn merge_refuses_missing_and_garbled_inputs() {
 }
 
 #[test]
-fn split_then_merge_gives_the_input() {
+fn split_then_merge_in_the_input_order_gives_the_input() {
     let folder = scratch("split_merge");
     let joined = folder.join("joined.lib");
     assert!(udlex(&["merge", &text(&case("flops_ns.lib")), &text(&case("latch_ps.lib")), "-o", &text(&joined)]).ok);
 
-    for input in [case("flops_ns.lib"), case("latch_ps.lib"), joined] {
+    // Include a library whose cells are out of name order
+    for input in [case("flops_ns.lib"), case("latch_ps.lib"), joined, case("waveform_ns.lib")] {
         let name = input.file_stem().unwrap().to_string_lossy().to_string();
         let parts = folder.join(&name);
         assert!(udlex(&["split", &text(&input), "--out", &text(&parts)]).ok);
@@ -251,7 +259,10 @@ fn merge_by_corner_joins_the_folder_and_takes_fresh_files() {
 
     // Fail on a missing fresh file, never falling back to the committed copy
     let absent = text(&folder.join("fresh/demo_dff.lib"));
-    refused(&["merge", "--corner", "tt", &root, "--fresh", &absent, "-o", &text(&output)], &["fresh/demo_dff.lib", "missing"]);
+    refused(
+        &["merge", "--corner", "tt", &root, "--fresh", &absent, "-o", &text(&output)],
+        &["fresh/demo_dff.lib", "missing"],
+    );
     assert!(!output.exists(), "a refused merge left its output");
 
     // Refuse a corner that udlex does not know, a missing or empty corner folder, and a
@@ -262,4 +273,128 @@ fn merge_by_corner_joins_the_folder_and_takes_fresh_files() {
     refused(&["merge", "--corner", "ff", &root, "-o", &text(&output)], &["holds no .lib files"]);
     refused(&["merge", &text(&case("flops_ns.lib")), "--fresh", &text(&fresh), "-o", &text(&output)], &["--corner"]);
     refused(&["merge", "--corner", "tt", &root, &root, "-o", &text(&output)], &["one folder"]);
+}
+
+#[test]
+fn split_then_merge_of_a_glob_gives_the_cells_in_name_order() {
+    let folder = scratch("split_glob");
+    let parts = folder.join("parts");
+    let output = folder.join("merged.lib");
+    assert!(udlex(&["split", &text(&case("waveform_ns.lib")), "--out", &text(&parts)]).ok);
+
+    // Let the shell expand the glob, in the C locale so that it sorts by byte
+    let command = format!("'{}' merge '{}'/*.lib -o '{}'", env!("CARGO_BIN_EXE_udlex"), text(&parts), text(&output));
+    let run = std::process::Command::new("sh")
+        .args(["-c", &command])
+        .env("LC_ALL", "C")
+        .output()
+        .expect("sh could not be started");
+    println!("sh -c {command}: {}", String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "the merge of the glob failed");
+
+    let input = read(&case("waveform_ns.lib"));
+    let merged = read(&output);
+    let names: Vec<&str> = merged.groups_of("cell").map(|cell| cell.name().unwrap()).collect();
+    let written: Vec<&str> = input.groups_of("cell").map(|cell| cell.name().unwrap()).collect();
+    println!("cells in the input {written:?}, after the glob merge {names:?}");
+    assert_eq!(written, ["demo_inv_x2", "demo_buf_x1"]);
+    assert_eq!(names, ["demo_buf_x1", "demo_inv_x2"]);
+
+    // Keep every cell and the header as they were
+    for name in names {
+        assert_eq!(cell(&merged, name), cell(&input, name), "{name} changed in split and merge");
+    }
+    let header = |library: &Group| -> Vec<Item> {
+        without_comment(library)
+            .items
+            .into_iter()
+            .filter(|item| !matches!(item, Item::Group(group) if group.kind == "cell"))
+            .collect()
+    };
+    assert_eq!(header(&merged), header(&input));
+    sta_reads(&output, 2);
+}
+
+/// Expects a merge of the two files in both orders to fail with the two messages.
+fn refused_both_ways(folder: &Path, first: &str, second: &str, forward: &str, backward: &str) {
+    let output = folder.join("merged.lib");
+    let run = udlex(&["merge", first, second, "-o", &text(&output)]);
+    assert!(!run.ok && run.stderr.contains(forward), "{:?} does not hold {forward:?}", run.stderr);
+    let run = udlex(&["merge", second, first, "-o", &text(&output)]);
+    assert!(!run.ok && run.stderr.contains(backward), "{:?} does not hold {backward:?}", run.stderr);
+    assert!(!output.exists(), "a refused merge left its output");
+}
+
+#[test]
+fn merge_gives_differing_values_as_written_with_their_units() {
+    let folder = scratch("merge_units_as_written");
+    let flops = text(&case("flops_ns.lib"));
+    let latch = text(&case("latch_ps.lib"));
+    let line = "  delay_model : table_lookup;";
+
+    // Give the same number in pF and in fF
+    let in_pf = variant(&folder, "flops_ns.lib", line, &format!("{line} default_inout_pin_cap : 0.006;"));
+    let in_ff = variant(&folder, "latch_ps.lib", line, &format!("{line} default_inout_pin_cap : 0.006;"));
+    refused_both_ways(
+        &folder,
+        &in_pf,
+        &in_ff,
+        &format!("library attribute default_inout_pin_cap is 0.006 pF in {in_pf} but 0.006 fF in {in_ff}"),
+        &format!("library attribute default_inout_pin_cap is 0.006 fF in {in_ff} but 0.006 pF in {in_pf}"),
+    );
+    refused_both_ways(
+        &folder,
+        &flops,
+        &in_ff,
+        &format!("default_inout_pin_cap is not set in {flops} but is 0.006 fF in {in_ff}"),
+        &format!("default_inout_pin_cap is 0.006 fF in {in_ff} but is not set in {flops}"),
+    );
+
+    // Accept 6 fF for 0.006 pF, and refuse it just past six digits
+    let same = variant(&folder, "latch_ps.lib", line, &format!("{line} default_inout_pin_cap : 6;"));
+    assert!(udlex(&["merge", &in_pf, &same, "-o", &text(&folder.join("same.lib"))]).ok);
+    let near = variant(&folder, "latch_ps.lib", line, &format!("{line} default_inout_pin_cap : 6.0001;"));
+    refused_both_ways(
+        &folder,
+        &in_pf,
+        &near,
+        &format!("is 0.006 pF in {in_pf} but 6.0001 fF in {near}"),
+        &format!("is 6.0001 fF in {near} but 0.006 pF in {in_pf}"),
+    );
+
+    // Give supplies in V and mV, and plain numbers without a unit
+    let supply = variant(&folder, "latch_ps.lib", "nom_voltage : 1200", "nom_voltage : 1080");
+    refused_both_ways(
+        &folder,
+        &flops,
+        &supply,
+        &format!("operating conditions differ: nom_voltage is 1.2 V in {flops} but 1080 mV in {supply}"),
+        &format!("operating conditions differ: nom_voltage is 1080 mV in {supply} but 1.2 V in {flops}"),
+    );
+    let map = variant(&folder, "latch_ps.lib", "voltage_map (VDD, 1200)", "voltage_map (VDD, 1320)");
+    refused_both_ways(
+        &folder,
+        &flops,
+        &map,
+        &format!("voltage_map VDD is 1.2 V in {flops} but 1320 mV in {map}"),
+        &format!("voltage_map VDD is 1320 mV in {map} but 1.2 V in {flops}"),
+    );
+    let hot = variant(&folder, "latch_ps.lib", "    temperature : 25;", "    temperature : 125;");
+    refused_both_ways(
+        &folder,
+        &flops,
+        &hot,
+        &format!("operating_conditions (edit_tt) temperature is 25 in {flops} but 125 in {hot}"),
+        &format!("operating_conditions (edit_tt) temperature is 125 in {hot} but 25 in {flops}"),
+    );
+    let threshold =
+        variant(&folder, "latch_ps.lib", "input_threshold_pct_rise : 50", "input_threshold_pct_rise : 40.0");
+    refused_both_ways(
+        &folder,
+        &flops,
+        &threshold,
+        &format!("input_threshold_pct_rise is 50 in {flops} but 40.0 in {threshold}"),
+        &format!("input_threshold_pct_rise is 40.0 in {threshold} but 50 in {flops}"),
+    );
+    assert!(udlex(&["merge", &flops, &latch, "-o", &text(&folder.join("converted.lib"))]).ok);
 }

@@ -19,6 +19,21 @@ pub enum Quantity {
     Plain,
 }
 
+impl Quantity {
+    /// The library attribute that declares the unit of this quantity.
+    pub fn unit_attribute(self) -> Option<&'static str> {
+        match self {
+            Quantity::Time => Some("time_unit"),
+            Quantity::Capacitance => Some("capacitive_load_unit"),
+            Quantity::Leakage => Some("leakage_power_unit"),
+            Quantity::Voltage => Some("voltage_unit"),
+            Quantity::Current => Some("current_unit"),
+            Quantity::Resistance => Some("pulling_resistance_unit"),
+            Quantity::Energy | Quantity::Plain => None,
+        }
+    }
+}
+
 /// Tables whose values are times: delays, transitions and constraints.
 pub const TIME_TABLES: &[&str] = &[
     "cell_rise",

@@ -1,10 +1,15 @@
 // Library edits
 
 use super::convert::{ENERGY_TABLES, TIME_TABLES, templates};
-use super::merge::{check_conditions, convert, insert_header, is_cell, same_group};
+use super::merge::{check_conditions, convert, insert_header, same_group};
 use super::tree::{Group, Item, Value, format_number};
 use super::units::Header;
 use anyhow::{Context, Result, bail};
+use std::collections::HashSet;
+
+/// Tables that hold no delay of the cell, so scale keeps them. A normalized driver waveform
+/// gives the input stimulus for each slew of its index, and dc_current holds currents.
+const KEPT_TABLES: &[&str] = &["normalized_driver_waveform", "dc_current"];
 
 /// Attributes that hold a delay or constraint outside a table.
 const TIME_ATTRIBUTES: &[&str] = &["min_pulse_width_high", "min_pulse_width_low", "min_period", "intrinsic_rise", "intrinsic_fall"];
@@ -28,9 +33,9 @@ fn cell_names(library: &Group) -> Vec<&str> {
 }
 
 fn check_unique_cells(name: &str, library: &Group) -> Result<()> {
-    let names = cell_names(library);
-    for (index, cell) in names.iter().enumerate() {
-        if names[..index].contains(cell) {
+    let mut seen = HashSet::new();
+    for cell in cell_names(library) {
+        if !seen.insert(cell) {
             bail!("cell {cell} appears twice in {name}");
         }
     }
@@ -42,50 +47,89 @@ pub fn subset(name: &str, library: &Group, cells: &[String], generator: &str) ->
     if cells.iter().all(|cell| cell.trim().is_empty()) {
         bail!("no cells named; give --cells A,B");
     }
-    for (index, cell) in cells.iter().enumerate() {
+    let mut named = HashSet::new();
+    for cell in cells {
         if cell.trim().is_empty() {
             bail!("the cell list has an empty name");
         }
-        if cells[..index].contains(cell) {
+        if !named.insert(cell.as_str()) {
             bail!("cell {cell} is named twice in the cell list");
         }
     }
     check_unique_cells(name, library)?;
-    let present = cell_names(library);
+    let present: HashSet<&str> = cell_names(library).into_iter().collect();
     let unknown: Vec<&str> = cells.iter().map(String::as_str).filter(|cell| !present.contains(cell)).collect();
     if !unknown.is_empty() {
         bail!("{name} has no cell {}", unknown.join(", "));
     }
 
-    // Drop the cells not named
-    let mut kept = library.clone();
-    kept.items.retain(|item| match item {
-        Item::Group(group) if group.kind == "cell" => cells.iter().any(|cell| Some(cell.as_str()) == group.name()),
-        _ => true,
-    });
+    // Copy the header and the cells named
+    let mut kept = Group::new(library.kind.clone(), library.args.clone());
+    kept.items = library
+        .items
+        .iter()
+        .filter(|item| match item {
+            Item::Group(group) if group.kind == "cell" => group.name().is_some_and(|cell| named.contains(cell)),
+            _ => true,
+        })
+        .cloned()
+        .collect();
     stamp(&mut kept, generator);
     Ok(kept)
 }
 
 /// One library a cell, each with the full header, paired with its file name.
 pub fn split(name: &str, library: &Group, generator: &str) -> Result<Vec<(String, Group)>> {
+    let mut files = Vec::new();
+    split_each(name, library, generator, |file, single| {
+        files.push((file.to_string(), single.clone()));
+        Ok(())
+    })?;
+    Ok(files)
+}
+
+/// Hands the library of each cell in turn to `write` with its file name, so that only one
+/// is held at a time. Every cell name is checked before the first call.
+pub fn split_each(
+    name: &str,
+    library: &Group,
+    generator: &str,
+    mut write: impl FnMut(&str, &Group) -> Result<()>,
+) -> Result<()> {
     check_unique_cells(name, library)?;
     let names = cell_names(library);
     if names.is_empty() {
         bail!("{name} has no cells to split");
     }
-    let mut files = Vec::new();
-    for cell in names {
-        // Refuse names that would leave the output folder
+
+    // Refuse names that would leave the output folder
+    for cell in &names {
         if cell.is_empty() || cell.starts_with('.') || cell.contains(['/', '\\']) {
             bail!("cell name \"{cell}\" in {name} cannot be used as a file name");
         }
-        let mut single = library.clone();
-        single.items.retain(|item| !is_cell(item) || matches!(item, Item::Group(group) if group.name() == Some(cell)));
-        stamp(&mut single, generator);
-        files.push((format!("{cell}.lib"), single));
     }
-    Ok(files)
+
+    // Stamp the header once and note where each cell stands in it
+    let mut header = Group::new(library.kind.clone(), library.args.clone());
+    let mut places = Vec::new();
+    for item in &library.items {
+        match item {
+            Item::Group(cell) if cell.kind == "cell" => places.push((header.items.len(), cell)),
+            _ => header.items.push(item.clone()),
+        }
+    }
+    let before = header.items.len();
+    stamp(&mut header, generator);
+    let shift = header.items.len() - before;
+
+    // Put each cell into the header in turn
+    for (place, cell) in places {
+        header.items.insert(place + shift, Item::Group(cell.clone()));
+        let result = write(&format!("{}.lib", cell.name().unwrap_or("")), &header);
+        header.items.remove(place + shift);
+        result?;
+    }
+    Ok(())
 }
 
 /// Reads a ratio and refuses anything but a positive finite number.
@@ -110,7 +154,7 @@ pub fn scale(library: &Group, ratio: f64, generator: &str) -> Result<Group> {
 fn divide(group: &mut Group, ratio: f64, path: &str) -> Result<(), String> {
     if group.get_complex("values").is_some() {
         let scaled = TIME_TABLES.contains(&group.kind.as_str());
-        if !scaled && !ENERGY_TABLES.contains(&group.kind.as_str()) {
+        if !scaled && !ENERGY_TABLES.contains(&group.kind.as_str()) && !KEPT_TABLES.contains(&group.kind.as_str()) {
             return Err(format!("{path}: scale does not know whether {} tables hold times", group.kind));
         }
         if scaled {
@@ -381,6 +425,38 @@ mod tests {
         for garbled in ["", "/", "pin(D", "pin(D)/", "pin(D)x", "(D)", "pin(D)//timing"] {
             assert!(parse_path(garbled).is_err(), "{garbled} was accepted");
         }
+    }
+
+    #[test]
+    fn split_keeps_each_cell_in_its_place() {
+        let text = "library (x) { time_unit : \"1ns\"; cell (b) { area : 1; } define (d, cell, float); cell (a) { area : 2; } }";
+        let library = crate::liberty::parse_str(text, "case").unwrap();
+        let shape = |library: &Group| -> Vec<String> {
+            library
+                .items
+                .iter()
+                .map(|item| match item {
+                    Item::Simple { name, .. } | Item::Complex { name, .. } => name.clone(),
+                    Item::Define { .. } => "define".to_string(),
+                    Item::Group(group) => format!("cell {}", group.name().unwrap()),
+                })
+                .collect()
+        };
+        let files = split("x.lib", &library, "test").unwrap();
+        assert_eq!(files[0].0, "b.lib");
+        assert_eq!(shape(&files[0].1), ["comment", "time_unit", "cell b", "define"]);
+        assert_eq!(files[1].0, "a.lib");
+        assert_eq!(shape(&files[1].1), ["comment", "time_unit", "define", "cell a"]);
+        assert_eq!(files[1].1.get("comment").unwrap().text(), "generated by test");
+
+        // Stop at the first failed write
+        let mut calls = 0;
+        let error = split_each("x.lib", &library, "test", |_, _| {
+            calls += 1;
+            anyhow::bail!("disk full")
+        });
+        assert!(error.is_err());
+        assert_eq!(calls, 1);
     }
 
     #[test]

@@ -134,6 +134,33 @@ impl Header {
     }
 }
 
+/// The unit that a library declares in the attribute `name`, as it is written there, such as
+/// `ns` for `"1ns"`, `fF` for `(1, ff)` or `x 10ps` for `"10ps"`.
+pub fn unit_symbol(library: &Group, name: &str) -> Option<String> {
+    let (count, symbol) = if name == "capacitive_load_unit" {
+        let [count, suffix] = library.get_complex(name)? else {
+            return None;
+        };
+        let suffix = suffix.text().trim();
+
+        // Write the farad as F, because libraries write both pf and pF.
+        let symbol = match suffix.to_ascii_lowercase().strip_suffix('f') {
+            Some(prefix) => format!("{prefix}F"),
+            None => suffix.to_string(),
+        };
+        (count.text().trim().to_string(), symbol)
+    } else {
+        let text = library.get(name)?.text().trim();
+        let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
+        (text[..split].to_string(), text[split..].trim().to_string())
+    };
+    if count.is_empty() || count.parse::<f64>() == Ok(1.0) {
+        Some(symbol)
+    } else {
+        Some(format!("x {count}{symbol}"))
+    }
+}
+
 fn number(library: &Group, name: &str, default: f64) -> Result<f64, String> {
     match library.get(name) {
         None => Ok(default),
@@ -231,5 +258,17 @@ mod tests {
         assert!(unit("time_unit", "s", "s").is_ok());
         assert!(unit("time_unit", "0ns", "s").is_err());
         assert!(unit("time_unit", "", "s").is_err());
+    }
+
+    #[test]
+    fn symbols_keep_the_written_prefix() {
+        let text = "library (x) { time_unit : \"1ps\"; voltage_unit : \"1mV\"; \
+                    pulling_resistance_unit : \"10kohm\"; capacitive_load_unit (1, ff); }";
+        let library = crate::liberty::parse_str(text, "case").unwrap();
+        assert_eq!(unit_symbol(&library, "time_unit").as_deref(), Some("ps"));
+        assert_eq!(unit_symbol(&library, "voltage_unit").as_deref(), Some("mV"));
+        assert_eq!(unit_symbol(&library, "pulling_resistance_unit").as_deref(), Some("x 10kohm"));
+        assert_eq!(unit_symbol(&library, "capacitive_load_unit").as_deref(), Some("fF"));
+        assert_eq!(unit_symbol(&library, "current_unit"), None);
     }
 }

@@ -52,18 +52,22 @@ The edit commands read and write Liberty and keep the order of every group they 
 |---|---|
 | `udlex subset --cells A,B IN -o OUT` | keeps the named cells, in file order, and the whole header |
 | `udlex split IN --out DIR` | writes `DIR/CELL.lib` for every cell, each with the full header |
-| `udlex merge A.lib B.lib ... -o OUT` | joins the cells of several libraries in the units of the first |
+| `udlex merge A.lib B.lib ... -o OUT` | joins the cells of several libraries, in the order given, in the units of the first |
 | `udlex merge --corner K DIR [--fresh F.lib ...] -o OUT` | joins `DIR/K/*.lib` in file-name order, each fresh file standing in for the file of the same name |
 | `udlex scale --ratio R IN -o OUT` | divides every delay, transition and constraint value by R |
 | `udlex replace --cell C --group PATH --from OTHER IN -o OUT` | replaces one group of cell C with the same group of OTHER |
 
-`merge` converts every value of the later files to the units of the first: delay, transition and constraint tables with their index values, template indices, capacitances and their ranges, leakage, internal power (in capacitance times voltage squared), voltages, currents and pulling resistance. A number whose unit udlex cannot tell stops the merge when the units differ. The merge refuses a cell that appears twice, and inputs whose thresholds, slew derate or operating conditions (`nom_*`, `operating_conditions`, `voltage_map`) differ. It also refuses a template of the same name with other contents, and any other library attribute that differs, because the cells of both files would be read under the first file's header. Each message names both files. A split followed by a merge of its files gives the input again, apart from the comment.
+`merge` converts every value of the later files to the units of the first: delay, transition and constraint tables with their index values, template indices, capacitances and their ranges, leakage, internal power (in capacitance times voltage squared), voltages, currents and pulling resistance. A number whose unit udlex cannot tell stops the merge when the units differ. The merge refuses a cell that appears twice, and inputs whose thresholds, slew derate or operating conditions (`nom_*`, `operating_conditions`, `voltage_map`) differ. It also refuses a template of the same name with other contents, and any other library attribute that differs, because the cells of both files would be read under the first file's header. Each message names both files and gives each value as that file writes it, in that file's unit, for example `default_inout_pin_cap is 0.006 pF in a.lib but 0.006 fF in b.lib`.
+
+`merge` keeps the order of its arguments, and the order of the cells within each file. A split followed by a merge of its files in the cell order of the input gives the input again, apart from the comment. A shell glob such as `DIR/*.lib` passes the files sorted by name in the collation order of your locale, so a merge of `DIR/*.lib` gives the input with its cells in name order, apart from the comment.
+
+`subset`, `split` and `merge` take time in proportion to the size of their input. `cargo bench --bench edit_commands` generates a library of 50 MB with 2604 cells and one of 50,000 small cells with a fixed seed, and times each command against `udlex fmt` of the same input, at a quarter and at the full cell count. On the 50 MB library each of the three took 0.8 to 0.9 times as long as `fmt` (1.4 s). On the 50,000 cells `subset` and `merge` took 1.8 and 2.3 times as long as `fmt`, and `split` took 11 times as long, because it writes the whole header into each of the 50,000 files.
 
 `make` builds `build/lib/tt/udlex_tt.lib` with `udlex merge --corner tt lib --fresh build/char/tt/sg13g2_dfrbp_1.lib`. The fresh sample files are prerequisites of the merged library, so a failed sample session stops `make`. A fresh file that is missing fails the merge, which never falls back to the committed copy. The first file in name order sets the units of the merged library.
 
 A group path is a list of steps such as `pin(D)/timing(setup_rising,CLK)/rise_constraint`. A step names a group by its arguments, or, for groups without arguments, by `timing_type` and `related_pin` (timing), `related_pin` and `when` (internal_power) or `when` (leakage_power). A timing group without `timing_type` is `combinational`. A step without parentheses matches every group of its kind. The path must match exactly one group in both files. `replace` applies the refusals of `merge` and converts the group to the units of IN. Each table keeps the template it was written for. When IN has a template of the same name with other contents, the template is added as `NAME_2` (or the next free suffix) and the table is renamed to it.
 
-`scale` leaves capacitance, leakage, power, index values and `max_transition` alone, and also divides `min_pulse_width_high`, `min_pulse_width_low` and `min_period`. A ratio below 1 makes the library slower. The ratio must be a positive number, and a table that `scale` cannot classify stops it.
+`scale` leaves capacitance, leakage, power, index values and `max_transition` alone, and also divides `min_pulse_width_high`, `min_pulse_width_low` and `min_period`. A ratio below 1 makes the library slower. `normalized_driver_waveform` tables are kept as they are, like the index values, because they describe the input stimulus for each slew of their index and not a delay of the cell. The `dc_current` tables of CCS noise models hold currents and are kept as well. The ratio must be a positive number, and any other table that `scale` cannot classify stops it, for example the `vector` tables of CCS noise models.
 
 ## Conventions
 
