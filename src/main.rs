@@ -284,17 +284,22 @@ fn run(cli: Cli) -> Result<()> {
 
 /// Reads a library and writes it back in udlex's layout.
 fn format_library(input: &Path, output: &Path) -> Result<()> {
-    let (library, lists) = read_checked(input)?;
+    // Stream into a file beside the output and rename it on success, so a refused input leaves no partial output
     if let Some(parent) = output.parent() {
         std::fs::create_dir_all(parent)?;
     }
-    write_file(&library, output).with_context(|| format!("writing {}", output.display()))?;
-    println!(
-        "udlex fmt: {} cells and {lists} table lists from {} into {}",
-        library.groups_of("cell").count(),
-        input.display(),
-        output.display()
-    );
+    let name = output.file_name().context("the output needs a file name")?.to_string_lossy();
+    let partial = output.with_file_name(format!(".{name}.{}.partial", std::process::id()));
+    let mut file = std::fs::File::create(&partial).with_context(|| format!("writing {}", partial.display()))?;
+    let counts = match udlex::liberty::stream::format(input, &mut file) {
+        Ok(counts) => counts,
+        Err(error) => {
+            let _ = std::fs::remove_file(&partial);
+            return Err(error);
+        }
+    };
+    std::fs::rename(&partial, output).with_context(|| format!("writing {}", output.display()))?;
+    println!("udlex fmt: {} cells and {} table lists from {} into {}", counts.cells, counts.lists, input.display(), output.display());
     Ok(())
 }
 

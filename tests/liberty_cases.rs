@@ -2,10 +2,9 @@
 
 use std::path::{Path, PathBuf};
 
-use udlex::liberty::check::check_numbers;
 use udlex::liberty::{
-    Group, Item, ParseError, Value, numbers, parse_bytes, parse_str, parse_with_offsets,
-    read_checked, read_file, write_string,
+    Group, Item, ParseError, Value, decode, numbers, parse_bytes, parse_checked, parse_str,
+    parse_with_offsets, read_checked, read_file, write_string,
 };
 
 fn case(name: &str) -> PathBuf {
@@ -172,13 +171,12 @@ fn empty() {
 
 #[test]
 fn non_text_bytes() {
-    // Read invalid UTF-8 from a file
+    // Read a byte that is not UTF-8 as Latin-1
     let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("non_text.lib");
     std::fs::write(&path, b"library (x) {\n  comment : \"caf\xff\";\n}\n").unwrap();
-    let error = read_file(&path).unwrap_err();
-    println!("{error}");
-    assert_eq!((error.line, error.column), (2, 17));
-    assert_eq!(error.found, "byte 0xff");
+    let library = read_file(&path).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(library.get("comment"), Some(&Value::quoted("caf\u{ff}")));
+    assert!(write_string(&library).contains("comment : \"caf\u{ff}\";"));
 
     // Parse control characters
     let error = parse_str("library (x) {\n  area : 1;\n  \0\n}\n", "nul.lib").unwrap_err();
@@ -193,12 +191,12 @@ fn non_text_bytes() {
 fn bad_number_in_a_row() {
     // Take the row as text, then refuse it where tables are read as numbers
     let path = case("garbled/bad_number.lib");
-    let library = read_file(&path).unwrap_or_else(|error| panic!("{error}"));
+    let text = std::fs::read_to_string(&path).unwrap();
+    let library = parse_str(&text, "bad_number.lib").unwrap_or_else(|error| panic!("{error}"));
     println!("bad_number.lib: {} statements read as text", library.items.len());
 
-    let error = read_checked(&path).expect_err("1.2.3 was read as a number");
+    let error = garbled("bad_number.lib");
     let message = error.to_string();
-    println!("{message}");
     assert_eq!((error.line, error.column), (14, 21));
     assert_eq!(error.found, "`1.2.3`");
     assert!(
@@ -211,7 +209,8 @@ fn bad_number_in_a_row() {
 fn cases_read_as_numbers() {
     for name in ["pg_pin.lib", "bus.lib", "define.lib", "three_state.lib", "escaped_row.lib"] {
         let (library, lists) = read_checked(&case(name)).unwrap_or_else(|error| panic!("{error}"));
-        assert_eq!(library, read_file(&case(name)).unwrap());
+        let written = write_string(&library);
+        assert_eq!((library, lists), parse_checked(&written, name).unwrap(), "{name}");
         println!("{name}: {lists} table lists read as numbers");
     }
     let (_, lists) = read_checked(&case("escaped_row.lib")).unwrap();
@@ -254,7 +253,7 @@ fn byte_edits_never_panic() {
     };
 
     // Replace, insert or delete one byte, half of them with Liberty punctuation
-    let (mut accepted, mut refused, mut not_text, mut not_numbers) = (0, 0, 0, 0);
+    let (mut accepted, mut refused, mut not_text, mut not_checked) = (0, 0, 0, 0);
     for edit in 0..2000 {
         let mut bytes = original.clone();
         let at = (next() % bytes.len() as u64) as usize;
@@ -275,6 +274,9 @@ fn byte_edits_never_panic() {
         let Ok(result) = result else {
             panic!("edit {edit} at byte {at} panicked:\n{}", String::from_utf8_lossy(&bytes));
         };
+        if std::str::from_utf8(&bytes).is_err() {
+            not_text += 1;
+        }
         match result {
             Ok(library) => {
                 let written = write_string(&library);
@@ -283,30 +285,27 @@ fn byte_edits_never_panic() {
                 assert_eq!(library, reread, "edit {edit} did not round trip");
                 accepted += 1;
 
-                // Read the tables of an accepted edit as numbers
-                let text = std::str::from_utf8(&bytes).unwrap();
-                let (library, offsets) = parse_with_offsets(text, "edited.lib").unwrap();
-                if let Err(error) = check_numbers(&library, text, &offsets, "edited.lib") {
+                // Check an accepted edit, which needs no more than the syntax to be read
+                let text = decode(&bytes);
+                let (_, offsets) = parse_with_offsets(&text, "edited.lib").unwrap();
+                assert!(offsets.iter().all(|&offset| text.is_char_boundary(offset)));
+                if let Err(error) = parse_checked(&text, "edited.lib") {
                     assert!(error.line >= 1 && error.column >= 1, "edit {edit}: {error}");
-                    not_numbers += 1;
+                    not_checked += 1;
                 }
             }
             Err(error) => {
                 assert!(error.line >= 1 && error.column >= 1, "edit {edit}: {error}");
                 assert!(error.to_string().starts_with("edited.lib:"), "edit {edit}: {error}");
-                if std::str::from_utf8(&bytes).is_err() {
-                    assert!(error.expected == "UTF-8 text", "edit {edit}: {error}");
-                    not_text += 1;
-                }
                 refused += 1;
             }
         }
     }
     println!(
-        "pg_pin.lib byte edits: {accepted} accepted and round tripped ({not_numbers} with a table entry that is not a number), {refused} refused ({not_text} not UTF-8)"
+        "pg_pin.lib byte edits: {accepted} accepted and round tripped ({not_checked} refused by the checks), {refused} refused, {not_text} not UTF-8"
     );
     assert_eq!(accepted + refused, 2000);
-    assert!(accepted > 0 && refused > 0 && not_text > 0 && not_numbers > 0);
+    assert!(accepted > 0 && refused > 0 && not_text > 0 && not_checked > 0);
 }
 
 #[test]
@@ -314,6 +313,8 @@ fn numbers_refuse_bad_entries() {
     let error = numbers(&Value::quoted("1.2.3")).unwrap_err();
     println!("{error}");
     assert!(error.contains("1.2.3"));
-    assert!(numbers(&Value::quoted("0.1, 0.2,")).is_err());
+    assert!(numbers(&Value::quoted("0.1\t0.2")).is_err());
+    assert!(numbers(&Value::quoted(", ")).is_err());
+    assert_eq!(numbers(&Value::quoted("0.1 0.2,")).unwrap(), [0.1, 0.2]);
     assert_eq!(numbers(&Value::bare("2.5")).unwrap(), [2.5]);
 }

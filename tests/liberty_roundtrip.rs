@@ -3,6 +3,7 @@
 use std::path::PathBuf;
 use std::time::Instant;
 
+use udlex::liberty::stream::{CHUNK, format, format_reader};
 use udlex::liberty::{Group, Item, Value, parse_str, read_checked, read_file, write_string};
 
 const KIT_LIB: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
@@ -138,6 +139,40 @@ fn slow_1p08v_125c() {
 #[test]
 fn slow_1p35v_125c() {
     round_trip("slow_1p35V_125C");
+}
+
+#[test]
+fn streamed_corners_match_the_tree_writer() {
+    let corners = [
+        "typ_1p20V_25C",
+        "typ_1p50V_25C",
+        "fast_1p32V_m40C",
+        "fast_1p65V_m40C",
+        "slow_1p08V_125C",
+        "slow_1p35V_125C",
+    ];
+    for (index, corner) in corners.into_iter().enumerate() {
+        let path = kit_file(corner);
+        let (library, lists) = read_checked(&path).unwrap_or_else(|error| panic!("{error}"));
+        let expected = write_string(&library);
+
+        // Stream the file as fmt does, then in odd or tiny chunks
+        let start = Instant::now();
+        let mut streamed = Vec::new();
+        let counts = format(&path, &mut streamed).unwrap_or_else(|error| panic!("{error:#}"));
+        let stream_time = start.elapsed();
+        assert!(streamed == expected.as_bytes(), "{corner}: streamed output differs");
+        assert_eq!((counts.cells, counts.lists), (library.groups_of("cell").count(), lists));
+        let chunk = if index % 2 == 0 { 4093 } else { 3 };
+        let mut streamed = Vec::new();
+        let file = std::io::BufReader::new(std::fs::File::open(&path).unwrap());
+        format_reader(file, corner, &mut streamed, chunk).unwrap();
+        assert!(streamed == expected.as_bytes(), "{corner}: differs in chunks of {chunk}");
+        println!(
+            "{corner}: streamed alike in chunks of {CHUNK} and {chunk} bytes, {:.1} ms",
+            stream_time.as_secs_f64() * 1e3
+        );
+    }
 }
 
 #[test]

@@ -11,6 +11,7 @@ use nom::combinator::{opt, recognize};
 use nom::error::ErrorKind;
 use nom::{IResult, Parser};
 
+use super::check::{entries, read_checked};
 use super::tree::{Group, Item, Value};
 
 /// Deeper nesting is refused, so a hostile file cannot exhaust the stack.
@@ -45,8 +46,66 @@ impl fmt::Display for ParseError {
 
 impl std::error::Error for ParseError {}
 
+/// A piece of Liberty text and the place of its first character in its file.
+#[derive(Clone, Copy, Debug)]
+pub(crate) struct Source<'a> {
+    pub text: &'a str,
+    pub origin: &'a str,
+    pub line: usize,
+    pub column: usize,
+}
+
+impl<'a> Source<'a> {
+    pub fn whole(text: &'a str, origin: &'a str) -> Source<'a> {
+        Source { text, origin, line: 1, column: 1 }
+    }
+
+    /// Gives the line and column in the file of a byte offset into the text.
+    pub fn locate(&self, offset: usize) -> (usize, usize) {
+        let before = self.text.get(..offset).unwrap_or(self.text);
+        let lines = before.bytes().filter(|&byte| byte == b'\n').count();
+        let line_start = before.rfind('\n').map_or(0, |index| index + 1);
+        let column = before[line_start..].chars().count() + 1;
+        if lines == 0 { (self.line, self.column + column - 1) } else { (self.line + lines, column) }
+    }
+
+    pub fn error(&self, offset: usize, expected: String, found: String) -> ParseError {
+        let (line, column) = self.locate(offset);
+        ParseError { origin: self.origin.to_string(), line, column, expected, found }
+    }
+
+    /// Builds an error at a position given as the rest of the text from there.
+    pub fn error_at(&self, at: &str, expected: String, found: String) -> ParseError {
+        self.error(self.offset(at), expected, found)
+    }
+
+    pub fn offset(&self, at: &str) -> usize {
+        self.text.len().saturating_sub(at.len())
+    }
+}
+
+/// Byte offsets of values in a text, in the order of a walk that visits the items of each
+/// group in order and enters each group where it stands.
+///
+/// `arguments` holds one offset for every argument of a complex attribute and `simple`
+/// one for the value of every simple attribute. Group arguments and `define` statements
+/// are not counted.
+#[derive(Clone, Debug, Default)]
+pub(crate) struct Spans {
+    pub arguments: Vec<usize>,
+    pub simple: Vec<usize>,
+}
+
+impl Spans {
+    pub fn clear(&mut self) {
+        self.arguments.clear();
+        self.simple.clear();
+    }
+}
+
+/// Parses Liberty text as syntax only, without the checks of `read_file`.
 pub fn parse_str(text: &str, origin: &str) -> Result<Group, ParseError> {
-    parse(text, origin, None)
+    parse(Source::whole(text, origin), None)
 }
 
 /// Parses like `parse_str` and also returns the byte offset of every argument of every
@@ -56,113 +115,108 @@ pub fn parse_str(text: &str, origin: &str) -> Result<Group, ParseError> {
 /// meets the same arguments in the same order, so the n-th argument it meets starts at
 /// the n-th offset. `define` statements and group arguments are not counted.
 pub fn parse_with_offsets(text: &str, origin: &str) -> Result<(Group, Vec<usize>), ParseError> {
-    let mut offsets = Vec::new();
-    let library = parse(text, origin, Some(&mut offsets))?;
-    Ok((library, offsets))
+    let mut spans = Spans::default();
+    let library = parse(Source::whole(text, origin), Some(&mut spans))?;
+    Ok((library, spans.arguments))
 }
 
-fn parse(text: &str, origin: &str, offsets: Option<&mut Vec<usize>>) -> Result<Group, ParseError> {
-    let mut reader = Reader { text, offsets };
-    match reader.library(text) {
-        Ok((_, library)) => Ok(library),
-        Err(nom::Err::Error(fault)) | Err(nom::Err::Failure(fault)) => {
-            Err(error_at(text, fault.at, origin, fault.expected.into_owned(), describe(fault.at)))
-        }
-        Err(nom::Err::Incomplete(_)) => Err(error_at(
-            text,
-            &text[text.len()..],
-            origin,
-            "more input".to_string(),
-            "end of file".to_string(),
-        )),
-    }
+fn parse(source: Source, spans: Option<&mut Spans>) -> Result<Group, ParseError> {
+    let mut reader = Reader::new(source, spans);
+    let result = reader.library(source.text);
+    reader.finish(result).map(|(_, library)| library)
 }
 
-/// Builds an error at a position inside `text`, given as the rest of the text from there.
-pub(crate) fn error_at(
-    text: &str,
-    at: &str,
-    origin: &str,
-    expected: String,
-    found: String,
-) -> ParseError {
-    let (line, column) = locate(text, at);
-    ParseError { origin: origin.to_string(), line, column, expected, found }
-}
-
-/// Reads a Liberty file, naming it by its file name in errors.
+/// Reads a Liberty file and checks it as `read_checked` does, naming the file by its
+/// file name in errors.
 pub fn read_file(path: &Path) -> Result<Group, ParseError> {
-    let (origin, bytes) = read_bytes(path)?;
-    parse_bytes(&bytes, &origin)
+    read_checked(path).map(|(library, _)| library)
 }
 
 /// Reads a file into bytes, with the file name to use in errors.
 pub(crate) fn read_bytes(path: &Path) -> Result<(String, Vec<u8>), ParseError> {
-    let origin = path
-        .file_name()
-        .map(|name| name.to_string_lossy().into_owned())
-        .unwrap_or_else(|| path.display().to_string());
+    let origin = origin_name(path);
+    let bytes = fs::read(path).map_err(|error| unreadable(&origin, &error))?;
+    Ok((origin, bytes))
+}
 
-    let bytes = fs::read(path).map_err(|error| ParseError {
-        origin: origin.clone(),
+/// Names a file in errors by its file name.
+pub(crate) fn origin_name(path: &Path) -> String {
+    path.file_name()
+        .map(|name| name.to_string_lossy().into_owned())
+        .unwrap_or_else(|| path.display().to_string())
+}
+
+pub(crate) fn unreadable(origin: &str, error: &std::io::Error) -> ParseError {
+    ParseError {
+        origin: origin.to_string(),
         line: 0,
         column: 0,
         expected: "a readable file".to_string(),
         found: error.to_string(),
-    })?;
-    Ok((origin, bytes))
+    }
 }
 
-/// Parses bytes that are meant to be UTF-8 Liberty text.
+/// Parses the bytes of a Liberty file as syntax only, decoded as `decode` does.
 pub fn parse_bytes(bytes: &[u8], origin: &str) -> Result<Group, ParseError> {
-    parse_str(text(bytes, origin)?, origin)
+    parse_str(&decode(bytes), origin)
 }
 
-/// Checks that bytes are UTF-8 and names the first bad byte otherwise.
-pub(crate) fn text<'a>(bytes: &'a [u8], origin: &str) -> Result<&'a str, ParseError> {
-    std::str::from_utf8(bytes).map_err(|error| {
-        let valid = error.valid_up_to();
-        let prefix = std::str::from_utf8(&bytes[..valid]).unwrap_or_default();
-        error_at(
-            prefix,
-            &prefix[prefix.len()..],
-            origin,
-            "UTF-8 text".to_string(),
-            format!("byte 0x{:02x}", bytes[valid]),
-        )
-    })
+/// Decodes the bytes of a Liberty file as UTF-8, taking every byte that is not part of
+/// valid UTF-8 as a Latin-1 character, as OpenSTA reads such files.
+pub fn decode(bytes: &[u8]) -> Cow<'_, str> {
+    match std::str::from_utf8(bytes) {
+        Ok(text) => Cow::Borrowed(text),
+        Err(_) => {
+            let mut text = String::with_capacity(bytes.len() + bytes.len() / 16);
+            decode_into(bytes, &mut text, true);
+            Cow::Owned(text)
+        }
+    }
 }
 
-/// Splits a comma list such as a `values` row or an `index_1` string into numbers.
-pub fn numbers(value: &Value) -> Result<Vec<f64>, String> {
-    numbers_by_field(value.text()).map_err(|(_, message)| message)
-}
-
-/// Splits a comma list into numbers, or gives the index of the first bad field.
-pub(crate) fn numbers_by_field(text: &str) -> Result<Vec<f64>, (usize, String)> {
-    text.split(',')
-        .enumerate()
-        .map(|(index, field)| {
-            let field = field.trim();
-            match field.parse::<f64>() {
-                Ok(number) if number.is_finite() => Ok(number),
-                _ if field.is_empty() => Err((index, format!("empty entry in \"{text}\""))),
-                _ => Err((index, format!("\"{field}\" is not a number in \"{text}\""))),
+/// Appends decoded bytes to `text` and returns how many bytes at the end were kept back
+/// because they may begin a UTF-8 sequence that the next bytes complete. At the end of
+/// the file (`last`) nothing is kept back.
+pub(crate) fn decode_into(bytes: &[u8], text: &mut String, last: bool) -> usize {
+    let mut rest = bytes;
+    loop {
+        match std::str::from_utf8(rest) {
+            Ok(valid) => {
+                text.push_str(valid);
+                return 0;
             }
+            Err(error) => {
+                let (valid, tail) = rest.split_at(error.valid_up_to());
+                text.push_str(std::str::from_utf8(valid).unwrap_or_default());
+                let bad = match error.error_len() {
+                    Some(length) => length,
+                    None if last => tail.len(),
+                    None => return tail.len(),
+                };
+                text.extend(tail[..bad].iter().map(|&byte| char::from(byte)));
+                rest = &tail[bad..];
+            }
+        }
+    }
+}
+
+/// Splits a number list such as a `values` row or an `index_1` string into numbers, taking
+/// entries between commas and spaces as OpenSTA does.
+pub fn numbers(value: &Value) -> Result<Vec<f64>, String> {
+    let text = value.text();
+    let numbers: Vec<f64> = entries(text)
+        .map(|entry| match entry.parse::<f64>() {
+            Ok(number) if number.is_finite() => Ok(number),
+            _ => Err(format!("\"{entry}\" is not a number in \"{text}\"")),
         })
-        .collect()
+        .collect::<Result<_, _>>()?;
+    if numbers.is_empty() {
+        return Err(format!("no number in \"{text}\""));
+    }
+    Ok(numbers)
 }
 
-// Locate and describe errors
-
-fn locate(text: &str, at: &str) -> (usize, usize) {
-    let offset = text.len().saturating_sub(at.len());
-    let before = text.get(..offset).unwrap_or(text);
-    let line = before.bytes().filter(|&byte| byte == b'\n').count() + 1;
-    let line_start = before.rfind('\n').map_or(0, |index| index + 1);
-    let column = before[line_start..].chars().count() + 1;
-    (line, column)
-}
+// Describe errors
 
 fn describe(at: &str) -> String {
     match at.chars().next() {
@@ -273,6 +327,21 @@ fn value(input: &str) -> Res<'_, Value> {
     if input.starts_with('"') { quoted(input) } else { bare(input) }
 }
 
+/// Bytes that a quoted string takes as they are: all but quotes, backslashes and control
+/// characters other than tab.
+const PLAIN: [bool; 256] = {
+    let mut plain = [true; 256];
+    let mut byte = 0;
+    while byte < 0x20 {
+        plain[byte] = byte == b'\t' as usize;
+        byte += 1;
+    }
+    plain[b'"' as usize] = false;
+    plain[b'\\' as usize] = false;
+    plain[0x7f] = false;
+    plain
+};
+
 /// Reads a quoted string and drops its backslash-newline continuations.
 ///
 /// A raw line break inside the quotes is refused rather than taken into the
@@ -285,6 +354,9 @@ fn quoted(input: &str) -> Res<'_, Value> {
     let mut index = 0;
 
     loop {
+        while bytes.get(index).is_some_and(|&byte| PLAIN[usize::from(byte)]) {
+            index += 1;
+        }
         match bytes.get(index) {
             None | Some(b'\n' | b'\r') => {
                 return failure(input, "a closing `\"` for this string");
@@ -335,8 +407,9 @@ fn bare_char(c: char) -> bool {
 /// Reads a bare word or number, stopping at a comment that follows without a space.
 fn bare(input: &str) -> Res<'_, Value> {
     let (_, token) = take_while1(bare_char)(input)?;
-    let end =
-        [token.find("//"), token.find("/*")].into_iter().flatten().min().unwrap_or(token.len());
+    let opens_comment =
+        |&(at, _): &(usize, &str)| matches!(token.as_bytes().get(at + 1), Some(b'/' | b'*'));
+    let end = token.match_indices('/').find(opens_comment).map_or(token.len(), |(at, _)| at);
     if end == 0 {
         return Err(nom::Err::Error(Fault { at: input, expected: Cow::Borrowed("a value") }));
     }
@@ -350,7 +423,7 @@ fn bare(input: &str) -> Res<'_, Value> {
 fn terminator(input: &str) -> Res<'_, ()> {
     let (rest, _) = blank(input)?;
     if let Ok((rest, _)) = symbol(';')(rest) {
-        return Ok((rest, ()));
+        return Ok((semicolons(rest), ()));
     }
 
     let skipped = &input[..input.len() - rest.len()];
@@ -360,14 +433,58 @@ fn terminator(input: &str) -> Res<'_, ()> {
     failure(rest, "`;`")
 }
 
-// Read statements
-
-struct Reader<'a, 'b> {
-    text: &'a str,
-    offsets: Option<&'b mut Vec<usize>>,
+/// Skips the further semicolons that OpenSTA takes after any statement, as in `};`.
+fn semicolons(input: &str) -> &str {
+    let mut input = input;
+    while let Ok((rest, _)) = blank(input) {
+        match symbol(';')(rest) {
+            Ok((rest, _)) => input = rest,
+            Err(_) => break,
+        }
+    }
+    input
 }
 
-impl<'a> Reader<'a, '_> {
+// Read statements
+
+/// What follows in the body of a library that is read a statement at a time.
+pub(crate) enum Next {
+    /// A statement, and the offset just past it.
+    Statement(Item, usize),
+    /// The stop offset was reached, here at the given offset.
+    Stop(usize),
+    /// The library group closed and only blanks follow to the end of the text.
+    Closed,
+}
+
+pub(crate) struct Reader<'a, 'b> {
+    source: Source<'a>,
+    spans: Option<&'b mut Spans>,
+    /// Returns the library group without reading its body, for streaming.
+    shallow: bool,
+}
+
+impl<'a, 'b> Reader<'a, 'b> {
+    pub fn new(source: Source<'a>, spans: Option<&'b mut Spans>) -> Self {
+        Reader { source, spans, shallow: false }
+    }
+
+    /// Turns the outcome of a parse into a `ParseError` at its place in the file.
+    fn finish<T>(&self, result: Res<'a, T>) -> Result<(&'a str, T), ParseError> {
+        let text = self.source.text;
+        match result {
+            Ok(parsed) => Ok(parsed),
+            Err(nom::Err::Error(fault)) | Err(nom::Err::Failure(fault)) => {
+                Err(self.source.error_at(fault.at, fault.expected.into_owned(), describe(fault.at)))
+            }
+            Err(nom::Err::Incomplete(_)) => Err(self.source.error_at(
+                &text[text.len()..],
+                "more input".to_string(),
+                "end of file".to_string(),
+            )),
+        }
+    }
+
     fn library(&mut self, input: &'a str) -> Res<'a, Group> {
         let (start, _) = blank(input)?;
         if !matches!(word(start), Ok((_, "library"))) {
@@ -378,16 +495,79 @@ impl<'a> Reader<'a, '_> {
         let Item::Group(library) = item else {
             return failure(start, "a `library` group");
         };
+        let (after, _) = self.end(rest)?;
+        Ok((after, library))
+    }
 
+    /// Accepts only blanks after the library group.
+    fn end(&self, rest: &'a str) -> Res<'a, ()> {
         let (after, _) = blank(rest)?;
         if !after.is_empty() {
-            let (line, _) = locate(self.text, rest);
+            let (line, _) = self.source.locate(self.source.offset(rest));
             return failure(
                 after,
                 format!("end of file after the `library` group closed on line {line}"),
             );
         }
-        Ok((after, library))
+        Ok((after, ()))
+    }
+
+    /// Reads the library group up to its opening brace, and gives the group without items,
+    /// the offset of its body and the line it opens on.
+    pub fn head(&mut self) -> Result<(Group, usize, usize), ParseError> {
+        self.shallow = true;
+        let text = self.source.text;
+        let result = blank(text).and_then(|(start, _)| {
+            let opened = self.source.locate(self.source.offset(start)).0;
+            self.library_head(start).map(|(rest, group)| (rest, (group, opened)))
+        });
+        let (rest, (group, opened)) = self.finish(result)?;
+        Ok((group, self.source.offset(rest), opened))
+    }
+
+    fn library_head(&mut self, start: &'a str) -> Res<'a, Group> {
+        if !matches!(word(start), Ok((_, "library"))) {
+            return failure(start, "a `library` group");
+        }
+        match self.statement(start, 0)? {
+            (rest, Item::Group(group)) => Ok((rest, group)),
+            _ => failure(start, "a `library` group"),
+        }
+    }
+
+    /// Reads the next statement of a library body from `from`, or stops at `stop`, the
+    /// start of a statement. Without a stop the text runs to the end of the file, so the
+    /// body must close there; `opened` is the line of the library group for that message.
+    pub fn next(
+        &mut self,
+        from: usize,
+        stop: Option<usize>,
+        opened: usize,
+    ) -> Result<Next, ParseError> {
+        let input = &self.source.text[from..];
+        let result = self.body_step(input, stop, opened);
+        let (rest, next) = self.finish(result)?;
+        Ok(match next {
+            Next::Statement(item, _) => Next::Statement(item, self.source.offset(rest)),
+            Next::Stop(_) => Next::Stop(self.source.offset(rest)),
+            Next::Closed => Next::Closed,
+        })
+    }
+
+    fn body_step(&mut self, input: &'a str, stop: Option<usize>, opened: usize) -> Res<'a, Next> {
+        let (rest, _) = blank(input)?;
+        if stop.is_some_and(|stop| self.source.offset(rest) >= stop) {
+            return Ok((rest, Next::Stop(0)));
+        }
+        if let Ok((rest, _)) = symbol('}')(rest) {
+            let (after, _) = self.end(semicolons(rest))?;
+            return Ok((after, Next::Closed));
+        }
+        if rest.is_empty() {
+            return failure(rest, format!("`}}` to close the `library` group from line {opened}"));
+        }
+        let (rest, item) = self.statement(rest, 1)?;
+        Ok((rest, Next::Statement(item, 0)))
     }
 
     fn statement(&mut self, input: &'a str, depth: usize) -> Res<'a, Item> {
@@ -399,11 +579,15 @@ impl<'a> Reader<'a, '_> {
         // Read a simple attribute
         if let Ok((rest, _)) = symbol(':')(rest) {
             let (rest, _) = blank(rest)?;
+            let offset = self.source.offset(rest);
             let (rest, value) = match value(rest) {
                 Ok(parsed) => parsed,
                 Err(nom::Err::Error(_)) => return failure(rest, format!("a value for `{name}`")),
                 Err(error) => return Err(error),
             };
+            if let Some(spans) = self.spans.as_deref_mut() {
+                spans.simple.push(offset);
+            }
             let (rest, _) = terminator(rest)?;
             let name = name.to_string();
             return Ok((rest, Item::Simple { name, value }));
@@ -412,22 +596,25 @@ impl<'a> Reader<'a, '_> {
         let Ok((rest, _)) = symbol('(')(rest) else {
             return failure(rest, format!("`:` or `(` after `{name}`"));
         };
-        let counted = self.offsets.as_ref().map(|offsets| offsets.len());
+        let counted = self.spans.as_ref().map(|spans| spans.arguments.len());
         let (rest, args) = self.arguments(rest)?;
 
         // Count only the arguments of complex attributes
         let (body, _) = blank(rest)?;
         if (body.starts_with('{') || name == "define")
-            && let (Some(offsets), Some(count)) = (self.offsets.as_deref_mut(), counted)
+            && let (Some(spans), Some(count)) = (self.spans.as_deref_mut(), counted)
         {
-            offsets.truncate(count);
+            spans.arguments.truncate(count);
         }
 
         // Read a group
         if let Ok((body, _)) = symbol('{')(body) {
+            if self.shallow && depth == 0 {
+                return Ok((body, Item::Group(Group::new(name, args))));
+            }
             let (rest, items) = self.body(body, name, input, depth + 1)?;
             let group = Group { kind: name.to_string(), args, items };
-            return Ok((rest, Item::Group(group)));
+            return Ok((semicolons(rest), Item::Group(group)));
         }
 
         // Read a complex attribute or define
@@ -440,6 +627,8 @@ impl<'a> Reader<'a, '_> {
     }
 
     /// Reads an argument list after its opening parenthesis.
+    ///
+    /// Arguments are separated by commas or, as OpenSTA also reads them, by blanks alone.
     fn arguments(&mut self, input: &'a str) -> Res<'a, Vec<Value>> {
         let (mut input, _) = blank(input)?;
         let mut args = Vec::new();
@@ -454,19 +643,22 @@ impl<'a> Reader<'a, '_> {
                 Err(error) => return Err(error),
             };
             args.push(argument);
-            if let Some(offsets) = self.offsets.as_deref_mut() {
-                offsets.push(self.text.len() - input.len());
+            if let Some(spans) = self.spans.as_deref_mut() {
+                spans.arguments.push(self.source.offset(input));
             }
 
             let (rest, _) = blank(rest)?;
             if let Ok((rest, _)) = symbol(')')(rest) {
                 return Ok((rest, args));
             }
-            let Ok((rest, _)) = symbol(',')(rest) else {
+            if let Ok((rest, _)) = symbol(',')(rest) {
+                let (rest, _) = blank(rest)?;
+                input = rest;
+            } else if value(rest).is_ok() {
+                input = rest;
+            } else {
                 return failure(rest, "`,` or `)`");
-            };
-            let (rest, _) = blank(rest)?;
-            input = rest;
+            }
         }
     }
 
@@ -489,7 +681,7 @@ impl<'a> Reader<'a, '_> {
                 return Ok((rest, items));
             }
             if rest.is_empty() {
-                let (line, _) = locate(self.text, opened);
+                let (line, _) = self.source.locate(self.source.offset(opened));
                 return failure(rest, format!("`}}` to close the `{kind}` group from line {line}"));
             }
 
@@ -562,7 +754,8 @@ mod tests {
     fn splits_numbers() {
         assert_eq!(numbers(&Value::quoted("0.1, 2, -3e-3")).unwrap(), vec![0.1, 2.0, -3e-3]);
         assert!(numbers(&Value::quoted("1.2.3")).unwrap_err().contains("1.2.3"));
-        assert!(numbers(&Value::quoted("1, , 2")).is_err());
+        assert_eq!(numbers(&Value::quoted("1, , 2 3,")).unwrap(), vec![1.0, 2.0, 3.0]);
+        assert!(numbers(&Value::quoted(" ,")).is_err());
         assert!(numbers(&Value::quoted("inf")).is_err());
     }
 }

@@ -1,86 +1,114 @@
 // Liberty writer
 
-use std::fmt::Write as _;
-use std::fs;
+use std::fs::File;
+use std::io::{self, BufWriter, Write};
 use std::path::Path;
 
 use super::tree::{Group, Item, Value};
 
-const INDENT: &str = "  ";
+const INDENT: &[u8] = b"  ";
 
 pub fn write_string(library: &Group) -> String {
-    let mut out = String::new();
-    group(&mut out, library, 0);
-    out
+    let mut out = Vec::new();
+    group(&mut out, library, 0).expect("writing to memory does not fail");
+    String::from_utf8(out).expect("the tree holds text")
 }
 
-pub fn write_file(library: &Group, path: &Path) -> std::io::Result<()> {
-    fs::write(path, write_string(library))
+pub fn write_file(library: &Group, path: &Path) -> io::Result<()> {
+    let mut out = BufWriter::new(File::create(path)?);
+    group(&mut out, library, 0)?;
+    out.flush()
 }
 
-fn indent(out: &mut String, depth: usize) {
+/// Writes the line that opens a group.
+pub(crate) fn open(out: &mut impl Write, group: &Group, depth: usize) -> io::Result<()> {
+    indent(out, depth)?;
+    out.write_all(group.kind.as_bytes())?;
+    out.write_all(b" (")?;
+    list(out, &group.args)?;
+    out.write_all(b") {\n")
+}
+
+/// Writes the line that closes a group.
+pub(crate) fn close(out: &mut impl Write, depth: usize) -> io::Result<()> {
+    indent(out, depth)?;
+    out.write_all(b"}\n")
+}
+
+fn indent(out: &mut impl Write, depth: usize) -> io::Result<()> {
     for _ in 0..depth {
-        out.push_str(INDENT);
+        out.write_all(INDENT)?;
+    }
+    Ok(())
+}
+
+fn value(out: &mut impl Write, value: &Value) -> io::Result<()> {
+    match value {
+        Value::Quoted(text) => {
+            out.write_all(b"\"")?;
+            out.write_all(text.as_bytes())?;
+            out.write_all(b"\"")
+        }
+        Value::Bare(text) => out.write_all(text.as_bytes()),
     }
 }
 
-fn list(out: &mut String, args: &[Value]) {
+fn list(out: &mut impl Write, args: &[Value]) -> io::Result<()> {
     for (index, arg) in args.iter().enumerate() {
         if index > 0 {
-            out.push_str(", ");
+            out.write_all(b", ")?;
         }
-        let _ = write!(out, "{arg}");
+        value(out, arg)?;
     }
+    Ok(())
 }
 
-fn group(out: &mut String, group: &Group, depth: usize) {
-    indent(out, depth);
-    out.push_str(&group.kind);
-    out.push_str(" (");
-    list(out, &group.args);
-    out.push_str(") {\n");
-
+fn group(out: &mut impl Write, group: &Group, depth: usize) -> io::Result<()> {
+    open(out, group, depth)?;
     for item in &group.items {
-        statement(out, item, depth + 1);
+        statement(out, item, depth + 1)?;
     }
-
-    indent(out, depth);
-    out.push_str("}\n");
+    close(out, depth)
 }
 
-fn statement(out: &mut String, item: &Item, depth: usize) {
+/// Writes one statement and everything inside it.
+pub(crate) fn statement(out: &mut impl Write, item: &Item, depth: usize) -> io::Result<()> {
     match item {
-        Item::Simple { name, value } => {
-            indent(out, depth);
-            let _ = writeln!(out, "{name} : {value};");
+        Item::Simple { name, value: simple } => {
+            indent(out, depth)?;
+            out.write_all(name.as_bytes())?;
+            out.write_all(b" : ")?;
+            value(out, simple)?;
+            out.write_all(b";\n")
         }
 
         // Write one table row a line
         Item::Complex { name, args } if name == "values" && args.len() > 1 => {
-            indent(out, depth);
-            out.push_str("values ( \\\n");
+            indent(out, depth)?;
+            out.write_all(b"values ( \\\n")?;
             for (index, row) in args.iter().enumerate() {
-                indent(out, depth + 1);
-                let separator = if index + 1 < args.len() { "," } else { "" };
-                let _ = writeln!(out, "{row}{separator} \\");
+                indent(out, depth + 1)?;
+                value(out, row)?;
+                let separator: &[u8] = if index + 1 < args.len() { b", \\\n" } else { b" \\\n" };
+                out.write_all(separator)?;
             }
-            indent(out, depth);
-            out.push_str(");\n");
+            indent(out, depth)?;
+            out.write_all(b");\n")
         }
 
         Item::Complex { name, args } => {
-            indent(out, depth);
-            out.push_str(name);
-            out.push_str(" (");
-            list(out, args);
-            out.push_str(");\n");
+            indent(out, depth)?;
+            out.write_all(name.as_bytes())?;
+            out.write_all(b" (")?;
+            list(out, args)?;
+            out.write_all(b");\n")
         }
 
         Item::Define { args } => {
-            indent(out, depth);
-            out.push_str("define (");
-            list(out, args);
-            out.push_str(");\n");
+            indent(out, depth)?;
+            out.write_all(b"define (")?;
+            list(out, args)?;
+            out.write_all(b");\n")
         }
 
         Item::Group(inner) => group(out, inner, depth),

@@ -105,10 +105,21 @@ udlex reads Liberty into an ordered tree of groups, simple attributes, complex a
 
 | Command | What it does |
 |---|---|
-| `udlex fmt IN -o OUT` | reads IN and writes it back to OUT |
+| `udlex fmt IN -o OUT` | reads IN, checks it and writes it back to OUT |
 | `udlex summary IN` | prints the cells, the units as written and in SI, the delay and slew thresholds and `slew_derate_from_library` |
 
-Both commands read every `values`, `index_1`, `index_2` and `index_3` list as numbers. A file that cannot be read fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` ``, and nothing is written.
+The reader takes what OpenSTA reads. A group may be followed by `};`, and an attribute by more than one semicolon. Arguments may be separated by blanks instead of commas. The entries of a `values`, `index_1`, `index_2` or `index_3` list may be separated by commas or spaces, and the list may end in a comma. A file that is not UTF-8 is read with every byte outside valid UTF-8 taken as Latin-1. The writer gives every number list as `"a, b, c"`, writes no stray semicolon and writes UTF-8.
+
+Every command that reads Liberty checks the file as it reads it, and refuses it when one of these does not hold:
+
+- every entry of a `values` or `index_*` list is a number,
+- every `index_1`, `index_2` and `index_3` list strictly increases, in tables and in templates,
+- a table has one row of `values` for each `index_1` entry, or for each pair of `index_1` and `index_2` entries in a table of three axes, and each row has one entry for each entry of the last index. A table of one axis has a single row and a scalar table a single entry. Each index is the table's own or, where it has none, that of its template (`lu_table_template`, `power_lut_template` and the like),
+- a simple attribute that the Liberty reference defines as a float or an integer, such as `rise_capacitance`, `area` or `nom_voltage`, holds a number, as does an attribute that a `define` declares as `float` or `integer`. The levels of `input_voltage` and `output_voltage` may be expressions.
+
+OpenSTA warns on each of these table faults and reads on with the missing entries as zeros and the extra ones dropped, and it fails on a number with a stray character such as ``0`0025286``. A refused file fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` `` or ``row_long.lib:27:13: expected 7 entries in this row of `values`, one for each `index_2` entry, found 8 entries``, and nothing is written. A table whose template is not defined and that has no index of its own is read without a shape check. OpenSTA warns on it and leaves it out.
+
+`udlex fmt` reads, checks and writes the library one top-level statement at a time, so it holds one cell rather than the whole file. Its output is the same as reading the whole file and writing the tree. On the largest Liberty file of the machine, `sky130_fd_sc_hs__tt_025C_1v80.lib` of the sky130hs platform (72 MB, 377 cells), `udlex fmt IN -o OUT` took 1.37 s and 7.3 MiB at its peak, and OpenSTA's `sta -no_init -exit read.tcl`, where `read.tcl` holds `read_liberty IN`, took 2.93 s and 72.8 MiB. These are medians of five runs of each, alternating, of the whole process as `/usr/bin/time -v` gives its wall time and maximum resident set size, measured on 2026-12-20 on an 8-core machine shared with other jobs.
 
 `make check` runs `tools/liberty-roundtrip build/roundtrip` (the make target `build/roundtrip.ok`) on the six shipped corners, which are read in place from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. For each corner it writes a copy with `udlex fmt` into `build/roundtrip/CORNER/copy.lib`. OpenSTA then reads the original and the copy with `tcl/liberty_compare.tcl`, in two separate processes because both libraries have the same name. The script lists every cell with `report_lib_cell` and writes the library back out with `sta::write_liberty`. The check fails unless the following hold for every corner:
 
