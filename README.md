@@ -119,7 +119,7 @@ Every command that reads Liberty checks the file as it reads it, and refuses it 
 
 OpenSTA warns on each of these table faults and reads on with the missing entries as zeros and the extra ones dropped, and it fails on a number with a stray character such as ``0`0025286``. A refused file fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` `` or ``row_long.lib:27:13: expected 7 entries in this row of `values`, one for each `index_2` entry, found 8 entries``, and nothing is written. A table whose template is not defined and that has no index of its own is read without a shape check. OpenSTA warns on it and leaves it out.
 
-`udlex fmt` reads, checks and writes the library one top-level statement at a time, so it holds one cell rather than the whole file. Its output is the same as reading the whole file and writing the tree. On the largest Liberty file of the machine, `sky130_fd_sc_hs__tt_025C_1v80.lib` of the sky130hs platform (72 MB, 377 cells), `udlex fmt IN -o OUT` took 1.37 s and 7.3 MiB at its peak, and OpenSTA's `sta -no_init -exit read.tcl`, where `read.tcl` holds `read_liberty IN`, took 2.93 s and 72.8 MiB. These are medians of five runs of each, alternating, of the whole process as `/usr/bin/time -v` gives its wall time and maximum resident set size, measured on 2026-12-20 on an 8-core machine shared with other jobs.
+`udlex fmt` reads, checks and writes the library one top-level statement at a time, so it holds one cell rather than the whole file. Its output is the same as reading the whole file and writing the tree. On the largest Liberty file of the machine, `sky130_fd_sc_hs__tt_025C_1v80.lib` of the sky130hs platform (72 MB, 377 cells), `udlex fmt IN -o OUT` took 1.02 s and 7.6 MiB at its peak, and OpenSTA's `sta -no_init -exit read.tcl`, where `read.tcl` holds `read_liberty IN`, took 3.16 s and 72.8 MiB. These are medians of five runs of each, alternating, of the whole process as `/usr/bin/time -v` gives its wall time and maximum resident set size. They were measured on 2026-12-20 on an 8-core 2.0 GHz Xeon shared with other jobs. The other commands read the whole library into a tree, and `udlex summary` took 168 MiB at its peak on the same file.
 
 `make check` runs `tools/liberty-roundtrip build/roundtrip` (the make target `build/roundtrip.ok`) on the six shipped corners, which are read in place from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. For each corner it writes a copy with `udlex fmt` into `build/roundtrip/CORNER/copy.lib`. OpenSTA then reads the original and the copy with `tcl/liberty_compare.tcl`, in two separate processes because both libraries have the same name. The script lists every cell with `report_lib_cell` and writes the library back out with `sta::write_liberty`. The check fails unless the following hold for every corner:
 
