@@ -1,426 +1,223 @@
 // udlex command line
 
-use anyhow::{Context, Result, bail};
+mod cli;
+
 use clap::{Parser, Subcommand};
-use std::path::{Path, PathBuf};
-use udlex::cell::Cell;
-use udlex::char::fit;
-use udlex::kit::{Kit, corner};
-use udlex::liberty::edit::{ratio, replace, scale, split, subset};
-use udlex::liberty::merge::{corner_files, merge};
-use udlex::liberty::{Group, read_checked, read_file, summary::summary, write_file};
-use udlex::pending;
-use udlex::sim::command::{Options as SimOptions, sim};
-use udlex::sim::records::read_jsonl;
-use udlex::sim::session::{Criterion, Grids, Models};
-use udlex::verify::math::worst;
-use udlex::verify::{Allowed, Coverage, points as verify_points, search};
+use cli::characterise::{self, Simulation};
+use cli::edit::{self, Replacement};
+use std::io::Write;
+use std::path::PathBuf;
+use udlex::kit::{CORNERS, corner};
 
 #[derive(Parser)]
-#[command(name = "udlex", about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
+#[command(name = "udlex", version, about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
 struct Cli {
     #[command(subcommand)]
     command: Command,
+}
+
+/// The corners of the kit with their supply and temperature, for the help text.
+fn corners(what: &str) -> String {
+    let listed: Vec<String> =
+        CORNERS.iter().map(|corner| format!("{} ({} V, {} C)", corner.name, corner.vdd, corner.temp)).collect();
+    format!("{what}, one of {}", listed.join(", "))
 }
 
 #[derive(Subcommand)]
 enum Command {
     /// Simulate one cell at one corner into RUNS/CORNER/CELL/measure.jsonl
     Sim {
+        /// Cell to simulate, described by cells/CELL.toml
         #[arg(long)]
         cell: String,
-        #[arg(long)]
+        #[arg(long, help = corners("Corner to simulate at"))]
         corner: String,
-        /// Capture criterion: pushout or level
+        /// Capture criterion, pushout or level
         #[arg(long, default_value = "pushout")]
         criterion: String,
-        /// Observation time of the level criterion, in reference delays after the edge
+        /// Observation time of the level criterion, in reference clock-to-output delays after the clock edge
         #[arg(long, default_value_t = 1.0)]
         k: f64,
-        /// Re-simulate only these constraint tables, such as setup_rising:D:rise
+        /// Constraint tables to simulate again, comma-separated, such as setup_rising:D:rise
         #[arg(long, value_delimiter = ',')]
         tables: Vec<String>,
-        /// Take every constraint table not named by --tables from these measurements, and
-        /// simulate the delays, the capacitances and the named tables afresh
+        /// Measurements (measure.jsonl) that give every constraint table not named by --tables
         #[arg(long)]
         constraints: Option<PathBuf>,
         /// Kit name, which must be ihp-sg13g2
         #[arg(long, default_value = udlex::kit::KIT_NAME)]
         kit: String,
+        /// Folder of the simulation runs
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
-        #[arg(long, default_value = "build/char")]
+        /// Folder of the fitted libraries, whose CORNER/CELL.lib is removed before the run
+        #[arg(short, long = "output", visible_alias = "out", value_name = "DIR", default_value = "build/char")]
         out: PathBuf,
     },
-    /// Fit RUNS/CORNER/CELL/measure.jsonl into OUT/CORNER/CELL.lib
+    /// Fit RUNS/CORNER/CELL/measure.jsonl into DIR/CORNER/CELL.lib
     Fit {
+        /// Cell to fit, described by cells/CELL.toml
         #[arg(long)]
         cell: String,
-        #[arg(long)]
+        #[arg(long, help = corners("Corner of the measurements"))]
         corner: String,
+        /// Folder of the simulation runs
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
-        #[arg(long, default_value = "build/char")]
+        /// Folder to write CORNER/CELL.lib into
+        #[arg(short, long = "output", visible_alias = "out", value_name = "DIR", default_value = "build/char")]
         out: PathBuf,
+        /// Pending list, which must name every table left out
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
     /// Search every setup and hold table of a cell at its two unseen slew pairs, as a signoff bench
     Verify {
+        /// Cell to check, described by cells/CELL.toml
         #[arg(long)]
         cell: String,
-        /// The library to judge; {corner} stands for $SIGNOFF_CORNER
+        /// Library to judge, with {corner} standing for $SIGNOFF_CORNER
         #[arg(long, default_value = "build/lib/{corner}/udlex_{corner}.lib")]
         lib: String,
-        /// Search the middle of every interval pair of the tables fitted from RUNS/CORNER/CELL,
-        /// on the kit's netlist, instead of running as a signoff bench
+        /// Search the middle of every interval of the tables fitted from RUNS/CORNER/CELL instead
         #[arg(long)]
         intervals: bool,
-        #[arg(long)]
+        #[arg(long, help = corners("Corner of the interval search, needed with --intervals"))]
         corner: Option<String>,
+        /// Folder of the simulation runs
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
+        /// Pending list, which must name exactly the tables that miss
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// Allowed errors of every corner
         #[arg(long, default_value = "signoff/udlex.limits.toml")]
         limits: PathBuf,
     },
     /// Check the pending list against the built libraries of every corner
     Pending {
+        /// Pending list to check
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// Folder of the built libraries, LIBS/CORNER/udlex_CORNER.lib
         #[arg(long, default_value = "build/lib")]
         libs: PathBuf,
     },
     /// Read a Liberty file, check its tables as numbers and write it back
     Fmt {
+        /// Liberty file to read
         input: PathBuf,
+        /// Library to write, or - for stdout
         #[arg(short, long)]
         output: PathBuf,
     },
     /// Print the cells, units, thresholds and slew derate of a Liberty file
-    Summary { input: PathBuf },
+    Summary {
+        /// Liberty file to read
+        input: PathBuf,
+    },
     /// Join the cells of several libraries in the units of the first, or the per-cell files
     /// of one corner with --corner K DIR
     Merge {
+        /// Libraries to join, the first setting the units, or with --corner the one folder DIR
         inputs: Vec<PathBuf>,
-        /// Join DIR/K/*.lib, the one input being DIR
-        #[arg(long)]
+        #[arg(long, help = corners("Join DIR/CORNER/*.lib in file-name order"))]
         corner: Option<String>,
-        /// A freshly written CELL.lib that stands in for DIR/K/CELL.lib
+        /// Freshly written CELL.lib that stands in for DIR/CORNER/CELL.lib, repeatable
         #[arg(long, requires = "corner")]
         fresh: Vec<PathBuf>,
+        /// Library to write, or - for stdout
         #[arg(short, long)]
         output: PathBuf,
     },
     /// Keep the named cells and the whole header
     Subset {
-        #[arg(long, value_delimiter = ',')]
+        /// Cells to keep, comma-separated, written in file order
+        #[arg(long, value_delimiter = ',', required = true)]
         cells: Vec<String>,
+        /// Liberty file to read
         input: PathBuf,
+        /// Library to write, or - for stdout
         #[arg(short, long)]
         output: PathBuf,
     },
-    /// Write one library a cell, each with the full header, as OUT/CELL.lib
+    /// Write one library a cell, each with the full header, as DIR/CELL.lib
     Split {
+        /// Liberty file to read
         input: PathBuf,
-        #[arg(long)]
+        /// Folder to write CELL.lib into, one file a cell
+        #[arg(short, long = "output", visible_alias = "out", value_name = "DIR")]
         out: PathBuf,
     },
     /// Divide every delay, transition and constraint by R, the frequency ratio of target over source
     Scale {
-        #[arg(long, allow_hyphen_values = true)]
+        /// Frequency ratio R of target over source, a positive number without unit
+        #[arg(long, value_name = "R", allow_hyphen_values = true)]
         ratio: String,
+        /// Liberty file to read
         input: PathBuf,
+        /// Library to write, or - for stdout
         #[arg(short, long)]
         output: PathBuf,
     },
     /// Replace one group of a cell, such as pin(D)/timing(setup_rising), with the same group of another library
     Replace {
+        /// Cell whose group is replaced
         #[arg(long)]
         cell: String,
-        #[arg(long)]
+        /// Group path inside the cell, such as pin(D)/timing(setup_rising,CLK)/rise_constraint
+        #[arg(long, value_name = "PATH")]
         group: String,
-        #[arg(long)]
+        /// Library to take the group from, converted to the units of INPUT
+        #[arg(long, value_name = "OTHER")]
         from: PathBuf,
+        /// Take the group from a library of other operating conditions, recorded in the comment
+        #[arg(long)]
+        other_conditions: bool,
+        /// Liberty file to read
         input: PathBuf,
+        /// Library to write, or - for stdout
         #[arg(short, long)]
         output: PathBuf,
     },
 }
 
 fn main() {
-    if let Err(error) = run(Cli::parse()) {
-        eprintln!("udlex: {error:#}");
-        std::process::exit(1);
+    let Err(error) = run(Cli::parse()) else {
+        return;
+    };
+
+    // Stop quietly on a closed stdout, with the status of a process killed by SIGPIPE
+    if cli::output::closed_stdout(&error) {
+        std::process::exit(141);
     }
+    let _ = writeln!(std::io::stderr(), "udlex: {error:#}");
+    std::process::exit(1);
 }
 
-fn run(cli: Cli) -> Result<()> {
+fn run(cli: Cli) -> anyhow::Result<()> {
     match cli.command {
         Command::Sim { cell, corner, criterion, k, tables, constraints, kit, runs, out } => {
-            let criterion = match criterion.as_str() {
-                "pushout" => Criterion::Pushout,
-                "level" => Criterion::Level { k },
-                other => bail!("unknown criterion {other} (pushout or level)"),
-            };
-            sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })?
+            characterise::simulate(Simulation { cell, corner, criterion, k, tables, constraints, kit, runs, out })
         }
-        Command::Fit { cell, corner: corner_name, runs, out, pending: pending_path } => {
-            let written = out.join(&corner_name).join(format!("{cell}.lib"));
-            if written.exists() {
-                std::fs::remove_file(&written)?;
-            }
-            let corner = corner(&corner_name)?;
-            let cell = Cell::named(&std::env::current_dir()?, &cell)?;
-            let kit = Kit::from_env()?;
-            let folder = runs.join(corner.name).join(&cell.cell);
-            let records = read_jsonl(&folder.join("measure.jsonl"))?;
-            let generator = format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
-            let rows = pending::read(&pending_path)?;
-            let listed = listed_tables(&rows, &cell.cell, corner.name);
-            let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::for_cell(&cell), &records, &listed, &generator)?;
-
-            // a table that failed in its runs must stand on the pending list
-            let mut problems = Vec::new();
-            for left in &result.left_out {
-                println!("udlex fit: left out {}: {}", left.key, left.reason);
-                if !rows.iter().any(|row| row.key == left.key) {
-                    problems.push(format!("{} is left out but has no row in {}", left.key, pending_path.display()));
-                }
-            }
-            if !problems.is_empty() {
-                bail!("{}", problems.join("\n"));
-            }
-
-            std::fs::create_dir_all(written.parent().unwrap())?;
-            write_file(&result.library, &written)?;
-            println!("udlex fit: wrote {}", written.display());
+        Command::Fit { cell, corner, runs, out, pending } => characterise::fit(&cell, &corner, &runs, &out, &pending),
+        Command::Verify { cell, lib, intervals: false, .. } => characterise::verify(&cell, &lib),
+        Command::Verify { cell, intervals: true, corner: corner_name, runs, pending, limits, .. } => {
+            let corner = corner(corner_name.as_deref().ok_or_else(|| anyhow::anyhow!("--intervals needs --corner"))?)?;
+            characterise::verify_intervals(&cell, corner, &runs, &pending, &limits)
         }
-        Command::Verify { cell, lib, intervals: false, .. } => verify(&cell, &lib)?,
-        Command::Verify { cell, intervals: true, corner: corner_name, runs, pending: pending_path, limits, .. } => {
-            let corner = corner(corner_name.as_deref().context("--intervals needs --corner")?)?;
-            verify_intervals(&cell, corner, &runs, &pending_path, &limits)?
+        Command::Pending { pending, libs } => characterise::check_pending(&pending, &libs),
+        Command::Fmt { input, output } => edit::fmt(&input, &output),
+        Command::Summary { input } => edit::summarise(&input),
+        Command::Merge { inputs, corner: None, output, .. } => edit::merge_files(&inputs, &output),
+        Command::Merge { inputs, corner: Some(corner), fresh, output } => {
+            edit::merge_corner(&inputs, &corner, &fresh, &output)
         }
-        Command::Pending { pending: pending_path, libs } => {
-            let rows = pending::read(&pending_path)?;
-            let corners: Vec<(&str, bool)> = udlex::kit::CORNERS
-                .iter()
-                .map(|corner| (corner.name, libs.join(corner.name).join(format!("udlex_{}.lib", corner.name)).is_file()))
-                .collect();
-            for (corner, built) in &corners {
-                println!("udlex pending: corner {corner} {}", if *built { "has a library" } else { "has no library" });
-            }
-            let problems = pending::problems(&rows, &corners);
-            if !problems.is_empty() {
-                bail!("{}", problems.join("\n"));
-            }
-            println!("udlex pending: {} rows, none an accuracy check", rows.len());
-        }
-        Command::Fmt { input, output } => format_library(&input, &output)?,
-        Command::Summary { input } => {
-            let (library, lists) = read_checked(&input)?;
-            let origin = input.display().to_string();
-            print!("{}", summary(&library, &origin, lists).map_err(anyhow::Error::msg)?);
-        }
-        Command::Merge { inputs, corner: None, output, .. } => {
-            let generator = format!("udlex merge {}", shown(&inputs));
-            merge_files(&inputs, &output, &generator)?;
-        }
-        Command::Merge { inputs, corner: Some(corner_name), fresh, output } => {
-            // List the inputs first, so an earlier output is removed however the merge fails
-            let listed = match inputs.as_slice() {
-                [dir] => corner_files(dir, &corner_name, &fresh),
-                _ => Err(anyhow::anyhow!("merge --corner takes one folder, which holds a folder for each corner")),
-            };
-            let mut known = listed.as_ref().cloned().unwrap_or_default();
-            known.extend(fresh.iter().cloned());
-            clear(&output, &known)?;
-            corner(&corner_name)?;
-            let files = listed?;
-
-            let dir = &inputs[0];
-            let mut generator = format!("udlex merge --corner {corner_name} {}", dir.display());
-            for file in &fresh {
-                println!("udlex merge: {} stands in for {}", file.display(), dir.join(&corner_name).join(file.file_name().unwrap()).display());
-                generator.push_str(&format!(" --fresh {}", file.display()));
-            }
-            merge_files(&files, &output, &generator)?;
-        }
-        Command::Subset { cells, input, output } => {
-            clear(&output, std::slice::from_ref(&input))?;
-            let library = read(&input)?;
-            let generator = format!("udlex subset --cells {} {}", cells.join(","), input.display());
-            let kept = subset(&input.display().to_string(), &library, &cells, &generator)?;
-            save(&kept, &output)?;
-        }
-        Command::Split { input, out } => {
-            let library = read(&input)?;
-            let generator = format!("udlex split {} --out {}", input.display(), out.display());
-            let files = split(&input.display().to_string(), &library, &generator)?;
-            for (name, single) in &files {
-                save(single, &out.join(name))?;
-            }
-        }
-        Command::Scale { ratio: text, input, output } => {
-            clear(&output, std::slice::from_ref(&input))?;
-            let ratio = ratio(&text)?;
-            let library = read(&input)?;
-            let scaled = scale(&library, ratio, &format!("udlex scale --ratio {text} {}", input.display()))?;
-            save(&scaled, &output)?;
-        }
-        Command::Replace { cell, group, from, input, output } => {
-            clear(&output, &[input.clone(), from.clone()])?;
-            let library = read(&input)?;
-            let other = read(&from)?;
-            let generator = format!("udlex replace --cell {cell} --group {group} --from {} {}", from.display(), input.display());
-            let name = input.display().to_string();
-            let replaced = replace(&name, &library, &cell, &group, &from.display().to_string(), &other, &generator)?;
-            save(&replaced, &output)?;
+        Command::Subset { cells, input, output } => edit::subset(&cells, &input, &output),
+        Command::Split { input, out } => edit::split(&input, &out),
+        Command::Scale { ratio, input, output } => edit::scale(&ratio, &input, &output),
+        Command::Replace { cell, group, from, other_conditions, input, output } => {
+            edit::replace(&Replacement { cell, group, from, other_conditions, input, output })
         }
     }
-    Ok(())
-}
-
-/// Reads a library and writes it back in udlex's layout.
-fn format_library(input: &Path, output: &Path) -> Result<()> {
-    let (library, lists) = read_checked(input)?;
-    if let Some(parent) = output.parent() {
-        std::fs::create_dir_all(parent)?;
-    }
-    write_file(&library, output).with_context(|| format!("writing {}", output.display()))?;
-    println!(
-        "udlex fmt: {} cells and {lists} table lists from {} into {}",
-        library.groups_of("cell").count(),
-        input.display(),
-        output.display()
-    );
-    Ok(())
-}
-
-fn shown(paths: &[PathBuf]) -> String {
-    paths.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(" ")
-}
-
-fn read(path: &Path) -> Result<Group> {
-    read_file(path).with_context(|| format!("reading {}", path.display()))
-}
-
-/// Removes an earlier output, so a failed edit leaves none behind, unless it is an input.
-fn clear(output: &Path, inputs: &[PathBuf]) -> Result<()> {
-    let same = |input: &PathBuf| std::fs::canonicalize(input).ok() == std::fs::canonicalize(output).ok();
-    if output.exists() && !inputs.iter().any(same) {
-        std::fs::remove_file(output).with_context(|| format!("removing the earlier {}", output.display()))?;
-    }
-    Ok(())
-}
-
-fn save(library: &Group, output: &Path) -> Result<()> {
-    if let Some(parent) = output.parent() {
-        std::fs::create_dir_all(parent)?;
-    }
-    write_file(library, output).with_context(|| format!("writing {}", output.display()))?;
-    println!("udlex: wrote {} with {} cells", output.display(), library.groups_of("cell").count());
-    Ok(())
-}
-
-fn merge_files(inputs: &[PathBuf], output: &Path, generator: &str) -> Result<()> {
-    if inputs.is_empty() {
-        bail!("merge needs at least one library");
-    }
-    clear(output, inputs)?;
-    let mut libraries = Vec::new();
-    for input in inputs {
-        libraries.push((input.display().to_string(), read(input)?));
-    }
-    let merged = merge(&libraries, generator)?;
-    save(&merged, output)
-}
-
-/// Runs the verify bench in $SIGNOFF_DIR and prints the worst ratio as its figure.
-fn verify(cell_name: &str, lib: &str) -> Result<()> {
-    let environment = |name: &str| std::env::var(name).with_context(|| format!("{name} is not set; udlex verify runs as a signoff bench"));
-    let corner = corner(&environment("SIGNOFF_CORNER")?)?;
-    let vdd: f64 = environment("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
-    let temp: f64 = environment("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP")?;
-    if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
-        bail!("signoff's corner {} is at {vdd} V and {temp} C, not the {} V and {} C that udlex has for it", corner.name, corner.vdd, corner.temp);
-    }
-    let header = PathBuf::from(environment("SIGNOFF_HEADER")?);
-    let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
-    let folder = PathBuf::from(environment("SIGNOFF_DIR")?).join("verify");
-    let allowed = Allowed::from_env()?;
-
-    let kit = Kit::from_env()?;
-    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
-    let lib = PathBuf::from(lib.replace("{corner}", corner.name));
-    let library = read_file(&lib)?;
-    let points = verify_points(&library, &cell, Coverage::Unseen)?;
-    println!("udlex verify: {} at {}, {} points from {}", cell.cell, corner.name, points.len(), lib.display());
-
-    let netlist = std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
-    let models = Models::Given { header, netlist: netlist_path };
-    let ratios = search(&kit, cell, corner, &netlist, &models, &points, &allowed, &folder)?;
-    let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
-    println!("udlex verify: worst point {name}");
-    println!("constraint_ratio = {worst:.4}");
-    Ok(())
-}
-
-/// Checks every interval middle of the tables of a full run, and that exactly the tables
-/// that miss stand on the pending list.
-fn verify_intervals(cell_name: &str, corner: udlex::kit::Corner, runs: &Path, pending_path: &Path, limits: &Path) -> Result<()> {
-    let kit = Kit::from_env()?;
-    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
-    let allowed = Allowed::from_limits(limits, corner.name)?;
-    let folder = runs.join(corner.name).join(&cell.cell);
-    let records = read_jsonl(&folder.join("measure.jsonl"))?;
-    let result = fit(&cell, &corner, kit.cell_area(&cell.cell)?, &Grids::for_cell(&cell), &records, &[], "udlex verify --intervals")?;
-    let rows = pending::read(pending_path)?;
-    let listed = listed_tables(&rows, &cell.cell, corner.name);
-    for left in &result.left_out {
-        if !rows.iter().any(|row| row.key == left.key) {
-            bail!("{} is left out but has no row in {}: {}", left.key, pending_path.display(), left.reason);
-        }
-    }
-    let points = verify_points(&result.library, &cell, Coverage::Intervals)?;
-    println!("udlex verify: {} at {}, {} interval middles of {}", cell.cell, corner.name, points.len(), folder.display());
-
-    let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
-    let ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &folder.join("intervals"))?;
-
-    // worst ratio of each table
-    let mut tables: Vec<(String, f64, String)> = Vec::new();
-    for ((name, ratio), point) in ratios.iter().zip(&points) {
-        let table = point.table.name();
-        match tables.iter_mut().find(|entry| entry.0 == table) {
-            Some(entry) if *ratio > entry.1 => {
-                entry.1 = *ratio;
-                entry.2 = name.clone();
-            }
-            Some(_) => {}
-            None => tables.push((table, *ratio, name.clone())),
-        }
-    }
-    let mut problems = Vec::new();
-    for (table, ratio, name) in &tables {
-        let key = format!("arc:{}/{}/{table}", cell.cell, corner.name);
-        println!("udlex verify: {table}: worst {ratio:.3} times the allowed error, at {name}");
-        if *ratio > 1.0 && !listed.contains(table) {
-            problems.push(format!("{key} misses by {ratio:.2} times the allowed error at {name} but has no row in {}", pending_path.display()));
-        }
-        if *ratio <= 1.0 && listed.contains(table) {
-            problems.push(format!("{key} now holds at every interval middle; remove its row from {}", pending_path.display()));
-        }
-    }
-    if !problems.is_empty() {
-        bail!("{}", problems.join("\n"));
-    }
-    Ok(())
-}
-
-/// Names of the tables of one cell and corner that stand on the pending list.
-fn listed_tables(rows: &[pending::Row], cell: &str, corner: &str) -> Vec<String> {
-    let prefix = format!("arc:{cell}/{corner}/");
-    rows.iter().filter_map(|row| row.key.strip_prefix(&prefix).map(str::to_string)).collect()
 }

@@ -116,7 +116,7 @@ fn replace_of_one_table_leaves_its_neighbours() {
 }
 
 #[test]
-fn replace_of_a_missing_path_fails_and_leaves_no_output() {
+fn replace_of_a_missing_path_fails_and_leaves_the_output_as_it_was() {
     let folder = scratch("replace_missing");
     let output = folder.join("replaced.lib");
     for (group, message) in [
@@ -130,7 +130,7 @@ fn replace_of_a_missing_path_fails_and_leaves_no_output() {
         let run = replace(group, &case("inv_ps.lib"), &output);
         assert!(!run.ok, "{group} was accepted");
         assert!(run.stderr.contains(message), "{}", run.stderr);
-        assert!(!output.exists(), "a failed replace of {group} left its output");
+        assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale", "a failed replace of {group} changed its output");
     }
 
     // Refuse a path that names more than one group
@@ -161,12 +161,106 @@ fn replace_refuses_unknown_cells_missing_files_and_other_conditions() {
     for (from, to, part) in [
         ("output_threshold_pct_fall : 50", "output_threshold_pct_fall : 45", "output_threshold_pct_fall"),
         ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5", "slew_derate_from_library"),
-        ("    voltage : 1.2;", "    voltage : 1.08;", "operating conditions"),
+        ("    voltage : 1.2;", "    voltage : 1.08;", "operating conditions differ"),
     ] {
         let other = folder.join("other.lib");
         std::fs::write(&other, original.replace(from, to)).unwrap();
         std::fs::write(&output, "stale").unwrap();
         refused(&["replace", "--cell", "demo_inv", "--group", INVERTER_ARC, "--from", &text(&other), &input, "-o", &out], &[part, "flops_ns.lib", "other.lib"]);
-        assert!(!output.exists());
+        assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale");
+    }
+}
+
+#[test]
+fn replace_from_another_corner_needs_other_conditions() {
+    let folder = scratch("replace_corner");
+    let output = folder.join("replaced.lib");
+    let out = text(&output);
+    let input = text(&case("flops_ns.lib"));
+    let slow = text(&case("inv_ss_ps.lib"));
+
+    // Refuse by default, naming the first condition that differs and the flag
+    std::fs::write(&output, "stale").unwrap();
+    refused(
+        &["replace", "--cell", "demo_inv", "--group", INVERTER_ARC, "--from", &slow, &input, "-o", &out],
+        &["nom_temperature is 25 in", "125 in", "inv_ss_ps.lib", "give --other-conditions"],
+    );
+    assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale");
+
+    // Take the arc with the flag, converted to ns, and record where it came from
+    let run = udlex(&[
+        "replace", "--cell", "demo_inv", "--group", INVERTER_ARC, "--from", &slow, "--other-conditions", &input, "-o", &out,
+    ]);
+    assert!(run.ok);
+    let replaced = read(&output);
+    let arc = timing(pin(cell(&replaced, "demo_inv"), "Y"), "combinational", "A");
+    assert!(close(values(table(arc, "cell_rise"))[1][1], 0.113));
+    assert!(close(values(table(arc, "fall_transition"))[0][0], 0.020));
+    let comment = replaced.get("comment").unwrap().text().to_string();
+    println!("comment: {comment}");
+    for part in [
+        "--other-conditions",
+        &format!("{INVERTER_ARC} taken from {slow}"),
+        "nom_process 1, nom_temperature 125, nom_voltage 1.08 (1V), operating_conditions edit_ss",
+    ] {
+        assert!(comment.contains(part), "the comment does not hold {part:?}");
+    }
+
+    // Keep the conditions of the input and the rest of its cells
+    let original = read(&case("flops_ns.lib"));
+    for attribute in ["nom_temperature", "nom_voltage", "default_operating_conditions"] {
+        assert_eq!(replaced.get(attribute), original.get(attribute), "{attribute}");
+    }
+    assert_eq!(replaced.group("operating_conditions", "edit_tt"), original.group("operating_conditions", "edit_tt"));
+    assert!(replaced.group("operating_conditions", "edit_ss").is_none());
+    assert_eq!(number(cell(&replaced, "demo_inv"), "cell_leakage_power"), 3.5);
+    compare(cell(&original, "demo_dff"), cell(&replaced, "demo_dff"), &|_, _| 1.0);
+    sta_reads(&output, 2);
+}
+
+#[test]
+fn other_conditions_are_recorded_as_the_source_gives_them() {
+    let folder = scratch("replace_corner_record");
+    let output = folder.join("replaced.lib");
+    let slow = std::fs::read_to_string(case("inv_ss_ps.lib")).unwrap();
+    for (from, to, record) in [
+        ("  nom_voltage : 1.08;\n", "", "nom_voltage not set, operating_conditions edit_ss"),
+        ("  default_operating_conditions : edit_ss;\n", "", "nom_voltage 1.08 (1V), operating_conditions edit_ss"),
+        ("voltage_unit : \"1V\"", "voltage_unit : \"1mV\"", "nom_voltage 1.08 (1mV)"),
+    ] {
+        assert!(slow.contains(from), "inv_ss_ps.lib has no {from:?}");
+        let other = folder.join("other.lib");
+        std::fs::write(&other, slow.replace(from, to)).unwrap();
+        let run = udlex(&[
+            "replace", "--cell", "demo_inv", "--group", INVERTER_ARC, "--from", &text(&other), "--other-conditions",
+            &text(&case("flops_ns.lib")), "-o", &text(&output),
+        ]);
+        assert!(run.ok);
+        let comment = read(&output).get("comment").unwrap().text().to_string();
+        assert!(comment.contains(record), "comment {comment:?} does not hold {record:?}");
+    }
+}
+
+#[test]
+fn other_conditions_still_refuse_other_thresholds_and_derate() {
+    let folder = scratch("replace_corner_thresholds");
+    let output = folder.join("replaced.lib");
+    let slow = std::fs::read_to_string(case("inv_ss_ps.lib")).unwrap();
+    for (from, to, part) in [
+        ("input_threshold_pct_rise : 50", "input_threshold_pct_rise : 30", "thresholds differ"),
+        ("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 70", "thresholds differ"),
+        ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5", "slew derate differs"),
+    ] {
+        let other = folder.join("other.lib");
+        std::fs::write(&other, slow.replace(from, to)).unwrap();
+        std::fs::write(&output, "stale").unwrap();
+        refused(
+            &[
+                "replace", "--cell", "demo_inv", "--group", INVERTER_ARC, "--from", &text(&other), "--other-conditions",
+                &text(&case("flops_ns.lib")), "-o", &text(&output),
+            ],
+            &[part, "other.lib"],
+        );
+        assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale");
     }
 }

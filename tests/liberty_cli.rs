@@ -1,8 +1,9 @@
-// fmt and summary commands
+// fmt, summary and the help of every command
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use udlex::kit::CORNERS;
 use udlex::liberty::{read_file, write_string};
 
 fn case(name: &str) -> PathBuf {
@@ -74,4 +75,79 @@ fn garbled_files_are_refused_with_a_position() {
         }
         assert!(!output_path.exists(), "fmt wrote a refused file");
     }
+}
+
+/// Runs udlex with text arguments and expects it to succeed.
+fn said(args: &[&str]) -> String {
+    let output = Command::new(env!("CARGO_BIN_EXE_udlex")).args(args).output().unwrap();
+    assert!(output.status.success(), "udlex {} failed: {}", args.join(" "), String::from_utf8_lossy(&output.stderr));
+    String::from_utf8(output.stdout).unwrap()
+}
+
+/// The entries of one section of a help text, each split into its name and description.
+fn section<'a>(help: &'a str, title: &str) -> Vec<(&'a str, &'a str)> {
+    help.lines()
+        .skip_while(|line| *line != title)
+        .skip(1)
+        .take_while(|line| !line.is_empty())
+        .map(|line| line.trim_start().split_once("  ").map_or((line.trim(), ""), |(name, text)| (name, text.trim())))
+        .collect()
+}
+
+#[test]
+fn help_describes_every_argument() {
+    let top = said(&["--help"]);
+    let commands: Vec<&str> = section(&top, "Commands:").iter().map(|(name, _)| *name).collect();
+    assert_eq!(
+        commands,
+        ["sim", "fit", "verify", "pending", "fmt", "summary", "merge", "subset", "split", "scale", "replace", "help"]
+    );
+    let corners: Vec<String> =
+        CORNERS.iter().map(|corner| format!("{} ({} V, {} C)", corner.name, corner.vdd, corner.temp)).collect();
+    for command in &commands[..commands.len() - 1] {
+        let help = said(&[command, "--help"]);
+        let mut arguments = section(&help, "Arguments:");
+        arguments.extend(section(&help, "Options:"));
+        println!("udlex {command}: {} arguments", arguments.len());
+        for (name, description) in &arguments {
+            assert!(!description.is_empty(), "udlex {command} {name} has no description");
+        }
+
+        // List the corners wherever a corner is taken
+        for (name, description) in arguments.iter().filter(|(name, _)| name.starts_with("--corner")) {
+            for corner in &corners {
+                assert!(description.contains(corner.as_str()), "udlex {command} {name} does not list {corner}");
+            }
+        }
+
+        // Name every written library with -o
+        if ["fit", "fmt", "merge", "subset", "split", "scale", "replace"].contains(command) {
+            assert!(arguments.iter().any(|(name, _)| name.starts_with("-o, --output <")), "udlex {command} has no -o");
+        }
+    }
+
+    // Show defaults, units, required arguments and the old name of split's -o
+    let sim = said(&["sim", "--help"]);
+    assert!(sim.contains("in reference clock-to-output delays after the clock edge [default: 1]"), "{sim}");
+    assert!(sim.contains("Folder of the simulation runs [default: build/runs]"), "{sim}");
+    assert!(said(&["subset", "--help"]).contains("Usage: udlex subset --cells <CELLS> --output <OUTPUT> <INPUT>"));
+    assert!(said(&["split", "--help"]).contains("[alias: --out]"));
+    assert!(said(&["scale", "--help"]).contains("a positive number without unit"));
+}
+
+#[test]
+fn subset_without_cells_is_a_usage_error() {
+    let output_path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("fmt/unused.lib");
+    let _ = std::fs::remove_file(&output_path);
+    let output = udlex(&[Path::new("subset"), &case("units_ns_pw.lib"), Path::new("-o"), &output_path]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{message}");
+    assert!(message.contains("the following required arguments were not provided") && message.contains("--cells"));
+    assert!(!output_path.exists());
+}
+
+#[test]
+fn version_names_the_package() {
+    assert_eq!(said(&["--version"]), format!("udlex {}\n", env!("CARGO_PKG_VERSION")));
+    assert_eq!(said(&["-V"]), format!("udlex {}\n", env!("CARGO_PKG_VERSION")));
 }

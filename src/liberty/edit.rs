@@ -279,10 +279,12 @@ fn find_cell(name: &str, library: &Group, cell: &str) -> Result<usize> {
 }
 
 /// Replaces one group of a cell with the group at the same path in another library. The
-/// other library must share thresholds, slew derate and operating conditions, and its
-/// values are converted to this library's units. Each table keeps the axes it was
-/// written for: its template comes along, renamed when this library has another template
-/// of the same name.
+/// other library must share thresholds and slew derate, and its values are converted to
+/// this library's units. Its operating conditions must match too, unless
+/// `other_conditions` is set, in which case they are recorded in the comment. Each table
+/// keeps the axes it was written for: its template comes along, renamed when this library
+/// has another template of the same name.
+#[allow(clippy::too_many_arguments)]
 pub fn replace(
     name: &str,
     library: &Group,
@@ -290,12 +292,18 @@ pub fn replace(
     path: &str,
     other_name: &str,
     other: &Group,
+    other_conditions: bool,
     generator: &str,
 ) -> Result<Group> {
     let steps = parse_path(path)?;
     let header = Header::read(library).map_err(anyhow::Error::msg).with_context(|| format!("reading the header of {name}"))?;
     let converted = convert(other_name, other, name, &header)?;
-    check_conditions(name, library, other_name, &converted)?;
+    let mut generator = generator.to_string();
+    if other_conditions {
+        generator.push_str(&format!(", {path} taken from {other_name} at {}", conditions(other)));
+    } else if let Err(error) = check_conditions(name, library, other_name, &converted) {
+        bail!("{error}; give --other-conditions to take the group from a library of other operating conditions");
+    }
 
     // Find the group on both sides
     let source_cell = find_cell(other_name, &converted, cell)?;
@@ -318,8 +326,31 @@ pub fn replace(
     for template in known.drain(existing..) {
         insert_header(&mut output, Item::Group(template));
     }
-    stamp(&mut output, generator);
+    stamp(&mut output, &generator);
     Ok(output)
+}
+
+/// The operating conditions of a library as written, such as
+/// `nom_process 1, nom_temperature 125, nom_voltage 1.08 (1V), operating_conditions slow`.
+fn conditions(library: &Group) -> String {
+    let attribute = |name: &str| library.get(name).map(|value| value.text().trim().to_string());
+    let mut parts: Vec<String> = ["nom_process", "nom_temperature", "nom_voltage"]
+        .iter()
+        .map(|name| format!("{name} {}", attribute(name).unwrap_or_else(|| "not set".to_string())))
+        .collect();
+    if let (Some(unit), Some(voltage)) = (attribute("voltage_unit"), parts.last_mut())
+        && library.get("nom_voltage").is_some()
+    {
+        voltage.push_str(&format!(" ({unit})"));
+    }
+    let groups: Vec<&str> = library.groups_of("operating_conditions").map(|group| group.name().unwrap_or("")).collect();
+    let named = match (attribute("default_operating_conditions"), groups.as_slice()) {
+        (Some(default), _) => default,
+        (None, []) => "not given".to_string(),
+        (None, names) => names.join(" and "),
+    };
+    parts.push(format!("operating_conditions {named}"));
+    parts.join(", ")
 }
 
 fn carry_templates(known: &mut Vec<Group>, group: &mut Group, source_templates: &[&Group], other_name: &str) -> Result<()> {

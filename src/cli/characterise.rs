@@ -1,0 +1,204 @@
+// Characterisation commands
+
+use super::output::Output;
+use anyhow::{Context, Result, bail};
+use std::path::{Path, PathBuf};
+use udlex::cell::Cell;
+use udlex::char::fit as fit_tables;
+use udlex::kit::{Corner, Kit, corner};
+use udlex::liberty::read_file;
+use udlex::pending;
+use udlex::sim::command::{Options as SimOptions, sim};
+use udlex::sim::records::read_jsonl;
+use udlex::sim::session::{Criterion, Grids, Models};
+use udlex::verify::math::worst;
+use udlex::verify::{Allowed, Coverage, points as verify_points, search};
+
+/// What `udlex sim` was asked for, before the criterion is read.
+pub struct Simulation {
+    pub cell: String,
+    pub corner: String,
+    pub criterion: String,
+    pub k: f64,
+    pub tables: Vec<String>,
+    pub constraints: Option<PathBuf>,
+    pub kit: String,
+    pub runs: PathBuf,
+    pub out: PathBuf,
+}
+
+pub fn simulate(request: Simulation) -> Result<()> {
+    let Simulation { cell, corner, criterion, k, tables, constraints, kit, runs, out } = request;
+    let criterion = match criterion.as_str() {
+        "pushout" => Criterion::Pushout,
+        "level" => Criterion::Level { k },
+        other => bail!("unknown criterion {other} (pushout or level)"),
+    };
+    sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })
+}
+
+/// Fits RUNS/CORNER/CELL/measure.jsonl into OUT/CORNER/CELL.lib.
+pub fn fit(cell_name: &str, corner_name: &str, runs: &Path, out: &Path, pending_path: &Path) -> Result<()> {
+    // Remove the earlier file first, so a failed fit leaves none behind. A link or
+    // device stays, and is written through on success.
+    let written = out.join(corner_name).join(format!("{cell_name}.lib"));
+    if std::fs::symlink_metadata(&written).is_ok_and(|metadata| metadata.is_file()) {
+        std::fs::remove_file(&written).with_context(|| format!("removing the earlier {}", written.display()))?;
+    }
+
+    let corner = corner(corner_name)?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let kit = Kit::from_env()?;
+    let folder = runs.join(corner.name).join(&cell.cell);
+    let records = read_jsonl(&folder.join("measure.jsonl"))?;
+    let generator =
+        format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
+    let rows = pending::read(pending_path)?;
+    let listed = listed_tables(&rows, &cell.cell, corner.name);
+    let grids = Grids::for_cell(&cell);
+    let result = fit_tables(&cell, &corner, kit.cell_area(&cell.cell)?, &grids, &records, &listed, &generator)?;
+
+    // Refuse a table that failed in its runs unless it stands on the pending list
+    let mut problems = Vec::new();
+    for left in &result.left_out {
+        say!("udlex fit: left out {}: {}", left.key, left.reason)?;
+        if !rows.iter().any(|row| row.key == left.key) {
+            problems.push(format!("{} is left out but has no row in {}", left.key, pending_path.display()));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+
+    let mut output = Output::open(&written)?;
+    output.write_library(&result.library)?;
+    output.commit()?;
+    say!("udlex fit: wrote {}", written.display())
+}
+
+/// Checks the pending list against the built libraries of every corner.
+pub fn check_pending(pending_path: &Path, libs: &Path) -> Result<()> {
+    let rows = pending::read(pending_path)?;
+    let corners: Vec<(&str, bool)> = udlex::kit::CORNERS
+        .iter()
+        .map(|corner| (corner.name, libs.join(corner.name).join(format!("udlex_{}.lib", corner.name)).is_file()))
+        .collect();
+    for (corner, built) in &corners {
+        say!("udlex pending: corner {corner} {}", if *built { "has a library" } else { "has no library" })?;
+    }
+    let problems = pending::problems(&rows, &corners);
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    say!("udlex pending: {} rows, none an accuracy check", rows.len())
+}
+
+/// Runs the verify bench in $SIGNOFF_DIR and prints the worst ratio as its figure.
+pub fn verify(cell_name: &str, lib: &str) -> Result<()> {
+    let environment = |name: &str| {
+        std::env::var(name).with_context(|| format!("{name} is not set; udlex verify runs as a signoff bench"))
+    };
+    let corner = corner(&environment("SIGNOFF_CORNER")?)?;
+    let vdd: f64 = environment("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
+    let temp: f64 = environment("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP")?;
+    if (vdd - corner.vdd).abs() > 1e-9 || (temp - corner.temp).abs() > 1e-9 {
+        bail!(
+            "signoff's corner {} is at {vdd} V and {temp} C, not the {} V and {} C that udlex has for it",
+            corner.name,
+            corner.vdd,
+            corner.temp
+        );
+    }
+    let header = PathBuf::from(environment("SIGNOFF_HEADER")?);
+    let netlist_path = PathBuf::from(environment("SIGNOFF_NETLIST")?);
+    let folder = PathBuf::from(environment("SIGNOFF_DIR")?).join("verify");
+    let allowed = Allowed::from_env()?;
+
+    let kit = Kit::from_env()?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let lib = PathBuf::from(lib.replace("{corner}", corner.name));
+    let library = read_file(&lib)?;
+    let points = verify_points(&library, &cell, Coverage::Unseen)?;
+    say!("udlex verify: {} at {}, {} points from {}", cell.cell, corner.name, points.len(), lib.display())?;
+
+    let netlist =
+        std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
+    let models = Models::Given { header, netlist: netlist_path };
+    let ratios = search(&kit, cell, corner, &netlist, &models, &points, &allowed, &folder)?;
+    let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
+    say!("udlex verify: worst point {name}")?;
+    say!("constraint_ratio = {worst:.4}")
+}
+
+/// Checks every interval middle of the tables of a full run, and that exactly the tables
+/// that miss stand on the pending list.
+pub fn verify_intervals(
+    cell_name: &str,
+    corner: Corner,
+    runs: &Path,
+    pending_path: &Path,
+    limits: &Path,
+) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let allowed = Allowed::from_limits(limits, corner.name)?;
+    let folder = runs.join(corner.name).join(&cell.cell);
+    let records = read_jsonl(&folder.join("measure.jsonl"))?;
+    let grids = Grids::for_cell(&cell);
+    let result =
+        fit_tables(&cell, &corner, kit.cell_area(&cell.cell)?, &grids, &records, &[], "udlex verify --intervals")?;
+    let rows = pending::read(pending_path)?;
+    let listed = listed_tables(&rows, &cell.cell, corner.name);
+    for left in &result.left_out {
+        if !rows.iter().any(|row| row.key == left.key) {
+            bail!("{} is left out but has no row in {}: {}", left.key, pending_path.display(), left.reason);
+        }
+    }
+    let points = verify_points(&result.library, &cell, Coverage::Intervals)?;
+    say!("udlex verify: {} at {}, {} interval middles of {}", cell.cell, corner.name, points.len(), folder.display())?;
+
+    let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
+    let intervals = folder.join("intervals");
+    let ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &intervals)?;
+
+    // Keep the worst ratio of each table
+    let mut tables: Vec<(String, f64, String)> = Vec::new();
+    for ((name, ratio), point) in ratios.iter().zip(&points) {
+        let table = point.table.name();
+        match tables.iter_mut().find(|entry| entry.0 == table) {
+            Some(entry) if *ratio > entry.1 => {
+                entry.1 = *ratio;
+                entry.2 = name.clone();
+            }
+            Some(_) => {}
+            None => tables.push((table, *ratio, name.clone())),
+        }
+    }
+    let mut problems = Vec::new();
+    for (table, ratio, name) in &tables {
+        let key = format!("arc:{}/{}/{table}", cell.cell, corner.name);
+        say!("udlex verify: {table}: worst {ratio:.3} times the allowed error, at {name}")?;
+        if *ratio > 1.0 && !listed.contains(table) {
+            problems.push(format!(
+                "{key} misses by {ratio:.2} times the allowed error at {name} but has no row in {}",
+                pending_path.display()
+            ));
+        }
+        if *ratio <= 1.0 && listed.contains(table) {
+            problems.push(format!(
+                "{key} now holds at every interval middle; remove its row from {}",
+                pending_path.display()
+            ));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    Ok(())
+}
+
+/// Names of the tables of one cell and corner that stand on the pending list.
+fn listed_tables(rows: &[pending::Row], cell: &str, corner: &str) -> Vec<String> {
+    let prefix = format!("arc:{cell}/{corner}/");
+    rows.iter().filter_map(|row| row.key.strip_prefix(&prefix).map(str::to_string)).collect()
+}

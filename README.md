@@ -27,6 +27,8 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
+`udlex --help` lists the udlex commands, and `udlex COMMAND --help` describes every argument with its unit and default, and lists the corners where a corner is taken. `udlex --version` prints the version.
+
 ## Flow
 
 | Stage | Command | Reads | Writes |
@@ -46,22 +48,30 @@ The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each
 
 ## Editing libraries
 
-The edit commands read and write Liberty and keep the order of every group they do not change. Each written library names the command that generated it in its `comment`. A command that fails leaves no output file, and an earlier output of the same name is removed first.
+The edit commands read and write Liberty and keep the order of every group they do not change. Each written library names the command that generated it in its `comment`.
 
 | Command | What it does |
 |---|---|
 | `udlex subset --cells A,B IN -o OUT` | keeps the named cells, in file order, and the whole header |
-| `udlex split IN --out DIR` | writes `DIR/CELL.lib` for every cell, each with the full header |
+| `udlex split IN -o DIR` | writes `DIR/CELL.lib` for every cell, each with the full header |
 | `udlex merge A.lib B.lib ... -o OUT` | joins the cells of several libraries in the units of the first |
 | `udlex merge --corner K DIR [--fresh F.lib ...] -o OUT` | joins `DIR/K/*.lib` in file-name order, each fresh file standing in for the file of the same name |
 | `udlex scale --ratio R IN -o OUT` | divides every delay, transition and constraint value by R |
 | `udlex replace --cell C --group PATH --from OTHER IN -o OUT` | replaces one group of cell C with the same group of OTHER |
+
+Every command that writes a library takes `-o OUT`, and `-o -` writes the library to stdout. The library is first written to a temporary file in the folder of OUT and synced, and it is renamed onto OUT only when the whole library was written. A command that fails removes its temporary file and leaves OUT as it was, byte for byte and with its old modification time. The command's own earlier regular file is thus replaced on success and never removed otherwise. An earlier OUT that a failed run leaves is older than the input that made `make` run the command, so the next `make` runs it again and never takes it for a fresh output. When OUT is a symbolic link, the file it points to is replaced and the link stays. When OUT exists and is not a regular file, such as a FIFO or a device, the library is written into it in place, and it is never removed or renamed.
+
+Status lines such as `udlex: wrote OUT with 2 cells` go to stderr, so stdout carries only data, the library of `-o -` and the output of `summary`. A write that fails, for example on a full disk, stops the command with status 1 and a one-line message. When the reader of stdout closes the pipe early, as `head` does, udlex stops quietly with status 141, the status that a shell gives a program ended by SIGPIPE.
+
+`split` writes every file under a temporary name first and renames them only when all were written, so a failed split writes nothing. A cell name that cannot be a file name is refused before anything is written: a name that is empty, starts with a dot, holds a slash or gives a file name longer than 255 bytes. The files of the library's cells that DIR already holds are replaced. Other files in DIR are left as they are and named in one warning on stderr. The old spelling `--out DIR` is still accepted.
 
 `merge` converts every value of the later files to the units of the first: delay, transition and constraint tables with their index values, template indices, capacitances and their ranges, leakage, internal power (in capacitance times voltage squared), voltages, currents and pulling resistance. A number whose unit udlex cannot tell stops the merge when the units differ. The merge refuses a cell that appears twice, and inputs whose thresholds, slew derate or operating conditions (`nom_*`, `operating_conditions`, `voltage_map`) differ. It also refuses a template of the same name with other contents, and any other library attribute that differs, because the cells of both files would be read under the first file's header. Each message names both files. A split followed by a merge of its files gives the input again, apart from the comment.
 
 `make` builds `build/lib/tt/udlex_tt.lib` with `udlex merge --corner tt lib --fresh build/char/tt/sg13g2_dfrbp_1.lib`. The fresh sample files are prerequisites of the merged library, so a failed sample session stops `make`. A fresh file that is missing fails the merge, which never falls back to the committed copy. The first file in name order sets the units of the merged library.
 
 A group path is a list of steps such as `pin(D)/timing(setup_rising,CLK)/rise_constraint`. A step names a group by its arguments, or, for groups without arguments, by `timing_type` and `related_pin` (timing), `related_pin` and `when` (internal_power) or `when` (leakage_power). A timing group without `timing_type` is `combinational`. A step without parentheses matches every group of its kind. The path must match exactly one group in both files. `replace` applies the refusals of `merge` and converts the group to the units of IN. Each table keeps the template it was written for. When IN has a template of the same name with other contents, the template is added as `NAME_2` (or the next free suffix) and the table is renamed to it.
+
+A group from another corner of the kit is refused by default, with a message that names the first operating condition that differs. With `--other-conditions`, `replace` takes the group anyway and keeps the header of IN. The comment of the written library then names OTHER and its conditions as written there, for example `nom_process 1, nom_temperature 125, nom_voltage 1.08 (1V), operating_conditions slow`. Thresholds and slew derate that differ are still refused, because the group's numbers would be read against other measurement points.
 
 `scale` leaves capacitance, leakage, power, index values and `max_transition` alone, and also divides `min_pulse_width_high`, `min_pulse_width_low` and `min_period`. A ratio below 1 makes the library slower. The ratio must be a positive number, and a table that `scale` cannot classify stops it.
 
