@@ -4,7 +4,7 @@ mod common;
 
 use common::*;
 use std::path::Path;
-use udlex::liberty::{Group, Item};
+use udlex::liberty::{Group, Item, read_file};
 
 /// Factors from latch_ps.lib (ps, fF, nW, mV) to flops_ns.lib (ns, pF, pW, V).
 fn ps_to_ns(kind: &str, name: &str) -> f64 {
@@ -120,14 +120,14 @@ fn variant(folder: &Path, name: &str, from: &str, to: &str) -> String {
     text(&path)
 }
 
-/// Expects a merge of the two files to fail, naming both, and to leave no output.
+/// Expects a merge of the two files to fail, naming both, and to leave an earlier output as it was.
 fn refused_merge(folder: &Path, first: &str, second: &str, parts: &[&str]) {
     let output = folder.join("merged.lib");
     std::fs::write(&output, "stale").unwrap();
     let mut all = vec![first, second];
     all.extend(parts);
     refused(&["merge", first, second, "-o", &text(&output)], &all);
-    assert!(!output.exists(), "a refused merge left {}", output.display());
+    assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale", "a refused merge changed {}", output.display());
 }
 
 #[test]
@@ -263,7 +263,7 @@ fn merge_by_corner_joins_the_folder_and_takes_fresh_files() {
         &["merge", "--corner", "tt", &root, "--fresh", &absent, "-o", &text(&output)],
         &["fresh/demo_dff.lib", "missing"],
     );
-    assert!(!output.exists(), "a refused merge left its output");
+    assert_eq!(read_file(&output).unwrap().groups_of("cell").count(), 3, "a refused merge changed its earlier output");
 
     // Refuse a corner that udlex does not know, a missing or empty corner folder, and a
     // fresh file without a corner

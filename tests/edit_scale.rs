@@ -69,12 +69,12 @@ fn scale_refuses_a_ratio_that_is_not_a_positive_number() {
             &["scale", "--ratio", ratio, &text(&case("flops_ns.lib")), "-o", &text(&output)],
             &["is not a positive number"],
         );
-        assert!(!output.exists(), "a refused scale left its output");
+        assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale", "a refused scale changed its earlier output");
     }
 
     // Refuse a ratio so small that a value overflows, and accept a small one
     refused(&["scale", "--ratio", "5e-324", &text(&case("flops_ns.lib")), "-o", &text(&output)], &["out of range"]);
-    assert!(!output.exists());
+    assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale");
     assert!(udlex(&["scale", "--ratio", "1e-6", &text(&case("flops_ns.lib")), "-o", &text(&output)]).ok);
     let scaled = read(&output);
     let arc = timing(pin(cell(&scaled, "demo_dff"), "Q"), "rising_edge", "CLK");

@@ -68,9 +68,9 @@ fn subset_refuses_unknown_empty_and_duplicate_cells() {
     ] {
         std::fs::write(&output, "stale").unwrap();
         refused(&["subset", "--cells", cells, &input, "-o", &out], &[message]);
-        assert!(!output.exists(), "a refused subset left its output");
+        assert_eq!(std::fs::read_to_string(&output).unwrap(), "stale", "a refused subset changed its earlier output");
     }
-    refused(&["subset", &input, "-o", &out], &["no cells named"]);
+    refused(&["subset", &input, "-o", &out], &["required", "--cells"]);
     refused(&["subset", "--cells", "demo_inv", &text(&folder.join("absent.lib")), "-o", &out], &["absent.lib"]);
 
     // Refuse a library that holds a cell twice

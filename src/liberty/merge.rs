@@ -236,11 +236,6 @@ fn conditions(library: &Group) -> Vec<Condition> {
     entries
 }
 
-/// Compares the operating conditions of two libraries already in the same units.
-pub fn check_conditions(first_name: &str, first: &Group, name: &str, library: &Group) -> Result<()> {
-    compare_conditions(first_name, first, name, library, library, first)
-}
-
 /// Compares the operating conditions of a later library, converted to the units of the first,
 /// and gives its values as `written`, the same library before conversion, writes them.
 pub fn check_conditions_as_written(first_name: &str, first: &Group, name: &str, converted: &Group, written: &Group) -> Result<()> {
@@ -602,10 +597,6 @@ mod tests {
         let converted = parse_str("library (b) { voltage_unit : \"1mV\"; nom_voltage : 1.08; }", "case").unwrap();
         let error = check_conditions_as_written("a.lib", &first, "b.lib", &converted, &written).unwrap_err().to_string();
         assert!(error.ends_with("nom_voltage is 1.2 V in a.lib but 1080 mV in b.lib"), "{error}");
-
-        // Show converted values in the first file's units
-        let error = check_conditions("a.lib", &first, "b.lib", &converted).unwrap_err().to_string();
-        assert!(error.ends_with("nom_voltage is 1.2 V in a.lib but 1.08 V in b.lib"), "{error}");
         assert_eq!(with_unit(&first, "edit_tt", Some(Quantity::Voltage)), "edit_tt");
         assert_eq!(with_unit(&first, "25", None), "25");
     }

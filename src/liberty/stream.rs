@@ -4,7 +4,7 @@ use std::fs::File;
 use std::io::{self, BufWriter, Read, Write};
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::Result;
 
 use super::check::Checker;
 use super::parse::{Next, ParseError, Reader, Source, Spans, decode_into, origin_name, unreadable};
@@ -56,7 +56,7 @@ pub fn format_reader(
         text.fill()?;
     }
     let (library, body, opened) = Reader::new(text.source(), None).head()?;
-    write::open(&mut out, &library, 0).context("writing the formatted library")?;
+    write::open(&mut out, &library, 0)?;
     text.drain(body);
 
     // Read, check and write one statement at a time
@@ -77,8 +77,7 @@ pub fn format_reader(
                     if matches!(&item, Item::Group(group) if group.kind == "cell") {
                         counts.cells += 1;
                     }
-                    write::statement(&mut out, &item, 1)
-                        .context("writing the formatted library")?;
+                    write::statement(&mut out, &item, 1)?;
                     from = end;
                 }
                 Next::Stop(at) => {
@@ -86,9 +85,7 @@ pub fn format_reader(
                     break;
                 }
                 Next::Closed if text.ended => {
-                    write::close(&mut out, 0)
-                        .and_then(|_| out.flush())
-                        .context("writing the formatted library")?;
+                    write::close(&mut out, 0).and_then(|_| out.flush())?;
                     counts.lists = checker.lists;
                     return Ok(counts);
                 }

@@ -42,7 +42,7 @@ pub fn sim(options: &Options) -> Result<()> {
     match (&options.constraints, options.tables.is_empty()) {
         (None, true) => {
             remove(&measures)?;
-            println!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
+            crate::progress!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
             prepare(&kit, &plan, &netlist, &folder)?;
             let records = run_session(&folder)?;
             write_jsonl(&records, &measures)?;
@@ -52,7 +52,7 @@ pub fn sim(options: &Options) -> Result<()> {
             let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
             let plan = plan.only_tables(&options.tables)?;
             let partial = folder.join("tables");
-            println!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
+            crate::progress!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
             prepare(&kit, &plan, &netlist, &partial)?;
             let fresh = run_session(&partial)?;
             let mut records: Vec<Record> =
@@ -66,7 +66,7 @@ pub fn sim(options: &Options) -> Result<()> {
             let given = read_jsonl(base)?;
             let plan = plan.with_tables(&options.tables)?;
             let names: Vec<String> = plan.tables.iter().map(|table| table.name()).collect();
-            println!(
+            crate::progress!(
                 "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables from {}",
                 plan.cell.cell,
                 plan.corner.name,
@@ -108,7 +108,7 @@ fn report(folder: &Path, records: &[Record]) -> Result<()> {
     let Some(session) = records.iter().find(|record| record.kind == "session") else {
         bail!("{}: the session printed no transient count", folder.display());
     };
-    println!("udlex sim: {} ran {} transients", folder.display(), session.number("transients")?);
+    crate::progress!("udlex sim: {} ran {} transients", folder.display(), session.number("transients")?);
     let mut tables: Vec<(String, usize, f64, f64, f64, usize)> = Vec::new();
     for record in records.iter().filter(|record| record.kind == "constraint") {
         let name = record.text("table")?;
@@ -129,7 +129,7 @@ fn report(folder: &Path, records: &[Record]) -> Result<()> {
         }
     }
     for (name, points, widenings, transients, most, failed) in tables {
-        println!(
+        crate::progress!(
             "udlex sim: {name}: {points} points, {widenings} widenings, {:.1} transients a point (at most {most}), {failed} failed",
             transients / points as f64
         );

@@ -254,7 +254,7 @@ pub fn search(
     plan.capacitance = false;
     let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     let parts = shares(points, cores);
-    println!("udlex verify: {} points in {} sessions", points.len(), parts.len());
+    crate::progress!("udlex verify: {} points in {} sessions", points.len(), parts.len());
 
     let results: Vec<Result<Vec<(usize, f64)>>> = parts
         .par_iter()
@@ -279,7 +279,7 @@ pub fn search(
     let mut ratios = Vec::new();
     for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
         let ratio = ratio.with_context(|| format!("{} was not searched", point.name(index)))?;
-        println!(
+        crate::progress!(
             "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
             point.name(index),
             point.data_slew * 1e9,
