@@ -150,11 +150,10 @@ enum Command {
         out: PathBuf,
     },
     /// Divide every delay, transition and constraint by R, the frequency ratio of target over source
-    ///
-    /// Capacitance, leakage, power, index values and max_transition are kept as read. So are
-    /// normalized_driver_waveform tables, which describe the input stimulus for each slew of their
-    /// index and no delay of the cell, and dc_current tables, which hold currents. Any other table
-    /// that scale cannot classify stops it.
+    #[command(after_help = "Capacitance, leakage, power, index values and max_transition are kept as read. So are \
+        normalized_driver_waveform tables, which describe the input stimulus for each slew of their index and no \
+        delay of the cell, and dc_current tables, which hold currents. Any other table that scale cannot classify \
+        stops it.")]
     Scale {
         /// Frequency ratio R of target over source, a positive number without unit
         #[arg(long, value_name = "R", allow_hyphen_values = true)]

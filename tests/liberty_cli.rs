@@ -132,7 +132,9 @@ fn help_describes_every_argument() {
     assert!(sim.contains("Folder of the simulation runs [default: build/runs]"), "{sim}");
     assert!(said(&["subset", "--help"]).contains("Usage: udlex subset --cells <CELLS> --output <OUTPUT> <INPUT>"));
     assert!(said(&["split", "--help"]).contains("[alias: --out]"));
-    assert!(said(&["scale", "--help"]).contains("a positive number without unit"));
+    let scale = said(&["scale", "--help"]);
+    assert!(scale.contains("a positive number without unit"), "{scale}");
+    assert!(scale.contains("normalized_driver_waveform tables") && scale.contains("dc_current tables"), "{scale}");
 }
 
 #[test]

@@ -145,6 +145,12 @@ fn row_entries_match_the_last_index() {
     let text = text.replace(", 0.545\"", "\"");
     check(&text).unwrap_or_else(|error| panic!("{error}"));
 
+    // Refuse a table whose template is not defined, with or without indices of its own
+    for body in ["      values (\"1, 2\", \"4, 5\");\n", "      index_1 (\"0.1, 0.2\");\n      index_2 (\"0.1, 0.2\");\n      values (\"1, 2\", \"4, 5\");\n"] {
+        let error = check_error(&library("", &format!("    cell_rise (t_none) {{\n{body}    }}\n")));
+        assert_eq!((error.expected.as_str(), error.found.as_str()), ("a template `t_none` defined before this `cell_rise` table", "none"));
+    }
+
     // Take the axis from the table's own index before its template's
     let own = "      index_2 (\"0.1, 0.2\");\n      values (\"1, 2\", \"4, 5\");\n";
     check(&table(own)).unwrap_or_else(|error| panic!("{error}"));

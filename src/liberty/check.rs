@@ -440,9 +440,13 @@ impl Checker {
             None => table.index.iter().take_while(|index| index.is_some()).count(),
         };
 
-        // Leave alone what OpenSTA does not read as a table: more than three axes, or an
-        // unknown template and no index of the table's own
-        if axes > 3 || (template.is_none() && name != "scalar" && axes == 0) {
+        // Refuse a template that is not defined before the table, which OpenSTA drops with a
+        // warning, and leave alone tables of more than three axes, which it does not read
+        if template.is_none() && name != "scalar" {
+            let expected = format!("a template `{name}` defined before this `{}` table", group.kind);
+            return Err(walk.error(at(0), expected, "none".to_string()));
+        }
+        if axes > 3 {
             return Ok(());
         }
         let mut lengths = [1; 3];

@@ -129,9 +129,10 @@ Every command that reads Liberty checks the file as it reads it, and refuses it 
 - every entry of a `values` or `index_*` list is a number,
 - every `index_1`, `index_2` and `index_3` list strictly increases, in tables and in templates,
 - a table has one row of `values` for each `index_1` entry, or for each pair of `index_1` and `index_2` entries in a table of three axes, and each row has one entry for each entry of the last index. A table of one axis has a single row and a scalar table a single entry. Each index is the table's own or, where it has none, that of its template (`lu_table_template`, `power_lut_template` and the like),
+- a table names a template defined before it, or `scalar`,
 - a simple attribute that the Liberty reference defines as a float or an integer, such as `rise_capacitance`, `area` or `nom_voltage`, holds a number, as does an attribute that a `define` declares as `float` or `integer`. The levels of `input_voltage` and `output_voltage` may be expressions.
 
-OpenSTA warns on each of these table faults and reads on with the missing entries as zeros and the extra ones dropped, and it fails on a number with a stray character such as ``0`0025286``. A refused file fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` `` or ``row_long.lib:27:13: expected 7 entries in this row of `values`, one for each `index_2` entry, found 8 entries``, and nothing is written. A table whose template is not defined and that has no index of its own is read without a shape check. OpenSTA warns on it and leaves it out.
+OpenSTA warns on each of these table faults and reads on with the missing entries as zeros and the extra ones dropped, and it fails on a number with a stray character such as ``0`0025286``. A refused file fails with its name, line, column and what was expected there, for example ``bad_number.lib:14:21: expected a number in `values`, found `1.2.3` `` or ``row_long.lib:27:13: expected 7 entries in this row of `values`, one for each `index_2` entry, found 8 entries``, and nothing is written. A table whose template is not defined earlier in the library is refused too, because OpenSTA warns on it and leaves it out.
 
 `udlex fmt` reads, checks and writes the library one top-level statement at a time, so it holds one cell rather than the whole file. Its output is the same as reading the whole file and writing the tree. On the largest Liberty file of the machine, `sky130_fd_sc_hs__tt_025C_1v80.lib` of the sky130hs platform (72 MB, 377 cells), `udlex fmt IN -o OUT` took 1.02 s and 7.6 MiB at its peak, and OpenSTA's `sta -no_init -exit read.tcl`, where `read.tcl` holds `read_liberty IN`, took 3.16 s and 72.8 MiB. These are medians of five runs of each, alternating, of the whole process as `/usr/bin/time -v` gives its wall time and maximum resident set size. They were measured on 2026-12-20 on an 8-core 2.0 GHz Xeon shared with other jobs. The other commands read the whole library into a tree, and `udlex summary` took 168 MiB at its peak on the same file.
 
