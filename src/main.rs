@@ -3,11 +3,12 @@
 mod cli;
 
 use clap::{Parser, Subcommand};
-use cli::characterise::{self, Simulation};
+use cli::characterise;
 use cli::edit::{self, Replacement};
 use std::io::Write;
 use std::path::PathBuf;
 use udlex::kit::{CORNERS, corner};
+use udlex::sim::command::{Options as SimOptions, sim};
 
 #[derive(Parser)]
 #[command(name = "udlex", version, about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -202,7 +203,8 @@ fn main() {
 fn run(cli: Cli) -> anyhow::Result<()> {
     match cli.command {
         Command::Sim { cell, corner, criterion, k, tables, constraints, kit, runs, out } => {
-            characterise::simulate(Simulation { cell, corner, criterion, k, tables, constraints, kit, runs, out })
+            let criterion = characterise::criterion(&criterion, k)?;
+            sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })
         }
         Command::Fit { cell, corner, runs, out, pending } => characterise::fit(&cell, &corner, &runs, &out, &pending),
         Command::Verify { cell, lib, intervals: false, .. } => characterise::verify(&cell, &lib),

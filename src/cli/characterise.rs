@@ -8,33 +8,18 @@ use udlex::char::fit as fit_tables;
 use udlex::kit::{Corner, Kit, corner};
 use udlex::liberty::read_file;
 use udlex::pending;
-use udlex::sim::command::{Options as SimOptions, sim};
 use udlex::sim::records::read_jsonl;
 use udlex::sim::session::{Criterion, Grids, Models};
 use udlex::verify::math::worst;
 use udlex::verify::{Allowed, Coverage, points as verify_points, search};
 
-/// What `udlex sim` was asked for, before the criterion is read.
-pub struct Simulation {
-    pub cell: String,
-    pub corner: String,
-    pub criterion: String,
-    pub k: f64,
-    pub tables: Vec<String>,
-    pub constraints: Option<PathBuf>,
-    pub kit: String,
-    pub runs: PathBuf,
-    pub out: PathBuf,
-}
-
-pub fn simulate(request: Simulation) -> Result<()> {
-    let Simulation { cell, corner, criterion, k, tables, constraints, kit, runs, out } = request;
-    let criterion = match criterion.as_str() {
-        "pushout" => Criterion::Pushout,
-        "level" => Criterion::Level { k },
+/// Reads the capture criterion of `udlex sim`.
+pub fn criterion(name: &str, k: f64) -> Result<Criterion> {
+    match name {
+        "pushout" => Ok(Criterion::Pushout),
+        "level" => Ok(Criterion::Level { k }),
         other => bail!("unknown criterion {other} (pushout or level)"),
-    };
-    sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })
+    }
 }
 
 /// Fits RUNS/CORNER/CELL/measure.jsonl into OUT/CORNER/CELL.lib.
