@@ -560,7 +560,7 @@ mod tests {
 
     #[test]
     fn counts_lists() {
-        let text = "library (x) {\n  define (a, b, c);\n  t (y) {\n    index_1 (\"1, 2\");\n    index_2 (\"1 2\");\n    values (\"1, 2\", \\\n      \"3, 4\");\n  }\n  voltage_map (VDD, 1.2);\n}\n";
+        let text = "library (x) {\n  define (a, b, c);\n  lu_table_template (y) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n  }\n  t (y) {\n    index_1 (\"1, 2\");\n    index_2 (\"1 2\");\n    values (\"1, 2\", \\\n      \"3, 4\");\n  }\n  voltage_map (VDD, 1.2);\n}\n";
         assert_eq!(check(text), Ok(4));
     }
 
