@@ -2,6 +2,7 @@
 setplot const
 let u_sign = {{sign}}
 let u_hold = {{hold}}
+let u_keep = {{keep}}
 let u_given = 0
 let u_given_centre = 0
 let u_qexp = {{captured}}

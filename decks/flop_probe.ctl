@@ -21,9 +21,13 @@
   meas tran u_vobs find v({{observe}}) at=$&u_tobs
   meas tran u_vmin min v({{observe}}) from=$&u_tset to=$&u_tstop
   meas tran u_vmax max v({{observe}}) from=$&u_tset to=$&u_tstop
+  meas tran u_wmin min v({{observe}}) from=$&u_t0 to=$&u_tstop
+  meas tran u_wmax max v({{observe}}) from=$&u_t0 to=$&u_tstop
   let u_okobs = u_qexp * (u_vobs ge u_obs_high) + (1 - u_qexp) * (u_vobs le u_obs_low)
   let u_okset = u_qexp * (u_vmin ge u_set_high) + (1 - u_qexp) * (u_vmax le u_set_low)
-  let u_result = u_okobs * u_okset
+* a run that must keep the output at its level fails on any excursion past 10% of VDD
+  let u_okall = u_qexp * (u_wmin ge u_set_high) + (1 - u_qexp) * (u_wmax le u_set_low)
+  let u_result = u_okobs * u_okset * (1 - u_keep) + u_okall * u_keep
 * the stored value must be on the storage node until the first measured edge begins
   let u_held = (abs(u_smin - u_start_level) lt u_start_band) * (abs(u_smax - u_start_level) lt u_start_band)
   set u_passtext = $&u_result

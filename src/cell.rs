@@ -70,6 +70,25 @@ pub struct Constraint {
     pub pin: String,
     pub related: String,
     pub kinds: Vec<String>,
+    /// Edges of `pin` that are searched, both unless given
+    pub edges: Option<Vec<String>>,
+    /// Levels of the other inputs while `pin` is searched, over the idle levels
+    #[serde(default)]
+    pub side: BTreeMap<String, u8>,
+    /// The value an asynchronous pin stores while it is asserted
+    pub forces: Option<u8>,
+}
+
+/// Constraint kinds that udlex searches.
+pub const CONSTRAINT_KINDS: [&str; 4] = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising"];
+
+impl Constraint {
+    pub fn edges(&self) -> Vec<&str> {
+        match &self.edges {
+            Some(edges) => edges.iter().map(String::as_str).collect(),
+            None => vec!["rise", "fall"],
+        }
+    }
 }
 
 impl Cell {
@@ -123,8 +142,21 @@ impl Cell {
                 }
             }
             for kind in &constraint.kinds {
-                if !matches!(kind.as_str(), "setup_rising" | "hold_rising") {
+                if !CONSTRAINT_KINDS.contains(&kind.as_str()) {
                     bail!("constraint kind {kind} is not characterised yet");
+                }
+            }
+            let edges = constraint.edges();
+            if edges.is_empty() || edges.iter().any(|edge| !matches!(*edge, "rise" | "fall")) {
+                bail!("the edges of constraint pin {} must be rise, fall or both", constraint.pin);
+            }
+            let asynchronous = constraint.kinds.iter().any(|kind| kind.starts_with("recovery") || kind.starts_with("removal"));
+            if asynchronous != constraint.forces.is_some() || constraint.forces.is_some_and(|value| value > 1) {
+                bail!("constraint pin {} needs `forces` (0 or 1) exactly when it has recovery or removal", constraint.pin);
+            }
+            for (name, level) in &constraint.side {
+                if self.pin(name).is_none() || *level > 1 || *name == constraint.pin || *name == self.clock {
+                    bail!("side level {name} = {level} of constraint pin {} is not a level of another input", constraint.pin);
                 }
             }
         }
@@ -136,7 +168,7 @@ impl Cell {
         let mut names = Vec::new();
         for constraint in &self.constraints {
             for kind in &constraint.kinds {
-                for edge in ["rise", "fall"] {
+                for edge in constraint.edges() {
                     names.push(format!("{kind}:{}:{edge}", constraint.pin));
                 }
             }
@@ -158,6 +190,16 @@ impl Cell {
         match self.pin(&flop.next_state) {
             Some(pin) => Ok(&pin.name),
             None => bail!("next_state '{}' is not a single pin", flop.next_state),
+        }
+    }
+
+    /// The level of an input other than the clock while constraint pin `searched` moves: its
+    /// side level for that pin, else its idle level.
+    pub fn side_level(&self, searched: &str, input: &str) -> Result<u8> {
+        let side = self.constraints.iter().filter(|constraint| constraint.pin == searched).find_map(|constraint| constraint.side.get(input));
+        match side.or(self.idle.get(input)) {
+            Some(level) => Ok(*level),
+            None => bail!("input {input} of {} has no level while {searched} is searched", self.cell),
         }
     }
 

@@ -72,7 +72,7 @@ mod tests {
     }
 
     fn spec() -> Table {
-        Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise }
+        Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise, forces: None }
     }
 
     fn records(lines: &[(usize, usize, &str, i64)]) -> Vec<Record> {

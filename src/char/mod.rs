@@ -79,7 +79,7 @@ pub fn fit(
             pin_capacitance.write(&mut pin_group);
             pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap())));
 
-            for timing_type in ["setup_rising", "hold_rising"] {
+            for timing_type in crate::cell::CONSTRAINT_KINDS {
                 let mine: Vec<_> =
                     tables.iter().filter(|table| table.pin == pin.name && table.timing_type() == timing_type).collect();
                 if mine.is_empty() {

@@ -1,9 +1,9 @@
 // Setup and hold blocks of a session
 
-use super::session::{Bisection, Check, Criterion, Plan, Table, compose, indent};
+use super::session::{Bisection, Criterion, Plan, Table, compose, indent};
 use super::start::{GAP, Net, Start, load_block, seed_block, seed_vectors, state_index};
 use super::template::{Fields, fill, si};
-use crate::cell::node;
+use crate::cell::{Cell, node};
 use anyhow::Result;
 
 pub const CONSTRAINT_DECK: &str = include_str!("../../decks/flop_constraint.sp");
@@ -16,66 +16,112 @@ const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
 const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
 const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
 
-/// Loads the constraint deck, runs the clocked-in states of a seeded start, and measures
-/// the reference delays for every clock slew of `references`.
+/// Loads the constraint deck of the data pin, runs the clocked-in states of a seeded start,
+/// and measures the reference delays for every clock slew of `references`.
 pub fn opening(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<String> {
+    let data = plan.cell.data_pin()?;
     let mut script = String::new();
     script.push_str(&compose("u_rslews", references));
-    match plan.start {
-        Start::Seeded => {
-            script.push_str("let u_pulse = 0\nsource pulse.sp\n");
-            script.push_str(&seed_vectors(nets, references.len()));
-            let mut states = vec![(0, 0), (1, 1)];
-            for table in &plan.tables {
-                let (stored, data, ..) = table.waveform();
-                if !states.contains(&(stored, data)) {
-                    states.push((stored, data));
-                }
-            }
-            let state_node = plan.cell.state_node()?;
-            for (stored, data) in states {
-                let block = seed_block(
-                    nets,
-                    state_node,
-                    stored,
-                    data,
-                    references.len(),
-                    plan.grids.fast(),
-                    plan.bisection.step,
-                    &timing_block()?,
-                )?;
-                script.push_str(&block);
-            }
-            script.push_str("remcirc\nsource constraint.sp\n");
+    let mut states = vec![(0, 0), (1, 1)];
+    for table in plan.tables.iter().filter(|table| table.pin == data) {
+        let (stored, level, ..) = table.waveform();
+        if !states.contains(&(stored, level)) {
+            states.push((stored, level));
         }
-        Start::Pulse => script.push_str("let u_pulse = 1\nsource pulse.sp\n"),
     }
+    script.push_str(&load_pin(plan, nets, data, &states, references.len())?);
     script.push_str(&reference_block(plan, nets, references.len())?);
     Ok(script)
 }
 
-/// One bisection a point of every table of the plan.
+/// Loads the decks of the pin that the tables search. A seeded start first runs the clocked-in
+/// states of `states`, pairs of the stored value and the pin's level after the storing pulse.
+fn load_pin(plan: &Plan, nets: &[Net], pin: &str, states: &[(u8, u8)], columns: usize) -> Result<String> {
+    let (constraint, pulse) = deck_names(&plan.cell, pin)?;
+    let mut script = String::new();
+    match plan.start {
+        Start::Seeded => {
+            script.push_str(&format!("let u_pulse = 0\nsource {pulse}\n"));
+            script.push_str(&seed_vectors(nets, columns));
+            let state_node = plan.cell.state_node()?;
+            for (stored, level) in states {
+                let (fast, step) = (plan.grids.fast(), plan.bisection.step);
+                script.push_str(&seed_block(nets, state_node, *stored, *level, columns, fast, step, &timing_block()?)?);
+            }
+            script.push_str(&format!("remcirc\nsource {constraint}\n"));
+        }
+        Start::Pulse => script.push_str(&format!("let u_pulse = 1\nsource {pulse}\n")),
+    }
+    Ok(script)
+}
+
+/// Moves the session from the decks of the data pin to those of another searched pin, whose
+/// tables are `tables`. The reference delays stay in the const plot.
+pub fn switch_pin(plan: &Plan, nets: &[Net], pin: &str, tables: &[&Table], columns: usize) -> Result<String> {
+    let mut states = Vec::new();
+    for table in tables {
+        let (stored, level, ..) = table.waveform();
+        if !states.contains(&(stored, level)) {
+            states.push((stored, level));
+        }
+    }
+    Ok(format!("remcirc\n{}", load_pin(plan, nets, pin, &states, columns)?))
+}
+
+/// The constraint and pulse decks of a searched pin, the data pin's without a suffix.
+pub fn deck_names(cell: &Cell, pin: &str) -> Result<(String, String)> {
+    if pin == cell.data_pin()? {
+        Ok(("constraint.sp".to_string(), "pulse.sp".to_string()))
+    } else {
+        Ok((format!("constraint_{pin}.sp"), format!("pulse_{pin}.sp")))
+    }
+}
+
+/// The searched pins of a plan's tables, the data pin first.
+pub fn searched_pins(plan: &Plan) -> Result<Vec<String>> {
+    let mut pins = vec![plan.cell.data_pin()?.to_string()];
+    for table in &plan.tables {
+        if !pins.contains(&table.pin) {
+            pins.push(table.pin.clone());
+        }
+    }
+    Ok(pins)
+}
+
+/// One bisection a point of every table of the plan, the tables of each searched pin in turn.
 pub fn tables_block(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<String> {
     let mut script = String::new();
-    for table in &plan.tables {
-        let grid = plan.grids.table(&table.name());
-        let columns: Vec<f64> = grid
-            .clock
-            .iter()
-            .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap() as f64)
-            .collect();
-        script.push_str(&compose("u_dslews", &grid.data));
-        script.push_str(&compose("u_cslews", &grid.clock));
-        script.push_str(&compose("u_refcol", &columns));
-        let point = point_block(plan, nets, table, &plan.bisection, grid.clock.len(), references.len())?;
-        let fields = Fields::new()
-            .with("check", check_block(plan, table)?)
-            .with("points", (grid.data.len() * grid.clock.len()).max(2))
-            .with("rows", grid.data.len())
-            .with("columns", grid.clock.len())
-            .with("point", indent(&point, "    "));
-        script.push_str(&fill(TABLE_CONTROL, &fields)?);
+    for (index, pin) in searched_pins(plan)?.iter().enumerate() {
+        let tables: Vec<&Table> = plan.tables.iter().filter(|table| &table.pin == pin).collect();
+        if index > 0 && !tables.is_empty() {
+            script.push_str(&switch_pin(plan, nets, pin, &tables, references.len())?);
+        }
+        for table in tables {
+            script.push_str(&table_block(plan, nets, table, references)?);
+        }
     }
+    Ok(script)
+}
+
+fn table_block(plan: &Plan, nets: &[Net], table: &Table, references: &[f64]) -> Result<String> {
+    let grid = plan.grids.table(&table.name());
+    let columns: Vec<f64> = grid
+        .clock
+        .iter()
+        .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap() as f64)
+        .collect();
+    let mut script = String::new();
+    script.push_str(&compose("u_dslews", &grid.data));
+    script.push_str(&compose("u_cslews", &grid.clock));
+    script.push_str(&compose("u_refcol", &columns));
+    let point = point_block(plan, nets, table, &plan.bisection, grid.clock.len(), references.len())?;
+    let fields = Fields::new()
+        .with("check", check_block(plan, table)?)
+        .with("points", (grid.data.len() * grid.clock.len()).max(2))
+        .with("rows", grid.data.len())
+        .with("columns", grid.clock.len())
+        .with("point", indent(&point, "    "));
+    script.push_str(&fill(TABLE_CONTROL, &fields)?);
     Ok(script)
 }
 
@@ -130,8 +176,9 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
         .with("data_edge", table.edge.name())
         .with("clock_pin", &table.related)
         .with("captured", captured)
-        .with("sign", if table.check == Check::Setup { -1 } else { 1 })
-        .with("hold", (table.check == Check::Hold) as u8)
+        .with("sign", if table.check.before_clock() { -1 } else { 1 })
+        .with("hold", (!table.check.before_clock()) as u8)
+        .with("keep", table.keeps_level() as u8)
         .with("kobs", kobs)
         .with("obs_high", obs_high)
         .with("obs_low", obs_low)

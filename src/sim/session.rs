@@ -142,6 +142,27 @@ impl Criterion {
 pub enum Check {
     Setup,
     Hold,
+    /// An asynchronous pin released before the clock edge, which must then capture
+    Recovery,
+    /// An asynchronous pin released after the clock edge, which must not capture
+    Removal,
+}
+
+impl Check {
+    pub fn named(timing_type: &str) -> Option<Check> {
+        match timing_type {
+            "setup_rising" => Some(Check::Setup),
+            "hold_rising" => Some(Check::Hold),
+            "recovery_rising" => Some(Check::Recovery),
+            "removal_rising" => Some(Check::Removal),
+            _ => None,
+        }
+    }
+
+    /// Whether the moving pin's edge comes before the clock edge at a positive offset.
+    pub fn before_clock(self) -> bool {
+        matches!(self, Check::Setup | Check::Recovery)
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -159,13 +180,15 @@ impl Edge {
     }
 }
 
-/// One constraint table: a check on a data edge against the rising clock.
+/// One constraint table: a check on an edge of a data or asynchronous pin against the rising
+/// clock. `forces` is the value that an asynchronous pin stores while it is asserted.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Table {
     pub check: Check,
     pub pin: String,
     pub related: String,
     pub edge: Edge,
+    pub forces: Option<u8>,
 }
 
 impl Table {
@@ -173,7 +196,14 @@ impl Table {
         match self.check {
             Check::Setup => "setup_rising",
             Check::Hold => "hold_rising",
+            Check::Recovery => "recovery_rising",
+            Check::Removal => "removal_rising",
         }
+    }
+
+    /// Whether a passing run keeps the output at its level, so that no edge is timed.
+    pub fn keeps_level(&self) -> bool {
+        self.check == Check::Removal
     }
 
     pub fn name(&self) -> String {
@@ -182,12 +212,21 @@ impl Table {
 
     /// Data levels before the conditioning edge, after it, and after the measured data edge,
     /// the value the clock must capture, and which reference delay applies.
+    ///
+    /// An asynchronous pin is asserted at the level its edge leaves, with the value it forces
+    /// stored, and the data pin holds the other value, which a recovery run must capture and a
+    /// removal run must not. Both take the reference delay of capturing that other value.
     pub fn waveform(&self) -> (u8, u8, u8, u8, Edge) {
+        let released = (self.edge == Edge::Rise) as u8;
+        let forces = self.forces.unwrap_or(0);
+        let other = if forces == 0 { Edge::Rise } else { Edge::Fall };
         match (self.check, self.edge) {
             (Check::Setup, Edge::Rise) => (0, 0, 1, 1, Edge::Rise),
             (Check::Setup, Edge::Fall) => (1, 1, 0, 0, Edge::Fall),
             (Check::Hold, Edge::Rise) => (1, 0, 1, 0, Edge::Fall),
             (Check::Hold, Edge::Fall) => (0, 1, 0, 1, Edge::Rise),
+            (Check::Recovery, _) => (forces, 1 - released, released, 1 - forces, other),
+            (Check::Removal, _) => (forces, 1 - released, released, forces, other),
         }
     }
 }
@@ -197,9 +236,11 @@ pub fn constraint_tables(cell: &Cell) -> Vec<Table> {
     let mut tables = Vec::new();
     for constraint in &cell.constraints {
         for kind in &constraint.kinds {
-            let check = if kind == "setup_rising" { Check::Setup } else { Check::Hold };
-            for edge in [Edge::Rise, Edge::Fall] {
-                tables.push(Table { check, pin: constraint.pin.clone(), related: constraint.related.clone(), edge });
+            let Some(check) = Check::named(kind) else { continue };
+            for edge in constraint.edges() {
+                let edge = if edge == "rise" { Edge::Rise } else { Edge::Fall };
+                let forces = constraint.forces;
+                tables.push(Table { check, pin: constraint.pin.clone(), related: constraint.related.clone(), edge, forces });
             }
         }
     }
@@ -297,17 +338,23 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
     let (params, ics) = seed_lines(&nets);
     let mut common = deck_fields(plan, &subckt.ports)?;
     common.set("preamble", preamble).set("seed_params", params).set("seed_ic", ics).set("saved", saved(&nets));
-    let constraints = !plan.tables.is_empty();
-    let decks = [
-        ("delay.sp", DELAY_DECK, plan.delays),
-        ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
-        ("constraint.sp", CONSTRAINT_DECK, constraints && plan.start == Start::Seeded),
-        ("pulse.sp", PULSE_DECK, constraints),
-    ];
+    let decks = [("delay.sp", DELAY_DECK, plan.delays), ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance)];
     for (name, template, wanted) in decks {
         if wanted {
-            let fields = deck_extra(plan, name, common.clone())?;
+            let fields = deck_extra(plan, name, None, common.clone())?;
             std::fs::write(folder.join(name), fill(template, &fields)?)?;
+        }
+    }
+
+    // constraint and pulse decks of every searched pin
+    if !plan.tables.is_empty() {
+        for pin in constraint::searched_pins(plan)? {
+            let (constraint_deck, pulse_deck) = constraint::deck_names(&plan.cell, &pin)?;
+            let fields = deck_extra(plan, "constraint", Some(&pin), common.clone())?;
+            if plan.start == Start::Seeded {
+                std::fs::write(folder.join(constraint_deck), fill(CONSTRAINT_DECK, &fields)?)?;
+            }
+            std::fs::write(folder.join(pulse_deck), fill(PULSE_DECK, &fields)?)?;
         }
     }
     Ok(nets)
@@ -340,7 +387,9 @@ fn deck_fields(plan: &Plan, ports: &[String]) -> Result<Fields> {
     Ok(fields)
 }
 
-fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
+/// Fields of one deck; a constraint deck moves `searched` and holds the other inputs at their
+/// levels for that pin.
+fn deck_extra(plan: &Plan, deck: &str, searched: Option<&str>, mut fields: Fields) -> Result<Fields> {
     let cell = &plan.cell;
     let outputs: Vec<String> = cell.outputs.keys().map(|name| node(name)).collect();
     match deck {
@@ -360,15 +409,16 @@ fn deck_extra(plan: &Plan, deck: &str, mut fields: Fields) -> Result<Fields> {
         }
         _ => {
             let clock = cell.clock.clone();
-            let data = cell.data_pin()?.to_string();
+            let data = match searched {
+                Some(pin) => pin.to_string(),
+                None => cell.data_pin()?.to_string(),
+            };
             let mut idle = Vec::new();
             for pin in cell.inputs() {
                 if pin.name == clock || pin.name == data {
                     continue;
                 }
-                let Some(level) = cell.idle.get(&pin.name) else {
-                    bail!("input {} of {} has no idle level", pin.name, cell.cell);
-                };
+                let level = cell.side_level(&data, &pin.name)?;
                 let name = node(&pin.name);
                 idle.push(format!("v{name} {name} 0 {{{level}*vdd}}"));
             }

@@ -7,7 +7,7 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
-use crate::sim::constraint::{check_block, opening, point_block};
+use crate::sim::constraint::{check_block, opening, point_block, switch_pin};
 use crate::sim::session::{Bisection, Check, Edge, Models, Plan, Table, compose, write_decks};
 use crate::sim::start::Net;
 use crate::sim::template::si;
@@ -107,11 +107,8 @@ pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<Po
         let pin_name = pin.name().unwrap_or_default();
         for timing in pin.groups_of("timing") {
             let Some(kind) = timing.get("timing_type") else { continue };
-            let check = match kind.text() {
-                "setup_rising" => Check::Setup,
-                "hold_rising" => Check::Hold,
-                _ => continue,
-            };
+            let Some(check) = Check::named(kind.text()) else { continue };
+            let forces = cell.constraints.iter().find(|constraint| constraint.pin == pin_name).and_then(|constraint| constraint.forces);
             let related = timing.get("related_pin").context("a constraint without related_pin")?.text().to_string();
             for values in timing.groups() {
                 let edge = match values.kind.as_str() {
@@ -119,7 +116,7 @@ pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<Po
                     "fall_constraint" => Edge::Fall,
                     _ => continue,
                 };
-                let spec = Table { check, pin: pin_name.to_string(), related: related.clone(), edge };
+                let spec = Table { check, pin: pin_name.to_string(), related: related.clone(), edge, forces };
                 let lookup = read_table(library, values, &header).with_context(|| format!("reading {}", spec.name()))?;
                 let pairs = match coverage {
                     Coverage::Unseen => unseen_points(&lookup.index_1, &lookup.index_2).map_err(anyhow::Error::msg)?.to_vec(),
@@ -141,7 +138,7 @@ pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<Po
         }
     }
     if result.is_empty() {
-        bail!("cell {} has no setup or hold table", cell.cell);
+        bail!("cell {} has no constraint table", cell.cell);
     }
     Ok(result)
 }
@@ -187,21 +184,42 @@ pub fn control_script(plan: &Plan, nets: &[Net], points: &[Point], allowed: &All
     let length = points.len().max(2);
     script.push_str(&format!("let u_found = vector({length}) * 0\nlet u_okv = vector({length}) * 0\n"));
 
-    for (index, point) in points.iter().enumerate() {
-        let column = clock_slews.iter().position(|slew| (slew - point.clock_slew).abs() < 1e-18).unwrap();
-        let (low, high, stop) = search_bracket(point.written, point.allowed(allowed));
-        let bisection = Bisection { width: high - low, max_widen: 0, tolerance: stop, ..plan.bisection.clone() };
-        script.push_str(&check_block(plan, &point.table)?);
-        script.push_str(&format!(
-            "let u_i = {index}\nlet u_j = {column}\nlet u_k = {index}\nlet u_sd = {}\nlet u_sc = {}\nlet u_given = 1\nlet u_given_centre = {}\n",
-            si(point.data_slew),
-            si(point.clock_slew),
-            si(point.written)
-        ));
-        script.push_str(&point_block(plan, nets, &point.table, &bisection, clock_slews.len(), clock_slews.len())?);
-        script.push('\n');
+    // search the points of the data pin, then those of each other pin on its own decks
+    let data = plan.cell.data_pin()?.to_string();
+    let mut pins = vec![data.clone()];
+    for point in points {
+        if !pins.contains(&point.table.pin) {
+            pins.push(point.table.pin.clone());
+        }
+    }
+    for pin in &pins {
+        let mine: Vec<(usize, &Point)> = points.iter().enumerate().filter(|(_, point)| &point.table.pin == pin).collect();
+        if *pin != data && !mine.is_empty() {
+            let tables: Vec<&Table> = mine.iter().map(|(_, point)| &point.table).collect();
+            script.push_str(&switch_pin(plan, nets, pin, &tables, clock_slews.len())?);
+        }
+        for (index, point) in mine {
+            script.push_str(&point_script(plan, nets, index, point, &clock_slews, allowed)?);
+        }
     }
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
+    Ok(script)
+}
+
+/// The search of one point, its results numbered `index`.
+fn point_script(plan: &Plan, nets: &[Net], index: usize, point: &Point, clock_slews: &[f64], allowed: &Allowed) -> Result<String> {
+    let column = clock_slews.iter().position(|slew| (slew - point.clock_slew).abs() < 1e-18).unwrap();
+    let (low, high, stop) = search_bracket(point.written, point.allowed(allowed));
+    let bisection = Bisection { width: high - low, max_widen: 0, tolerance: stop, ..plan.bisection.clone() };
+    let mut script = check_block(plan, &point.table)?;
+    script.push_str(&format!(
+        "let u_i = {index}\nlet u_j = {column}\nlet u_k = {index}\nlet u_sd = {}\nlet u_sc = {}\nlet u_given = 1\nlet u_given_centre = {}\n",
+        si(point.data_slew),
+        si(point.clock_slew),
+        si(point.written)
+    ));
+    script.push_str(&point_block(plan, nets, &point.table, &bisection, clock_slews.len(), clock_slews.len())?);
+    script.push('\n');
     Ok(script)
 }
 
@@ -352,7 +370,7 @@ mod tests {
 
     fn point(written_ps: f64) -> Point {
         Point {
-            table: Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise },
+            table: Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise, forces: None },
             data_slew: 55e-12,
             clock_slew: 550e-12,
             written: written_ps * 1e-12,
