@@ -111,6 +111,17 @@ A hold search stores the value opposite to the one that must be captured, so the
 
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must stay within 10% of VDD of its rail from two reference output slews later to the end of the run. The reference delay is measured for every clock slew with the data moving to the captured value 2 ns before the edge, at a 10 ps slew. At 2.5 ns data slew a hold boundary moves about eight times as far as the reference delay does, because the output is pushed out only slowly as the offset shrinks. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
+## Recovery and removal
+
+`RESET_B` is searched against the rising clock like a data pin, on its own decks (`constraint_RESET_B.sp` and `pulse_RESET_B.sp` in the run folder), with D held at 1. Its tables (`recovery_rising` and `removal_rising`, each a `rise_constraint` over the `RESET_B` slew as `index_1` and the clock slew as `index_2`) take the grid of the D tables. The cell is clocked in while `RESET_B` is low, so 0 is stored, and `RESET_B` rises at the searched offset.
+
+| Search | Offset | A run passes when |
+|---|---|---|
+| recovery | clock 50% time minus `RESET_B` 50% time | Q captures 1, judged as a setup capture against the reference delay of a rising Q |
+| removal | `RESET_B` 50% time minus clock 50% time | Q stays within 10% of VDD of ground from the start of the run to its end |
+
+A removal run has no edge to time, so a Q that rises past 10% of VDD fails it even when it comes back to ground before the end. The reference delays of the D tables serve the recovery search, because the clock captures 1 in both. The cell description gives the value that the pin forces (`forces = 0`), its searched edge (`edges = ["rise"]`) and the level of D while it is searched (`side = { D = 1 }`). `cargo test --test reset_constraints` searches both tables at the fastest slews and checks that each widens its first bracket and stops under the tolerance, and that a removal run on a stand-in cell whose Q leaves ground by 0.13 V for 0.1 ns fails while one that leaves it by 0.11 V passes.
+
 Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `doc/design_review.rst` gives the measurements behind these settings.
 
 ## Liberty reader and writer
