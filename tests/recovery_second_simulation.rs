@@ -1,0 +1,549 @@
+// Second simulation of RESET_B recovery
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::ops::RangeInclusive;
+use std::path::Path;
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Condvar, Mutex};
+use std::thread;
+use std::time::Instant;
+
+use common::value;
+use udlex::kit::Kit;
+use udlex::liberty::{Group, read_file};
+
+const CELL: &str = "sg13g2_dfrbp_1";
+const VDD: f64 = 1.2;
+const MAX_STEP: f64 = 10e-12;
+const PS: f64 = 1e-12;
+const NS: f64 = 1e-9;
+const PULSE_START: f64 = 0.1 * NS;
+const PULSE_HIGH: f64 = 1.0 * NS;
+const GAP: f64 = 8.0 * NS;
+const SETTLED: f64 = 2.0 * NS;
+const FAST_RAMP: f64 = 0.01 * NS / 0.6;
+
+/// Offsets swept on each side of the written value, in 1 ps steps, and how often the sweep
+/// may grow by as many again to find a boundary that lies outside.
+const REACH: i32 = 5;
+const WIDENINGS: usize = 4;
+
+/// Written values of `recovery_rising` (RESET_B slew and CLK slew in ns, value in ps) from a
+/// `udlex sim` session of commit f1928c3 on a grid of 0.01 and 2.5 ns. They stand in only
+/// while lib/tt holds no recovery table for RESET_B.
+const SESSION: [(f64, f64, f64); 3] = [(0.01, 0.01, 130.859), (0.01, 2.5, -30.078), (2.5, 0.01, 612.109)];
+
+static SLOTS: (Mutex<usize>, Condvar) = (Mutex::new(2), Condvar::new());
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
+/// A DC operating point has no clock pulse, so the floating stack nodes start at their
+/// leakage level instead of where a clock phase left them.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Start {
+    Pulse,
+    OperatingPoint,
+}
+
+/// How the reference clock to Q delay is set up: D moving to 1 with RESET_B high, as the
+/// session measures it, or RESET_B released with D at 1.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Reference {
+    Data,
+    Reset,
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Case {
+    reset_slew: f64,
+    clock_slew: f64,
+    start: Start,
+}
+
+impl Case {
+    fn name(&self) -> String {
+        let start = if self.start == Start::OperatingPoint { " op" } else { "" };
+        format!("recovery ({:.2}, {:.2}){start}", self.reset_slew / NS, self.clock_slew / NS)
+    }
+
+    fn clock_ramp(&self) -> f64 {
+        self.clock_slew / 0.6
+    }
+
+    fn reset_ramp(&self) -> f64 {
+        self.reset_slew / 0.6
+    }
+
+    fn pulse_end(&self) -> f64 {
+        PULSE_START + 2.0 * self.clock_ramp() + PULSE_HIGH
+    }
+
+    /// The 50% time of the measured clock edge, GAP after the 50% time of the pulse's fall.
+    fn edge(&self) -> f64 {
+        self.pulse_end() - self.clock_ramp() / 2.0 + GAP
+    }
+
+    /// The 50% time of the RESET_B release at a recovery offset.
+    fn release(&self, offset: f64) -> f64 {
+        self.edge() - offset
+    }
+
+    /// From here on Q must show the 0 that reset stored.
+    fn quiet(&self) -> f64 {
+        self.pulse_end() + 0.2 * NS
+    }
+}
+
+/// Clock to Q delay and Q slew (20% to 80%), in seconds.
+#[derive(Clone, Copy, Debug)]
+struct Delay {
+    delay: f64,
+    slew: f64,
+}
+
+/// Level samples of Q in one probe, in volts.
+#[derive(Clone, Copy, Debug)]
+struct Samples {
+    held: f64,
+    observed: f64,
+    lowest: f64,
+    highest: f64,
+    lowest_short: f64,
+}
+
+/// Whether Q is past 50% at 1.1 reference delays and stays within 10% of VDD of VDD from
+/// two reference slews later to the end of the run.
+fn captured(samples: &Samples) -> bool {
+    samples.observed >= VDD / 2.0
+        && (samples.lowest - VDD).abs() <= 0.1 * VDD
+        && (samples.highest - VDD).abs() <= 0.1 * VDD
+}
+
+/// The same test with the run ending 0.3 ns after the keep time.
+fn captured_short(samples: &Samples) -> bool {
+    samples.observed >= VDD / 2.0 && samples.lowest_short >= 0.9 * VDD
+}
+
+/// The first passing step of a sweep whose outcomes fail up to the boundary and pass from
+/// there on, or what is wrong with the sweep.
+fn boundary(outcomes: &BTreeMap<i32, bool>) -> Result<i32, String> {
+    let Some(first) = outcomes.iter().find(|(_, pass)| **pass).map(|(step, _)| *step) else {
+        return Err("no offset passes".to_string());
+    };
+    if outcomes.keys().next() == Some(&first) {
+        return Err(format!("the lowest offset (step {first}) passes already"));
+    }
+    if let Some((step, _)) = outcomes.range(first..).find(|(_, pass)| !**pass) {
+        return Err(format!("step {step} fails after step {first} passed"));
+    }
+    if outcomes.keys().zip(outcomes.keys().skip(1)).any(|(left, right)| right - left != 1) {
+        return Err("the swept steps are not contiguous".to_string());
+    }
+    Ok(first)
+}
+
+fn level(high: bool) -> f64 {
+    if high { VDD } else { 0.0 }
+}
+
+fn pwl(points: &[(f64, f64)]) -> String {
+    assert!(points.windows(2).all(|pair| pair[0].0 < pair[1].0), "PWL time points out of order: {points:?}");
+    points.iter().map(|(time, volts)| format!("{time:.6e} {volts}")).collect::<Vec<_>>().join(" ")
+}
+
+/// A straight rail-to-rail ramp centred on `centre` after a start at the other rail.
+fn ramp(rises: bool, centre: f64, length: f64) -> Vec<(f64, f64)> {
+    let (from, to) = (level(!rises), level(rises));
+    vec![(0.0, from), (centre - length / 2.0, from), (centre + length / 2.0, to)]
+}
+
+/// Reads the `key=value` fields of the `result` line that a deck echoes.
+fn read_result(text: &str) -> Result<BTreeMap<String, f64>, String> {
+    let line = text.lines().find(|line| line.starts_with("result ")).ok_or("no result line")?;
+    let mut fields = BTreeMap::new();
+    for field in line.split_whitespace().skip(1) {
+        let (key, number) = field.split_once('=').ok_or_else(|| format!("unreadable field {field:?}"))?;
+        let number = number.parse::<f64>().map_err(|_| format!("{key} is not a number in {line:?}"))?;
+        fields.insert(key.to_string(), number);
+    }
+    Ok(fields)
+}
+
+fn field(fields: &BTreeMap<String, f64>, key: &str) -> Result<f64, String> {
+    fields.get(key).copied().ok_or_else(|| format!("no {key} in the result line"))
+}
+
+/// The written recovery value at a grid point, from lib/tt when it holds the table, else
+/// from the session constants.
+fn written(reset_ns: f64, clock_ns: f64) -> (f64, &'static str) {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let library = read_file(&root.join("lib/tt").join(format!("{CELL}.lib"))).unwrap_or_else(|error| panic!("{error}"));
+    let cell = library.group("cell", CELL).expect("the library must hold the cell");
+    let pin = cell.group("pin", "RESET_B").expect("the cell must have a RESET_B pin");
+    let kind = |timing: &Group| timing.get("timing_type").map(|value| value.text().to_string());
+    if pin.groups_of("timing").any(|timing| kind(timing).as_deref() == Some("recovery_rising")) {
+        return (value(pin, "recovery_rising", "rise_constraint", reset_ns, clock_ns), "lib/tt");
+    }
+    let (_, _, picoseconds) = SESSION
+        .iter()
+        .find(|(reset, clock, _)| (reset - reset_ns).abs() < 1e-9 && (clock - clock_ns).abs() < 1e-9)
+        .unwrap_or_else(|| panic!("no session value at ({reset_ns}, {clock_ns})"));
+    (picoseconds * PS, "session of f1928c3")
+}
+
+struct Bench {
+    kit: Kit,
+    subcircuit: String,
+    template: String,
+    reference: String,
+    probe: String,
+}
+
+impl Bench {
+    fn new() -> Bench {
+        let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+        let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+        let begin = netlist.find(&format!(".subckt {CELL} ")).expect("the cell must be in the kit netlist");
+        let end = begin + netlist[begin..].find(".ends").unwrap() + ".ends".len();
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/recovery_second");
+        let read = |name: &str| std::fs::read_to_string(cases.join(name)).unwrap();
+        Bench {
+            subcircuit: format!("{}\n", &netlist[begin..end]),
+            template: read("bench.sp"),
+            reference: read("reference.ctl"),
+            probe: read("probe.ctl"),
+            kit,
+        }
+    }
+
+    fn clock(&self, case: &Case) -> Vec<(f64, f64)> {
+        let ramp = case.clock_ramp();
+        let mut clock = vec![(0.0, 0.0)];
+        if case.start == Start::Pulse {
+            let high = PULSE_START + ramp;
+            clock.extend([(PULSE_START, 0.0), (high, VDD), (high + PULSE_HIGH, VDD), (case.pulse_end(), 0.0)]);
+        }
+        clock.extend([(case.edge() - ramp / 2.0, 0.0), (case.edge() + ramp / 2.0, VDD)]);
+        clock
+    }
+
+    fn deck(
+        &self,
+        clock: &[(f64, f64)],
+        data: &[(f64, f64)],
+        reset: &[(f64, f64)],
+        stop: f64,
+        measures: &str,
+    ) -> String {
+        self.template
+            .replace("{models}", &self.kit.models().display().to_string())
+            .replace("{vdd}", &VDD.to_string())
+            .replace("{clock}", &pwl(clock))
+            .replace("{data}", &pwl(data))
+            .replace("{reset}", &pwl(reset))
+            .replace("{step}", &format!("{:.3}p", MAX_STEP / PS))
+            .replace("{stop}", &format!("{stop:.6e}"))
+            .replace("{measures}", measures)
+    }
+
+    /// Runs one deck in a folder of its own and returns the fields of its result line.
+    fn simulate(&self, name: &str, deck: String) -> BTreeMap<String, f64> {
+        let folder = std::env::temp_dir().join(format!(
+            "udlex-recovery-second-{}-{}",
+            std::process::id(),
+            RUNS.fetch_add(1, Ordering::SeqCst)
+        ));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::copy(self.kit.spiceinit(), folder.join(".spiceinit")).unwrap();
+        std::fs::write(folder.join("cell.sp"), &self.subcircuit).unwrap();
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+
+        // wait for a free slot
+        let (count, freed) = &SLOTS;
+        let mut free = freed.wait_while(count.lock().unwrap(), |free| *free == 0).unwrap();
+        *free -= 1;
+        drop(free);
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .env("PDK_ROOT", self.kit.root.parent().unwrap())
+            .env("PDK", "ihp-sg13g2")
+            .output();
+        *count.lock().unwrap() += 1;
+        freed.notify_one();
+
+        let output = output.expect("ngspice must be on PATH");
+        let said = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        std::fs::remove_dir_all(&folder).ok();
+        match read_result(&said) {
+            Ok(fields) if output.status.success() => fields,
+            Ok(_) => panic!("ngspice failed on {name}:\n{said}"),
+            Err(error) => panic!("{name}: {error}\n{said}"),
+        }
+    }
+
+    /// Measures the clock to Q delay and slew of a rising Q with the measured clock edge of
+    /// `case`, the moving input reaching its level 2 ns before the edge.
+    fn reference(&self, case: &Case, kind: Reference) -> Delay {
+        let case = Case { start: Start::Pulse, ..*case };
+        let (edge, moved) = (case.edge(), case.edge() - SETTLED);
+        let (data, reset) = match kind {
+            Reference::Data => (ramp(true, moved, FAST_RAMP), vec![(0.0, VDD)]),
+            Reference::Reset => (vec![(0.0, VDD)], ramp(true, moved, FAST_RAMP)),
+        };
+        let measures = self
+            .reference
+            .replace("{quiet}", &format!("{:.6e}", case.quiet()))
+            .replace("{edge_start}", &format!("{:.6e}", edge - case.clock_ramp() / 2.0))
+            .replace("{edge}", &format!("{edge:.6e}"))
+            .replace("{half}", &(0.5 * VDD).to_string())
+            .replace("{low}", &(0.2 * VDD).to_string())
+            .replace("{high}", &(0.8 * VDD).to_string());
+        let name = format!("{} reference {kind:?}", case.name());
+        let deck = self.deck(&self.clock(&case), &data, &reset, edge + 3.0 * NS, &measures);
+        let fields = self.simulate(&name, deck);
+        let read = |key: &str| field(&fields, key).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert!(read("held") < 0.1 * VDD, "{name}: Q is at {:.3} V before the clock edge", read("held"));
+        Delay { delay: read("delay"), slew: read("slew") }
+    }
+
+    /// Runs RESET_B released `offset` before the clock edge and returns the level samples.
+    fn probe(&self, case: &Case, offset: f64, reference: Delay) -> Samples {
+        let release = case.release(offset);
+        let reset = ramp(true, release, case.reset_ramp());
+        if case.start == Start::Pulse {
+            assert!(
+                release - case.reset_ramp() / 2.0 > case.pulse_end(),
+                "{}: RESET_B rises during the pulse",
+                case.name()
+            );
+        }
+        let observe = case.edge() + 1.1 * reference.delay;
+        let keep = observe + 2.0 * reference.slew;
+
+        // watch Q until the RESET_B ramp has ended, also where it ends after the keep time
+        let stop = keep.max(release + case.reset_ramp() / 2.0) + 0.3 * NS;
+        let first_edge = (case.edge() - case.clock_ramp() / 2.0).min(release - case.reset_ramp() / 2.0);
+        let measures = self
+            .probe
+            .replace("{quiet}", &format!("{:.6e}", case.quiet()))
+            .replace("{first_edge}", &format!("{first_edge:.6e}"))
+            .replace("{observe}", &format!("{observe:.6e}"))
+            .replace("{keep}", &format!("{keep:.6e}"))
+            .replace("{short_stop}", &format!("{:.6e}", keep + 0.3 * NS))
+            .replace("{stop}", &format!("{stop:.6e}"));
+        let name = format!("{} at {:.3} ps", case.name(), offset / PS);
+        let deck = self.deck(&self.clock(case), &[(0.0, VDD)], &reset, stop, &measures);
+        let fields = self.simulate(&name, deck);
+        let read = |key: &str| field(&fields, key).unwrap_or_else(|error| panic!("{name}: {error}"));
+        let samples = Samples {
+            held: read("held"),
+            observed: read("observed"),
+            lowest: read("lowest"),
+            highest: read("highest"),
+            lowest_short: read("lowest_short"),
+        };
+        assert!(samples.held < 0.1 * VDD, "{name}: Q is at {:.3} V before the measured edges", samples.held);
+        samples
+    }
+}
+
+/// The outcome of a sweep: the first passing offset, the reference it used, and the steps
+/// at which a run ending 0.3 ns after the keep time would judge otherwise.
+struct Sweep {
+    found: f64,
+    step: i32,
+    reference: Delay,
+    short_differs: Vec<i32>,
+}
+
+/// Probes every step of `steps` and returns each step's samples, printing each outcome as
+/// its run ends.
+fn probe_steps(
+    bench: &Bench,
+    case: &Case,
+    written: f64,
+    reference: Delay,
+    steps: RangeInclusive<i32>,
+    started: Instant,
+) -> Vec<(i32, Samples)> {
+    thread::scope(|scope| {
+        let handles: Vec<_> = steps
+            .map(|step| {
+                scope.spawn(move || {
+                    let offset = written + step as f64 * PS;
+                    let samples = bench.probe(case, offset, reference);
+                    println!(
+                        "{}: {:9.3} ps {} (Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after, {:.1} s)",
+                        case.name(),
+                        offset / PS,
+                        if captured(&samples) { "pass" } else { "fail" },
+                        samples.observed,
+                        samples.lowest,
+                        samples.highest,
+                        started.elapsed().as_secs_f64()
+                    );
+                    (step, samples)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+    })
+}
+
+/// Sweeps the RESET_B offset in 1 ps steps around the written value, probing two at a time.
+fn sweep(bench: &Bench, case: &Case, written: f64) -> Sweep {
+    let started = Instant::now();
+    let reference = bench.reference(case, Reference::Data);
+    let released = bench.reference(case, Reference::Reset);
+    println!(
+        "{}: reference delay {:.3} ps, slew {:.3} ps (RESET_B released instead: {:.3} ps, {:.3} ps)",
+        case.name(),
+        reference.delay / PS,
+        reference.slew / PS,
+        released.delay / PS,
+        released.slew / PS
+    );
+
+    // sweep, and grow the sweep while the boundary lies outside
+    let mut samples: BTreeMap<i32, Samples> = BTreeMap::new();
+    samples.extend(probe_steps(bench, case, written, reference, -REACH..=REACH, started));
+    for _ in 0..WIDENINGS {
+        let (&lowest, low) = samples.first_key_value().unwrap();
+        let (&highest, high) = samples.last_key_value().unwrap();
+        let steps = if captured(low) {
+            lowest - REACH..=lowest - 1
+        } else if !captured(high) {
+            highest + 1..=highest + REACH
+        } else {
+            break;
+        };
+        samples.extend(probe_steps(bench, case, written, reference, steps, started));
+    }
+
+    // take the first pass
+    let outcomes: BTreeMap<i32, bool> = samples.iter().map(|(step, samples)| (*step, captured(samples))).collect();
+    let step = boundary(&outcomes).unwrap_or_else(|error| panic!("{}: {error}", case.name()));
+    let found = written + step as f64 * PS;
+    let short_differs = samples
+        .iter()
+        .filter(|(_, samples)| captured_short(samples) != captured(samples))
+        .map(|(step, _)| *step)
+        .collect();
+    println!("{}: first pass at {:.3} ps, {:.1} s", case.name(), found / PS, started.elapsed().as_secs_f64());
+
+    // interpolate the offset at which Q is at 50% after 1.1 delays, where that decides
+    let (before, after) = (samples[&(step - 1)].observed, samples[&step].observed);
+    if before < VDD / 2.0 {
+        let crossing = found - PS * (after - VDD / 2.0) / (after - before);
+        println!("{}: Q reaches 50% at 1.1 delays near {:.3} ps", case.name(), crossing / PS);
+    }
+    Sweep { found, step, reference, short_differs }
+}
+
+#[test]
+fn recovery_agrees_with_a_second_simulation() {
+    let bench = Bench::new();
+    let started = Instant::now();
+    let points = [(0.01, 0.01), (2.5, 0.01)];
+
+    // sweep every point
+    let results: Vec<(Case, f64, &str, Sweep)> = thread::scope(|scope| {
+        let handles: Vec<_> = points
+            .iter()
+            .map(|&(reset_ns, clock_ns)| {
+                let (written, source) = written(reset_ns, clock_ns);
+                let case = Case { reset_slew: reset_ns * NS, clock_slew: clock_ns * NS, start: Start::Pulse };
+                println!("{}: written {:.3} ps ({source})", case.name(), written / PS);
+                let bench = &bench;
+                scope.spawn(move || (case, written, source, sweep(bench, &case, written)))
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+    });
+
+    // compare with the written values
+    for (case, written, source, sweep) in &results {
+        println!(
+            "{}: written {:.3} ps ({source}), first pass {:.3} ps, reference {:.3} ps",
+            case.name(),
+            written / PS,
+            sweep.found / PS,
+            sweep.reference.delay / PS
+        );
+        if !sweep.short_differs.is_empty() {
+            println!(
+                "{}: a run ending 0.3 ns after the keep time judges steps {:?} otherwise",
+                case.name(),
+                sweep.short_differs
+            );
+        }
+    }
+    println!("{} points in {:.1} s", results.len(), started.elapsed().as_secs_f64());
+    for (case, written, _, sweep) in &results {
+        assert!(
+            sweep.step.abs() <= 1,
+            "{}: written {:.3} ps, first pass {:.3} ps",
+            case.name(),
+            written / PS,
+            sweep.found / PS
+        );
+    }
+}
+
+#[test]
+fn an_operating_point_start_keeps_the_recovery_boundary() {
+    let bench = Bench::new();
+    let (written, source) = written(0.01, 0.01);
+    let case = Case { reset_slew: 0.01 * NS, clock_slew: 0.01 * NS, start: Start::OperatingPoint };
+    println!("{}: written {:.3} ps ({source})", case.name(), written / PS);
+    let sweep = sweep(&bench, &case, written);
+    println!("{}: written {:.3} ps, first pass {:.3} ps", case.name(), written / PS, sweep.found / PS);
+    assert!(
+        sweep.step.abs() <= 1,
+        "{}: an operating point start moves the boundary from {:.3} ps to {:.3} ps",
+        case.name(),
+        written / PS,
+        sweep.found / PS
+    );
+}
+
+#[test]
+fn a_capture_needs_q_past_half_and_near_the_rail() {
+    let good = Samples { held: 0.0, observed: 0.7, lowest: 1.15, highest: 1.2, lowest_short: 1.15 };
+    assert!(captured(&good));
+    assert!(!captured(&Samples { observed: VDD / 2.0 - 1e-6, ..good }));
+    assert!(captured(&Samples { observed: VDD / 2.0, ..good }));
+    assert!(!captured(&Samples { lowest: 0.9 * VDD - 1e-6, ..good }));
+    assert!(captured(&Samples { lowest: 0.9 * VDD + 1e-6, ..good }));
+    assert!(!captured(&Samples { highest: 1.1 * VDD + 1e-6, ..good }));
+    assert!(captured(&Samples { highest: 1.1 * VDD - 1e-6, ..good }));
+    assert!(!captured_short(&Samples { lowest_short: 0.9 * VDD - 1e-6, ..good }));
+    assert!(captured_short(&Samples { lowest_short: 0.9 * VDD + 1e-6, lowest: 0.5, ..good }));
+}
+
+#[test]
+fn the_boundary_is_the_first_pass_of_a_clean_sweep() {
+    let sweep = |outcomes: &[(i32, bool)]| boundary(&outcomes.iter().copied().collect());
+    assert_eq!(sweep(&[(-1, false), (0, false), (1, true), (2, true)]), Ok(1));
+    assert_eq!(sweep(&[(2, true), (-1, false), (1, true), (0, false)]), Ok(1));
+    assert_eq!(sweep(&[(0, false), (1, true)]), Ok(1));
+    assert!(sweep(&[(0, false), (1, false)]).is_err());
+    assert!(sweep(&[(0, true), (1, true)]).is_err());
+    assert!(sweep(&[(0, false), (1, true), (2, false), (3, true)]).is_err());
+    assert!(sweep(&[(0, false), (2, true)]).is_err());
+    assert!(sweep(&[]).is_err());
+}
+
+#[test]
+fn a_missing_or_garbled_result_is_refused() {
+    let fields = read_result("noise\nresult held=1e-05 observed=1.19\n").unwrap();
+    assert_eq!(field(&fields, "observed"), Ok(1.19));
+    assert!(field(&fields, "lowest").is_err());
+    assert!(read_result("held = 1e-05\n").is_err());
+    assert!(read_result("result held=1e-05 observed=\n").is_err());
+    assert!(read_result("result held=1e-05 observed=$&observed\n").is_err());
+    assert!(read_result("result held\n").is_err());
+}
