@@ -28,7 +28,7 @@ fn ns(seconds: f64) -> f64 {
 }
 
 fn table(check: Check, edge: Edge) -> Table {
-    Table { check, pin: "D".into(), related: "CLK".into(), edge }
+    Table { check, pin: "D".into(), related: "CLK".into(), edge, forces: None }
 }
 
 /// Runs each bracket end once with a clock pulse before the measured edges, at the step of

@@ -27,7 +27,7 @@ fn a_second_search_agrees_with_the_table_and_catches_a_swapped_edge() {
     println!("setup at 0.25 ns data, 1.8 ns clock: rise {:.2} ps, fall {:.2} ps", rise * 1e12, fall * 1e12);
     assert!((rise - fall).abs() > 3.0 * allowed.of(rise), "the edges must differ for the test to mean anything");
 
-    let table = Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise };
+    let table = Table { check: Check::Setup, pin: "D".into(), related: "CLK".into(), edge: Edge::Rise, forces: None };
     let points = [
         Point { table: table.clone(), data_slew, clock_slew, written: rise },
         Point { table, data_slew, clock_slew, written: fall },
