@@ -116,6 +116,7 @@ impl Cell {
                 }
             }
         }
+        self.clear()?;
         for constraint in &self.constraints {
             for name in [&constraint.pin, &constraint.related] {
                 if self.pin(name).is_none() {
@@ -166,6 +167,22 @@ impl Cell {
         self.state_node.as_deref().with_context(|| format!("cells/{}.toml names no state_node", self.cell))
     }
 
+    /// The input that clears the stored value and the level that asserts it, read from
+    /// `ff.clear`, which must name a single input or its complement.
+    pub fn clear(&self) -> Result<Option<(&str, u8)>> {
+        let Some(expression) = self.ff.as_ref().and_then(|flop| flop.clear.as_deref()) else {
+            return Ok(None);
+        };
+        let (name, level) = match expression.trim().strip_prefix('!') {
+            Some(name) => (name.trim(), 0),
+            None => (expression.trim(), 1),
+        };
+        match self.pin(name) {
+            Some(pin) if pin.direction == "input" => Ok(Some((&pin.name, level))),
+            _ => bail!("clear \"{expression}\" is not a single input or its complement"),
+        }
+    }
+
     /// The output that shows the stored value, used to judge captures.
     pub fn state_output(&self) -> Result<&str> {
         self.outputs
@@ -210,6 +227,19 @@ mod tests {
         let unordered = text.replace("constraint = [0.01, 0.055,", "constraint = [0.055, 0.01,");
         let cell: Cell = toml::from_str(&unordered).unwrap();
         assert!(cell.check().is_err());
+    }
+
+    #[test]
+    fn reads_the_clear_pin_and_its_level() {
+        let text = std::fs::read_to_string(project().join("cells/sg13g2_dfrbp_1.toml")).unwrap();
+        let cell: Cell = toml::from_str(&text).unwrap();
+        assert_eq!(cell.clear().unwrap(), Some(("RESET_B", 0)));
+        let high: Cell = toml::from_str(&text.replace("clear = \"!RESET_B\"", "clear = \"RESET_B\"")).unwrap();
+        assert_eq!(high.clear().unwrap(), Some(("RESET_B", 1)));
+        for broken in ["!RESET", "!(RESET_B & D)", "Q", ""] {
+            let cell: Cell = toml::from_str(&text.replace("\"!RESET_B\"", &format!("\"{broken}\""))).unwrap();
+            assert!(cell.check().is_err(), "clear = {broken:?} was accepted");
+        }
     }
 
     #[test]

@@ -39,6 +39,7 @@ fn pulse_outcomes(name: &str, brackets: &[Bracket]) -> Vec<(bool, bool)> {
     let cell = Cell::named(root, "sg13g2_dfrbp_1").unwrap();
     let mut plan = Plan::full(cell, corner("tt").unwrap());
     plan.delays = false;
+    plan.clear = false;
     plan.capacitance = false;
     plan.start = Start::Pulse;
 
@@ -184,6 +185,7 @@ fn start_check(stored: u8, level: f64) -> bool {
     let edge = if stored == 0 { Edge::Rise } else { Edge::Fall };
     let mut plan = Plan::full(cell, corner("tt").unwrap());
     plan.delays = false;
+    plan.clear = false;
     plan.capacitance = false;
     plan.tables = vec![table(Check::Setup, edge)];
     let folder = std::env::temp_dir().join(format!("udlex-start-check-{stored}-{level}-{}", std::process::id()));

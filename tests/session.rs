@@ -1,6 +1,7 @@
 // A small session on the kit, from deck to Liberty
 
 use std::path::Path;
+use std::process::Command;
 use udlex::cell::Cell;
 use udlex::char::fit;
 use udlex::kit::{Kit, corner};
@@ -63,6 +64,30 @@ fn a_small_grid_gives_a_complete_cell() {
     let rows = rise.get_complex("values").unwrap();
     let (fast, slow) = (numbers(&rows[0]).unwrap(), numbers(&rows[1]).unwrap());
     assert!(fast[1] > fast[0] && slow[0] > fast[0], "{fast:?} {slow:?}");
+
+    // the reset clears Q later under a heavier load
+    let clear = output.groups_of("timing").find(|timing| timing.get("timing_type").unwrap().text() == "clear").unwrap();
+    assert_eq!(clear.get("related_pin").unwrap().text(), "RESET_B");
+    let rows = clear.groups().find(|table| table.kind == "cell_fall").unwrap().get_complex("values").unwrap();
+    let fast = numbers(&rows[0]).unwrap();
+    println!("clear arc at the fastest slew: {fast:?} ns");
+    assert!(fast[1] > fast[0] && fast[0] > 0.0, "{fast:?}");
     assert!(text.contains("rise_capacitance"));
+
+    // read the library in OpenSTA and time the reset port through the clear arc
+    let liberty = folder.join("cell.lib");
+    std::fs::write(&liberty, &text).unwrap();
+    let cases = root.join("tests/cases/clear");
+    let output = Command::new("sta")
+        .args(["-no_init", "-exit"])
+        .arg(cases.join("reset_path.tcl"))
+        .env("LIBERTY", &liberty)
+        .env("NETLIST", cases.join("reset_path.v"))
+        .output()
+        .expect("sta (OpenSTA) must be on PATH");
+    let report = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    println!("{report}");
+    assert!(output.status.success() && !report.to_lowercase().contains("warning"), "{report}");
+    assert!(report.contains("rst_n (in)") && report.contains("flop/Q (sg13g2_dfrbpq_2)"), "{report}");
     std::fs::remove_dir_all(&folder).ok();
 }

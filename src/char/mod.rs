@@ -1,6 +1,7 @@
 // Fitting measurements into Liberty
 
 pub mod capacitance;
+pub mod clear;
 pub mod constraint;
 pub mod delay;
 pub mod header;
@@ -121,6 +122,15 @@ pub fn fit(
                     key: arc_key(&format!("rising_edge:{}:{}", cell.clock, pin.name)),
                     reason: format!("{error:#}"),
                 }),
+            }
+            // add the arcs of the clear pin
+            for arc in crate::sim::clear::arcs(cell)?.iter().filter(|arc| arc.pin == pin.name) {
+                match clear::fit(arc, grids, records, corner.vdd) {
+                    Ok(timing) => {
+                        pin_group.push(timing);
+                    }
+                    Err(error) => left_out.push(LeftOut { key: arc_key(&arc.name()), reason: format!("{error:#}") }),
+                }
             }
         }
         group.push(pin_group);

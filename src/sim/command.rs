@@ -46,7 +46,7 @@ pub fn sim(options: &Options) -> Result<()> {
             prepare(&kit, &plan, &netlist, &folder)?;
             let records = run_session(&folder)?;
             write_jsonl(&records, &measures)?;
-            report(&folder, &records)?;
+            report(&plan, &folder, &records)?;
         }
         (None, false) => {
             let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
@@ -59,7 +59,7 @@ pub fn sim(options: &Options) -> Result<()> {
                 kept.into_iter().filter(|record| !of_tables(record, &options.tables)).collect();
             records.extend(fresh.iter().filter(|record| of_tables(record, &options.tables)).cloned());
             write_jsonl(&records, &measures)?;
-            report(&partial, &fresh)?;
+            report(&plan, &partial, &fresh)?;
         }
         (Some(base), _) => {
             remove(&measures)?;
@@ -75,7 +75,7 @@ pub fn sim(options: &Options) -> Result<()> {
             );
             prepare(&kit, &plan, &netlist, &folder)?;
             let fresh = run_session(&folder)?;
-            report(&folder, &fresh)?;
+            report(&plan, &folder, &fresh)?;
             write_jsonl(&combine(&given, fresh, &options.tables), &measures)?;
         }
     }
@@ -103,8 +103,9 @@ fn of_tables(record: &Record, tables: &[String]) -> bool {
         && record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
 }
 
-/// Prints the transient count and each constraint table's widenings and transients.
-fn report(folder: &Path, records: &[Record]) -> Result<()> {
+/// Prints the transient count, each constraint table's widenings and transients, and the
+/// slowest side states of each clear arc.
+fn report(plan: &Plan, folder: &Path, records: &[Record]) -> Result<()> {
     let Some(session) = records.iter().find(|record| record.kind == "session") else {
         bail!("{}: the session printed no transient count", folder.display());
     };
@@ -133,6 +134,11 @@ fn report(folder: &Path, records: &[Record]) -> Result<()> {
             "udlex sim: {name}: {points} points, {widenings} widenings, {:.1} transients a point (at most {most}), {failed} failed",
             transients / points as f64
         );
+    }
+    if plan.clear {
+        for line in crate::char::clear::summary(&plan.cell, &plan.grids, records, plan.corner.vdd)? {
+            crate::progress!("udlex sim: {line}");
+        }
     }
     Ok(())
 }

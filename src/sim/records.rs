@@ -28,8 +28,9 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 7] = [
+const KINDS: [(&str, &[&str]); 8] = [
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
+    ("clear", &["pin", "related", "edge", "clock", "data", "slew", "load", "start", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),
     ("reference", &["related", "pin", "edge", "clock_slew", "delay", "transition"]),
     ("probe", &["table", "i", "j", "stage", "offset", "pass"]),

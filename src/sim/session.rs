@@ -1,5 +1,6 @@
 // Session decks and control script
 
+use super::clear;
 use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
 use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
 use super::template::{Fields, fill, si};
@@ -215,6 +216,8 @@ pub struct Plan {
     pub bisection: Bisection,
     pub criterion: Criterion,
     pub delays: bool,
+    /// Arcs from the clear pin to every output, on the delay grid.
+    pub clear: bool,
     pub capacitance: bool,
     pub tables: Vec<Table>,
     pub start: Start,
@@ -223,6 +226,7 @@ pub struct Plan {
 impl Plan {
     pub fn full(cell: Cell, corner: Corner) -> Plan {
         let tables = constraint_tables(&cell);
+        let clear = cell.ff.as_ref().is_some_and(|flop| flop.clear.is_some());
         Plan {
             grids: Grids::for_cell(&cell),
             cell,
@@ -230,6 +234,7 @@ impl Plan {
             bisection: Bisection::default(),
             criterion: Criterion::Pushout,
             delays: true,
+            clear,
             capacitance: true,
             tables,
             start: Start::Seeded,
@@ -240,6 +245,7 @@ impl Plan {
     pub fn only_tables(self, names: &[String]) -> Result<Plan> {
         let mut plan = self.with_tables(names)?;
         plan.delays = false;
+        plan.clear = false;
         plan.capacitance = false;
         Ok(plan)
     }
@@ -309,6 +315,9 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
             let fields = deck_extra(plan, name, common.clone())?;
             std::fs::write(folder.join(name), fill(template, &fields)?)?;
         }
+    }
+    if plan.clear {
+        std::fs::write(folder.join("clear.sp"), clear::deck(plan, common)?)?;
     }
     Ok(nets)
 }
@@ -421,6 +430,11 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
         script.push_str("source delay.sp\n");
         script.push_str(&fill(DELAY_CONTROL, &fields)?);
         script.push_str("remcirc\n");
+    }
+
+    // clear arcs in every side state
+    if plan.clear {
+        script.push_str(&clear::block(plan)?);
     }
 
     // input capacitance in every state of the other inputs

@@ -251,6 +251,7 @@ pub fn search(
 ) -> Result<Vec<(String, f64)>> {
     let mut plan = Plan::full(cell, corner);
     plan.delays = false;
+    plan.clear = false;
     plan.capacitance = false;
     let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     let parts = shares(points, cores);

@@ -1,0 +1,283 @@
+// Clear and preset tables
+
+use super::delay::close;
+use super::header::{DELAY_TEMPLATE, ns, pf, table};
+use crate::cell::Cell;
+use crate::liberty::{Group, Value};
+use crate::sim::clear::{Arc, SIDES, arcs};
+use crate::sim::records::Record;
+use crate::sim::session::{Edge, Grids};
+use anyhow::{Result, bail};
+
+/// The run that gave the largest delay at one grid point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Slowest {
+    pub clock: u8,
+    pub data: u8,
+    pub delay: f64,
+    pub transition: f64,
+}
+
+/// The slowest side state of an arc at one grid point. Every side state must have run once,
+/// with the stored 1 on the state output within 10% of VDD before the clear and both
+/// measures found, or the point fails.
+pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) -> Result<Slowest> {
+    let mut runs: Vec<Option<&Record>> = vec![None; SIDES.len()];
+    for record in records.iter().filter(|record| record.kind == "clear") {
+        let same = record.text("pin")? == arc.pin
+            && record.text("related")? == arc.related
+            && close(record.number("slew")?, slew)
+            && close(record.number("load")?, load);
+        if !same {
+            continue;
+        }
+        if record.text("edge")? != arc.edge.name() {
+            bail!(
+                "{}: {} was measured on its {} edge, not its {} edge",
+                record.source,
+                arc.pin,
+                record.text("edge")?,
+                arc.edge.name()
+            );
+        }
+        let (clock, data) = (record.number("clock")?, record.number("data")?);
+        let Some(side) = SIDES.iter().position(|(c, d)| f64::from(*c) == clock && f64::from(*d) == data) else {
+            bail!("{}: side state clock={clock} data={data} is not a pair of logic levels", record.source);
+        };
+        if runs[side].is_some() {
+            bail!("{}: a second run of {} with clock {clock} and data {data}", record.source, arc.name());
+        }
+        runs[side] = Some(record);
+    }
+
+    // judge every run, then keep the largest delay
+    let mut slowest: Option<Slowest> = None;
+    for ((clock, data), run) in SIDES.iter().zip(runs) {
+        let Some(record) = run else {
+            bail!(
+                "{} was not measured with clock {clock} and data {data} at slew {slew:e} s and load {load:e} F",
+                arc.name()
+            );
+        };
+        let start = record.measured("start")?;
+        if !((start - vdd).abs() < 0.1 * vdd) {
+            bail!("{}: the stored 1 was at {start} V before the clear, not within 10% of VDD ({vdd} V)", record.source);
+        }
+        let delay = record.measured("delay")?;
+        let transition = record.measured("transition")?;
+        if slowest.as_ref().is_none_or(|known| delay > known.delay) {
+            slowest = Some(Slowest { clock: *clock, data: *data, delay, transition });
+        }
+    }
+    Ok(slowest.expect("SIDES is not empty"))
+}
+
+/// The slowest side state at every point of the delay grid, by input slew and load.
+pub fn picks(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Vec<Vec<Slowest>>> {
+    let mut rows = Vec::new();
+    for slew in &grids.delay_slews {
+        let mut row = Vec::new();
+        for load in &grids.delay_loads {
+            row.push(slowest(arc, *slew, *load, records, vdd)?);
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+/// The timing group of one arc, with the delay of the slowest side state at each point and
+/// the transition of that same run.
+pub fn fit(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Group> {
+    let picks = picks(arc, grids, records, vdd)?;
+    let mut timing = Group::new("timing", vec![]);
+    timing
+        .simple("related_pin", Value::quoted(&arc.related))
+        .simple("timing_sense", Value::bare(arc.timing_sense))
+        .simple("timing_type", Value::bare(arc.timing_type));
+
+    let slews: Vec<f64> = grids.delay_slews.iter().map(|value| ns(*value)).collect();
+    let loads: Vec<f64> = grids.delay_loads.iter().map(|value| pf(*value)).collect();
+    let delays: Vec<Vec<f64>> = picks.iter().map(|row| row.iter().map(|pick| ns(pick.delay)).collect()).collect();
+    let transitions: Vec<Vec<f64>> =
+        picks.iter().map(|row| row.iter().map(|pick| ns(pick.transition)).collect()).collect();
+    let (delay_name, transition_name) = match arc.edge {
+        Edge::Rise => ("cell_rise", "rise_transition"),
+        Edge::Fall => ("cell_fall", "fall_transition"),
+    };
+    timing.push(table(delay_name, DELAY_TEMPLATE, &slews, &loads, &delays));
+    timing.push(table(transition_name, DELAY_TEMPLATE, &slews, &loads, &transitions));
+    Ok(timing)
+}
+
+/// One line an arc, naming the side states that were slowest and at how many grid points,
+/// or why the arc failed.
+pub fn summary(cell: &Cell, grids: &Grids, records: &[Record], vdd: f64) -> Result<Vec<String>> {
+    let data = cell.data_pin()?;
+    let mut lines = Vec::new();
+    for arc in arcs(cell)? {
+        let picks = match picks(&arc, grids, records, vdd) {
+            Ok(picks) => picks,
+            Err(error) => {
+                lines.push(format!("{}: failed, {error:#}", arc.name()));
+                continue;
+            }
+        };
+        let mut counts = [0usize; SIDES.len()];
+        for pick in picks.iter().flatten() {
+            counts[SIDES.iter().position(|side| *side == (pick.clock, pick.data)).unwrap()] += 1;
+        }
+        let mut order: Vec<usize> = (0..SIDES.len()).filter(|side| counts[*side] > 0).collect();
+        order.sort_by_key(|side| std::cmp::Reverse(counts[*side]));
+        let parts: Vec<String> = order
+            .iter()
+            .map(|side| format!("{}={} {data}={} at {}", cell.clock, SIDES[*side].0, SIDES[*side].1, counts[*side]))
+            .collect();
+        let total: usize = counts.iter().sum();
+        lines.push(format!("{}: slowest side state {} of {total} points", arc.name(), parts.join(", ")));
+    }
+    Ok(lines)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sim::records::parse_line;
+    use std::path::Path;
+
+    const VDD: f64 = 1.2;
+
+    fn cell() -> Cell {
+        Cell::named(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2_dfrbp_1").unwrap()
+    }
+
+    fn arc(pin: &str) -> Arc {
+        arcs(&cell()).unwrap().into_iter().find(|arc| arc.pin == pin).unwrap()
+    }
+
+    fn grids() -> Grids {
+        Grids { delay_slews: vec![1e-11], delay_loads: vec![1e-15, 1e-14], ..Grids::default() }
+    }
+
+    /// Lines of Q at load 1e-15 in the order of SIDES, with the given delays.
+    fn runs(delays: [&str; 4], load: &str, start: &str) -> Vec<Record> {
+        SIDES
+            .iter()
+            .zip(delays)
+            .enumerate()
+            .map(|(number, ((clock, data), delay))| {
+                let transition = format!("{}e-11", number + 2);
+                let line = format!(
+                    "udlex clear pin=Q related=RESET_B edge=fall clock={clock} data={data} slew=1e-11 load={load} \
+                     start={start} delay={delay} transition={transition}"
+                );
+                parse_line(&line, &format!("session.log:{}", number + 1)).unwrap().unwrap()
+            })
+            .collect()
+    }
+
+    #[test]
+    fn picks_the_largest_delay_and_the_transition_of_its_run() {
+        let records = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        let pick = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
+        assert_eq!(pick, Slowest { clock: 0, data: 1, delay: 2.4e-10, transition: 3e-11 });
+
+        let records = runs(["2.4e-10", "2.1e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        let pick = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
+        assert_eq!(pick, Slowest { clock: 0, data: 0, delay: 2.4e-10, transition: 2e-11 });
+
+        let records = runs(["2.1e-10", "2.2e-10", "2.3e-10", "2.30001e-10"], "1e-15", "1.19");
+        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().clock, 1);
+        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().data, 1);
+        let records = runs(["2.1e-10", "2.2e-10", "2.30001e-10", "2.3e-10"], "1e-15", "1.19");
+        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().data, 0);
+    }
+
+    #[test]
+    fn the_start_check_fails_just_past_its_limit() {
+        let delays = ["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"];
+        assert!(slowest(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0801"), VDD).is_ok());
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0799"), VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:1") && error.contains("within 10% of VDD"), "{error}");
+
+        // one run of four that started low fails the point
+        let mut records = runs(delays, "1e-15", "1.19");
+        records[2] = runs(delays, "1e-15", "0.7")[2].clone();
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:3"), "{error}");
+    }
+
+    #[test]
+    fn a_failed_missing_or_doubled_run_fails_the_point() {
+        let failed = runs(["2.1e-10", "-1e30", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:2") && error.contains("delay"), "{error}");
+
+        let mut failed = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        failed[3] = parse_line(
+            "udlex clear pin=Q related=RESET_B edge=fall clock=1 data=1 slew=1e-11 load=1e-15 start=1.19 delay=2.3e-10 transition=-1e30",
+            "session.log:9",
+        )
+        .unwrap()
+        .unwrap();
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:9") && error.contains("transition"), "{error}");
+
+        let mut missing = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        missing.remove(1);
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &missing, VDD).unwrap_err().to_string();
+        assert!(error.contains("clock 0 and data 1"), "{error}");
+
+        let mut doubled = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        doubled.push(doubled[0].clone());
+        assert!(slowest(&arc("Q"), 1e-11, 1e-15, &doubled, VDD).unwrap_err().to_string().contains("second run"));
+
+        let garbled = parse_line(
+            "udlex clear pin=Q related=RESET_B edge=fall clock=high data=1 slew=1e-11 load=1e-15 start=1.19 delay=2e-10 transition=2e-11",
+            "session.log:5",
+        )
+        .unwrap()
+        .unwrap();
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &[garbled], VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:5"), "{error}");
+        assert!(parse_line("udlex clear pin=Q related=RESET_B edge=fall clock=1 data=1 slew=1e-11", "x").is_err());
+    }
+
+    #[test]
+    fn writes_the_clear_arc_of_q() {
+        let mut records = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        records.extend(runs(["3.1e-10", "3.0e-10", "3.3e-10", "3.2e-10"], "1e-14", "1.19"));
+        let timing = fit(&arc("Q"), &grids(), &records, VDD).unwrap();
+        assert_eq!(timing.get("related_pin").unwrap().text(), "RESET_B");
+        assert_eq!(timing.get("timing_type").unwrap().text(), "clear");
+        assert_eq!(timing.get("timing_sense").unwrap().text(), "positive_unate");
+        let kinds: Vec<&str> = timing.groups().map(|group| group.kind.as_str()).collect();
+        assert_eq!(kinds, ["cell_fall", "fall_transition"]);
+        let delays = timing.groups().next().unwrap().get_complex("values").unwrap();
+        assert_eq!(delays[0].text(), "0.24, 0.33");
+        let transitions = timing.groups().nth(1).unwrap().get_complex("values").unwrap();
+        assert_eq!(transitions[0].text(), "0.03, 0.04");
+
+        let lines = summary(&cell(), &grids(), &records, VDD).unwrap();
+        assert_eq!(lines[0], "clear:RESET_B:Q: slowest side state CLK=0 D=1 at 1, CLK=1 D=0 at 1 of 2 points");
+        assert!(
+            lines[1].starts_with("preset:RESET_B:Q_N: failed, preset:RESET_B:Q_N was not measured"),
+            "{}",
+            lines[1]
+        );
+    }
+
+    #[test]
+    fn a_missing_load_fails_the_table() {
+        let records = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
+        let error = fit(&arc("Q"), &grids(), &records, VDD).unwrap_err().to_string();
+        assert!(error.contains("load 1e-14"), "{error}");
+    }
+
+    #[test]
+    fn an_edge_other_than_the_arc_fails() {
+        let line = "udlex clear pin=Q related=RESET_B edge=rise clock=0 data=0 slew=1e-11 load=1e-15 start=1.19 delay=2e-10 transition=2e-11";
+        let record = parse_line(line, "session.log:4").unwrap().unwrap();
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &[record], VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:4") && error.contains("rise edge"), "{error}");
+    }
+}

@@ -1,0 +1,205 @@
+// Clear arc at one grid point against a hand-built deck
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::thread;
+
+use udlex::cell::Cell;
+use udlex::char::clear::slowest;
+use udlex::kit::{Kit, corner};
+use udlex::sim::clear::{SIDES, arcs};
+use udlex::sim::records::Record;
+use udlex::sim::runner::run_session;
+use udlex::sim::session::{Grids, Plan, prepare};
+
+const CELL: &str = "sg13g2_dfrbp_1";
+const VDD: f64 = 1.2;
+const PS: f64 = 1e-12;
+const NS: f64 = 1e-9;
+const SLEW: f64 = 0.4 * NS;
+const LOAD: f64 = 0.05e-12;
+const FAST_RAMP: f64 = 0.01 * NS / 0.6;
+
+/// Delay and 20%-80% transition of Q and of Q_N, and the level of Q as the reset begins.
+#[derive(Debug)]
+struct Measured {
+    q: (f64, f64),
+    q_n: (f64, f64),
+    start: f64,
+}
+
+fn pwl(points: &[(f64, f64)]) -> String {
+    assert!(points.windows(2).all(|pair| pair[0].0 < pair[1].0), "time points out of order: {points:?}");
+    points.iter().map(|(time, volts)| format!("{time:.6e} {volts}")).collect::<Vec<_>>().join(" ")
+}
+
+fn level(high: u8) -> f64 {
+    f64::from(high) * VDD
+}
+
+/// The time of the first crossing of `volts` after `from`, linear between samples.
+fn crossing(wave: &[(f64, f64)], from: f64, volts: f64, rising: bool) -> f64 {
+    let start = wave.partition_point(|(time, _)| *time < from);
+    for index in start.max(1)..wave.len() {
+        let ((t0, v0), (t1, v1)) = (wave[index - 1], wave[index]);
+        let crossed = if rising { v0 < volts && v1 >= volts } else { v0 > volts && v1 <= volts };
+        if crossed {
+            return t0 + (t1 - t0) * (volts - v0) / (v1 - v0);
+        }
+    }
+    panic!("no crossing of {volts} V after {from:e} s");
+}
+
+fn at(wave: &[(f64, f64)], time: f64) -> f64 {
+    let after = wave.partition_point(|(sample, _)| *sample < time).clamp(1, wave.len() - 1);
+    let ((t0, v0), (t1, v1)) = (wave[after - 1], wave[after]);
+    v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+}
+
+/// Runs the deck of tests/cases/clear/point.sp for one side state and measures it.
+fn hand(kit: &Kit, subcircuit: &str, clock: u8, data: u8) -> Measured {
+    // store 1 with the clock at 0.5 ns, then set the side state and wait for the load
+    let settle = 25e-9 / 1e-12 * LOAD;
+    let mut clock_points = vec![(0.0, 0.0), (0.5 * NS - FAST_RAMP / 2.0, 0.0), (0.5 * NS + FAST_RAMP / 2.0, VDD)];
+    if clock == 0 {
+        clock_points.extend([(1.5 * NS - FAST_RAMP / 2.0, VDD), (1.5 * NS + FAST_RAMP / 2.0, 0.0)]);
+    }
+    let data_points = [(0.0, VDD), (2.0 * NS - FAST_RAMP / 2.0, VDD), (2.0 * NS + FAST_RAMP / 2.0, level(data))];
+    let reset_start = 3.0 * NS + settle;
+    let reset_end = reset_start + SLEW / 0.6;
+    let reset_points = [(0.0, VDD), (reset_start, VDD), (reset_end, 0.0)];
+    let stop = reset_end + 2.0 * NS + settle;
+
+    let template =
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/clear/point.sp")).unwrap();
+    let deck = template
+        .replace("{models}", &kit.models().display().to_string())
+        .replace("{clock}", &pwl(&clock_points))
+        .replace("{data}", &pwl(&data_points))
+        .replace("{reset}", &pwl(&reset_points))
+        .replace("{load}", &format!("{:.3}f", LOAD / 1e-15))
+        .replace("{stop}", &format!("{stop:.6e}"));
+
+    // run in a folder of its own
+    let folder = std::env::temp_dir().join(format!("udlex-clear-hand-{}-{clock}{data}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).unwrap();
+    std::fs::write(folder.join("cell.sp"), subcircuit).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .env("PDK_ROOT", kit.root.parent().unwrap())
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .expect("ngspice must be on PATH");
+    let text = std::fs::read_to_string(folder.join("wave.txt")).unwrap_or_default();
+    std::fs::remove_dir_all(&folder).ok();
+    assert!(output.status.success() && !text.is_empty(), "ngspice failed: {}", String::from_utf8_lossy(&output.stdout));
+
+    // measure from the waveforms
+    let mut reset = Vec::new();
+    let mut q = Vec::new();
+    let mut q_n = Vec::new();
+    for line in text.lines() {
+        let fields: Vec<f64> = line.split_whitespace().map(|field| field.parse().unwrap()).collect();
+        assert_eq!(fields.len(), 4, "wave.txt: {line}");
+        reset.push((fields[0], fields[1]));
+        q.push((fields[0], fields[2]));
+        q_n.push((fields[0], fields[3]));
+    }
+    let half = crossing(&reset, reset_start, 0.5 * VDD, false);
+    let edge = |wave: &[(f64, f64)], rising: bool| {
+        let cross = crossing(wave, reset_start, 0.5 * VDD, rising);
+        let low = crossing(wave, reset_start, 0.2 * VDD, rising);
+        let high = crossing(wave, reset_start, 0.8 * VDD, rising);
+        (cross - half, (high - low).abs())
+    };
+    Measured { q: edge(&q, false), q_n: edge(&q_n, true), start: at(&q, reset_start) }
+}
+
+fn record<'a>(records: &'a [Record], pin: &str, clock: u8, data: u8) -> &'a Record {
+    let found: Vec<&Record> = records
+        .iter()
+        .filter(|record| {
+            record.kind == "clear"
+                && record.text("pin").unwrap() == pin
+                && record.number("clock").unwrap() == f64::from(clock)
+                && record.number("data").unwrap() == f64::from(data)
+        })
+        .collect();
+    assert_eq!(found.len(), 1, "{pin} with clock {clock} and data {data}: {found:?}");
+    found[0]
+}
+
+#[test]
+fn one_point_agrees_with_a_hand_built_deck() {
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let cell = Cell::named(root, CELL).unwrap();
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+
+    // run the session block at one slew and load
+    let mut plan = Plan::full(cell.clone(), corner("tt").unwrap());
+    plan.delays = false;
+    plan.capacitance = false;
+    plan.tables.clear();
+    assert!(plan.clear);
+    plan.grids = Grids { delay_slews: vec![SLEW], delay_loads: vec![LOAD], ..Grids::default() };
+    let folder: PathBuf = std::env::temp_dir().join(format!("udlex-clear-session-{}", std::process::id()));
+    prepare(&kit, &plan, &netlist, &folder).unwrap();
+    println!("running the session in {}", folder.display());
+    let records = run_session(&folder).unwrap();
+    let session = records.iter().find(|record| record.kind == "session").unwrap();
+    assert_eq!(session.number("transients").unwrap(), 4.0);
+    std::fs::remove_dir_all(&folder).ok();
+
+    // run the hand-built deck, two side states at a time
+    let begin = netlist.find(&format!(".subckt {CELL} ")).unwrap();
+    let end = begin + netlist[begin..].find(".ends").unwrap() + ".ends".len();
+    let subcircuit = format!("{}\n", &netlist[begin..end]);
+    let (kit, subcircuit) = (&kit, subcircuit.as_str());
+    let mut hands = Vec::new();
+    for pair in SIDES.chunks(2) {
+        println!("running the hand-built deck for {pair:?}");
+        let measured: Vec<Measured> = thread::scope(|scope| {
+            let handles: Vec<_> =
+                pair.iter().map(|&(clock, data)| scope.spawn(move || hand(kit, subcircuit, clock, data))).collect();
+            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+        });
+        hands.extend(pair.iter().copied().zip(measured));
+    }
+
+    // compare every side state
+    let mut worst: f64 = 0.0;
+    for ((clock, data), measured) in &hands {
+        assert!(measured.start > 0.9 * VDD, "Q was at {} V before the reset", measured.start);
+        for (pin, (delay, transition)) in [("Q", measured.q), ("Q_N", measured.q_n)] {
+            let record = record(&records, pin, *clock, *data);
+            let (session_delay, session_transition) =
+                (record.measured("delay").unwrap(), record.measured("transition").unwrap());
+            println!(
+                "{pin} CLK={clock} D={data}: delay {:.3} ps by the session, {:.3} ps by hand; transition {:.3} and {:.3} ps",
+                session_delay / PS,
+                delay / PS,
+                session_transition / PS,
+                transition / PS
+            );
+            worst = worst.max((session_delay - delay).abs()).max((session_transition - transition).abs());
+        }
+    }
+    println!("largest difference {:.3} ps", worst / PS);
+    assert!(worst <= 1.0 * PS, "the session and the hand-built deck differ by {:.3} ps", worst / PS);
+
+    // the written value is the largest delay by hand
+    for arc in arcs(&cell).unwrap() {
+        let pick = slowest(&arc, SLEW, LOAD, &records, VDD).unwrap();
+        let by_hand = hands
+            .iter()
+            .map(|(side, measured)| (*side, if arc.pin == "Q" { measured.q.0 } else { measured.q_n.0 }))
+            .max_by(|a, b| a.1.total_cmp(&b.1))
+            .unwrap();
+        println!("{}: slowest CLK={} D={} by the session, {:?} by hand", arc.name(), pick.clock, pick.data, by_hand.0);
+        assert!((pick.delay - by_hand.1).abs() <= 1.0 * PS, "{}: {:e} against {:e}", arc.name(), pick.delay, by_hand.1);
+    }
+}

@@ -38,13 +38,15 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 | Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
 
-One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and every other constraint table is taken from FILE.
+One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the RESET_B arcs, the capacitances and the named tables are simulated afresh, and every other constraint table is taken from FILE. For each RESET_B arc, `udlex sim` prints which side states of CLK and D were slowest and at how many grid points.
 
-The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 4500 transients, which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
+The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 4500 transients, which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its RESET_B arcs, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
 
 ## What the library holds
 
-The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. The RESET_B arcs, recovery and removal, pulse widths, leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
+The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. Recovery and removal, pulse widths, leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
+
+RESET_B clears the stored value, so every output also has an arc from RESET_B on the delay grid of the CLK arcs. Liberty names such an arc by the edge of the output. Q has a `clear` arc with `timing_sense : positive_unate`, `cell_fall` and `fall_transition`, and Q_N has a `preset` arc with `negative_unate`, `cell_rise` and `rise_transition`. In each transient a clock edge stores 1, CLK and D are set to their side levels, and RESET_B then falls at the grid slew with both outputs loaded by the grid load. The delay is taken from 50% of RESET_B to 50% of the output, and the transition from 20% to 80% of the output. Every grid point is run with CLK high and low and with D high and low, and the largest of the four delays is written with the transition of the same run, so the value holds in every state. Q must be within 10% of VDD of its high rail before RESET_B falls, or the point fails. A failed measure or start check at any point leaves the arc out, and the arc must then stand on `signoff/pending`. The pin and the level that asserts it are read from `clear` in the `ff` group of `cells/CELL.toml`. Note that OpenSTA times these arcs only when `sta_preset_clear_arcs_enabled` is set to 1.
 
 ## Editing libraries
 
