@@ -274,6 +274,46 @@ mod tests {
     }
 
     #[test]
+    fn a_failed_run_leaves_the_arc_out_of_the_cell() {
+        let cell = Cell::named(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2_dfrbpq_2").unwrap();
+        let grids = Grids { delay_slews: vec![1e-11], delay_loads: vec![1e-15], ..Grids::default() };
+        let mut lines = Vec::new();
+        for pin in ["CLK", "D", "RESET_B"] {
+            for state in 0..4 {
+                lines.push(format!("udlex capacitance pin={pin} state=s{state} rise=2e-15 fall=2e-15"));
+            }
+        }
+        for edge in ["rise", "fall"] {
+            lines.push(format!(
+                "udlex delay pin=Q related=CLK edge={edge} slew=1e-11 load=1e-15 delay=2e-10 transition=3e-11"
+            ));
+        }
+        let mut records: Vec<Record> = lines
+            .iter()
+            .enumerate()
+            .map(|(number, line)| parse_line(line, &format!("session.log:{}", number + 1)).unwrap().unwrap())
+            .collect();
+        records.extend(runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19"));
+        let listed = cell.table_names();
+        let corner = crate::kit::corner("tt").unwrap();
+
+        // every run found writes the arc
+        let result = crate::char::fit(&cell, &corner, 1.0, &grids, &records, &listed, "test").unwrap();
+        assert!(result.left_out.iter().all(|left| !left.key.contains("RESET_B")), "{:?}", result.left_out);
+        let library = crate::liberty::write_string(&result.library);
+        assert!(library.contains("timing_type : clear;"), "{library}");
+
+        // one run whose start check failed leaves the arc out and names it
+        let last = records.len() - 1;
+        records[last] = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "0.5")[3].clone();
+        let result = crate::char::fit(&cell, &corner, 1.0, &grids, &records, &listed, "test").unwrap();
+        let left: Vec<&str> = result.left_out.iter().map(|left| left.key.as_str()).collect();
+        assert!(left.contains(&"arc:sg13g2_dfrbpq_2/tt/clear:RESET_B:Q"), "{left:?}");
+        let library = crate::liberty::write_string(&result.library);
+        assert!(!library.contains("timing_type : clear;") && library.contains("rising_edge"), "{library}");
+    }
+
+    #[test]
     fn an_edge_other_than_the_arc_fails() {
         let line = "udlex clear pin=Q related=RESET_B edge=rise clock=0 data=0 slew=1e-11 load=1e-15 start=1.19 delay=2e-10 transition=2e-11";
         let record = parse_line(line, "session.log:4").unwrap().unwrap();
