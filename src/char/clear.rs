@@ -299,7 +299,7 @@ mod tests {
 
         // every run found writes the arc
         let result = crate::char::fit(&cell, &corner, 1.0, &grids, &records, &listed, "test").unwrap();
-        assert!(result.left_out.iter().all(|left| !left.key.contains("RESET_B")), "{:?}", result.left_out);
+        assert!(result.left_out.iter().all(|left| !(left.key.contains("clear:") || left.key.contains("preset:"))), "{:?}", result.left_out);
         let library = crate::liberty::write_string(&result.library);
         assert!(library.contains("timing_type : clear;"), "{library}");
 
