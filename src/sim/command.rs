@@ -64,10 +64,11 @@ pub fn sim(options: &Options) -> Result<()> {
         (Some(base), _) => {
             remove(&measures)?;
             let given = read_jsonl(base)?;
-            let plan = plan.with_tables(&options.tables)?;
+            let mut plan = plan.with_tables(&options.tables)?;
+            plan.clear = false;
             let names: Vec<String> = plan.tables.iter().map(|table| table.name()).collect();
             crate::progress!(
-                "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables from {}",
+                "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables and the clear arcs from {}",
                 plan.cell.cell,
                 plan.corner.name,
                 if names.is_empty() { "none".to_string() } else { names.join(", ") },
@@ -89,10 +90,11 @@ fn remove(path: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The constraint points of every table not in `tables` from `given`, then `fresh`.
+/// The clear arcs and the constraint points of every table not in `tables` from `given`,
+/// then `fresh`.
 fn combine(given: &[Record], fresh: Vec<Record>, tables: &[String]) -> Vec<Record> {
-    let mut records: Vec<Record> =
-        given.iter().filter(|record| record.kind == "constraint" && !of_tables(record, tables)).cloned().collect();
+    let taken = |record: &&Record| record.kind == "clear" || (record.kind == "constraint" && !of_tables(record, tables));
+    let mut records: Vec<Record> = given.iter().filter(taken).cloned().collect();
     records.extend(fresh);
     records
 }
@@ -166,13 +168,20 @@ mod tests {
             )
             .unwrap()
             .unwrap(),
+            parse_line(
+                "udlex clear pin=Q related=RESET_B edge=fall clock=0 data=1 slew=1e-11 load=1e-15 start=1.2 delay=2.3e-10 transition=3e-11",
+                "x",
+            )
+            .unwrap()
+            .unwrap(),
         ];
         let fresh = vec![point("setup_rising:D:rise", "1.1e-10")];
         let tables = ["setup_rising:D:rise".to_string()];
         let records = combine(&given, fresh, &tables);
-        assert_eq!(records.len(), 2);
+        assert_eq!(records.len(), 3);
         assert_eq!(records[0].text("table").unwrap(), "hold_rising:D:rise");
-        assert_eq!(records[1].number("value").unwrap(), 1.1e-10);
+        assert_eq!(records[1].kind, "clear");
+        assert_eq!(records[2].number("value").unwrap(), 1.1e-10);
     }
 
     #[test]
