@@ -89,7 +89,7 @@ fixture:
 		runs=build/runs/$(SAMPLE_CORNER)/$$cell/measure.jsonl; \
 		test -f build/full/$(SAMPLE_CORNER)/$$cell.done || { echo "make lib CORNERS=$(SAMPLE_CORNER) first"; exit 1; }; \
 		{ printf '{"kind":"generated","fields":{"command":"make fixture, from %s of make lib CORNERS=%s"},"source":"Makefile"}\n' $$runs $(SAMPLE_CORNER); \
-		  grep '"kind":"constraint"' $$runs; } > $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl || exit 1; \
+		  grep -E '"kind":"(constraint|width)"' $$runs; } > $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl || exit 1; \
 		echo "wrote $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl"; \
 	done
 

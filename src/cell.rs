@@ -21,6 +21,8 @@ pub struct Cell {
     pub state_node: Option<String>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<Constraint>,
+    #[serde(default, rename = "width")]
+    pub widths: Vec<WidthPin>,
     pub grid: Option<Grid>,
 }
 
@@ -70,6 +72,14 @@ pub struct Constraint {
     pub pin: String,
     pub related: String,
     pub kinds: Vec<String>,
+}
+
+/// Minimum pulse widths of one pin, each level a table over the pin's own slew.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WidthPin {
+    pub pin: String,
+    pub levels: Vec<String>,
 }
 
 impl Cell {
@@ -125,6 +135,23 @@ impl Cell {
             for kind in &constraint.kinds {
                 if !matches!(kind.as_str(), "setup_rising" | "hold_rising") {
                     bail!("constraint kind {kind} is not characterised yet");
+                }
+            }
+        }
+        for width in &self.widths {
+            let clear = self.ff.as_ref().and_then(|flop| flop.clear.as_deref()) == Some(&format!("!{}", width.pin));
+            for level in &width.levels {
+                let known = match level.as_str() {
+                    "high" => width.pin == self.clock,
+                    "low" => width.pin == self.clock || clear,
+                    _ => false,
+                };
+                if !known {
+                    bail!(
+                        "a {level} pulse width on {} is not characterised (the clock takes high and low, an active-low \
+                         clear takes low)",
+                        width.pin
+                    );
                 }
             }
         }

@@ -39,7 +39,8 @@ enum Command {
         /// Observation time of the level criterion, in reference clock-to-output delays after the clock edge
         #[arg(long, default_value_t = 1.0)]
         k: f64,
-        /// Constraint tables to simulate again, comma-separated, such as setup_rising:D:rise
+        /// Constraint and pulse-width tables to simulate again, comma-separated, such as setup_rising:D:rise or
+        /// min_pulse_width:CLK:high
         #[arg(long, value_delimiter = ',')]
         tables: Vec<String>,
         /// Measurements (measure.jsonl) that give every constraint table not named by --tables
@@ -72,7 +73,8 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
-    /// Search every setup and hold table of a cell at its two unseen slew pairs, as a signoff bench
+    /// Search every setup and hold table of a cell at its two unseen slew pairs, and every pulse-width table at the
+    /// middle of its last slew interval, as a signoff bench
     Verify {
         /// Cell to check, described by cells/CELL.toml
         #[arg(long)]

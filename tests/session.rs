@@ -20,6 +20,9 @@ fn a_small_grid_gives_a_complete_cell() {
         constraint: TableGrid { data: vec![0.01e-9], clock: vec![0.01e-9, 0.4e-9] },
         ..Grids::default()
     };
+    for width in &plan.widths {
+        plan.grids.tables.insert(width.name(), TableGrid { data: vec![0.01e-9], clock: vec![0.01e-9] });
+    }
 
     let folder = std::env::temp_dir().join(format!("udlex-session-{}", std::process::id()));
     let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
@@ -30,7 +33,7 @@ fn a_small_grid_gives_a_complete_cell() {
     let session = records.iter().find(|record| record.kind == "session").unwrap();
     let transients = session.number("transients").unwrap();
     println!("{transients} transients");
-    for record in records.iter().filter(|record| record.kind == "constraint") {
+    for record in records.iter().filter(|record| record.kind == "constraint" || record.kind == "width") {
         assert_eq!(record.number("status").unwrap(), 1.0, "{}", record.source);
         assert!(record.number("transients").unwrap() <= 12.0 + record.number("widen").unwrap());
     }
@@ -64,5 +67,22 @@ fn a_small_grid_gives_a_complete_cell() {
     let (fast, slow) = (numbers(&rows[0]).unwrap(), numbers(&rows[1]).unwrap());
     assert!(fast[1] > fast[0] && slow[0] > fast[0], "{fast:?} {slow:?}");
     assert!(text.contains("rise_capacitance"));
+
+    // the pulse widths at the fastest slew lie between 30 and 300 ps, each on its own pin
+    for (pin, kinds) in [("CLK", vec!["rise_constraint", "fall_constraint"]), ("RESET_B", vec!["fall_constraint"])] {
+        let pin = group.group("pin", pin).unwrap();
+        let timing = pin
+            .groups_of("timing")
+            .find(|timing| timing.get("timing_type").unwrap().text() == "min_pulse_width")
+            .unwrap();
+        assert_eq!(timing.get("related_pin").unwrap().text(), pin.name().unwrap());
+        let found: Vec<&str> = timing.groups().map(|table| table.kind.as_str()).collect();
+        assert_eq!(found, kinds);
+        for table in timing.groups() {
+            let width = numbers(&table.get_complex("values").unwrap()[0]).unwrap()[0];
+            println!("{} {}: {width} ns", pin.name().unwrap(), table.kind);
+            assert!((0.03..0.3).contains(&width), "{width}");
+        }
+    }
     std::fs::remove_dir_all(&folder).ok();
 }

@@ -4,6 +4,7 @@ pub mod capacitance;
 pub mod constraint;
 pub mod delay;
 pub mod header;
+pub mod pulse_width;
 
 use crate::cell::Cell;
 use crate::kit::Corner;
@@ -39,6 +40,9 @@ pub fn fit(
     let tables = constraint_tables(cell);
     let names: Vec<String> = tables.iter().map(|table| table.name()).collect();
     let mut library = header::library(corner, grids, &names, generator)?;
+    for template in pulse_width::templates(cell, grids)? {
+        library.push(template);
+    }
     let mut left_out = Vec::new();
     let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
 
@@ -107,6 +111,14 @@ pub fn fit(
                 if written > 0 {
                     pin_group.push(timing);
                 }
+            }
+
+            // minimum pulse widths on the pin's own group
+            let prefix = format!("arc:{}/{}/", cell.cell, corner.name);
+            let (widths, missing) = pulse_width::timing(cell, &pin.name, grids, records, listed, &prefix);
+            left_out.extend(missing);
+            if let Some(timing) = widths {
+                pin_group.push(timing);
             }
         } else {
             if let Some(function) = &pin.function {

@@ -11,6 +11,7 @@ use udlex::pending;
 use udlex::sim::records::read_jsonl;
 use udlex::sim::session::{Criterion, Grids, Models};
 use udlex::verify::math::worst;
+use udlex::verify::pulse_width::{points as width_points, search as search_widths};
 use udlex::verify::{Allowed, Coverage, points as verify_points, search};
 
 /// Reads the capture criterion of `udlex sim`.
@@ -104,12 +105,21 @@ pub fn verify(cell_name: &str, lib: &str) -> Result<()> {
     let lib = PathBuf::from(lib.replace("{corner}", corner.name));
     let library = read_file(&lib)?;
     let points = verify_points(&library, &cell, Coverage::Unseen)?;
-    say!("udlex verify: {} at {}, {} points from {}", cell.cell, corner.name, points.len(), lib.display())?;
+    let widths = width_points(&library, &cell, Coverage::Unseen)?;
+    say!(
+        "udlex verify: {} at {}, {} points and {} pulse-width points from {}",
+        cell.cell,
+        corner.name,
+        points.len(),
+        widths.len(),
+        lib.display()
+    )?;
 
     let netlist =
         std::fs::read_to_string(&netlist_path).with_context(|| format!("reading {}", netlist_path.display()))?;
     let models = Models::Given { header, netlist: netlist_path };
-    let ratios = search(&kit, cell, corner, &netlist, &models, &points, &allowed, &folder)?;
+    let mut ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &models, &points, &allowed, &folder)?;
+    ratios.extend(search_widths(&kit, cell, corner, &netlist, &models, &widths, &allowed, &folder)?);
     let (name, worst) = worst(&ratios).map_err(anyhow::Error::msg)?.context("no point was judged")?;
     say!("udlex verify: worst point {name}")?;
     say!("constraint_ratio = {worst:.4}")
@@ -140,16 +150,27 @@ pub fn verify_intervals(
         }
     }
     let points = verify_points(&result.library, &cell, Coverage::Intervals)?;
-    say!("udlex verify: {} at {}, {} interval middles of {}", cell.cell, corner.name, points.len(), folder.display())?;
+    let widths = width_points(&result.library, &cell, Coverage::Intervals)?;
+    say!(
+        "udlex verify: {} at {}, {} interval middles and {} of pulse widths of {}",
+        cell.cell,
+        corner.name,
+        points.len(),
+        widths.len(),
+        folder.display()
+    )?;
 
     let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
     let intervals = folder.join("intervals");
-    let ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &intervals)?;
+    let mut ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &intervals)?;
+    let found =
+        search_widths(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &widths, &allowed, &intervals)?;
+    ratios.extend(found);
+    let names = points.iter().map(|point| point.table.name()).chain(widths.iter().map(|point| point.width.name()));
 
     // Keep the worst ratio of each table
     let mut tables: Vec<(String, f64, String)> = Vec::new();
-    for ((name, ratio), point) in ratios.iter().zip(&points) {
-        let table = point.table.name();
+    for ((name, ratio), table) in ratios.iter().zip(names) {
         match tables.iter_mut().find(|entry| entry.0 == table) {
             Some(entry) if *ratio > entry.1 => {
                 entry.1 = *ratio;

@@ -65,7 +65,12 @@ pub fn sim(options: &Options) -> Result<()> {
             remove(&measures)?;
             let given = read_jsonl(base)?;
             let plan = plan.with_tables(&options.tables)?;
-            let names: Vec<String> = plan.tables.iter().map(|table| table.name()).collect();
+            let names: Vec<String> = plan
+                .tables
+                .iter()
+                .map(|table| table.name())
+                .chain(plan.widths.iter().map(|width| width.name()))
+                .collect();
             crate::progress!(
                 "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables from {}",
                 plan.cell.cell,
@@ -89,17 +94,20 @@ fn remove(path: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The constraint points of every table not in `tables` from `given`, then `fresh`.
+/// The constraint and pulse-width points of every table not in `tables` from `given`, then `fresh`.
 fn combine(given: &[Record], fresh: Vec<Record>, tables: &[String]) -> Vec<Record> {
-    let mut records: Vec<Record> =
-        given.iter().filter(|record| record.kind == "constraint" && !of_tables(record, tables)).cloned().collect();
+    let mut records: Vec<Record> = given
+        .iter()
+        .filter(|record| matches!(record.kind.as_str(), "constraint" | "width") && !of_tables(record, tables))
+        .cloned()
+        .collect();
     records.extend(fresh);
     records
 }
 
-/// Whether a record is a constraint point or probe of one of the named tables.
+/// Whether a record is a constraint or pulse-width point or a probe of one of the named tables.
 fn of_tables(record: &Record, tables: &[String]) -> bool {
-    (record.kind == "constraint" || record.kind == "probe")
+    matches!(record.kind.as_str(), "constraint" | "probe" | "width")
         && record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
 }
 

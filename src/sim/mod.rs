@@ -2,6 +2,7 @@
 
 pub mod command;
 pub mod constraint;
+pub mod pulse_width;
 pub mod records;
 pub mod runner;
 pub mod session;

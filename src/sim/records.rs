@@ -28,13 +28,15 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 7] = [
+const KINDS: [(&str, &[&str]); 9] = [
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),
     ("reference", &["related", "pin", "edge", "clock_slew", "delay", "transition"]),
     ("probe", &["table", "i", "j", "stage", "offset", "pass"]),
     ("seed", &["state", "clock_slew", "stored", "data", "level"]),
     ("constraint", &["table", "i", "j", "value", "low", "widen", "transients", "reach", "status"]),
+    ("width_reference", &["related", "pin", "slew", "delay", "transition"]),
+    ("width", &["table", "i", "value", "low", "widen", "transients", "status"]),
     ("session", &["transients"]),
 ];
 

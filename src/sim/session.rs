@@ -1,6 +1,7 @@
 // Session decks and control script
 
 use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
+use super::pulse_width::{self, WIDTH_DECK, Width};
 use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
 use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
@@ -217,12 +218,14 @@ pub struct Plan {
     pub delays: bool,
     pub capacitance: bool,
     pub tables: Vec<Table>,
+    pub widths: Vec<Width>,
     pub start: Start,
 }
 
 impl Plan {
     pub fn full(cell: Cell, corner: Corner) -> Plan {
         let tables = constraint_tables(&cell);
+        let widths = pulse_width::widths(&cell);
         Plan {
             grids: Grids::for_cell(&cell),
             cell,
@@ -232,6 +235,7 @@ impl Plan {
             delays: true,
             capacitance: true,
             tables,
+            widths,
             start: Start::Seeded,
         }
     }
@@ -244,15 +248,17 @@ impl Plan {
         Ok(plan)
     }
 
-    /// Keeps only the named constraint tables beside the delays and capacitances.
+    /// Keeps only the named constraint and pulse-width tables beside the delays and capacitances.
     pub fn with_tables(mut self, names: &[String]) -> Result<Plan> {
+        let mut known: Vec<String> = self.tables.iter().map(Table::name).collect();
+        known.extend(self.widths.iter().map(Width::name));
         for name in names {
-            if !self.tables.iter().any(|table| &table.name() == name) {
-                let known: Vec<String> = self.tables.iter().map(Table::name).collect();
+            if !known.contains(name) {
                 bail!("{} has no table {name} (known: {})", self.cell.cell, known.join(", "));
             }
         }
         self.tables.retain(|table| names.contains(&table.name()));
+        self.widths.retain(|width| names.contains(&width.name()));
         Ok(self)
     }
 }
@@ -297,12 +303,14 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
     let (params, ics) = seed_lines(&nets);
     let mut common = deck_fields(plan, &subckt.ports)?;
     common.set("preamble", preamble).set("seed_params", params).set("seed_ic", ics).set("saved", saved(&nets));
+    common.set("width_sources", pulse_width::sources(&plan.cell));
     let constraints = !plan.tables.is_empty();
     let decks = [
         ("delay.sp", DELAY_DECK, plan.delays),
         ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
         ("constraint.sp", CONSTRAINT_DECK, constraints && plan.start == Start::Seeded),
         ("pulse.sp", PULSE_DECK, constraints),
+        ("width.sp", WIDTH_DECK, !plan.widths.is_empty()),
     ];
     for (name, template, wanted) in decks {
         if wanted {
@@ -465,6 +473,11 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
         script.push_str(&constraint::opening(plan, nets, &references)?);
         script.push_str(&constraint::tables_block(plan, nets, &references)?);
         script.push_str("remcirc\n");
+    }
+
+    // minimum pulse widths
+    if !plan.widths.is_empty() {
+        script.push_str(&pulse_width::block(plan)?);
     }
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");

@@ -1,6 +1,7 @@
 // Constraint check at unseen slews
 
 pub mod math;
+pub mod pulse_width;
 
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};

@@ -1,0 +1,9 @@
+* {{name}}: a {{level}} pulse on {{pin}} with {{stored}} stored, at slew u_sw
+alterparam stored = {{stored}}
+{{reference}}
+if u_refok
+{{bisect}}
+  echo udlex width table={{name}} i=$&u_i value=$&u_hi low=$&u_lo widen=$&u_widen transients=$&u_ntran status=$&u_status
+else
+  echo udlex width table={{name}} i=$&u_i value=-1e30 low=-1e30 widen=0 transients=0 status=5
+end

@@ -1,0 +1,347 @@
+// Pulse-width check between grid points
+
+use super::math::{error_ratio, search_bracket};
+use super::{Allowed, Coverage};
+use crate::cell::Cell;
+use crate::kit::{Corner, Kit};
+use crate::liberty::{Group, Header, numbers};
+use crate::sim::pulse_width::{Level, Width, columns, point_block, reference_block, reference_slews};
+use crate::sim::records::Record;
+use crate::sim::runner::run_session;
+use crate::sim::session::{Bisection, Models, Plan, write_decks};
+use crate::sim::template::si;
+use crate::table::{self, interval_midpoints};
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+use std::path::Path;
+
+/// One searched point of one pulse-width table, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct WidthPoint {
+    pub width: Width,
+    pub slew: f64,
+    pub written: f64,
+}
+
+impl WidthPoint {
+    pub fn name(&self, index: usize) -> String {
+        format!("{}@{index}", self.width.name())
+    }
+}
+
+/// The searched points of every pulse-width table of a cell: the middle of the last slew
+/// interval, or of every interval.
+pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<WidthPoint>> {
+    let header = Header::read(library).map_err(anyhow::Error::msg)?;
+    let Some(group) = library.group("cell", &cell.cell) else {
+        bail!("cell {} is not in the library", cell.cell);
+    };
+    let mut result = Vec::new();
+    for pin in group.groups_of("pin") {
+        let pin_name = pin.name().unwrap_or_default();
+        for timing in pin.groups_of("timing") {
+            if timing.get("timing_type").map(|kind| kind.text()) != Some("min_pulse_width") {
+                continue;
+            }
+            let related = timing.get("related_pin").context("a min_pulse_width without related_pin")?.text();
+            if related != pin_name {
+                bail!("the min_pulse_width of {pin_name} is related to {related}, not to its own pin");
+            }
+            for values in timing.groups() {
+                let level = match values.kind.as_str() {
+                    "rise_constraint" => Level::High,
+                    "fall_constraint" => Level::Low,
+                    _ => continue,
+                };
+                let width = Width { pin: pin_name.to_string(), level };
+                let lookup =
+                    read_table(library, values, &header).with_context(|| format!("reading {}", width.name()))?;
+                let middles = interval_midpoints(&lookup.index_1);
+                let Some(last) = middles.last() else {
+                    bail!("{} needs two or more slews to have an interval", width.name());
+                };
+                let slews = match coverage {
+                    Coverage::Unseen => vec![*last],
+                    Coverage::Intervals => middles.clone(),
+                };
+                for slew in slews {
+                    result.push(WidthPoint { width: width.clone(), slew, written: lookup.lookup(slew, 0.0) });
+                }
+            }
+        }
+    }
+    Ok(result)
+}
+
+/// A pulse-width table in seconds, with its index from the table or else its template.
+fn read_table(library: &Group, values: &Group, header: &Header) -> Result<table::Table> {
+    let template = values.name().and_then(|name| library.group("lu_table_template", name));
+    let args = values
+        .get_complex("index_1")
+        .or_else(|| template.and_then(|group| group.get_complex("index_1")))
+        .context("no index_1")?;
+    let index: Vec<f64> =
+        numbers(&args[0]).map_err(anyhow::Error::msg)?.iter().map(|value| header.to_seconds(*value)).collect();
+    let rows = values.get_complex("values").context("no values")?;
+    let [row] = rows else {
+        bail!("a pulse-width table has one row of values, not {}", rows.len());
+    };
+    let row: Vec<f64> =
+        numbers(row).map_err(anyhow::Error::msg)?.iter().map(|value| header.to_seconds(*value)).collect();
+    if row.len() != index.len() {
+        bail!("{} values for {} slews", row.len(), index.len());
+    }
+    table::Table::one_dim(index, row).map_err(anyhow::Error::msg)
+}
+
+/// The control script that searches every point, starting at the written value.
+pub fn control_script(plan: &Plan, points: &[WidthPoint], allowed: &Allowed) -> Result<String> {
+    let tables: Vec<(Width, Vec<f64>)> = points.iter().map(|point| (point.width.clone(), vec![point.slew])).collect();
+    let references = reference_slews(plan, &tables)?;
+    let mut script = format!("* udlex verify of the pulse widths of {} at {}\n", plan.cell.cell, plan.corner.name);
+    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\nsource width.sp\n");
+    if !references.is_empty() {
+        script.push_str(&reference_block(plan, &references)?);
+    }
+    let length = points.len().max(2);
+    script.push_str(&format!("setplot const\nlet u_found = vector({length}) * 0\nlet u_okv = vector({length}) * 0\n"));
+
+    for (index, point) in points.iter().enumerate() {
+        let (low, high, stop) = search_bracket(point.written, allowed.of(point.written));
+        let bisection = Bisection { width: high - low, max_widen: 0, tolerance: stop, ..plan.bisection.clone() };
+        let column = columns(&[point.slew], &references)[0];
+        script.push_str(&format!(
+            "let u_i = {index}\nlet u_j = 0\nlet u_k = {index}\nlet u_sw = {}\nlet u_col = {column}\nlet u_given = 1\nlet u_given_centre = {}\n",
+            si(point.slew),
+            si(point.written)
+        ));
+        script.push_str(&point_block(plan, &point.width, &bisection)?);
+        script.push('\n');
+    }
+    script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
+    Ok(script)
+}
+
+/// The ratio of each point's error to its allowed error. A boundary outside the search
+/// bracket gives 2, the least it can be.
+pub fn judge(points: &[WidthPoint], allowed: &Allowed, records: &[Record]) -> Result<Vec<(String, f64)>> {
+    let mut ratios = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let found: Vec<&Record> = records
+            .iter()
+            .filter(|record| record.kind == "width")
+            .filter(|record| record.number("i").map(|i| i as usize == index).unwrap_or(false))
+            .collect();
+        let [record] = found.as_slice() else {
+            bail!("point {} has {} results", point.name(index), found.len());
+        };
+        if record.text("table")? != point.width.name() {
+            bail!("{}: result of {} where {} was expected", record.source, record.text("table")?, point.width.name());
+        }
+        let ratio = match record.number("status")? as i64 {
+            1 => error_ratio(record.measured("value")?, point.written, allowed.pct, allowed.floor),
+            2 => 2.0,
+            status => bail!(
+                "{}: the search at {} failed: {}",
+                record.source,
+                point.name(index),
+                crate::char::constraint::status_text(status)
+            ),
+        };
+        ratios.push((point.name(index), ratio));
+    }
+    Ok(ratios)
+}
+
+/// Searches the points in a run folder, shared out by slew over one ngspice session for each
+/// core, and prints each one's ratio.
+#[allow(clippy::too_many_arguments)]
+pub fn search(
+    kit: &Kit,
+    cell: Cell,
+    corner: Corner,
+    netlist: &str,
+    models: &Models,
+    points: &[WidthPoint],
+    allowed: &Allowed,
+    folder: &Path,
+) -> Result<Vec<(String, f64)>> {
+    if points.is_empty() {
+        return Ok(Vec::new());
+    }
+    let mut plan = Plan::full(cell, corner);
+    plan.delays = false;
+    plan.capacitance = false;
+    plan.tables.clear();
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let parts = shares(points, cores);
+    crate::progress!("udlex verify: {} pulse-width points in {} sessions", points.len(), parts.len());
+
+    let results: Vec<Result<Vec<(usize, f64)>>> = parts
+        .par_iter()
+        .enumerate()
+        .map(|(part, indices)| {
+            let chosen: Vec<WidthPoint> = indices.iter().map(|index| points[*index].clone()).collect();
+            let mut plan = plan.clone();
+            plan.widths = Vec::new();
+            for point in &chosen {
+                if !plan.widths.contains(&point.width) {
+                    plan.widths.push(point.width.clone());
+                }
+            }
+            let place = folder.join(format!("width{part}"));
+            write_decks(kit, &plan, netlist, models, &place)?;
+            std::fs::write(place.join("session.sp"), control_script(&plan, &chosen, allowed)?)?;
+            let records = run_session(&place)?;
+            let ratios = judge(&chosen, allowed, &records)?;
+            Ok(indices.iter().zip(ratios).map(|(index, (_, ratio))| (*index, ratio)).collect())
+        })
+        .collect();
+    let mut found = vec![None; points.len()];
+    for result in results {
+        for (index, ratio) in result? {
+            found[index] = Some(ratio);
+        }
+    }
+
+    let mut ratios = Vec::new();
+    for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
+        let ratio = ratio.with_context(|| format!("{} was not searched", point.name(index)))?;
+        crate::progress!(
+            "udlex verify: {} slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
+            point.name(index),
+            point.slew * 1e9,
+            point.written * 1e12,
+            allowed.of(point.written) * 1e12
+        );
+        ratios.push((point.name(index), ratio));
+    }
+    Ok(ratios)
+}
+
+/// Splits the points into at most `cores` runs of nearly equal length, in order of slew.
+pub fn shares(points: &[WidthPoint], cores: usize) -> Vec<Vec<usize>> {
+    let mut order: Vec<usize> = (0..points.len()).collect();
+    order.sort_by(|left, right| points[*left].slew.total_cmp(&points[*right].slew));
+    let count = cores.clamp(1, points.len().max(1));
+    let mut parts = Vec::new();
+    let mut start = 0;
+    for part in 0..count {
+        let end = (points.len() * (part + 1)) / count;
+        if end > start {
+            parts.push(order[start..end].to_vec());
+        }
+        start = end;
+    }
+    parts
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Value, read_file};
+    use crate::sim::records::parse_line;
+
+    fn project() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn library() -> Group {
+        read_file(&project().join("tests/cases/verify/width_ps.lib")).unwrap()
+    }
+
+    fn cell() -> Cell {
+        Cell::named(project(), "sg13g2_dfrbp_1").unwrap()
+    }
+
+    fn close(left: f64, right: f64) -> bool {
+        (left - right).abs() < 1e-18
+    }
+
+    #[test]
+    fn searches_the_middle_of_the_last_interval_in_the_library_units() {
+        let points = points(&library(), &cell(), Coverage::Unseen).unwrap();
+        let names: Vec<String> = points.iter().map(|point| point.width.name()).collect();
+        assert_eq!(names, ["min_pulse_width:CLK:high", "min_pulse_width:CLK:low", "min_pulse_width:RESET_B:low"]);
+
+        // the high clock table: 2150 ps between 480 and 610 ps
+        assert!(close(points[0].slew, 2150e-12) && close(points[0].written, 545e-12), "{:?}", points[0]);
+        // the low clock table has its own index, 1000 to 2500 ps: 1750 ps between 330 and 440 ps
+        assert!(close(points[1].slew, 1750e-12) && close(points[1].written, 385e-12), "{:?}", points[1]);
+        // the clear table: 2150 ps between 450 and 565 ps
+        assert!(close(points[2].slew, 2150e-12) && close(points[2].written, 507.5e-12), "{:?}", points[2]);
+
+        let all = super::points(&library(), &cell(), Coverage::Intervals).unwrap();
+        assert_eq!(all.len(), 9);
+        assert!(close(all[0].slew, 255e-12) && close(all[0].written, 205e-12), "{:?}", all[0]);
+    }
+
+    #[test]
+    fn a_garbled_table_or_foreign_related_pin_fails() {
+        let text = std::fs::read_to_string(project().join("tests/cases/verify/width_ps.lib")).unwrap();
+        let folder = std::env::temp_dir().join(format!("udlex-width-points-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("related.lib");
+        std::fs::write(&path, text.replacen("related_pin : \"RESET_B\"", "related_pin : \"CLK\"", 1)).unwrap();
+        let error = format!("{:#}", points(&read_file(&path).unwrap(), &cell(), Coverage::Unseen).unwrap_err());
+        assert!(error.contains("related to CLK"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(points(&library(), &Cell::named(project(), "sg13g2_dfrbpq_2").unwrap(), Coverage::Unseen).is_err());
+
+        // the reader refuses such tables in a file, so they are built in memory here
+        let header = Header::read(&library()).unwrap();
+        let cases =
+            [(vec!["90, 260, 450"], "3 values for 4 slews"), (vec!["90, 260, 450, 565", "1, 2, 3, 4"], "one row")];
+        for (rows, expected) in cases {
+            let mut group = Group::new("fall_constraint", vec![Value::bare("width_4")]);
+            group.complex("values", rows.into_iter().map(Value::quoted).collect());
+            let error = read_table(&library(), &group, &header).unwrap_err().to_string();
+            assert!(error.contains(expected), "{error}");
+        }
+        let mut group = Group::new("fall_constraint", vec![Value::bare("no_template")]);
+        group.complex("values", vec![Value::quoted("90, 260")]);
+        assert!(read_table(&library(), &group, &header).unwrap_err().to_string().contains("index_1"));
+    }
+
+    fn result(index: usize, table: &str, value: &str, status: u8) -> Record {
+        let line = format!(
+            "udlex width table=min_pulse_width:{table} i={index} value={value} low=0 widen=0 transients=7 status={status}"
+        );
+        parse_line(&line, "session.log:9").unwrap().unwrap()
+    }
+
+    #[test]
+    fn judges_each_point_by_hand() {
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let points = points(&library(), &cell(), Coverage::Unseen).unwrap();
+
+        // 545 ps allows 27.25 ps, 385 ps allows 19.25 ps, 507.5 ps allows 25.375 ps
+        let records = [
+            result(0, "CLK:high", "560e-12", 1),
+            result(1, "CLK:low", "350e-12", 1),
+            result(2, "RESET_B:low", "507.5e-12", 1),
+        ];
+        let ratios = judge(&points, &allowed, &records).unwrap();
+        assert!((ratios[0].1 - 15.0 / 27.25).abs() < 1e-9, "{ratios:?}");
+        assert!((ratios[1].1 - 35.0 / 19.25).abs() < 1e-9, "{ratios:?}");
+        assert!(ratios[2].1.abs() < 1e-9, "{ratios:?}");
+
+        // a boundary outside the bracket counts 2; a failed search, a stopped session, a
+        // result of another table or a missing result fails the bench
+        assert_eq!(judge(&points[..1], &allowed, &[result(0, "CLK:high", "545e-12", 2)]).unwrap()[0].1, 2.0);
+        assert!(judge(&points[..1], &allowed, &[result(0, "CLK:high", "545e-12", 3)]).is_err());
+        assert!(judge(&points[..1], &allowed, &[result(0, "CLK:high", "-1e30", 7)]).is_err());
+        assert!(judge(&points[..1], &allowed, &[result(0, "CLK:low", "545e-12", 1)]).is_err());
+        assert!(judge(&points, &allowed, &records[..2]).unwrap_err().to_string().contains("0 results"));
+    }
+
+    #[test]
+    fn shares_points_by_slew() {
+        let mut points = super::points(&library(), &cell(), Coverage::Intervals).unwrap();
+        points.truncate(4);
+        // slews 255, 1150 and 2150 ps of the high clock, then 255 ps of the low clock
+        assert_eq!(shares(&points, 2), [vec![0, 3], vec![1, 2]]);
+        assert_eq!(shares(&points, 8).len(), 4);
+        assert!(shares(&[], 4).is_empty());
+    }
+}

@@ -113,6 +113,26 @@ A capture is judged from level samples of the state output, so every run gives a
 
 Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `doc/design_review.rst` gives the measurements behind these settings.
 
+## Pulse widths
+
+The clock and the active-low clear of a flip-flop each get a `min_pulse_width` timing group on their own pin group, whose `related_pin` is the pin itself. The minimum high pulse is written as `rise_constraint` and the minimum low pulse as `fall_constraint`. Each is a table of one axis over the pin's own slew (`related_pin_transition`), on the constraint grid of the cell, and the `[[width]]` entries of `cells/CELL.toml` name the tables. The width is measured between the 50% points of the pulse and found by the same bisection as setup and hold, with the same bracket, widening, tolerance and confirming runs, so a point takes 12 transients when no widening is needed. Each point prints a line such as `udlex width table=min_pulse_width:CLK:high i=3 value=2.08594e-10 ...`, and a table with a failed point is left out of the library like a constraint table.
+
+Every run stores its old value with a fast clock pulse of its own (`decks/flop_width.sp`), so no run starts from an operating point. The data then moves to 1, and the measured pulse begins 2 ns after the data has settled.
+
+| Table | Stored before the pulse | Clock and data before the pulse | A run passes when |
+|---|---|---|---|
+| `min_pulse_width:CLK:high` | 0 | CLK low, D at 1 | Q is past 50% of VDD at 1.1 reference delays after the rising CLK edge, and stays within 10% of VDD of VDD from two reference output slews later to the end of the run |
+| `min_pulse_width:CLK:low` | 0 | CLK high, D at 1 | the same, timed from the second rising CLK edge |
+| `min_pulse_width:RESET_B:low` | 1 | CLK low, D at 1 | Q stays within 10% of VDD of ground from 0.5 ns after the end of the rising RESET_B ramp to the end of the run |
+
+The reference delay and output slew are those of a rising Q after a high clock pulse that lasts 2 ns longer than its ramps, at the same clock slew. A pulse that is too short fails by what Q does, because every run is judged from level samples of Q.
+
+A pulse shorter than its own ramps is drawn as a clipped triangle. Each edge keeps the slope of the slew, the rising edge crosses 50% at the start of the pulse and the falling edge at its end, and the two meet in the middle below the rail. A width of 0 thus peaks at exactly half of VDD, and a width of minus one ramp or less draws no pulse at all. The control script computes every PWL time point before each run and stops the session with an error when the points of an input do not increase, because ngspice runs such a PWL without a word. The ramps of a 2.5 ns slew last 4.17 ns, and the high clock pulse of `sg13g2_dfrbp_1` needs 612 ps at that slew, a triangle that peaks at 57% of VDD.
+
+Because every run carries its own storing pulse, a run lasts longer than a seeded setup or hold run. The high clock table of `sg13g2_dfrbp_1` took 118 transients, 9 of them for the reference delays, and 3 minutes 23 s on a loaded 8-core machine.
+
+`udlex verify` searches each pulse-width table at the middle of its last slew interval, and `udlex verify --intervals` at the middle of every interval, with the allowed error, the bracket and the ratio of the setup and hold points. The figure `constraint_ratio` is the worst ratio over all tables.
+
 ## Liberty reader and writer
 
 udlex reads Liberty into an ordered tree of groups, simple attributes, complex attributes and `define` statements, and writes the tree back in the same order with its own indentation. Comments and line breaks of the source are not kept, but every statement is, including the header with its units and thresholds. Every library that udlex writes, from `udlex fit` to `udlex merge`, goes through this writer.
