@@ -21,6 +21,8 @@ pub struct Cell {
     pub state_node: Option<String>,
     #[serde(default, rename = "constraint")]
     pub constraints: Vec<Constraint>,
+    #[serde(default, rename = "width")]
+    pub widths: Vec<WidthPin>,
     pub grid: Option<Grid>,
 }
 
@@ -91,6 +93,14 @@ impl Constraint {
     }
 }
 
+/// Minimum pulse widths of one pin, each level a table over the pin's own slew.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WidthPin {
+    pub pin: String,
+    pub levels: Vec<String>,
+}
+
 impl Cell {
     pub fn load(path: &Path) -> Result<Cell> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
@@ -158,6 +168,23 @@ impl Cell {
             for (name, level) in &constraint.side {
                 if self.pin(name).is_none() || *level > 1 || *name == constraint.pin || *name == self.clock {
                     bail!("side level {name} = {level} of constraint pin {} is not a level of another input", constraint.pin);
+                }
+            }
+        }
+        for width in &self.widths {
+            let clear = self.ff.as_ref().and_then(|flop| flop.clear.as_deref()) == Some(&format!("!{}", width.pin));
+            for level in &width.levels {
+                let known = match level.as_str() {
+                    "high" => width.pin == self.clock,
+                    "low" => width.pin == self.clock || clear,
+                    _ => false,
+                };
+                if !known {
+                    bail!(
+                        "a {level} pulse width on {} is not characterised (the clock takes high and low, an active-low \
+                         clear takes low)",
+                        width.pin
+                    );
                 }
             }
         }

@@ -66,7 +66,12 @@ pub fn sim(options: &Options) -> Result<()> {
             let given = read_jsonl(base)?;
             let mut plan = plan.with_tables(&options.tables)?;
             plan.clear = false;
-            let names: Vec<String> = plan.tables.iter().map(|table| table.name()).collect();
+            let names: Vec<String> = plan
+                .tables
+                .iter()
+                .map(|table| table.name())
+                .chain(plan.widths.iter().map(|width| width.name()))
+                .collect();
             crate::progress!(
                 "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables and the clear arcs from {}",
                 plan.cell.cell,
@@ -90,18 +95,20 @@ fn remove(path: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The clear arcs and the constraint points of every table not in `tables` from `given`,
-/// then `fresh`.
+/// The clear arcs, and the constraint and pulse-width points of every table not in `tables`,
+/// from `given`, then `fresh`.
 fn combine(given: &[Record], fresh: Vec<Record>, tables: &[String]) -> Vec<Record> {
-    let taken = |record: &&Record| record.kind == "clear" || (record.kind == "constraint" && !of_tables(record, tables));
+    let taken = |record: &&Record| {
+        record.kind == "clear" || (matches!(record.kind.as_str(), "constraint" | "width") && !of_tables(record, tables))
+    };
     let mut records: Vec<Record> = given.iter().filter(taken).cloned().collect();
     records.extend(fresh);
     records
 }
 
-/// Whether a record is a constraint point or probe of one of the named tables.
+/// Whether a record is a constraint or pulse-width point or a probe of one of the named tables.
 fn of_tables(record: &Record, tables: &[String]) -> bool {
-    (record.kind == "constraint" || record.kind == "probe")
+    matches!(record.kind.as_str(), "constraint" | "probe" | "width")
         && record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
 }
 

@@ -3,6 +3,7 @@
 pub mod clear;
 pub mod command;
 pub mod constraint;
+pub mod pulse_width;
 pub mod records;
 pub mod runner;
 pub mod session;

@@ -28,7 +28,7 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 8] = [
+const KINDS: [(&str, &[&str]); 10] = [
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
     ("clear", &["pin", "related", "edge", "clock", "data", "slew", "load", "start", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),
@@ -36,6 +36,8 @@ const KINDS: [(&str, &[&str]); 8] = [
     ("probe", &["table", "i", "j", "stage", "offset", "pass"]),
     ("seed", &["state", "clock_slew", "stored", "data", "level"]),
     ("constraint", &["table", "i", "j", "value", "low", "widen", "transients", "reach", "status"]),
+    ("width_reference", &["related", "pin", "slew", "delay", "transition"]),
+    ("width", &["table", "i", "value", "low", "widen", "transients", "status"]),
     ("session", &["transients"]),
 ];
 

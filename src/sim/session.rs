@@ -2,6 +2,7 @@
 
 use super::clear;
 use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
+use super::pulse_width::{self, WIDTH_DECK, Width};
 use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
 use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
@@ -261,6 +262,7 @@ pub struct Plan {
     pub clear: bool,
     pub capacitance: bool,
     pub tables: Vec<Table>,
+    pub widths: Vec<Width>,
     pub start: Start,
 }
 
@@ -268,6 +270,7 @@ impl Plan {
     pub fn full(cell: Cell, corner: Corner) -> Plan {
         let tables = constraint_tables(&cell);
         let clear = cell.ff.as_ref().is_some_and(|flop| flop.clear.is_some());
+        let widths = pulse_width::widths(&cell);
         Plan {
             grids: Grids::for_cell(&cell),
             cell,
@@ -278,6 +281,7 @@ impl Plan {
             clear,
             capacitance: true,
             tables,
+            widths,
             start: Start::Seeded,
         }
     }
@@ -291,15 +295,17 @@ impl Plan {
         Ok(plan)
     }
 
-    /// Keeps only the named constraint tables beside the delays and capacitances.
+    /// Keeps only the named constraint and pulse-width tables beside the delays and capacitances.
     pub fn with_tables(mut self, names: &[String]) -> Result<Plan> {
+        let mut known: Vec<String> = self.tables.iter().map(Table::name).collect();
+        known.extend(self.widths.iter().map(Width::name));
         for name in names {
-            if !self.tables.iter().any(|table| &table.name() == name) {
-                let known: Vec<String> = self.tables.iter().map(Table::name).collect();
+            if !known.contains(name) {
                 bail!("{} has no table {name} (known: {})", self.cell.cell, known.join(", "));
             }
         }
         self.tables.retain(|table| names.contains(&table.name()));
+        self.widths.retain(|width| names.contains(&width.name()));
         Ok(self)
     }
 }
@@ -344,7 +350,12 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
     let (params, ics) = seed_lines(&nets);
     let mut common = deck_fields(plan, &subckt.ports)?;
     common.set("preamble", preamble).set("seed_params", params).set("seed_ic", ics).set("saved", saved(&nets));
-    let decks = [("delay.sp", DELAY_DECK, plan.delays), ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance)];
+    common.set("width_sources", pulse_width::sources(&plan.cell));
+    let decks = [
+        ("delay.sp", DELAY_DECK, plan.delays),
+        ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
+        ("width.sp", WIDTH_DECK, !plan.widths.is_empty()),
+    ];
     for (name, template, wanted) in decks {
         if wanted {
             let fields = deck_extra(plan, name, None, common.clone())?;
@@ -529,6 +540,11 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
         script.push_str(&constraint::opening(plan, nets, &references)?);
         script.push_str(&constraint::tables_block(plan, nets, &references)?);
         script.push_str("remcirc\n");
+    }
+
+    // minimum pulse widths
+    if !plan.widths.is_empty() {
+        script.push_str(&pulse_width::block(plan)?);
     }
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
