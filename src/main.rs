@@ -9,6 +9,7 @@ use std::io::Write;
 use std::path::PathBuf;
 use udlex::kit::{CORNERS, corner};
 use udlex::sim::command::{Options as SimOptions, sim};
+use udlex::sim::points::Points;
 
 #[derive(Parser)]
 #[command(name = "udlex", version, about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -42,6 +43,10 @@ enum Command {
         /// Constraint tables to simulate again, comma-separated, such as setup_rising:D:rise
         #[arg(long, value_delimiter = ',')]
         tables: Vec<String>,
+        /// Points of --tables to simulate again: all, or unseen for the grid points that the two unseen
+        /// verify points of each table read from, each searched about its value in the earlier measure.jsonl
+        #[arg(long, default_value = "all")]
+        points: String,
         /// Measurements (measure.jsonl) that give every constraint table not named by --tables
         #[arg(long)]
         constraints: Option<PathBuf>,
@@ -202,9 +207,10 @@ fn main() {
 
 fn run(cli: Cli) -> anyhow::Result<()> {
     match cli.command {
-        Command::Sim { cell, corner, criterion, k, tables, constraints, kit, runs, out } => {
+        Command::Sim { cell, corner, criterion, k, tables, points, constraints, kit, runs, out } => {
             let criterion = characterise::criterion(&criterion, k)?;
-            sim(&SimOptions { cell, corner, criterion, tables, constraints, kit, runs, out })
+            let points = Points::parse(&points)?;
+            sim(&SimOptions { cell, corner, criterion, tables, points, constraints, kit, runs, out })
         }
         Command::Fit { cell, corner, runs, out, pending } => characterise::fit(&cell, &corner, &runs, &out, &pending),
         Command::Verify { cell, lib, intervals: false, .. } => characterise::verify(&cell, &lib),

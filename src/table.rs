@@ -107,7 +107,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<(), String> {
 
 /// Lower and upper point of the interval used for `x`, and the fraction of the way along it.
 /// Outside the grid the edge interval is used and the fraction falls below 0 or above 1.
-fn locate(index: &[f64], x: f64) -> (usize, usize, f64) {
+pub fn locate(index: &[f64], x: f64) -> (usize, usize, f64) {
     if index.len() < 2 {
         return (0, 0, 0.0);
     }

@@ -1,12 +1,15 @@
 // udlex sim
 
+use super::points::{self, Points};
+use super::progress::Progress;
 use super::records::{Record, read_jsonl, write_jsonl};
-use super::runner::run_session;
-use super::session::{Criterion, Plan, prepare};
+use super::runner::run_watched;
+use super::session::{Criterion, Models, Plan, prepare, write_decks};
 use crate::cell::Cell;
 use crate::kit::{Kit, corner};
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
+use std::time::Instant;
 
 /// What `udlex sim` was asked for.
 pub struct Options {
@@ -14,6 +17,8 @@ pub struct Options {
     pub corner: String,
     pub criterion: Criterion,
     pub tables: Vec<String>,
+    /// Which points of `tables` are simulated again.
+    pub points: Points,
     /// Constraint measurements that stand in for every table not in `tables`.
     pub constraints: Option<PathBuf>,
     pub kit: String,
@@ -23,6 +28,10 @@ pub struct Options {
 
 /// Simulates a cell at a corner into RUNS/CORNER/CELL/measure.jsonl.
 pub fn sim(options: &Options) -> Result<()> {
+    if options.points == Points::Unseen && (options.tables.is_empty() || options.constraints.is_some()) {
+        bail!("--points unseen needs --tables and the measurements of an earlier run, without --constraints");
+    }
+
     // remove the earlier Liberty first, so a failed run leaves none behind
     let written = options.out.join(&options.corner).join(format!("{}.lib", options.cell));
     if written.exists() {
@@ -39,12 +48,16 @@ pub fn sim(options: &Options) -> Result<()> {
     let measures = folder.join("measure.jsonl");
     let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
 
+    if options.points == Points::Unseen {
+        return unseen(&kit, plan, &netlist, &folder, &options.tables);
+    }
+
     match (&options.constraints, options.tables.is_empty()) {
         (None, true) => {
             remove(&measures)?;
             crate::progress!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
             prepare(&kit, &plan, &netlist, &folder)?;
-            let records = run_session(&folder)?;
+            let records = run(&folder, Progress::of_plan(&plan))?;
             write_jsonl(&records, &measures)?;
             report(&folder, &records)?;
         }
@@ -54,7 +67,7 @@ pub fn sim(options: &Options) -> Result<()> {
             let partial = folder.join("tables");
             crate::progress!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
             prepare(&kit, &plan, &netlist, &partial)?;
-            let fresh = run_session(&partial)?;
+            let fresh = run(&partial, Progress::of_plan(&plan))?;
             let mut records: Vec<Record> =
                 kept.into_iter().filter(|record| !of_tables(record, &options.tables)).collect();
             records.extend(fresh.iter().filter(|record| of_tables(record, &options.tables)).cloned());
@@ -74,12 +87,81 @@ pub fn sim(options: &Options) -> Result<()> {
                 base.display()
             );
             prepare(&kit, &plan, &netlist, &folder)?;
-            let fresh = run_session(&folder)?;
+            let fresh = run(&folder, Progress::of_plan(&plan))?;
             report(&folder, &fresh)?;
             write_jsonl(&combine(&given, fresh, &options.tables), &measures)?;
         }
     }
     Ok(())
+}
+
+/// Simulates again the grid points that the unseen verify points of each named table read
+/// from, each search centred on the point's earlier value, and replaces just those points
+/// in `measure.jsonl`.
+fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]) -> Result<()> {
+    let measures = folder.join("measure.jsonl");
+    let kept = read_jsonl(&measures).context("--points needs the measurements of an earlier run")?;
+    let plan = plan.only_tables(tables)?;
+
+    // Choose the points and their centres
+    let mut selections = Vec::new();
+    let mut parts = Vec::new();
+    for table in &plan.tables {
+        let name = table.name();
+        let grid = plan.grids.table(&name);
+        let chosen = points::earlier(&name, &points::unseen(grid)?, &kept)?;
+        parts.push((name, chosen.len()));
+        selections.push((table.clone(), chosen));
+    }
+    let listed: Vec<String> = parts.iter().map(|(name, count)| format!("{count} points of {name}")).collect();
+    crate::progress!("udlex sim: {} at {}, {}", plan.cell.cell, plan.corner.name, listed.join(", "));
+
+    // Search them in a folder of their own
+    let partial = folder.join("points");
+    let nets = write_decks(kit, &plan, netlist, &Models::Kit, &partial)?;
+    std::fs::write(partial.join("session.sp"), points::control_script(&plan, &nets, &selections)?)?;
+    let fresh = run(&partial, Progress::new(parts))?;
+
+    // Replace the chosen records and print how far each point moved
+    let mut records = kept;
+    for (table, chosen) in &selections {
+        let name = table.name();
+        let places: Vec<(usize, usize)> = chosen.iter().map(|point| (point.row, point.column)).collect();
+        records = points::replace(records, &fresh, &name, &places)?;
+        for point in chosen {
+            let found = records
+                .iter()
+                .find(|record| {
+                    record.kind == "constraint"
+                        && record.text("table").is_ok_and(|table| table == name)
+                        && record.number("i").is_ok_and(|i| i as usize == point.row)
+                        && record.number("j").is_ok_and(|j| j as usize == point.column)
+                })
+                .context("a replaced point is missing")?;
+            let moved = match found.measured("value") {
+                Ok(value) if found.number("status")? == 1.0 => format!(
+                    "{:.2} ps, was {:.2} ps, moved {:+.2} ps",
+                    value * 1e12,
+                    point.earlier * 1e12,
+                    (value - point.earlier) * 1e12
+                ),
+                _ => format!("search failed, status {}", found.number("status")?),
+            };
+            crate::progress!("udlex sim: {name} ({}, {}): {moved}", point.row, point.column);
+        }
+    }
+    write_jsonl(&records, &measures)?;
+    report(&partial, &fresh)
+}
+
+/// Runs a session and prints its progress as the result lines arrive.
+fn run(folder: &Path, mut progress: Progress) -> Result<Vec<Record>> {
+    let start = Instant::now();
+    run_watched(folder, &mut |line| {
+        if let Some(text) = progress.line(line, start.elapsed()) {
+            crate::progress!("udlex sim: {text}");
+        }
+    })
 }
 
 fn remove(path: &Path) -> Result<()> {

@@ -3,23 +3,61 @@
 use super::records::{Record, parse_log};
 use crate::kit::KIT_NAME;
 use anyhow::{Context, Result, bail};
+use std::io::{BufRead, BufReader, BufWriter, Write};
 use std::path::Path;
 use std::process::{Command, Stdio};
 
 /// Runs `session.sp` in its folder and returns the result lines.
 pub fn run_session(folder: &Path) -> Result<Vec<Record>> {
+    run_watched(folder, &mut |_| {})
+}
+
+/// Runs `session.sp` in its folder, hands every line of output to `watch` as ngspice
+/// prints it, and returns the result lines. The output is kept in `session.log`.
+pub fn run_watched(folder: &Path, watch: &mut dyn FnMut(&str)) -> Result<Vec<Record>> {
     let log_path = folder.join("session.log");
-    let log = std::fs::File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?;
-    let status = Command::new("ngspice")
-        .arg("-b")
-        .arg("session.sp")
-        .current_dir(folder)
-        .env("PDK", KIT_NAME)
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .context("starting ngspice (is it on PATH?)")?;
+    let mut log =
+        BufWriter::new(std::fs::File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?);
+
+    // Give stdout and stderr one pipe, so the log keeps the order ngspice wrote them in.
+    // The command is dropped once ngspice runs, so the pipe ends when ngspice exits.
+    let (reader, writer) = std::io::pipe().context("opening a pipe for ngspice")?;
+    let mut child = {
+        let mut command = Command::new("ngspice");
+        command
+            .arg("-b")
+            .arg("session.sp")
+            .current_dir(folder)
+            .env("PDK", KIT_NAME)
+            .stdin(Stdio::null())
+            .stdout(writer.try_clone()?)
+            .stderr(writer);
+        command.spawn().context("starting ngspice (is it on PATH?)")?
+    };
+
+    // Copy every line to the log, and keep reading after a failed write so ngspice never blocks
+    let mut lines = BufReader::new(reader);
+    let mut line = Vec::new();
+    let mut copied = Ok(());
+    loop {
+        line.clear();
+        match lines.read_until(b'\n', &mut line) {
+            Ok(0) => break,
+            Ok(_) => {}
+            Err(error) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                return Err(error).context("reading the output of ngspice");
+            }
+        }
+        if copied.is_ok() {
+            copied = log.write_all(&line);
+        }
+        watch(String::from_utf8_lossy(&line).trim_end());
+    }
+    let status = child.wait().context("waiting for ngspice")?;
+    copied.and_then(|_| log.flush()).with_context(|| format!("writing {}", log_path.display()))?;
+    drop(log);
 
     let text = std::fs::read_to_string(&log_path)?;
     let name = log_path.display().to_string();
