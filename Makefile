@@ -24,7 +24,7 @@ SAMPLE_FILES := $(foreach cell,$(SAMPLE_CELLS),build/char/$(SAMPLE_CORNER)/$(cel
 COMMITTED := $(wildcard lib/$(SAMPLE_CORNER)/*.lib)
 MERGE := $(UDLEX) merge --corner $(SAMPLE_CORNER) lib $(addprefix --fresh ,$(SAMPLE_FILES))
 
-.PHONY: all check lib refit fixture clean
+.PHONY: all check lib refit fault-pass-device fixture clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -61,6 +61,16 @@ check: build/test.ok build/roundtrip.ok build/shift/ok
 refit: $(UDLEX)
 	for cell in $(SAMPLE_CELLS); do $(UDLEX) fit --cell $$cell --corner $(SAMPLE_CORNER) || exit 1; done
 	$(MERGE) -o build/lib/$(SAMPLE_CORNER)/udlex_$(SAMPLE_CORNER).lib
+
+# Build of the pass-device fault: simulate again, on top of the sample's measurements, the
+# points of one D table that its unseen verify points read from, then refit
+FAULT_CELL := sg13g2_dfrbp_1
+FAULT_TABLE := setup_rising:D:rise
+
+fault-pass-device: $(UDLEX)
+	$(TIMED) fault-pass-device $(UDLEX) sim --cell $(FAULT_CELL) --corner $(SAMPLE_CORNER) --tables $(FAULT_TABLE) \
+		--points unseen
+	$(MAKE) --no-print-directory refit
 
 # Characterise every cell at every corner of CORNERS, check the middle of every table
 # interval, and keep the fitted files in lib/
