@@ -58,10 +58,11 @@ impl Progress {
         if tenth(*done) == tenth(*done - 1) && *done != *all {
             return None;
         }
+        let counted = |count: usize, what: &str| format!("{count} {what}{}", if count == 1 { "" } else { "s" });
         Some(format!(
-            "{name}: {done} of {all} points, {} transients, {} widenings, {} s",
-            self.transients,
-            self.widenings,
+            "{name}: {done} of {all} points, {}, {}, {} s",
+            counted(self.transients, "transient"),
+            counted(self.widenings, "widening"),
             elapsed.as_secs()
         ))
     }
@@ -118,10 +119,11 @@ mod tests {
         for line in ["udlex delay pin=Q garbled", "udlex nonsense", "udlex", "udlex session transients=3", ""] {
             assert_eq!(progress.line(line, Duration::ZERO), None, "{line}");
         }
-        assert_eq!(progress.line(&point("unlisted", 0, 4), Duration::ZERO), None);
+        assert_eq!(progress.line(&point("unlisted", 0, 1), Duration::ZERO), None);
+        assert_eq!(progress.line("No. of Data Rows : 209", Duration::ZERO), None);
         assert_eq!(
-            progress.line(delay, Duration::ZERO).unwrap(),
-            "delays: 2 of 4 points, 0 transients, 4 widenings, 0 s"
+            progress.line(delay, Duration::from_millis(2900)).unwrap(),
+            "delays: 2 of 4 points, 1 transient, 1 widening, 2 s"
         );
     }
 }
