@@ -160,11 +160,12 @@ pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chose
         let rows = grid.data.len();
         let columns = grid.clock.len();
 
-        // Index -1 for a column not searched, which ngspice refuses if it is ever read
+        // Give a column that is not searched reference 0. It is never read, and a negative
+        // mark cannot be used, because compose reads "1 -1" as one difference.
         let refcol: Vec<f64> = grid
             .clock
             .iter()
-            .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).map_or(-1.0, |at| at as f64))
+            .map(|slew| references.iter().position(|known| (known - slew).abs() < 1e-18).unwrap_or(0) as f64)
             .collect();
         script.push_str(&compose("u_dslews", &grid.data));
         script.push_str(&compose("u_cslews", &grid.clock));
@@ -303,6 +304,39 @@ mod tests {
         assert!(replace(earlier.clone(), &[], table, &[(0, 0)]).unwrap_err().to_string().contains("0 fresh results"));
         let lacking = replace(vec![earlier[1].clone()], &fresh, table, &[(0, 0)]).unwrap_err().to_string();
         assert!(lacking.contains("no earlier result"), "{lacking}");
+    }
+
+    #[test]
+    fn the_script_searches_each_point_about_its_earlier_value() {
+        use crate::cell::Cell;
+        use crate::kit::{corner, extract_subckt};
+        use crate::sim::start::nets;
+
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = Cell::named(root, "sg13g2_dfrbp_1").unwrap();
+        let netlist = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\nXN14 Q_N net5 VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n.ends\n";
+        let nets = nets(&extract_subckt(netlist, "sg13g2_dfrbp_1").unwrap(), &cell).unwrap();
+        let plan = Plan::full(cell, corner("tt").unwrap()).only_tables(&["setup_rising:D:rise".to_string()]).unwrap();
+        let table = plan.tables[0].clone();
+        let chosen = vec![
+            Chosen { row: 7, column: 1, earlier: 472.266e-12 },
+            Chosen { row: 0, column: 8, earlier: -39.0625e-12 },
+        ];
+        let script = control_script(&plan, &nets, &[(table, chosen)]).unwrap();
+
+        // references for the two clock slews searched, and a column map without a negative entry
+        assert!(script.contains("compose u_rslews values 5.5e-11 2.5e-9\n"), "{script}");
+        assert!(script.contains("compose u_refcol values 0e0 0e0 0e0 0e0 0e0 0e0 0e0 0e0 1e0\n"), "{script}");
+        let first = "let u_i = 7\nlet u_j = 1\nlet u_k = 64\nlet u_sd = 1.8e-9\nlet u_sc = 5.5e-11\nlet u_given = 1\nlet u_given_centre = 4.72266e-10\n";
+        let second = "let u_i = 0\nlet u_j = 8\nlet u_k = 8\nlet u_sd = 1e-11\nlet u_sc = 2.5e-9\nlet u_given = 1\nlet u_given_centre = -3.90625e-11\n";
+        let (at_first, at_second) = (script.find(first).unwrap(), script.find(second).unwrap());
+        assert!(at_first < at_second);
+        assert_eq!(
+            script.matches("echo udlex constraint table=setup_rising:D:rise").count(),
+            4,
+            "two searches, each with its failure line"
+        );
+        assert!(script.ends_with("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n"));
     }
 
     fn earlier_values(records: &[Record], points: &[(usize, usize)]) -> Vec<f64> {
