@@ -12,7 +12,7 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
 | `make fixture` | after `make lib`, writes the sample's constraint points to `tests/cases/sample/` for CI |
 
-`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run G of `doc/design_review.rst`).
+`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run G of `doc/design_review.rst`). The pass-device fault was timed on its own in a copy of the project, with two cores.
 
 | Stage | ngspice transients | Measured | At 0.75 s a transient |
 |---|---|---|---|
@@ -23,7 +23,8 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | signoff model checks (its own runs) | | 93 s | 93 s |
 | signoff verify benches, two sessions a cell | 184 | 39 s | 69 s |
 | signoff faults, three refits and verify runs | 172 | 70 s | about 100 s |
-| whole run | about 1710 | 506 s | about 19 minutes |
+| signoff pass-device fault: rebuild, 8 points simulated again, refit, verify run | 196 | 180 s | about 160 s |
+| whole run | about 1910 | 506 s without the pass-device fault | about 22 minutes |
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
@@ -38,7 +39,15 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 | Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
 
-One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and every other constraint table is taken from FILE.
+One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and every other constraint table is taken from FILE. With `--points unseen` instead, only the grid points that the two unseen verify points of each named table read from are simulated again. These are the corners of the two grid cells that hold the verify points, eight points of a 9 by 9 table. Each search is centred on the point's value in the earlier `measure.jsonl`, and only those points are replaced there.
+
+While a session runs, `udlex sim` prints a progress line at every tenth of the delay points and of each constraint table. It gives the points done, the transients and widenings of the session so far and the elapsed time.
+
+```
+udlex sim: setup_rising:D:rise: 41 of 81 points, 605 transients, 1 widening, 495 s
+```
+
+ngspice's output is read as it comes and kept whole in `session.log` of the run folder.
 
 The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 4500 transients, which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
 
@@ -155,7 +164,16 @@ Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes
 
 `make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
 
-Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that the fit stage rebuilds with `make refit`: setup and hold exchanged, the data edges of the setup tables exchanged, and the setup table of a rising D edge written transposed. Each must fail the verify row of `sg13g2_dfrbp_1`. The refit reads the sample's measurements, whose constraint tables come from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl` but for the one simulated afresh. `cargo test` checks that every patch still applies.
+Four faults are planted by signoff in a copy of the project, each a patch in `tests/faults/`, and each must fail the verify row of `sg13g2_dfrbp_1`.
+
+| Fault | Patched stage | Build |
+|---|---|---|
+| setup and hold exchanged | fit | `make refit` |
+| the data edges of the setup tables exchanged | fit | `make refit` |
+| the setup table of a rising D edge written transposed | fit | `make refit` |
+| the master-latch pass devices of `sg13g2_dfrbp_1` (XN4 and XP4) at twice their length | netlist extraction | `make fault-pass-device` |
+
+The refit reads the sample's measurements, whose constraint tables come from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl` but for the one simulated afresh. `make fault-pass-device` runs `udlex sim --tables setup_rising:D:rise --points unseen` on those measurements with the faulty cell netlist, and then refits. The verify bench simulates signoff's netlist, so this fault fails it on the written values alone. It moved the four grid points around the first unseen point by -8.6 to -11.3 ps and the four around the second by +22.3 to +27.0 ps. The written value at the first point went from -20.25 to -30.21 ps, a shift of 5 times the allowed 2 ps, and the verify figure went from 0.375 to 2. `cargo test` checks that every patch still applies. It also builds a copy with the pass-device patch and checks that, of every cell in the kit netlist, only the lengths of XN4 and XP4 of `sg13g2_dfrbp_1` change, to twice their value.
 
 The verify bench shares its points out by clock slew over one ngspice session for each core that it may use, each in a folder of its own.
 
