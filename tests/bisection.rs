@@ -188,3 +188,22 @@ fn the_bracket_is_centred_on_the_extrapolated_value() {
     assert!((probes[1].number("offset").unwrap() * 1e12 - 170.0).abs() < 1e-6);
     assert_eq!(result.number("transients").unwrap(), 12.0);
 }
+
+#[test]
+fn compose_keeps_a_negative_value_after_the_first() {
+    let mut script = String::from("* compose test\n.control\nsetplot const\n");
+    script.push_str(&udlex::sim::session::compose("u_mixed", &[1e-12, -2e-12, 3e-12]));
+    script.push_str("let u_count = length(u_mixed)\nlet u_second = u_mixed[1]\necho udlex compose count=$&u_count second=$&u_second\nquit\n.endc\n.end\n");
+    let folder = std::env::temp_dir().join(format!("udlex-compose-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("session.sp"), &script).unwrap();
+    let output = Command::new("ngspice").args(["-b", "session.sp"]).current_dir(&folder).output().expect("ngspice must be on PATH");
+    std::fs::remove_dir_all(&folder).ok();
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    let line = text.lines().find(|line| line.starts_with("udlex compose")).unwrap_or_else(|| panic!("{text}"));
+    println!("{line}");
+    let words: Vec<&str> = line.split_whitespace().collect();
+    assert_eq!(words[2], "count=3", "{line}");
+    let second: f64 = words[3].trim_start_matches("second=").parse().unwrap();
+    assert!((second + 2e-12).abs() < 1e-18, "{line}");
+}

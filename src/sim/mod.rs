@@ -3,6 +3,8 @@
 pub mod clear;
 pub mod command;
 pub mod constraint;
+pub mod points;
+pub mod progress;
 pub mod pulse_width;
 pub mod records;
 pub mod runner;

@@ -552,12 +552,14 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
 }
 
 /// A const vector of the given values. nutmeg cannot index a vector of one element, so a
-/// single value is given twice, and every vector the scripts index holds two or more.
+/// single value is given twice, and every vector the scripts index holds two or more. Each
+/// value stands in parentheses, because nutmeg reads `1 -1` as one difference.
 pub fn compose(name: &str, values: &[f64]) -> String {
+    let words: Vec<String> = values.iter().map(|value| format!("({})", si(*value))).collect();
     if values.len() == 1 {
-        format!("compose {name} values {} {}\n", si(values[0]), si(values[0]))
+        format!("compose {name} values {} {}\n", words[0], words[0])
     } else {
-        format!("compose {name} values {}\n", list(values))
+        format!("compose {name} values {}\n", words.join(" "))
     }
 }
 
