@@ -68,12 +68,16 @@ foreach register $registers {
     }
 }
 
-# Note reset pins without recovery or removal checks
-# The written library can leave these checks out, so their absence is reported but not failed.
+# Check every reset pin has its recovery and removal checks
 foreach register $registers {
     set reset [get_pins -quiet [get_full_name $register]/RESET_B]
-    if {$reset ne "" && ![finite [get_property $reset slack_max]]} {
-        puts "Note: [get_full_name $reset] has no recovery or removal check"
+    if {$reset eq ""} {
+        fail "flip-flop [get_full_name $register] has no RESET_B pin"
+    }
+    foreach {kind property} {recovery slack_max removal slack_min} {
+        if {![finite [get_property $reset $property]]} {
+            fail "[get_full_name $reset] has no $kind check"
+        }
     }
 }
 
