@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds every case raised against the design of udlex: the eleven findings of the
-first review of the plan (DR-1 to DR-11), the findings that came up while the first slice
-was built (DR-12 to DR-17), the five cases of the second review of the plan (SR-1 to SR-5)
+first review of the plan (DR-1 to DR-11), the findings that came up while the slices
+were built (DR-12 to DR-22), the five cases of the second review of the plan (SR-1 to SR-5)
 and the seven findings of the review of the plan after the first build (R2-1 to R2-7).
 Each row names the test or run that covers its fix, or says plainly which part is not
 built yet. Severity is high where the case gives wrong numbers in a written library or a
@@ -219,9 +219,10 @@ The runs are listed below the table.
      - The full library in CI did not fit the hour.
      - medium
      - The verify bench shares its points out by clock slew over one session for each core.
-       The pass-device fault, which re-simulates only the grid points its verify points
-       read from, is not built yet.
-     - test ``verify::tests::shares_points_by_clock_slew``; run G
+       The pass-device fault re-simulates only the eight grid points that the two verify points
+       of ``setup_rising:D:rise`` read from (``udlex sim --points unseen``), 196 transients.
+     - test ``verify::tests::shares_points_by_clock_slew``,
+       ``faults::the_pass_device_patch_doubles_exactly_two_lengths``; runs G and I
    * - R2-4
      - Two SCE searches broke the verify bracket, which then failed every SCE table.
      - high
@@ -245,10 +246,55 @@ The runs are listed below the table.
    * - R2-7
      - Pulses shorter than their ramp could not be drawn, and PWL points went backwards.
      - medium
-     - Not built yet. The rule stands in the design: a clipped triangle, and a deck whose
-       PWL time points do not increase fails. Pulse widths stand under
-       ``constraints:all-pins``.
-     - not built yet
+     - A pulse shorter than its ramps is drawn as a clipped triangle whose edges keep their
+       slope and cross 50% at the pulse's start and end. The control script checks every
+       PWL time before each transient, and a deck whose times do not increase stops the
+       session with a failing status.
+     - tests ``pulse_width::a_pulse_shorter_than_its_ramps_is_a_clipped_triangle``,
+       ``pulse_width::time_points_that_go_backwards_stop_the_session``; run H
+   * - DR-18
+     - A removal run has no output edge. Judged as a hold capture, a Q that leaves its
+       reset level and comes back before the output is judged settled would pass.
+     - high
+     - A removal run passes only when Q stays within 10% of VDD of ground from the start of
+       the run to its end. On a stand-in cell, a dip of 0.13 V fails and one of 0.11 V
+       passes. On ``sg13g2_dfrbp_1`` at 0.01 ns slews, both judgements change at the same
+       offset to within 0.05 ps.
+     - tests ``reset_constraints::a_removal_run_fails_when_q_dips_past_a_tenth_of_vdd``,
+       ``reset_constraints::removal_outcomes_of_the_cell_change_once``
+   * - DR-19
+     - The delay of the clear arc depends on the side state. With CLK low it is the slowest
+       at slews up to 0.1 ns, by 6 to 9 ps, and with CLK high from 0.2 ns up, by up to 140
+       ps at 2.5 ns. D moves it by 0.28 ps at most.
+     - high
+     - Each grid point is run in all four states of CLK and D, and the largest delay is
+       written with the transition of the same run. The session names the slowest state
+       and how many points it won.
+     - unit tests of ``char::clear``; test ``clear_arc::one_point_agrees_with_a_hand_built_deck``
+       (a deck written apart, within 0.141 ps); run H
+   * - DR-20
+     - nutmeg reads ``compose v values 1 -1`` as one difference, so a negative entry after
+       the first vanished from a const vector without an error. A first version of
+       ``sim --points`` lost three reference columns that way.
+     - high
+     - Every value that ``compose`` writes stands in parentheses.
+     - test ``bisection::compose_keeps_a_negative_value_after_the_first``
+   * - DR-21
+     - The sample would have simulated the 256 clear transients of ``sg13g2_dfrbp_1`` in
+       every CI run, about 3.2 minutes at 0.75 s a transient.
+     - medium
+     - The sample takes its clear arcs and pulse widths from its committed measurements, as
+       it takes its constraint tables. ``make fixture`` keeps them.
+     - test ``sim::command::tests::keeps_the_given_points_of_other_tables_only``; run I
+   * - DR-22
+     - OpenSTA 3.1 times a clear or preset arc only with ``sta_preset_clear_arcs_enabled``
+       set, and gave RESET_B a required pulse width of 0 when the pin had no other timing
+       arc.
+     - low
+     - The README says when OpenSTA times the clear arcs. RESET_B now has recovery and
+       removal arcs.
+     - test ``session::a_small_grid_gives_a_complete_cell`` (OpenSTA reports the reset path);
+       run H
 
 Runs
 ----

@@ -144,6 +144,7 @@ fn one_point_agrees_with_a_hand_built_deck() {
     plan.delays = false;
     plan.capacitance = false;
     plan.tables.clear();
+    plan.widths.clear();
     assert!(plan.clear);
     plan.grids = Grids { delay_slews: vec![SLEW], delay_loads: vec![LOAD], ..Grids::default() };
     let folder: PathBuf = std::env::temp_dir().join(format!("udlex-clear-session-{}", std::process::id()));
