@@ -27,9 +27,17 @@ impl Progress {
             let edges = 2 * plan.cell.outputs.len();
             parts.push(("delays".to_string(), plan.grids.delay_slews.len() * plan.grids.delay_loads.len() * edges));
         }
+        if plan.clear {
+            let outputs = super::clear::arcs(&plan.cell).map(|arcs| arcs.len()).unwrap_or(0);
+            let runs = plan.grids.delay_slews.len() * plan.grids.delay_loads.len() * 4;
+            parts.push(("clear arcs".to_string(), runs * outputs));
+        }
         for table in &plan.tables {
             let grid = plan.grids.table(&table.name());
             parts.push((table.name(), grid.data.len() * grid.clock.len()));
+        }
+        for width in &plan.widths {
+            parts.push((width.name(), super::pulse_width::slews(&plan.grids, width).len()));
         }
         Progress::new(parts)
     }
@@ -46,6 +54,7 @@ impl Progress {
         let record = parse_line(text, "progress").ok()??;
         let name = match record.kind.as_str() {
             "delay" => "delays".to_string(),
+            "clear" => "clear arcs".to_string(),
             "constraint" => record.text("table").ok()?,
             _ => return None,
         };
@@ -125,5 +134,23 @@ mod tests {
             progress.line(delay, Duration::from_millis(2900)).unwrap(),
             "delays: 2 of 4 points, 1 transient, 1 widening, 2 s"
         );
+    }
+
+    #[test]
+    fn a_full_plan_counts_the_clear_arcs_and_the_pulse_widths() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = crate::cell::Cell::named(root, "sg13g2_dfrbp_1").unwrap();
+        let progress = Progress::of_plan(&Plan::full(cell, crate::kit::corner("tt").unwrap()));
+        let part = |name: &str| progress.parts.iter().find(|part| part.0 == name).map(|part| part.1);
+
+        // 64 grid points in four side states, one line for each of Q and Q_N
+        assert_eq!(part("clear arcs"), Some(512));
+        assert_eq!(part("min_pulse_width:CLK:high"), Some(9));
+        assert_eq!(part("min_pulse_width:RESET_B:low"), Some(9));
+        assert_eq!(part("recovery_rising:RESET_B:rise"), Some(81));
+
+        let mut progress = Progress::new(vec![("clear arcs".into(), 2)]);
+        let clear = "udlex clear pin=Q related=RESET_B edge=fall clock=0 data=1 slew=1e-11 load=1e-15 start=1.2 delay=2.3e-10 transition=3e-11";
+        assert_eq!(progress.line(clear, Duration::ZERO).unwrap(), "clear arcs: 1 of 2 points, 0 transients, 0 widenings, 0 s");
     }
 }
