@@ -229,30 +229,31 @@ fn point_script(plan: &Plan, nets: &[Net], index: usize, point: &Point, clock_sl
 pub fn judge(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<Vec<(String, f64)>> {
     let mut ratios = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let found: Vec<&Record> = records
-            .iter()
-            .filter(|record| record.kind == "constraint")
-            .filter(|record| record.number("i").map(|i| i as usize == index).unwrap_or(false))
-            .collect();
-        let [record] = found.as_slice() else {
-            bail!("point {} has {} results", point.name(index), found.len());
-        };
-        if record.text("table")? != point.table.name() {
-            bail!("{}: result of {} where {} was expected", record.source, record.text("table")?, point.table.name());
-        }
-        let ratio = match record.number("status")? as i64 {
-            1 => error_ratio(record.measured("value")?, point.written, allowed.pct, allowed.floor),
-            2 => 2.0,
-            status => bail!(
-                "{}: the search at {} failed: {}",
-                record.source,
-                point.name(index),
-                crate::char::constraint::status_text(status)
-            ),
-        };
+        let ratio = ratio_of(records, "constraint", index, &point.name(index), &point.table.name(), point.written, allowed)?;
         ratios.push((point.name(index), ratio));
     }
     Ok(ratios)
+}
+
+/// The ratio of the one result of kind `kind` numbered `index`, which must be of `table`. A
+/// boundary outside the search bracket gives 2, the least it can be, and a failed search fails.
+pub fn ratio_of(records: &[Record], kind: &str, index: usize, name: &str, table: &str, written: f64, allowed: &Allowed) -> Result<f64> {
+    let found: Vec<&Record> = records
+        .iter()
+        .filter(|record| record.kind == kind)
+        .filter(|record| record.number("i").map(|i| i as usize == index).unwrap_or(false))
+        .collect();
+    let [record] = found.as_slice() else {
+        bail!("point {name} has {} results", found.len());
+    };
+    if record.text("table")? != table {
+        bail!("{}: result of {} where {table} was expected", record.source, record.text("table")?);
+    }
+    Ok(match record.number("status")? as i64 {
+        1 => error_ratio(record.measured("value")?, written, allowed.pct, allowed.floor),
+        2 => 2.0,
+        status => bail!("{}: the search at {name} failed: {}", record.source, crate::char::constraint::status_text(status)),
+    })
 }
 
 /// Searches points in a run folder and prints each one's ratio. The points are shared out

@@ -1,7 +1,7 @@
 // Pulse-width check between grid points
 
-use super::math::{error_ratio, search_bracket};
-use super::{Allowed, Coverage};
+use super::math::search_bracket;
+use super::{Allowed, Coverage, ratio_of};
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
@@ -127,27 +127,7 @@ pub fn control_script(plan: &Plan, points: &[WidthPoint], allowed: &Allowed) -> 
 pub fn judge(points: &[WidthPoint], allowed: &Allowed, records: &[Record]) -> Result<Vec<(String, f64)>> {
     let mut ratios = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let found: Vec<&Record> = records
-            .iter()
-            .filter(|record| record.kind == "width")
-            .filter(|record| record.number("i").map(|i| i as usize == index).unwrap_or(false))
-            .collect();
-        let [record] = found.as_slice() else {
-            bail!("point {} has {} results", point.name(index), found.len());
-        };
-        if record.text("table")? != point.width.name() {
-            bail!("{}: result of {} where {} was expected", record.source, record.text("table")?, point.width.name());
-        }
-        let ratio = match record.number("status")? as i64 {
-            1 => error_ratio(record.measured("value")?, point.written, allowed.pct, allowed.floor),
-            2 => 2.0,
-            status => bail!(
-                "{}: the search at {} failed: {}",
-                record.source,
-                point.name(index),
-                crate::char::constraint::status_text(status)
-            ),
-        };
+        let ratio = ratio_of(records, "width", index, &point.name(index), &point.width.name(), point.written, allowed)?;
         ratios.push((point.name(index), ratio));
     }
     Ok(ratios)
