@@ -81,6 +81,19 @@ foreach register $registers {
     }
 }
 
+# Check the pulse width of every flip-flop's clock
+with_output_to_variable widths { report_check_types -min_pulse_width -verbose -max_count 1000 }
+foreach register $registers {
+    set clock "[get_full_name $register]/CLK"
+    if {[string first "Pin: $clock\n" $widths] < 0} {
+        fail "$clock has no pulse width check"
+    }
+}
+if {[string first "VIOLATED" $widths] >= 0} {
+    fail "a pulse width check is violated"
+}
+puts "pulse_width_checks = [regexp -all -line {^Pin: } $widths]"
+
 # Check for unconstrained endpoints
 if {![check_setup -verbose]} {
     fail "check_setup reported problems"

@@ -10,7 +10,7 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make check` | runs the tests, maps and times the shift register, and runs `signoff run signoff/udlex.toml` |
 | `make lib CORNERS=tt` | characterises every cell at the given corners, checks the middle of every constraint-table interval, and copies the per-cell files into `lib/CORNER/` |
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
-| `make fixture` | after `make lib`, writes the sample's constraint points to `tests/cases/sample/` for CI |
+| `make fixture` | after `make lib`, writes the sample's constraint points, RESET_B arcs and pulse widths to `tests/cases/sample/` for CI |
 
 `.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run G of `doc/design_review.rst`). The pass-device fault was timed on its own in a copy of the project, with two cores.
 
@@ -193,7 +193,7 @@ Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes
 
 ## Checks
 
-`make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. Its runs start from clocked-in states in the same way as the characterisation, on signoff's netlist. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
+`make check` runs `cargo test` and the Liberty round trip of the kit corners, maps the shift register of `designs/shift/` with the written library alone and times it in OpenSTA at a 2 ns clock (both slacks must be reported and not negative, every RESET_B pin must have a recovery and a removal check, and every CLK pin a met pulse-width check), and then runs `signoff run signoff/udlex.toml`. The signoff run includes the `verify` bench of each cell, which searches every setup and hold table at two slew pairs that are not on the grid: the middle of the first data-slew interval with the middle of the last clock-slew interval, and the reverse. Its runs start from clocked-in states in the same way as the characterisation, on signoff's netlist. The search starts at the written value plus and minus twice the allowed error and stops at a tenth of it. The allowed error is the larger of 5% and 2 ps, read from the corner's parameters in `signoff/udlex.limits.toml`, and the figure is the worst error over the allowed error, which must not exceed 1.0.
 
 `make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
 
