@@ -291,9 +291,11 @@ The runs are listed below the table.
        set, and gave RESET_B a required pulse width of 0 when the pin had no other timing
        arc.
      - low
-     - The README says when OpenSTA times the clear arcs. RESET_B now has recovery and
-       removal arcs.
+     - The README says when OpenSTA times the clear arcs. RESET_B has recovery and removal
+       arcs now. OpenSTA checks a pulse width only on a pin that a clock reaches, so the
+       RESET_B width is not checked in the shift register, whose reset is a data input.
      - test ``session::a_small_grid_gives_a_complete_cell`` (OpenSTA reports the reset path);
+       ``tcl/sta_shift.tcl`` (recovery, removal and clock pulse width of every flip-flop);
        run H
 
 Runs
@@ -358,3 +360,14 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        register 0 s, signoff 121 s with the three fit faults caught. A clean clone on six
        other cores at the same time took 419 s. SIGNOFF OPEN, constraint kit median 6.58% at
        tt, verify ratios 0.375 (``sg13g2_dfrbp_1``) and 0.4375 (``sg13g2_dfrbpq_2``)
+   * - H
+     - ``make lib CORNERS=tt`` with the RESET_B arcs, recovery, removal and pulse widths,
+       which made the committed files of ``lib/tt/`` and ``tests/cases/sample/``
+     - 7032 transients (``sg13g2_dfrbp_1``) and 7031 (``sg13g2_dfrbpq_2``) in 4987 s and
+       4410 s under ``make -j2`` on six cores, about 0.65 s a transient. 12.0 transients a
+       point, at most two widenings a table, no failed point. Every D table and CLK arc came
+       out equal to run F's to the last digit. Every one of the 418 interval middles of the
+       constraint tables and the 24 of the pulse-width tables of each cell held, the worst at
+       0.875 times the allowed error (a D table in both cells), recovery at 0.625, removal
+       at 0.375 and pulse widths at 0.75. Recovery of ``sg13g2_dfrbp_1`` at 0.01 ns slews is
+       130.859 ps, the first passing offset of the second simulation's 1 ps sweep

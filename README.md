@@ -49,7 +49,7 @@ udlex sim: setup_rising:D:rise: 41 of 81 points, 605 transients, 1 widening, 495
 
 ngspice's output is read as it comes and kept whole in `session.log` of the run folder.
 
-The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 4500 transients, which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its RESET_B arcs, its pulse widths and its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the RESET_B arcs, the pulse widths and the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
+The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 7000 transients (run H of `doc/design_review.rst`), which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its RESET_B arcs, its pulse widths and its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the RESET_B arcs, the pulse widths and the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
 
 ## What the library holds
 
@@ -151,7 +151,7 @@ The reference delay and output slew are those of a rising Q after a high clock p
 
 A pulse shorter than its own ramps is drawn as a clipped triangle. Each edge keeps the slope of the slew, the rising edge crosses 50% at the start of the pulse and the falling edge at its end, and the two meet in the middle below the rail. A width of 0 thus peaks at exactly half of VDD, and a width of minus one ramp or less draws no pulse at all. The control script computes every PWL time point before each run and stops the session with an error when the points of an input do not increase, because ngspice runs such a PWL without a word. The ramps of a 2.5 ns slew last 4.17 ns, and the high clock pulse of `sg13g2_dfrbp_1` needs 612 ps at that slew, a triangle that peaks at 57% of VDD.
 
-Because every run carries its own storing pulse, a run lasts longer than a seeded setup or hold run. The high clock table of `sg13g2_dfrbp_1` took 118 transients, 9 of them for the reference delays, and 3 minutes 23 s on a loaded 8-core machine.
+Because every run carries its own storing pulse, a run lasts longer than a seeded setup or hold run. In run H of `doc/design_review.rst` the three pulse-width tables of each cell took 27 points at 12.0 transients a point, with at most one widening.
 
 `udlex verify` searches each pulse-width table at the middle of its last slew interval, and `udlex verify --intervals` at the middle of every interval, with the allowed error, the bracket and the ratio of the setup and hold points. The figure `constraint_ratio` is the worst ratio over all tables.
 
