@@ -316,7 +316,14 @@ fn opensta_reads_the_widths_and_checks_the_clock_pulses() {
         let (timing, left_out) =
             udlex::char::pulse_width::timing(&plan.cell, pin, &plan.grids, &lines, &[], "arc:sg13g2_dfrbp_1/tt/");
         assert!(left_out.is_empty(), "{left_out:?}");
-        cell.group_mut("pin", pin).unwrap().push(timing.unwrap());
+
+        // Put these widths in place of the committed ones
+        let group = cell.group_mut("pin", pin).unwrap();
+        group.items.retain(|item| {
+            !matches!(item, udlex::liberty::Item::Group(timing)
+                if timing.kind == "timing" && timing.get("timing_type").map(|kind| kind.text()) == Some("min_pulse_width"))
+        });
+        group.push(timing.unwrap());
     }
 
     let folder = std::env::temp_dir().join(format!("udlex-width-sta-{}", std::process::id()));
