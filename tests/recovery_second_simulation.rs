@@ -1,4 +1,4 @@
-// Second simulation of RESET_B recovery
+// Second simulation of RESET_B recovery and removal and the CLK pulse width
 
 mod common;
 
@@ -11,7 +11,7 @@ use std::sync::{Condvar, Mutex};
 use std::thread;
 use std::time::Instant;
 
-use common::value;
+use common::{index, value, values};
 use udlex::kit::Kit;
 use udlex::liberty::{Group, read_file};
 
@@ -199,6 +199,8 @@ struct Bench {
     template: String,
     reference: String,
     probe: String,
+    removal: String,
+    width: String,
 }
 
 impl Bench {
@@ -214,6 +216,8 @@ impl Bench {
             template: read("bench.sp"),
             reference: read("reference.ctl"),
             probe: read("probe.ctl"),
+            removal: read("removal.ctl"),
+            width: read("width.ctl"),
             kit,
         }
     }
@@ -348,6 +352,143 @@ impl Bench {
         assert!(samples.held < 0.1 * VDD, "{name}: Q is at {:.3} V before the measured edges", samples.held);
         samples
     }
+}
+
+/// Level extremes of Q over a whole removal run, in volts.
+#[derive(Clone, Copy, Debug)]
+struct Extremes {
+    lowest: f64,
+    highest: f64,
+}
+
+/// Whether Q stays within 10% of VDD of ground for the whole run.
+fn cleared(extremes: &Extremes) -> bool {
+    extremes.lowest.abs() <= 0.1 * VDD && extremes.highest.abs() <= 0.1 * VDD
+}
+
+impl Bench {
+    /// Runs RESET_B released `offset` after the clock edge, with D at 1 and 0 clocked in while
+    /// RESET_B is low, and returns the extremes of Q.
+    fn removal_probe(&self, case: &Case, offset: f64, reference: Delay) -> Extremes {
+        let release = case.edge() + offset;
+        let reset = ramp(true, release, case.reset_ramp());
+        let keep = case.edge() + 1.1 * reference.delay + 2.0 * reference.slew;
+        let stop = keep.max(release + case.reset_ramp() / 2.0) + 0.3 * NS;
+        let measures = self.removal.replace("{stop}", &format!("{stop:.6e}"));
+        let name =
+            format!("removal ({:.2}, {:.2}) at {:.3} ps", case.reset_slew / NS, case.clock_slew / NS, offset / PS);
+        let deck = self.deck(&self.clock(case), &[(0.0, VDD)], &reset, stop, &measures);
+        let fields = self.simulate(&name, deck);
+        let read = |key: &str| field(&fields, key).unwrap_or_else(|error| panic!("{name}: {error}"));
+        Extremes { lowest: read("lowest"), highest: read("highest") }
+    }
+
+    /// Runs a clock pulse `width` wide between its 50% points, after a first pulse stored 0 and
+    /// D rose 2 ns before, and returns the level samples of Q.
+    fn width_probe(&self, case: &Case, width: f64, reference: Delay) -> Samples {
+        let (edge, length) = (case.edge(), case.clock_ramp());
+        assert!(width > length, "a pulse of {:.3} ps is no trapezoid", width / PS);
+        let mut clock = self.clock(case);
+        clock.extend([(edge + width - length / 2.0, VDD), (edge + width + length / 2.0, 0.0)]);
+        let data = ramp(true, edge - SETTLED, FAST_RAMP);
+        let observe = edge + 1.1 * reference.delay;
+        let keep = observe + 2.0 * reference.slew;
+
+        // watch Q for 1 ns after the pulse, so a master that fell back shows
+        let stop = keep.max(edge + width + length / 2.0) + 1.0 * NS;
+        let measures = self
+            .width
+            .replace("{quiet}", &format!("{:.6e}", case.quiet()))
+            .replace("{edge_start}", &format!("{:.6e}", edge - length / 2.0))
+            .replace("{observe}", &format!("{observe:.6e}"))
+            .replace("{keep}", &format!("{keep:.6e}"))
+            .replace("{stop}", &format!("{stop:.6e}"));
+        let name = format!("clock pulse ({:.2}) at {:.3} ps", case.clock_slew / NS, width / PS);
+        let deck = self.deck(&clock, &data, &[(0.0, VDD)], stop, &measures);
+        let fields = self.simulate(&name, deck);
+        let read = |key: &str| field(&fields, key).unwrap_or_else(|error| panic!("{name}: {error}"));
+        let lowest = read("lowest");
+        let samples = Samples {
+            held: read("held"),
+            observed: read("observed"),
+            lowest,
+            highest: read("highest"),
+            lowest_short: lowest,
+        };
+        assert!(samples.held < 0.1 * VDD, "{name}: Q is at {:.3} V before the measured pulse", samples.held);
+        samples
+    }
+}
+
+/// The written high pulse width of CLK at a slew, in seconds.
+fn written_width(slew_ns: f64) -> f64 {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let library = read_file(&root.join("lib/tt").join(format!("{CELL}.lib"))).unwrap_or_else(|error| panic!("{error}"));
+    let cell = library.group("cell", CELL).expect("the library must hold the cell");
+    let pin = cell.group("pin", "CLK").expect("the cell must have a CLK pin");
+    let timing = pin
+        .groups_of("timing")
+        .find(|timing| timing.get("timing_type").map(|value| value.text()) == Some("min_pulse_width"))
+        .expect("CLK must have a min_pulse_width arc");
+    let table = timing.groups().find(|table| table.kind == "rise_constraint").expect("no high pulse width");
+    let position = index(table, 1).iter().position(|slew| (slew - slew_ns).abs() < 1e-9).expect("no such slew");
+    values(table)[0][position] * NS
+}
+
+/// The written removal value of RESET_B at a grid point, in seconds.
+fn written_removal(reset_ns: f64, clock_ns: f64) -> f64 {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let library = read_file(&root.join("lib/tt").join(format!("{CELL}.lib"))).unwrap_or_else(|error| panic!("{error}"));
+    let cell = library.group("cell", CELL).expect("the library must hold the cell");
+    let pin = cell.group("pin", "RESET_B").expect("the cell must have a RESET_B pin");
+    value(pin, "removal_rising", "rise_constraint", reset_ns, clock_ns)
+}
+
+/// Sweeps the value in 1 ps steps around `written`, growing the sweep while the first pass
+/// lies outside, and returns the first passing value and its step.
+fn sweep_values(name: &str, written: f64, probe: &(dyn Fn(f64) -> (bool, String) + Sync)) -> (f64, i32) {
+    let started = Instant::now();
+    let run = |steps: RangeInclusive<i32>| -> Vec<(i32, bool)> {
+        thread::scope(|scope| {
+            let handles: Vec<_> = steps
+                .map(|step| {
+                    scope.spawn(move || {
+                        let value = written + step as f64 * PS;
+                        let (pass, detail) = probe(value);
+                        println!(
+                            "{name}: {:9.3} ps {} ({detail}, {:.1} s)",
+                            value / PS,
+                            if pass { "pass" } else { "fail" },
+                            started.elapsed().as_secs_f64()
+                        );
+                        (step, pass)
+                    })
+                })
+                .collect();
+            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+        })
+    };
+
+    // sweep, and grow the sweep while the boundary lies outside
+    let mut outcomes: BTreeMap<i32, bool> = run(-REACH..=REACH).into_iter().collect();
+    for _ in 0..WIDENINGS {
+        let (&lowest, &low) = outcomes.first_key_value().unwrap();
+        let (&highest, &high) = outcomes.last_key_value().unwrap();
+        let steps = if low {
+            lowest - REACH..=lowest - 1
+        } else if !high {
+            highest + 1..=highest + REACH
+        } else {
+            break;
+        };
+        outcomes.extend(run(steps));
+    }
+
+    // take the first pass
+    let step = boundary(&outcomes).unwrap_or_else(|error| panic!("{name}: {error}"));
+    let found = written + step as f64 * PS;
+    println!("{name}: first pass at {:.3} ps, {:.1} s", found / PS, started.elapsed().as_secs_f64());
+    (found, step)
 }
 
 /// The outcome of a sweep: the first passing offset, the reference it used, and the steps
@@ -546,4 +687,67 @@ fn a_missing_or_garbled_result_is_refused() {
     assert!(read_result("result held=1e-05 observed=\n").is_err());
     assert!(read_result("result held=1e-05 observed=$&observed\n").is_err());
     assert!(read_result("result held\n").is_err());
+}
+
+#[test]
+fn removal_agrees_with_a_second_simulation() {
+    let bench = Bench::new();
+    let case = Case { reset_slew: 0.01 * NS, clock_slew: 0.01 * NS, start: Start::Pulse };
+    let written = written_removal(0.01, 0.01);
+    let name = "removal (0.01, 0.01)";
+    let reference = bench.reference(&case, Reference::Data);
+    println!(
+        "{name}: written {:.3} ps, reference delay {:.3} ps, slew {:.3} ps",
+        written / PS,
+        reference.delay / PS,
+        reference.slew / PS
+    );
+    let (found, step) = sweep_values(name, written, &|offset| {
+        let extremes = bench.removal_probe(&case, offset, reference);
+        (cleared(&extremes), format!("Q {:.3} to {:.3} V", extremes.lowest, extremes.highest))
+    });
+    println!("{name}: written {:.3} ps, first pass {:.3} ps", written / PS, found / PS);
+    assert!(step.abs() <= 1, "{name}: written {:.3} ps, first pass {:.3} ps", written / PS, found / PS);
+}
+
+#[test]
+fn clock_pulse_width_agrees_with_a_second_simulation() {
+    let bench = Bench::new();
+    let case = Case { reset_slew: 0.01 * NS, clock_slew: 0.01 * NS, start: Start::Pulse };
+    let written = written_width(0.01);
+    let name = "clock high pulse (0.01)";
+    let reference = bench.reference(&case, Reference::Data);
+    println!(
+        "{name}: written {:.3} ps, reference delay {:.3} ps, slew {:.3} ps",
+        written / PS,
+        reference.delay / PS,
+        reference.slew / PS
+    );
+    let (found, step) = sweep_values(name, written, &|width| {
+        let samples = bench.width_probe(&case, width, reference);
+        let detail = format!(
+            "Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after",
+            samples.observed, samples.lowest, samples.highest
+        );
+        (captured(&samples), detail)
+    });
+    println!("{name}: written {:.3} ps, first pass {:.3} ps", written / PS, found / PS);
+    assert!(step.abs() <= 1, "{name}: written {:.3} ps, first pass {:.3} ps", written / PS, found / PS);
+}
+
+#[test]
+fn a_removal_keeps_q_near_ground() {
+    let quiet = Extremes { lowest: -0.01, highest: 0.02 };
+    assert!(cleared(&quiet));
+    assert!(!cleared(&Extremes { highest: 0.1 * VDD + 1e-6, ..quiet }));
+    assert!(cleared(&Extremes { highest: 0.1 * VDD - 1e-6, ..quiet }));
+    assert!(!cleared(&Extremes { lowest: -0.1 * VDD - 1e-6, ..quiet }));
+    assert!(cleared(&Extremes { lowest: -0.1 * VDD + 1e-6, ..quiet }));
+    assert!(!cleared(&Extremes { lowest: 0.0, highest: VDD }));
+}
+
+#[test]
+fn the_written_removal_and_pulse_width_are_read() {
+    assert!((written_removal(0.01, 0.01) / PS + 103.125).abs() < 1e-6);
+    assert!((written_width(0.01) / PS - 111.328).abs() < 1e-6);
 }

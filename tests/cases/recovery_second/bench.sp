@@ -1,4 +1,4 @@
-* sg13g2_dfrbp_1 RESET_B recovery against CLK
+* sg13g2_dfrbp_1 testbench for the second simulation
 
 .lib {models} mos_tt
 .include cell.sp
