@@ -371,3 +371,11 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        0.875 times the allowed error (a D table in both cells), recovery at 0.625, removal
        at 0.375 and pulse widths at 0.75. Recovery of ``sg13g2_dfrbp_1`` at 0.01 ns slews is
        130.859 ps, the first passing offset of the second simulation's 1 ps sweep
+   * - I
+     - ``.ci/run`` on a clean clone with the RESET_B arcs, recovery, removal, pulse widths
+       and the pass-device fault, under ``taskset -c 0,1``
+     - 1587 s: build 85 s, ``cargo test`` 779 s beside the sample, sample 801 s (1085
+       transients, 0.74 s a transient), round trip 3 s, shift register 1 s, signoff 696 s
+       with the four faults caught (477 s). signoff failed one arcs item: with CLK high the
+       RESET_B low pulse of ``sg13g2_dfrbpq_2`` still fails at 81.35 ps where the table gives
+       75 ps. Both RESET_B width tables were then left out and listed

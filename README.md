@@ -12,19 +12,18 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
 | `make fixture` | after `make lib`, writes the sample's constraint points, RESET_B arcs and pulse widths to `tests/cases/sample/` for CI |
 
-`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run G of `doc/design_review.rst`). The pass-device fault was timed on its own in a copy of the project, with two cores.
+`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run I of `doc/design_review.rst`), in which the sample took 0.74 s a transient beside `cargo test`, so its times are already near that pace.
 
-| Stage | ngspice transients | Measured | At 0.75 s a transient |
-|---|---|---|---|
-| build | | 33 s | 33 s |
-| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 350 s | 814 s |
-| `cargo test`, beside the sample | about 270 | 140 s | 200 s, hidden by the sample |
-| round trip of the kit corners, shift register | | 2 s | 2 s |
-| signoff model checks (its own runs) | | 93 s | 93 s |
-| signoff verify benches, two sessions a cell | 184 | 39 s | 69 s |
-| signoff faults, three refits and verify runs | 172 | 70 s | about 100 s |
-| signoff pass-device fault: rebuild, 8 points simulated again, refit, verify run | 196 | 180 s | about 160 s |
-| whole run | about 1910 | 506 s without the pass-device fault | about 22 minutes |
+| Stage | ngspice transients | Measured |
+|---|---|---|
+| build | | 85 s |
+| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 801 s |
+| `cargo test`, beside the sample | about 900 | 779 s |
+| round trip of the kit corners, shift register | | 4 s |
+| signoff: spec rows with the verify benches, logic and arcs checks | | 592 s of the 696 s below, run side by side |
+| signoff faults: three refits and the pass-device fault, each with its verify run | about 560 | 477 s |
+| signoff in all | | 696 s |
+| whole run | about 2600 | 1587 s (26.5 minutes) |
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
