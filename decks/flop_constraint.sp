@@ -2,7 +2,7 @@
 {{preamble}}
 * tight step control, so that halving the maximum step moves a boundary by far less than
 * the bisection tolerance
-.option noinit reltol=1e-6 trtol=0.3
+{{options}}
 .param sclk=10p sdata=10p cload={{constraint_load}}
 .param tc=3n t2=2n a0=0 a1=0 a2=1 ta=0 tb=0 td=0
 .param rc={sclk/0.6} rd={sdata/0.6}

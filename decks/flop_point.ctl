@@ -1,3 +1,7 @@
+* every point reads its deck afresh and tries its settings from the first
+let u_loaded = -1
+let u_loadedlead = -1
+let u_lastfail = 0
 let u_r = u_refcol[u_j]
 let u_tref = u_trefs_{{reference_edge}}[u_r]
 let u_qslew = u_qslews_{{reference_edge}}[u_r]

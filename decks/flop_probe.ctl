@@ -6,15 +6,22 @@
 * until it has settled, because its data moves on towards the value already captured
   let u_tend = (u_t2 + u_rd / 2) * u_hold + u_tset * (1 - u_hold)
   let u_tstop = u_tset + (u_tend - u_tset) * (u_tend gt u_tset) + 0.3e-9
+* read the deck again only for another stored state or clock edge time, because a .ic seed
+* changes only at a reset; the data edge alone moves by alter
+  if (u_loaded ne {{state}}) + (u_loadedlead ne u_lead) + {{every_probe}}
 {{load_seed}}
-  alterparam sclk = $&u_sc
-  alterparam sdata = $&u_sd
-  alterparam ta = $&u_ta
-  alterparam tb = $&u_tb
-  alterparam td = $&u_td
-  alterparam tc = $&u_tc
-  alterparam t2 = $&u_t2
-  reset
+    alterparam sclk = $&u_sc
+    alterparam sdata = $&u_sd
+    alterparam ta = $&u_ta
+    alterparam tb = $&u_tb
+    alterparam td = $&u_td
+    alterparam tc = $&u_tc
+    alterparam t2 = $&u_t2
+    reset
+    let u_loaded = {{state}}
+    let u_loadedlead = u_lead
+  end
+{{move_data}}
   tran 1p $&u_tstop 0 $&u_tmax
   meas tran u_smin min v(xdut.{{state_node}}) from=$&u_t0 to=$&u_tfirst
   meas tran u_smax max v(xdut.{{state_node}}) from=$&u_t0 to=$&u_tfirst

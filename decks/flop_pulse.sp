@@ -1,6 +1,6 @@
 * {{cell}} clock pulse before the measured edges at {{corner}}
 {{preamble}}
-.option noinit reltol=1e-6 trtol=0.3
+{{options}}
 .param sclk=10p sdata=10p sfast={{fast}} cload={{constraint_load}}
 .param ta=0.5n tb=1.5n td=2.5n tc=5n t2=4n a0=0 a1=0 a2=1
 .param rc={sclk/0.6} rd={sdata/0.6} rf={sfast/0.6}

@@ -18,5 +18,6 @@ pub mod kit;
 pub mod liberty;
 pub mod pending;
 pub mod sim;
+pub mod study;
 pub mod table;
 pub mod verify;

@@ -5,6 +5,7 @@ mod cli;
 use clap::{Parser, Subcommand};
 use cli::characterise;
 use cli::edit::{self, Replacement};
+use cli::study;
 use std::io::Write;
 use std::path::PathBuf;
 use udlex::kit::{CORNERS, corner};
@@ -102,6 +103,11 @@ enum Command {
         #[arg(long, default_value = "signoff/udlex.limits.toml")]
         limits: PathBuf,
     },
+    /// Run a study and write its report
+    Study {
+        #[command(subcommand)]
+        study: Study,
+    },
     /// Check the pending list against the built libraries of every corner
     Pending {
         /// Pending list to check
@@ -194,6 +200,31 @@ enum Command {
     },
 }
 
+#[derive(Subcommand)]
+enum Study {
+    /// Search the grid points under the unseen verify points of every D table at each simulator setting of
+    /// the study and against a tight reference, and report which setting keeps every boundary
+    Tolerances {
+        /// Cell to study, described by cells/CELL.toml
+        #[arg(long, default_value = "sg13g2_dfrbp_1")]
+        cell: String,
+        #[arg(long, default_value = "tt", help = corners("Corner to study at"))]
+        corner: String,
+        /// Measurements whose values centre the searches
+        #[arg(long, default_value = "tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl")]
+        measured: PathBuf,
+        /// Folder of the study's sessions
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        /// Sessions run at a time, one ngspice process each
+        #[arg(long, default_value_t = 4)]
+        jobs: usize,
+        /// Report to write
+        #[arg(short, long, default_value = "reports/tolerance-study.md")]
+        output: PathBuf,
+    },
+}
+
 fn main() {
     let Err(error) = run(Cli::parse()) else {
         return;
@@ -219,6 +250,9 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         Command::Verify { cell, intervals: true, corner: corner_name, runs, pending, limits, .. } => {
             let corner = corner(corner_name.as_deref().ok_or_else(|| anyhow::anyhow!("--intervals needs --corner"))?)?;
             characterise::verify_intervals(&cell, corner, &runs, &pending, &limits)
+        }
+        Command::Study { study: Study::Tolerances { cell, corner: corner_name, measured, runs, jobs, output } } => {
+            study::tolerances(&cell, &corner_name, &measured, &runs, jobs, &output)
         }
         Command::Pending { pending, libs } => characterise::check_pending(&pending, &libs),
         Command::Fmt { input, output } => edit::fmt(&input, &output),

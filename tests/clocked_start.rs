@@ -75,7 +75,7 @@ fn pulse_outcomes(name: &str, brackets: &[Bracket]) -> Vec<(bool, bool)> {
                 si(bracket.reach)
             ));
             script.push_str(
-                &probe_block(&plan, &nets, state_index(stored, data), &column.to_string(), slews.len()).unwrap(),
+                &probe_block(&plan, &nets, "D", state_index(stored, data), &column.to_string(), slews.len()).unwrap(),
             );
             script.push_str(&format!(
                 "let u_total = u_total + 1\necho udlex probe table={} i={index} j={column} stage={stage} offset=$&u_x pass=$&u_pass held=$&u_stateok\n",
@@ -201,7 +201,7 @@ fn start_check(stored: u8, level: f64) -> bool {
 
     // give every kept seed of the storage node the level under test
     script.push_str(&format!("let u_seed_net5 = u_seed_net5 * 0 + {}\n", level * plan.corner.vdd));
-    script.push_str(&probe_block(&plan, &nets, state_index(stored, stored), "0", 1).unwrap());
+    script.push_str(&probe_block(&plan, &nets, "D", state_index(stored, stored), "0", 1).unwrap());
     script.push_str("let u_total = u_total + 1\necho udlex probe table=start i=0 j=0 stage=0 offset=$&u_x pass=$&u_pass held=$&u_stateok\n");
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     std::fs::write(folder.join("session.sp"), script).unwrap();

@@ -86,7 +86,7 @@ fn removal_outcomes(offsets: &[f64]) -> Vec<(f64, bool, bool)> {
     let nets = write_decks(&kit, &plan, &netlist, &udlex::sim::session::Models::Kit, &place).unwrap();
     let removal = plan.tables.iter().find(|table| table.name() == REMOVAL).unwrap();
     let (stored, level, ..) = removal.waveform();
-    let probe = probe_block(&plan, &nets, state_index(stored, level), "u_r", 1).unwrap();
+    let probe = probe_block(&plan, &nets, "RESET_B", state_index(stored, level), "u_r", 1).unwrap();
 
     let mut script = String::from("* removal probes\n.control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
     script.push_str(&opening(&plan, &nets, &[SLEW]).unwrap());
@@ -165,7 +165,7 @@ fn stand_in_outcome(dip: f64) -> (bool, bool) {
     let place = folder(&format!("dip-{}", (dip * 1000.0).round()));
     let nets = write_decks(&kit, &plan, &dipping_cell(dip), &udlex::sim::session::Models::Kit, &place).unwrap();
     let removal = plan.tables.iter().find(|table| table.name() == REMOVAL).unwrap();
-    let probe = probe_block(&plan, &nets, 0, "u_r", 1).unwrap();
+    let probe = probe_block(&plan, &nets, "RESET_B", 0, "u_r", 1).unwrap();
 
     // The measured clock edge of a pulse start at 0.01 ns slew comes at 9.225 ns; a reference
     // delay of 0.2 ns puts the whole dip before the output is judged settled

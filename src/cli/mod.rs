@@ -17,3 +17,4 @@ macro_rules! note {
 pub mod characterise;
 pub mod edit;
 pub mod output;
+pub mod study;

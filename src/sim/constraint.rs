@@ -1,6 +1,6 @@
 // Setup and hold blocks of a session
 
-use super::session::{Bisection, Criterion, Edge, Plan, Table, compose, indent};
+use super::session::{Bisection, Criterion, Edge, Plan, Reload, Table, compose, indent};
 use super::start::{GAP, Net, Seed, Start, load_block, seed_block_for, seed_vectors_for, state_index};
 use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
@@ -269,15 +269,31 @@ pub fn check_block(plan: &Plan, table: &Table) -> Result<String> {
     fill(CHECK_CONTROL, &fields)
 }
 
-/// One capture at offset `u_x` with maximum step `u_tmax`, which sets `u_pass` and `u_stateok`.
-/// A seeded start takes its seeds for the stored state `state` at slew column `column`.
-pub fn probe_block(plan: &Plan, nets: &[Net], state: usize, column: &str, references: usize) -> Result<String> {
+/// One capture of `pin` at offset `u_x` with maximum step `u_tmax`, which sets `u_pass` and
+/// `u_stateok`. A seeded start takes its seeds for the stored state `state` at slew column
+/// `column`.
+pub fn probe_block(plan: &Plan, nets: &[Net], pin: &str, state: usize, column: &str, references: usize) -> Result<String> {
+    let by_alter = plan.start == Start::Seeded && plan.reload == Reload::OnChange;
     let fields = Fields::new()
         .with("observe", node(plan.cell.state_output()?))
         .with("state_node", plan.cell.state_node()?.to_ascii_lowercase())
         .with("timing", timing_block()?)
-        .with("load_seed", indent(&seeds(plan, nets, &state.to_string(), column, references), "  "));
+        .with("state", state)
+        .with("every_probe", (!by_alter) as u8)
+        .with("move_data", if by_alter { move_data(pin, plan.corner.vdd) } else { String::new() })
+        .with("load_seed", indent(&seeds(plan, nets, &state.to_string(), column, references), "    "));
     fill(PROBE_CONTROL, &fields)
+}
+
+/// Moves the data edge of a loaded constraint deck to `u_t2`. The times are those that the
+/// deck's parameters give after `alterparam`, which rounds to six digits.
+fn move_data(pin: &str, vdd: f64) -> String {
+    format!(
+        "  let u_t2q = $&u_t2\n  let u_rdq = $&u_sd / 0.6\n  let u_pwl = vector(6) * 0\n  let u_pwl[1] = u_a1 * {vdd}\n  \
+         let u_pwl[2] = u_t2q - u_rdq / 2\n  let u_pwl[3] = u_a1 * {vdd}\n  let u_pwl[4] = u_t2q + u_rdq / 2\n  \
+         let u_pwl[5] = u_a2 * {vdd}\n  alter @v{}[pwl] = u_pwl\n",
+        node(pin)
+    )
 }
 
 /// The capture of one table at offset `u_x`. A pin with settings runs every setting, each
@@ -287,7 +303,7 @@ pub fn capture_block(plan: &Plan, nets: &[Net], table: &Table, references: usize
     let (level, after, _, captured, reference) = table.waveform();
     let settings = Setting::all(&plan.cell, &table.pin)?;
     if Setting::plain(&settings) {
-        return probe_block(plan, nets, state_index(level, after), "u_r", references);
+        return probe_block(plan, nets, &table.pin, state_index(level, after), "u_r", references);
     }
     let vdd = plan.corner.vdd;
     let mut probes = Vec::new();
@@ -301,27 +317,31 @@ pub fn capture_block(plan: &Plan, nets: &[Net], table: &Table, references: usize
             setting.stored(level) as f64 * vdd,
             edge = edge.name()
         ));
-        text.push_str(&probe_block(plan, nets, setting.state(level, after), "u_r", references)?);
+        text.push_str(&probe_block(plan, nets, &table.pin, setting.state(level, after), "u_r", references)?);
         probes.push(text);
     }
     Ok(all_pass(&probes))
 }
 
-/// Runs every probe in turn and passes only when each one set a pass. Each outcome starts as
-/// a failure, so a probe whose run stops before it sets one fails the whole.
+/// Passes only when every probe sets a pass. The probes run in turn from the one that failed
+/// last at this point (`u_lastfail`), and the first failure ends the turn, because the whole
+/// fails whatever the others give. Each outcome starts as a failure, so a probe whose run stops
+/// before it sets one fails the whole.
 pub fn all_pass(probes: &[String]) -> String {
-    let mut text = String::new();
-    for (number, probe) in probes.iter().enumerate() {
-        text.push_str("  let u_pass = 0\n  let u_stateok = 0\n  set u_passtext = 0\n  set u_heldtext = 0\n");
-        text.push_str(&indent(probe.trim_end(), "  "));
-        text.push_str(&format!("\n  let u_pass{number} = u_pass\n  let u_held{number} = u_stateok\n"));
+    let count = probes.len();
+    let mut text = String::from("  let u_pass = 1\n  let u_stateok = 1\n  let u_runs = 0\n");
+    for start in 0..count {
+        text.push_str(&format!("  if u_lastfail eq {start}\n"));
+        for turn in 0..count {
+            let number = (start + turn) % count;
+            text.push_str("    if u_pass * u_stateok\n");
+            text.push_str("      let u_pass = 0\n      let u_stateok = 0\n      set u_passtext = 0\n      set u_heldtext = 0\n");
+            text.push_str(&indent(probes[number].trim_end(), "    "));
+            text.push_str(&format!("\n      let u_runs = u_runs + 1\n      if u_pass eq 0\n        let u_lastfail = {number}\n      end\n    end\n"));
+        }
+        text.push_str("  end\n");
     }
-    let passes: Vec<String> = (0..probes.len()).map(|number| format!("u_pass{number}")).collect();
-    let helds: Vec<String> = (0..probes.len()).map(|number| format!("u_held{number}")).collect();
-    text.push_str(&format!("  let u_pass = {}\n  let u_stateok = {}\n", passes.join(" * "), helds.join(" * ")));
-    if probes.len() > 1 {
-        text.push_str(&format!("  let u_ntran = u_ntran + {}\n", probes.len() - 1));
-    }
+    text.push_str("  let u_ntran = u_ntran + u_runs - 1\n");
     text
 }
 
@@ -404,7 +424,7 @@ mod tests {
         let plan = plan("sg13g2_dfrbp_1");
         let setup = table(&plan, Check::Setup, "D", Edge::Rise);
         let text = capture_block(&plan, &nets(), &setup, 2).unwrap();
-        assert_eq!(text, probe_block(&plan, &nets(), state_index(0, 0), "u_r", 2).unwrap());
+        assert_eq!(text, probe_block(&plan, &nets(), "D", state_index(0, 0), "u_r", 2).unwrap());
         assert!(!text.contains("alterparam l_"));
     }
 
@@ -427,7 +447,8 @@ mod tests {
         // the seeds of the second setting follow the four of the first
         assert!(one.contains(&format!("let u_n = ((0) * 2 + u_r) * {}", crate::sim::start::LEADS)), "{one}");
         assert!(two.contains(&format!("let u_n = ((4) * 2 + u_r) * {}", crate::sim::start::LEADS)), "{two}");
-        assert!(text.ends_with("let u_pass = u_pass0 * u_pass1\n  let u_stateok = u_held0 * u_held1\n  let u_ntran = u_ntran + 1\n"));
+        assert!(text.contains("  if u_lastfail eq 0\n") && text.contains("  if u_lastfail eq 1\n"), "{text}");
+        assert!(text.ends_with("  let u_ntran = u_ntran + u_runs - 1\n"), "{text}");
 
         // a missing reference of either edge stops the point
         let point = point_block(&plan, &nets(), &setup, &plan.bisection, 2, 2).unwrap();
@@ -463,7 +484,7 @@ mod tests {
             assert!(Setting::plain(&settings), "{pin}");
             let (level, after, ..) = recovery.waveform();
             let text = capture_block(&plan, &nets(), &recovery, 2).unwrap();
-            assert_eq!(text, probe_block(&plan, &nets(), state_index(level, after), "u_r", 2).unwrap());
+            assert_eq!(text, probe_block(&plan, &nets(), pin, state_index(level, after), "u_r", 2).unwrap());
         }
     }
 }

@@ -122,6 +122,36 @@ impl Default for Bisection {
     }
 }
 
+/// Tolerances of the transient runs of the constraint searches, their clocked-in states and
+/// their reference delays.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Accuracy {
+    pub reltol: f64,
+    pub trtol: f64,
+}
+
+impl Default for Accuracy {
+    fn default() -> Accuracy {
+        Accuracy { reltol: 1e-6, trtol: 0.3 }
+    }
+}
+
+impl Accuracy {
+    pub fn option_line(&self) -> String {
+        format!(".option noinit reltol={} trtol={}", self.reltol, self.trtol)
+    }
+}
+
+/// When a constraint probe reads its deck again.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Reload {
+    /// Before every transient, with every parameter set again.
+    EveryProbe,
+    /// Only when the stored state or the time of the measured clock edge changes; the other
+    /// probes move the data source with `alter`.
+    OnChange,
+}
+
 /// When a capture counts as a pass.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Criterion {
@@ -256,6 +286,8 @@ pub struct Plan {
     pub corner: Corner,
     pub grids: Grids,
     pub bisection: Bisection,
+    pub accuracy: Accuracy,
+    pub reload: Reload,
     pub criterion: Criterion,
     pub delays: bool,
     /// Arcs from the clear pin to every output, on the delay grid.
@@ -276,6 +308,8 @@ impl Plan {
             cell,
             corner,
             bisection: Bisection::default(),
+            accuracy: Accuracy::default(),
+            reload: Reload::OnChange,
             criterion: Criterion::Pushout,
             delays: true,
             clear,
@@ -351,6 +385,7 @@ pub fn write_decks(kit: &Kit, plan: &Plan, netlist: &str, models: &Models, folde
     let mut common = deck_fields(plan, &subckt.ports)?;
     common.set("preamble", preamble).set("seed_params", params).set("seed_ic", ics).set("saved", saved(&nets));
     common.set("width_sources", pulse_width::sources(&plan.cell));
+    common.set("options", plan.accuracy.option_line());
     let decks = [
         ("delay.sp", DELAY_DECK, plan.delays),
         ("capacitance.sp", CAPACITANCE_DECK, plan.capacitance),
