@@ -108,9 +108,18 @@ fn session_value(records: &[Record]) -> Result<f64, String> {
     let [record] = mine[..] else {
         return Err(format!("{} searches of {TABLE} in the session, not one", mine.len()));
     };
+    // status 1 means that every run of either setting found its stored value on the storage
+    // node before the measured edges; status 6 would name a lost one
     let status = record.number("status").map_err(|error| error.to_string())?;
     if status != 1.0 {
         return Err(format!("{}: the search of {TABLE} ended with status {status}", record.source));
+    }
+
+    // every probe runs one setting or both, so both ran where runs outnumber probes
+    let probes = records.iter().filter(|record| record.kind == "probe").count();
+    let runs = record.number("transients").map_err(|error| error.to_string())? as usize;
+    if runs <= probes || runs > 2 * probes {
+        return Err(format!("{}: {runs} runs for {probes} probes of two settings", record.source));
     }
     record.measured("value").map_err(|error| error.to_string())
 }
@@ -305,10 +314,24 @@ fn the_session_value_is_read_or_refused() {
             "udlex constraint table={table} i=0 j=0 value={value} low=1.4e-10 widen=0 transients=30 reach=0 status={status}"
         )
     };
+    let probes = |count: usize| -> Vec<String> {
+        (0..count).map(|stage| format!("udlex probe table={TABLE} i=0 j=0 stage={stage} offset=1e-10 pass=1")).collect()
+    };
     let records = |lines: &[String]| parse_log(&lines.join("\n"), "session").unwrap();
 
-    let found = records(&[line("hold_rising:SCE:rise", "5e-11", 1), line(TABLE, "1.405e-10", 1)]);
-    assert!((session_value(&found).unwrap() / PS - 140.5).abs() < 1e-9);
+    let mut lines = probes(20);
+    lines.extend([line("hold_rising:SCE:rise", "5e-11", 1), line(TABLE, "1.405e-10", 1)]);
+    assert!((session_value(&records(&lines)).unwrap() / PS - 140.5).abs() < 1e-9);
+
+    // 30 runs take from 15 probes (both settings in each) to 29 (one setting in all but one)
+    let counted = |count: usize| {
+        let mut lines = probes(count);
+        lines.push(line(TABLE, "1.405e-10", 1));
+        session_value(&records(&lines))
+    };
+    assert!(counted(15).is_ok() && counted(29).is_ok());
+    assert!(counted(14).unwrap_err().contains("30 runs for 14 probes"));
+    assert!(counted(30).unwrap_err().contains("30 runs for 30 probes"));
 
     let refused = |lines: &[String], part: &str| {
         let error = session_value(&records(lines)).unwrap_err();
@@ -318,6 +341,8 @@ fn the_session_value_is_read_or_refused() {
     refused(&[line("hold_rising:SCE:rise", "5e-11", 1)], "0 searches");
     refused(&[line(TABLE, "1.4e-10", 1), line(TABLE, "1.5e-10", 1)], "2 searches");
     refused(&[line(TABLE, "1.4e-10", 2)], "status 2");
-    refused(&[line(TABLE, "-1e30", 1)], "measure of value failed");
+    let mut lines = probes(20);
+    lines.push(line(TABLE, "-1e30", 1));
+    refused(&lines, "measure of value failed");
     assert!(parse_log(&format!("udlex constraint table={TABLE} i=0 j=0 value=1e-10"), "session").is_err());
 }
