@@ -1,3 +1,4 @@
 // Studies
 
+pub mod grid;
 pub mod tolerance;
