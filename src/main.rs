@@ -223,6 +223,28 @@ enum Study {
         #[arg(short, long, default_value = "reports/tolerance-study.md")]
         output: PathBuf,
     },
+    /// Interpolate the dropped points of every coarser grid of measured constraint tables, and report the
+    /// smallest grid of each table, and of each pin, that stays within 0.9 of the allowed error
+    Grid {
+        /// Measurements (measure.jsonl) that hold the constraint tables
+        #[arg(long)]
+        measured: PathBuf,
+        /// Cell whose description, cells/CELL.toml, gives the grid of each table
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "tt", help = corners("Corner whose allowed error applies"))]
+        corner: String,
+        /// Constraint tables to study, comma-separated, such as setup_rising:D:rise, or every table that the
+        /// measurements hold complete when left out
+        #[arg(long, value_delimiter = ',')]
+        tables: Vec<String>,
+        /// Allowed errors of every corner
+        #[arg(long, default_value = "signoff/udlex.limits.toml")]
+        limits: PathBuf,
+        /// Report to write
+        #[arg(short, long, default_value = "reports/grid-study.md")]
+        output: PathBuf,
+    },
 }
 
 fn main() {
@@ -253,6 +275,9 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         }
         Command::Study { study: Study::Tolerances { cell, corner: corner_name, measured, runs, jobs, output } } => {
             study::tolerances(&cell, &corner_name, &measured, &runs, jobs, &output)
+        }
+        Command::Study { study: Study::Grid { measured, cell, corner, tables, limits, output } } => {
+            study::grids(&cell, &corner, &measured, &tables, &limits, &output)
         }
         Command::Pending { pending, libs } => characterise::check_pending(&pending, &libs),
         Command::Fmt { input, output } => edit::fmt(&input, &output),

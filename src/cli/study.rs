@@ -6,8 +6,10 @@ use std::io::Write;
 use std::path::Path;
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
-use udlex::sim::session::Plan;
+use udlex::sim::session::{Grids, Plan, constraint_tables};
+use udlex::study::grid;
 use udlex::study::tolerance::{self, Options};
+use udlex::verify::Allowed;
 
 /// Runs the tolerance study on the D tables of a cell and writes its report.
 pub fn tolerances(cell_name: &str, corner_name: &str, measured: &Path, runs: &Path, jobs: usize, output: &Path) -> Result<()> {
@@ -48,4 +50,87 @@ pub fn tolerances(cell_name: &str, corner_name: &str, measured: &Path, runs: &Pa
         Some(setting) => say!("udlex study: chosen {}", setting.name),
         None => say!("udlex study: no setting keeps every boundary"),
     }
+}
+
+/// Tries every coarser grid of the measured constraint tables of a cell and writes the report.
+pub fn grids(cell_name: &str, corner_name: &str, measured: &Path, tables: &[String], limits: &Path, output: &Path) -> Result<()> {
+    let corner = corner(corner_name)?;
+    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let allowed = Allowed::from_limits(limits, corner.name)?;
+    let cell_grids = Grids::for_cell(&cell);
+    let known: Vec<String> = constraint_tables(&cell).iter().map(|table| table.name()).collect();
+    let records = grid::read(measured)?;
+    let shown = measured.display().to_string();
+
+    // Take the named tables, or every complete one
+    let mut chosen = Vec::new();
+    if tables.is_empty() {
+        for name in &known {
+            let points = grid::gather(&records, &shown, name, cell_grids.table(name))?;
+            match points.short() {
+                None => chosen.push(points.complete()?),
+                Some(short) => note!("udlex study: {name} left out, {short}"),
+            }
+        }
+        if chosen.is_empty() {
+            bail!("{shown} holds no complete constraint table of {cell_name}");
+        }
+    } else {
+        for name in tables {
+            if !known.contains(name) {
+                bail!("{cell_name} has no constraint table {name} (known: {})", known.join(", "));
+            }
+            chosen.push(grid::gather(&records, &shown, name, cell_grids.table(name))?.complete()?);
+        }
+    }
+
+    // Study each table, then each pin with more than one table
+    let mut studies = Vec::new();
+    for table in &chosen {
+        note!("udlex study: coarser grids of {}", table.name);
+        studies.push(grid::study(std::slice::from_ref(table), &allowed)?);
+    }
+    let mut pins: Vec<&str> = Vec::new();
+    for table in &chosen {
+        let pin = table.name.split(':').nth(1).unwrap_or_default();
+        if !pins.contains(&pin) {
+            pins.push(pin);
+        }
+    }
+    for pin in pins {
+        let group: Vec<grid::Measured> =
+            chosen.iter().filter(|table| table.name.split(':').nth(1) == Some(pin)).cloned().collect();
+        if group.len() > 1 {
+            note!("udlex study: coarser grids shared by the {} tables of {pin}", group.len());
+            studies.push(grid::study(&group, &allowed)?);
+        }
+    }
+
+    // Write the report
+    let command = format!(
+        "udlex study grid --measured {shown} --cell {cell_name} --corner {corner_name} --tables {}",
+        chosen.iter().map(|table| table.name.as_str()).collect::<Vec<_>>().join(",")
+    );
+    let mut text = format!(
+        "# Coarser constraint grids\n\nEach candidate grid keeps the end slews of every axis and any subset of the interior slews, \
+         the two axes chosen independently. The measured value of every dropped grid point is compared with the bilinear lookup \
+         on the kept points, and the ratio is the difference over the allowed error at {corner_name} (the larger of {}% of the \
+         measured value and {} ps). A candidate fits when its worst ratio is at most {}. Every table lists the candidate of \
+         least worst ratio for each count of kept points. The measurements come from `{shown}`.\n",
+        allowed.pct,
+        allowed.floor * 1e12,
+        grid::LIMIT
+    );
+    for study in &studies {
+        text.push_str(&format!("\n{}", grid::section(study)));
+    }
+    text.push_str(&format!("\nMade by `{command}`.\n"));
+    let mut file = Output::open(output)?;
+    file.write_all(text.as_bytes())?;
+    file.commit()?;
+    for study in &studies {
+        say!("udlex study grid: {}", grid::summary(study))?;
+    }
+    note!("udlex study: wrote {}", output.display());
+    Ok(())
 }
