@@ -125,6 +125,8 @@ A hold search stores the value opposite to the one that must be captured, so the
 
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must stay within 10% of VDD of its rail from two reference output slews later to the end of the run. The reference delay is measured for every clock slew with the data moving to the captured value 2 ns before the edge, at a 10 ps slew. At 2.5 ns data slew a hold boundary moves about eight times as far as the reference delay does, because the output is pushed out only slowly as the offset shrinks. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
+Every searched point costs about 12 transients, and the grid sets how many points a session searches. `udlex study grid --measured FILE --cell C` tells you whether a coarser starting grid would serve the constraint tables of a `measure.jsonl`. Each candidate keeps the end slews of both axes and any subset of the interior slews, chosen on the two axes independently, and the bilinear lookup on the kept points is compared with the measured value at every dropped point. For each table the report lists the candidate of least worst ratio for every count of kept points, and it names the smallest candidate whose worst ratio stays within 0.9 of the allowed error of the corner (`--corner`, tt by default, as given in `signoff/udlex.limits.toml`). The same is done for one grid shared by the tables of each pin, in which a table keeps a slew only where its own grid has it. `--tables` names the tables to study, and without it every constraint table that the file holds complete is studied. A missing, failed or repeated point refuses its table. The report goes to `reports/grid-study.md` unless you give `-o`, and stdout gets one summary line for each table and each shared grid.
+
 ## Scan flip-flops
 
 `sg13g2_sdfrbp_2` and `sg13g2_sdfbbp_1` capture D while SCE is low and SCD while it is high. D and SCD are searched like D of a plain flip-flop, with SCE held at the level that selects them (`side = { SCE = 0 }` or `side = { SCE = 1 }` in `cells/CELL.toml`). The other source holds the value stored before the measured edges (`follows = ["SCD"]` for D, `follows = ["D"]` for SCD), because that level delays the capture. At 10 ps slews the second simulation of `tests/scd_second_simulation.rs` captures a falling SCD from 229 ps with D at 1 and from 225 ps with D at 0. The D tables are written with `when : "!SCE"` and the SCD tables with `when : "SCE"`, each with the matching `sdf_cond`, so OpenSTA times each source only where SCE selects it.
