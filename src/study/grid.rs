@@ -319,11 +319,20 @@ fn spot_words(spot: &Option<Spot>, shared: bool) -> String {
     match spot {
         None => "no point dropped".to_string(),
         Some(spot) => format!(
-            "{}data slew {} ns and clock slew {} ns",
-            if shared { format!("{} at ", spot.table) } else { String::new() },
+            "data slew {} ns and clock slew {} ns{}",
             ns(spot.data),
-            ns(spot.clock)
+            ns(spot.clock),
+            if shared { format!(" of {}", spot.table) } else { String::new() }
         ),
+    }
+}
+
+/// Items joined by commas and a final "and".
+fn and_list(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [only] => only.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
     }
 }
 
@@ -332,13 +341,13 @@ pub fn section(study: &Study) -> String {
     let shared = study.names.len() > 1;
     let mut text = if shared {
         format!(
-            "## Shared by {}\n\nThe shared grid has {} data slews by {} clock slews, {} points, and the tables hold {} points. \
+            "## Shared by {}\n\nThe shared grid has {} data slews by {} clock slews, {} points, and the tables hold {} points in that order. \
              A table keeps a slew of the shared grid only where its own grid has it.",
             study.names.join(", "),
             study.data.len(),
             study.clock.len(),
             study.points(),
-            study.sizes.iter().map(usize::to_string).collect::<Vec<_>>().join(", ")
+            and_list(&study.sizes.iter().map(usize::to_string).collect::<Vec<_>>())
         )
     } else {
         format!(
