@@ -1,7 +1,7 @@
 * {{cell}} setup and hold at {{corner}}, from a clocked-in state
 {{preamble}}
-* tight step control, so that halving the maximum step moves a boundary by far less than
-* the bisection tolerance
+* step control from the tolerance study, under which halving the maximum step changes no
+* outcome of the searches
 {{options}}
 .param sclk=10p sdata=10p cload={{constraint_load}}
 .param tc=3n t2=2n a0=0 a1=0 a2=1 ta=0 tb=0 td=0

@@ -30,11 +30,13 @@ pub fn tolerances(cell_name: &str, corner_name: &str, measured: &Path, runs: &Pa
     note!("udlex study: tolerances of {} at {} on {}", cell.cell, corner.name, tables.join(", "));
     let options = Options { cell, corner, tables, measured: measured.to_path_buf(), folder, jobs };
     let sessions = tolerance::run(&kit, &options)?;
+    let keepers = tolerance::keepers(&sessions)?;
+    let timed = tolerance::side_by_side(&kit, &options, &keepers)?;
     let command = format!(
         "udlex study tolerances --cell {cell_name} --corner {corner_name} --measured {} --jobs {jobs}",
         measured.display()
     );
-    let (table, chosen) = tolerance::report(&sessions, &command)?;
+    let (table, chosen) = tolerance::report(&sessions, &timed, &command)?;
     let text = format!(
         "# Tolerance study of the constraint searches\n\nEach setting searched the grid points under the two unseen verify points of every D table of \
          {cell_name} at {corner_name}, each centred on its value in `{}`, one session a setting and table, {jobs} at a time. \

@@ -214,9 +214,10 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Vec<Session>> {
     let started = Instant::now();
     let sessions: Vec<Result<Session>> = pool.install(|| {
         work.par_iter()
+            .with_max_len(1)
             .map(|(index, table)| {
                 let setting = &settings[*index];
-                let session = one(kit, options, &netlist, &kept, *index, setting, table)?;
+                let session = one(kit, options, &options.folder, &netlist, &kept, *index, setting, table)?;
                 crate::progress!(
                     "udlex study: {} {table}: {} transients in {:.0} s, {:.0} s since the start",
                     setting.name,
@@ -231,9 +232,11 @@ pub fn run(kit: &Kit, options: &Options) -> Result<Vec<Session>> {
     sessions.into_iter().collect()
 }
 
+#[allow(clippy::too_many_arguments)]
 fn one(
     kit: &Kit,
     options: &Options,
+    root: &Path,
     netlist: &str,
     kept: &[Record],
     index: usize,
@@ -248,7 +251,7 @@ fn one(
     let spec = plan.tables[0].clone();
     let grid = plan.grids.table(table);
     let chosen = points::earlier(table, &points::unseen(grid)?, kept)?;
-    let place = options.folder.join(setting.folder()).join(table.replace(':', "_"));
+    let place = root.join(setting.folder()).join(table.replace(':', "_"));
     let nets = write_decks(kit, &plan, netlist, &Models::Kit, &place)?;
     std::fs::write(place.join("session.sp"), points::control_script(&plan, &nets, &[(spec, chosen)])?)?;
     let start = Instant::now();
@@ -266,22 +269,71 @@ fn one(
     })
 }
 
-/// The study's table in Markdown, one row a setting, and the chosen setting.
-pub fn report(sessions: &[Session], command: &str) -> Result<(String, Option<Setting>)> {
+/// The settings other than the reference that keep every boundary, today's first.
+pub fn keepers(sessions: &[Session]) -> Result<Vec<usize>> {
+    let points_of = |index: usize| -> Vec<Found> {
+        sessions.iter().filter(|session| session.setting == index).flat_map(|session| session.found.clone()).collect()
+    };
+    let reference = points_of(0);
+    let mut kept = vec![1];
+    for index in 2..settings().len() {
+        if judge(&reference, &points_of(index))?.keeps() {
+            kept.push(index);
+        }
+    }
+    Ok(kept)
+}
+
+/// Runs the given settings again side by side, one table at a time with every setting at
+/// once, so that each sees the same load. The sessions of the first run shared the machine
+/// in changing numbers and give no fair time.
+pub fn side_by_side(kit: &Kit, options: &Options, chosen: &[usize]) -> Result<Vec<Session>> {
+    let kept = read_jsonl(&options.measured)?;
+    let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
+    let settings = settings();
+    let root = options.folder.join("side-by-side");
+    let mut sessions = Vec::new();
+    for table in &options.tables {
+        crate::progress!("udlex study: {table} side by side in {} sessions", chosen.len());
+        let wave: Vec<Result<Session>> = std::thread::scope(|scope| {
+            let running: Vec<_> = chosen
+                .iter()
+                .map(|index| {
+                    let (netlist, kept, settings, root) = (&netlist, &kept, &settings, &root);
+                    scope.spawn(move || one(kit, options, root, netlist, kept, *index, &settings[*index], table))
+                })
+                .collect();
+            running.into_iter().map(|handle| handle.join().unwrap_or_else(|_| bail!("a session thread panicked"))).collect()
+        });
+        for session in wave {
+            let session = session?;
+            crate::progress!(
+                "udlex study: {} {table}: {} transients in {:.0} s side by side",
+                settings[session.setting].name,
+                session.transients,
+                session.seconds
+            );
+            sessions.push(session);
+        }
+    }
+    Ok(sessions)
+}
+
+/// The study's tables in Markdown, one row a setting, and the chosen setting: the fastest side
+/// by side of those that keep every boundary.
+pub fn report(sessions: &[Session], timed: &[Session], command: &str) -> Result<(String, Option<Setting>)> {
     let settings = settings();
     let of = |index: usize| -> Vec<&Session> { sessions.iter().filter(|session| session.setting == index).collect() };
     let points_of = |index: usize| -> Vec<Found> { of(index).iter().flat_map(|session| session.found.clone()).collect() };
     let reference = points_of(0);
-    let today = of(1);
-    let today_rate = rate(&today)?;
+    let today_rate = rate(&of(1))?;
 
     let mut text = String::new();
     text.push_str(&format!(
-        "| Setting | Seconds a transient | Relative to today | Time points a transient | Points | Off the reference by more than {:.3} ps | Worst distance (ps) | Failed searches |\n",
+        "| Setting | Seconds a transient, shared load | Relative to today | Time points a transient | Points | Off the reference by more than {:.3} ps | Worst distance (ps) | Failed searches |\n",
         QUANTUM * 1e12
     ));
     text.push_str("|---|---|---|---|---|---|---|---|\n");
-    let mut costs = Vec::new();
     for (index, setting) in settings.iter().enumerate() {
         let mine = of(index);
         if mine.is_empty() {
@@ -304,9 +356,23 @@ pub fn report(sessions: &[Session], command: &str) -> Result<(String, Option<Set
             judgement.worst * 1e12,
             if failed.is_empty() { "0".to_string() } else { format!("{}: {}", failed.len(), failed.join(", ")) },
         ));
-        if index > 0 {
-            costs.push((index, seconds, judgement.keeps()));
+    }
+
+    // time the keeping settings side by side against today's
+    let side: Vec<&Session> = timed.iter().filter(|session| session.setting == 1).collect();
+    let base = rate(&side)?;
+    text.push_str("\nSide by side, one table at a time with every setting below running at once:\n\n");
+    text.push_str("| Setting | Transients | Seconds a transient | Relative to today |\n|---|---|---|---|\n");
+    let mut costs = Vec::new();
+    for (index, setting) in settings.iter().enumerate() {
+        let mine: Vec<&Session> = timed.iter().filter(|session| session.setting == index).collect();
+        if mine.is_empty() {
+            continue;
         }
+        let seconds = rate(&mine)?;
+        let transients: f64 = mine.iter().map(|session| session.transients).sum();
+        text.push_str(&format!("| {} | {transients} | {seconds:.3} | {:.2} |\n", setting.name, seconds / base));
+        costs.push((index, seconds, judge(&reference, &points_of(index))?.keeps()));
     }
 
     // the two routes of today's tolerances must find the same boundaries
