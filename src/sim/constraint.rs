@@ -17,6 +17,7 @@ const POINT_CONTROL: &str = include_str!("../../decks/flop_point.ctl");
 const TIMING_CONTROL: &str = include_str!("../../decks/flop_timing.ctl");
 const PROBE_CONTROL: &str = include_str!("../../decks/flop_probe.ctl");
 const BISECT_CONTROL: &str = include_str!("../../decks/bisect.ctl");
+const DECIDE_CONTROL: &str = include_str!("../../decks/decide.ctl");
 
 /// Loads the constraint deck of the data pin, runs the clocked-in states of a seeded start,
 /// and measures the reference delays for every clock slew of `references`.
@@ -341,9 +342,32 @@ pub fn point_block(
     columns: usize,
     references: usize,
 ) -> Result<String> {
-    let (.., reference) = table.waveform();
     let probe = capture_block(plan, nets, table, references)?;
     let bisect = bisect_block(&table.name(), columns, bisection, &probe)?;
+    guarded(plan, table, &bisect)
+}
+
+/// One decision at the slews `u_sd` and `u_sc` whether the boundary lies between `low` and
+/// `high`, searched in full as `point_block` does when it does not pass.
+#[allow(clippy::too_many_arguments)]
+pub fn decided_point_block(
+    plan: &Plan,
+    nets: &[Net],
+    table: &Table,
+    bisection: &Bisection,
+    low: f64,
+    high: f64,
+    columns: usize,
+    references: usize,
+) -> Result<String> {
+    let probe = capture_block(plan, nets, table, references)?;
+    let decide = decide_block(&table.name(), columns, low, high, bisection, &probe)?;
+    guarded(plan, table, &decide)
+}
+
+/// Runs `search` only when the reference delays that the probes of the table need were measured.
+fn guarded(plan: &Plan, table: &Table, search: &str) -> Result<String> {
+    let (.., reference) = table.waveform();
     let settings = Setting::all(&plan.cell, &table.pin)?;
     let guard = if Setting::plain(&settings) {
         "(u_tref gt 0) * (u_qslew gt 0)".to_string()
@@ -360,7 +384,7 @@ pub fn point_block(
         .with("name", table.name())
         .with("reference_edge", reference.name())
         .with("guard", guard)
-        .with("bisect", indent(&bisect, "  "));
+        .with("bisect", indent(search, "  "));
     fill(POINT_CONTROL, &fields)
 }
 
@@ -377,6 +401,39 @@ pub fn bisect_block(name: &str, columns: usize, bisection: &Bisection, probe: &s
         .with("rerun_step", si(bisection.rerun_step))
         .with("probe", probe.trim_end());
     fill(BISECT_CONTROL, &fields)
+}
+
+/// The decision whether the boundary of a probe that sets `u_pass` from `u_x` and `u_tmax`
+/// lies between `low` and `high`, followed by the full bisection of `bisection` when it does
+/// not pass.
+pub fn decide_block(
+    name: &str,
+    columns: usize,
+    low: f64,
+    high: f64,
+    bisection: &Bisection,
+    probe: &str,
+) -> Result<String> {
+    let search = bisect_block(name, columns, bisection, probe)?;
+    decide_or(name, low, high, bisection, probe, &search)
+}
+
+/// The decision between `low` and `high` with the steps of `bisection`, followed by `search`
+/// when it does not pass. It passes when the probe fails at `low` and passes at `high` at the
+/// maximum step and at the rerun step.
+pub fn decide_or(name: &str, low: f64, high: f64, bisection: &Bisection, probe: &str, search: &str) -> Result<String> {
+    if low.is_nan() || high.is_nan() || low >= high {
+        bail!("the decision of {name} needs a lower end below the upper one, not {low:e} and {high:e}");
+    }
+    let fields = Fields::new()
+        .with("name", name)
+        .with("low", si(low))
+        .with("high", si(high))
+        .with("step", si(bisection.step))
+        .with("rerun_step", si(bisection.rerun_step))
+        .with("probe", probe.trim_end())
+        .with("search", indent(search.trim_end(), "  "));
+    fill(DECIDE_CONTROL, &fields)
 }
 
 #[cfg(test)]

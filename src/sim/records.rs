@@ -28,7 +28,7 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 10] = [
+const KINDS: [(&str, &[&str]); 11] = [
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
     ("clear", &["pin", "related", "edge", "clock", "data", "slew", "load", "start", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),
@@ -36,6 +36,7 @@ const KINDS: [(&str, &[&str]); 10] = [
     ("probe", &["table", "i", "j", "stage", "offset", "pass"]),
     ("seed", &["state", "clock_slew", "stored", "data", "level"]),
     ("constraint", &["table", "i", "j", "value", "low", "widen", "transients", "reach", "status"]),
+    ("decision", &["table", "i", "j", "low", "high", "pass", "transients", "status"]),
     ("width_reference", &["related", "pin", "slew", "delay", "transition"]),
     ("width", &["table", "i", "value", "low", "widen", "transients", "status"]),
     ("session", &["transients"]),
@@ -164,6 +165,17 @@ mod tests {
             let error = parse_line(line, "session.log:12").unwrap_err().to_string();
             assert!(error.contains("session.log:12"), "{error}");
         }
+    }
+
+    #[test]
+    fn parses_a_decision_line() {
+        let line = "udlex decision table=setup_rising:D:rise i=3 j=1 low=9.55e-11 high=1.045e-10 pass=1 transients=4 status=1";
+        let record = parse_line(line, "session.log:30").unwrap().unwrap();
+        assert_eq!(record.kind, "decision");
+        assert_eq!(record.number("pass").unwrap(), 1.0);
+        assert_eq!(record.number("high").unwrap(), 1.045e-10);
+        let error = parse_line(&line.replace(" pass=1", ""), "session.log:31").unwrap_err().to_string();
+        assert!(error.contains("session.log:31") && error.contains("lacks pass"), "{error}");
     }
 
     #[test]

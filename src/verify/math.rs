@@ -49,6 +49,14 @@ pub fn search_bracket(written: f64, allowed: f64) -> (f64, f64, f64) {
     (written - 2.0 * allowed, written + 2.0 * allowed, allowed / 10.0)
 }
 
+/// Share of the allowed error within which a decision must place the boundary.
+pub const DECISION_SHARE: f64 = 0.9;
+
+/// Lower and upper end of the decision about a written value.
+pub fn decision_ends(written: f64, allowed: f64) -> (f64, f64) {
+    (written - DECISION_SHARE * allowed, written + DECISION_SHARE * allowed)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -187,6 +195,16 @@ mod tests {
         assert!(unseen_points(&[0.01], &grid).is_err(), "one data slew must fail");
         assert!(unseen_points(&grid, &[0.01]).is_err(), "one clock slew must fail");
         assert!(unseen_points(&[], &grid).is_err(), "no data slew must fail");
+    }
+
+    #[test]
+    fn decision_lies_inside_the_allowed_error() {
+        let (low, high) = decision_ends(100.0, 5.0);
+        assert_close(low, 95.5, "lower end");
+        assert_close(high, 104.5, "upper end");
+        let (low, high) = decision_ends(-20.0, 2.0);
+        assert_close(low, -21.8, "lower end of a negative hold");
+        assert_close(high, -18.2, "upper end of a negative hold");
     }
 
     #[test]
