@@ -8,14 +8,14 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
-use crate::sim::constraint::{check_block, opening, point_block, switch_pin};
+use crate::sim::constraint::{check_block, decided_point_block, opening, point_block, switch_pin};
 use crate::sim::session::{Bisection, Check, Edge, Models, Plan, Table, compose, write_decks};
 use crate::sim::start::Net;
 use crate::sim::template::si;
 use crate::table::{self, interval_midpoints};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
-use math::{allowed_error, error_ratio, search_bracket, unseen_points};
+use math::{DECISION_SHARE, allowed_error, decision_ends, error_ratio, search_bracket, unseen_points};
 use std::path::Path;
 
 /// The allowed constraint error of a corner: a share of the value with a floor.
@@ -97,6 +97,25 @@ pub enum Coverage {
     Intervals,
 }
 
+/// How the check of one interval middle came out.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Outcome {
+    /// The decision placed the boundary within `DECISION_SHARE` of the allowed error, at
+    /// both steps, so the middle holds without a measured ratio.
+    Decided,
+    /// The decision did not pass, and the full search gave this ratio.
+    Searched(f64),
+}
+
+impl std::fmt::Display for Outcome {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Outcome::Decided => write!(formatter, "decided, within {DECISION_SHARE} of the allowed error"),
+            Outcome::Searched(ratio) => write!(formatter, "searched, ratio {ratio:.3}"),
+        }
+    }
+}
+
 /// The searched points of every setup and hold table of a cell.
 pub fn points(library: &Group, cell: &Cell, coverage: Coverage) -> Result<Vec<Point>> {
     let header = Header::read(library).map_err(anyhow::Error::msg)?;
@@ -166,8 +185,15 @@ fn read_table(library: &Group, values: &Group, header: &Header) -> Result<table:
     table::Table::new(index_1, index_2, matrix).map_err(anyhow::Error::msg)
 }
 
-/// The control script that searches every point, starting at the written value.
-pub fn control_script(plan: &Plan, nets: &[Net], points: &[Point], allowed: &Allowed) -> Result<String> {
+/// The control script that searches every point, starting at the written value. Each
+/// interval middle is decided first, and searched only when its decision does not pass.
+pub fn control_script(
+    plan: &Plan,
+    nets: &[Net],
+    points: &[Point],
+    allowed: &Allowed,
+    coverage: Coverage,
+) -> Result<String> {
     let mut clock_slews: Vec<f64> = Vec::new();
     for point in points {
         if !clock_slews.iter().any(|slew| (slew - point.clock_slew).abs() < 1e-18) {
@@ -200,15 +226,23 @@ pub fn control_script(plan: &Plan, nets: &[Net], points: &[Point], allowed: &All
             script.push_str(&switch_pin(plan, nets, pin, &tables, clock_slews.len())?);
         }
         for (index, point) in mine {
-            script.push_str(&point_script(plan, nets, index, point, &clock_slews, allowed)?);
+            script.push_str(&point_script(plan, nets, index, point, &clock_slews, allowed, coverage)?);
         }
     }
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     Ok(script)
 }
 
-/// The search of one point, its results numbered `index`.
-fn point_script(plan: &Plan, nets: &[Net], index: usize, point: &Point, clock_slews: &[f64], allowed: &Allowed) -> Result<String> {
+/// The search or decision of one point, its results numbered `index`.
+fn point_script(
+    plan: &Plan,
+    nets: &[Net],
+    index: usize,
+    point: &Point,
+    clock_slews: &[f64],
+    allowed: &Allowed,
+    coverage: Coverage,
+) -> Result<String> {
     let column = clock_slews.iter().position(|slew| (slew - point.clock_slew).abs() < 1e-18).unwrap();
     let (low, high, stop) = search_bracket(point.written, point.allowed(allowed));
     let bisection = Bisection { width: high - low, max_widen: 0, tolerance: stop, ..plan.bisection.clone() };
@@ -219,7 +253,14 @@ fn point_script(plan: &Plan, nets: &[Net], index: usize, point: &Point, clock_sl
         si(point.clock_slew),
         si(point.written)
     ));
-    script.push_str(&point_block(plan, nets, &point.table, &bisection, clock_slews.len(), clock_slews.len())?);
+    let columns = clock_slews.len();
+    match coverage {
+        Coverage::Unseen => script.push_str(&point_block(plan, nets, &point.table, &bisection, columns, columns)?),
+        Coverage::Intervals => {
+            let (low, high) = decision_ends(point.written, point.allowed(allowed));
+            script.push_str(&decided_point_block(plan, nets, &point.table, &bisection, low, high, columns, columns)?);
+        }
+    }
     script.push('\n');
     Ok(script)
 }
@@ -256,6 +297,63 @@ pub fn ratio_of(records: &[Record], kind: &str, index: usize, name: &str, table:
     })
 }
 
+/// How each interval middle came out. A middle whose decision did not pass takes the ratio
+/// of its full search, as `judge` gives it.
+pub fn judge_decided(points: &[Point], allowed: &Allowed, records: &[Record]) -> Result<Vec<(String, Outcome)>> {
+    let mut outcomes = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let (name, table) = (point.name(index), point.table.name());
+        let ends = decision_ends(point.written, point.allowed(allowed));
+        let searched = || ratio_of(records, "constraint", index, &name, &table, point.written, allowed);
+        let outcome = outcome_of(records, "constraint", index, &name, &table, ends, searched)?;
+        outcomes.push((name, outcome));
+    }
+    Ok(outcomes)
+}
+
+/// The outcome of the one decision numbered `index`, which must be of `table` and run between
+/// `ends`. A decision that did not pass takes the ratio that `searched` reads from the
+/// results of kind `kind`, and one that passed must have none of them.
+pub fn outcome_of(
+    records: &[Record],
+    kind: &str,
+    index: usize,
+    name: &str,
+    table: &str,
+    ends: (f64, f64),
+    searched: impl FnOnce() -> Result<f64>,
+) -> Result<Outcome> {
+    let numbered = |record: &&Record| record.number("i").map(|i| i as usize == index).unwrap_or(false);
+    let found: Vec<&Record> = records.iter().filter(|record| record.kind == "decision").filter(numbered).collect();
+    let [decision] = found.as_slice() else {
+        // let a failed search name its own cause, such as a missing reference delay
+        if found.is_empty() {
+            searched()?;
+        }
+        bail!("point {name} has {} decisions", found.len());
+    };
+    if decision.text("table")? != table {
+        bail!("{}: decision of {} where {table} was expected", decision.source, decision.text("table")?);
+    }
+    let (low, high) = (decision.number("low")?, decision.number("high")?);
+    let slack = (ends.1 - ends.0).abs() * 1e-6;
+    if (low - ends.0).abs() > slack || (high - ends.1).abs() > slack {
+        bail!(
+            "{}: the decision at {name} ran between {low:e} and {high:e}, not {:e} and {:e}",
+            decision.source,
+            ends.0,
+            ends.1
+        );
+    }
+    let searches = records.iter().filter(|record| record.kind == kind).filter(numbered).count();
+    match (decision.number("pass")?, decision.number("status")? as i64) {
+        (1.0, 1) if searches == 0 => Ok(Outcome::Decided),
+        (1.0, 1) => bail!("{}: point {name} was decided but has {searches} search results", decision.source),
+        (0.0, 1 | 6 | 8) => Ok(Outcome::Searched(searched()?)),
+        (pass, status) => bail!("{}: pass={pass} with status={status} is not a decision", decision.source),
+    }
+}
+
 /// Searches points in a run folder and prints each one's ratio. The points are shared out
 /// by clock slew over one ngspice session for each core, each in a folder of its own.
 #[allow(clippy::too_many_arguments)]
@@ -269,37 +367,12 @@ pub fn search(
     allowed: &Allowed,
     folder: &Path,
 ) -> Result<Vec<(String, f64)>> {
-    let mut plan = Plan::full(cell, corner);
-    plan.delays = false;
-    plan.clear = false;
-    plan.capacitance = false;
-    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-    let parts = shares(points, cores);
-    crate::progress!("udlex verify: {} points in {} sessions", points.len(), parts.len());
-
-    let results: Vec<Result<Vec<(usize, f64)>>> = parts
-        .par_iter()
-        .enumerate()
-        .map(|(part, indices)| {
-            let chosen: Vec<Point> = indices.iter().map(|index| points[*index].clone()).collect();
-            let place = folder.join(format!("part{part}"));
-            let nets = write_decks(kit, &plan, netlist, models, &place)?;
-            std::fs::write(place.join("session.sp"), control_script(&plan, &nets, &chosen, allowed)?)?;
-            let records = run_session(&place)?;
-            let ratios = judge(&chosen, allowed, &records)?;
-            Ok(indices.iter().zip(ratios).map(|(index, (_, ratio))| (*index, ratio)).collect())
-        })
-        .collect();
-    let mut found = vec![None; points.len()];
-    for result in results {
-        for (index, ratio) in result? {
-            found[index] = Some(ratio);
-        }
-    }
-
+    let sessions = Sessions { kit, netlist, models, folder };
+    let found = sessions.run(cell, corner, points, allowed, Coverage::Unseen, |chosen, records| {
+        Ok(judge(chosen, allowed, records)?.into_iter().map(|(_, ratio)| ratio).collect())
+    })?;
     let mut ratios = Vec::new();
     for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
-        let ratio = ratio.with_context(|| format!("{} was not searched", point.name(index)))?;
         crate::progress!(
             "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
             point.name(index),
@@ -311,6 +384,144 @@ pub fn search(
         ratios.push((point.name(index), ratio));
     }
     Ok(ratios)
+}
+
+/// Decides every interval middle in a run folder, searches those whose decision does not
+/// pass, and prints each one's outcome. The sessions are shared out as in `search`.
+#[allow(clippy::too_many_arguments)]
+pub fn decide(
+    kit: &Kit,
+    cell: Cell,
+    corner: Corner,
+    netlist: &str,
+    models: &Models,
+    points: &[Point],
+    allowed: &Allowed,
+    folder: &Path,
+) -> Result<Vec<(String, Outcome)>> {
+    let sessions = Sessions { kit, netlist, models, folder };
+    let found = sessions.run(cell, corner, points, allowed, Coverage::Intervals, |chosen, records| {
+        Ok(judge_decided(chosen, allowed, records)?.into_iter().map(|(_, outcome)| outcome).collect())
+    })?;
+    let mut outcomes = Vec::new();
+    for (index, (point, outcome)) in points.iter().zip(found).enumerate() {
+        crate::progress!(
+            "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps {outcome}",
+            point.name(index),
+            point.data_slew * 1e9,
+            point.clock_slew * 1e9,
+            point.written * 1e12,
+            point.allowed(allowed) * 1e12
+        );
+        outcomes.push((point.name(index), outcome));
+    }
+    Ok(outcomes)
+}
+
+/// Where the sessions of a check run.
+struct Sessions<'a> {
+    kit: &'a Kit,
+    netlist: &'a str,
+    models: &'a Models,
+    folder: &'a Path,
+}
+
+impl Sessions<'_> {
+    /// Runs the points shared out by clock slew and gives what `judge` makes of each one, in
+    /// the order of `points`.
+    fn run<T: Clone + Send>(
+        &self,
+        cell: Cell,
+        corner: Corner,
+        points: &[Point],
+        allowed: &Allowed,
+        coverage: Coverage,
+        judge: impl Fn(&[Point], &[Record]) -> Result<Vec<T>> + Sync,
+    ) -> Result<Vec<T>> {
+        let mut plan = Plan::full(cell, corner);
+        plan.delays = false;
+        plan.clear = false;
+        plan.capacitance = false;
+        let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+        let parts = shares(points, cores);
+        crate::progress!("udlex verify: {} points in {} sessions", points.len(), parts.len());
+
+        let results: Vec<Result<Vec<(usize, T)>>> = parts
+            .par_iter()
+            .enumerate()
+            .map(|(part, indices)| {
+                let chosen: Vec<Point> = indices.iter().map(|index| points[*index].clone()).collect();
+                let place = self.folder.join(format!("part{part}"));
+                let nets = write_decks(self.kit, &plan, self.netlist, self.models, &place)?;
+                std::fs::write(place.join("session.sp"), control_script(&plan, &nets, &chosen, allowed, coverage)?)?;
+                let records = run_session(&place)?;
+                let judged = judge(&chosen, &records)?;
+                Ok(indices.iter().copied().zip(judged).collect())
+            })
+            .collect();
+        let mut found = vec![None; points.len()];
+        for result in results {
+            for (index, judged) in result? {
+                found[index] = Some(judged);
+            }
+        }
+        let mut judged = Vec::new();
+        for (index, (point, result)) in points.iter().zip(found).enumerate() {
+            judged.push(result.with_context(|| format!("{} was not searched", point.name(index)))?);
+        }
+        Ok(judged)
+    }
+}
+
+/// The middles of one table: how many were decided, and the worst of those searched.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableOutcome {
+    pub table: String,
+    pub decided: usize,
+    pub searched: usize,
+    /// The greatest ratio of a searched middle, with the middle's name
+    pub worst: Option<(String, f64)>,
+}
+
+impl TableOutcome {
+    /// The worst searched middle when it misses. Every decided middle holds, so a table
+    /// misses only at a searched one beyond the allowed error.
+    pub fn miss(&self) -> Option<&(String, f64)> {
+        self.worst.as_ref().filter(|(_, ratio)| *ratio > 1.0)
+    }
+}
+
+/// Gathers the outcomes of the middles by table, each middle of the table named alongside it
+/// in `tables`, in the order in which the tables first appear.
+pub fn by_table(outcomes: &[(String, Outcome)], tables: &[String]) -> Result<Vec<TableOutcome>> {
+    if outcomes.len() != tables.len() {
+        bail!("{} outcomes for {} middles", outcomes.len(), tables.len());
+    }
+    let mut gathered: Vec<TableOutcome> = Vec::new();
+    for ((name, outcome), table) in outcomes.iter().zip(tables) {
+        let place = match gathered.iter().position(|entry| &entry.table == table) {
+            Some(place) => place,
+            None => {
+                gathered.push(TableOutcome { table: table.clone(), decided: 0, searched: 0, worst: None });
+                gathered.len() - 1
+            }
+        };
+        let entry = &mut gathered[place];
+        match outcome {
+            Outcome::Decided => entry.decided += 1,
+            Outcome::Searched(ratio) => {
+                // refuse a NaN, because it compares false with every limit and would pass
+                if ratio.is_nan() {
+                    bail!("error ratio of {name} is NaN");
+                }
+                entry.searched += 1;
+                if entry.worst.as_ref().is_none_or(|(_, worst)| ratio > worst) {
+                    entry.worst = Some((name.clone(), *ratio));
+                }
+            }
+        }
+    }
+    Ok(gathered)
 }
 
 /// Splits the points into at most `cores` runs of nearly equal length, in order of clock
@@ -399,6 +610,125 @@ mod tests {
         assert_eq!(judge(&points[..1], &allowed, &[result(0, "100e-12", 2)]).unwrap()[0].1, 2.0);
         assert!(judge(&points[..1], &allowed, &[result(0, "100e-12", 3)]).is_err());
         assert!(judge(&points, &allowed, &records[..1]).unwrap_err().to_string().contains("0 results"));
+    }
+
+    /// The decision line of point `index` about a written 100 ps, which allows 5 ps.
+    fn decision(index: usize, pass: &str, status: u8) -> Record {
+        let line = format!(
+            "udlex decision table=setup_rising:D:rise i={index} j=0 low=9.55e-11 high=1.045e-10 pass={pass} transients=4 status={status}"
+        );
+        parse_line(&line, "session.log:20").unwrap().unwrap()
+    }
+
+    #[test]
+    fn a_decided_middle_holds_and_a_failed_decision_takes_its_search() {
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let points = [point(100.0), point(100.0)];
+
+        // a decided middle and a searched one 7 ps off, in both orders
+        let records = [decision(0, "1", 1), decision(1, "0", 1), result(1, "107e-12", 1)];
+        let outcomes = judge_decided(&points, &allowed, &records).unwrap();
+        assert_eq!(outcomes[0].1, Outcome::Decided);
+        assert!(matches!(outcomes[1].1, Outcome::Searched(ratio) if (ratio - 1.4).abs() < 1e-9), "{outcomes:?}");
+        let records = [decision(0, "0", 1), result(0, "107e-12", 1), decision(1, "1", 1)];
+        let outcomes = judge_decided(&points, &allowed, &records).unwrap();
+        assert!(matches!(outcomes[0].1, Outcome::Searched(ratio) if (ratio - 1.4).abs() < 1e-9), "{outcomes:?}");
+        assert_eq!(outcomes[1].1, Outcome::Decided);
+
+        // a lost stored value or a probe without an outcome is searched
+        for status in [6, 8] {
+            let records = [decision(0, "0", status), result(0, "101e-12", 1)];
+            assert!(matches!(judge_decided(&points[..1], &allowed, &records).unwrap()[0].1, Outcome::Searched(_)));
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_decision_fails() {
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let points = [point(100.0)];
+        let fails = |records: &[Record], expected: &str| {
+            let error = format!("{:#}", judge_decided(&points, &allowed, records).unwrap_err());
+            assert!(error.contains(expected), "{error}");
+        };
+        fails(&[result(0, "101e-12", 1)], "0 decisions");
+        fails(&[decision(0, "1", 1), decision(0, "1", 1)], "2 decisions");
+        fails(&[decision(0, "yes", 1)], "pass=yes is not a number");
+        fails(&[decision(0, "2", 1)], "not a decision");
+        fails(&[decision(0, "1", 6)], "not a decision");
+        fails(&[decision(0, "0", 3), result(0, "101e-12", 1)], "not a decision");
+        fails(&[decision(0, "1", 1), result(0, "101e-12", 1)], "has 1 search results");
+        fails(&[decision(0, "0", 1)], "0 results");
+        fails(&[decision(0, "0", 1), result(0, "101e-12", 3)], "failed");
+
+        // a decision of another table or between other ends
+        let line = "udlex decision table=hold_rising:D:rise i=0 j=0 low=9.55e-11 high=1.045e-10 pass=1 transients=4 status=1";
+        fails(&[parse_line(line, "session.log:5").unwrap().unwrap()], "hold_rising:D:rise");
+        let line = "udlex decision table=setup_rising:D:rise i=0 j=0 low=9e-11 high=1.1e-10 pass=1 transients=4 status=1";
+        fails(&[parse_line(line, "session.log:5").unwrap().unwrap()], "ran between");
+
+        // a missing reference delay names its cause
+        fails(&[result(0, "-1e30", 5)], "reference delay");
+    }
+
+    #[test]
+    fn keeps_the_worst_searched_middle_of_each_table() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<String>>();
+        let outcome = |name: &str, outcome: Outcome| (name.to_string(), outcome);
+
+        // a decided middle and a searched one, and two searched ones, in both orders
+        let tables = names(&["setup", "setup", "hold", "hold"]);
+        let forward = [
+            outcome("setup@0", Outcome::Decided),
+            outcome("setup@1", Outcome::Searched(0.4)),
+            outcome("hold@2", Outcome::Searched(0.4)),
+            outcome("hold@3", Outcome::Searched(1.3)),
+        ];
+        let backward = [
+            outcome("setup@1", Outcome::Searched(0.4)),
+            outcome("setup@0", Outcome::Decided),
+            outcome("hold@3", Outcome::Searched(1.3)),
+            outcome("hold@2", Outcome::Searched(0.4)),
+        ];
+        for outcomes in [&forward, &backward] {
+            let gathered = by_table(outcomes, &tables).unwrap();
+            assert_eq!(gathered.len(), 2);
+            let (setup, hold) = (&gathered[0], &gathered[1]);
+            assert_eq!((setup.table.as_str(), setup.decided, setup.searched), ("setup", 1, 1));
+            assert_eq!(setup.worst, Some(("setup@1".to_string(), 0.4)));
+            assert_eq!(setup.miss(), None);
+            assert_eq!((hold.decided, hold.searched), (0, 2));
+            assert_eq!(hold.miss(), Some(&("hold@3".to_string(), 1.3)));
+        }
+
+        // a table decided everywhere holds without a ratio
+        let gathered = by_table(&[outcome("width@0", Outcome::Decided)], &names(&["width"])).unwrap();
+        assert_eq!((gathered[0].worst.clone(), gathered[0].miss()), (None, None));
+
+        // a NaN ratio or a count that does not match fails
+        let error = by_table(&[outcome("setup@0", Outcome::Searched(f64::NAN))], &names(&["setup"])).unwrap_err();
+        assert!(error.to_string().contains("setup@0"), "{error}");
+        assert!(by_table(&forward, &names(&["setup"])).is_err());
+    }
+
+    #[test]
+    fn decides_interval_middles_but_searches_unseen_points() {
+        let cell = Cell::named(project(), "sg13g2_dfrbp_1").unwrap();
+        let mut plan = Plan::full(cell, crate::kit::corner("tt").unwrap());
+        plan.delays = false;
+        plan.clear = false;
+        plan.capacitance = false;
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let nets = [Net { node: "xdut.net5".into(), param: "s_net5".into() }];
+        let points = [point(100.0)];
+
+        let unseen = control_script(&plan, &nets, &points, &allowed, Coverage::Unseen).unwrap();
+        assert!(!unseen.contains("udlex decision"), "{unseen}");
+        assert_eq!(unseen.matches("udlex constraint table=setup_rising:D:rise").count(), 2);
+        let intervals = control_script(&plan, &nets, &points, &allowed, Coverage::Intervals).unwrap();
+        assert!(intervals.contains("low=9.55e-11 high=1.045e-10"), "{intervals}");
+        let decision = intervals.find("echo udlex decision").unwrap();
+        let search = intervals.find("if u_decided eq 0").unwrap();
+        assert!(decision < search && search < intervals.find("udlex constraint").unwrap(), "{intervals}");
     }
 
     #[test]
