@@ -1,7 +1,7 @@
 // Minimum pulse widths
 
 use super::clear::SIDES;
-use super::constraint::bisect_block;
+use super::constraint::{all_pass, bisect_block, decide_block, decide_or};
 use super::session::{Bisection, Grids, Plan, compose, indent};
 use super::template::{Fields, fill, si};
 use crate::cell::{Cell, node};
@@ -272,17 +272,43 @@ pub fn point_block(plan: &Plan, width: &Width, bisection: &Bisection) -> Result<
     if width.kind(cell)?.asynchronous() {
         return side_blocks(plan, width, bisection);
     }
+    let probe = probe_block(plan, width, None)?;
+    guarded(plan, width, &bisect_block(&width.name(), 1, bisection, &probe)?)
+}
+
+/// One decision at the slew `u_sw` whether the width lies between `low` and `high`, searched
+/// in full as `point_block` does when it does not pass. A clear or preset pulse is decided
+/// once for all its side states, passing at a width only when every side state passes there,
+/// so the decision is about the largest width of the side states.
+pub fn decided_point_block(plan: &Plan, width: &Width, bisection: &Bisection, low: f64, high: f64) -> Result<String> {
+    let cell = &plan.cell;
+    let name = width.name();
+    if width.kind(cell)?.asynchronous() {
+        let mut probes = Vec::new();
+        for side in width.sides(cell)? {
+            probes.push(probe_block(plan, width, Some(side))?);
+        }
+        let search = side_blocks(plan, width, bisection)?;
+        let decide = decide_or(&name, low, high, bisection, &all_pass(&probes), &search)?;
+        return Ok(format!("alterparam stored = {}\n{decide}\n", width.stored(cell)?));
+    }
+    let probe = probe_block(plan, width, None)?;
+    guarded(plan, width, &decide_block(&name, 1, low, high, bisection, &probe)?)
+}
+
+/// Runs `search` only when the reference delays that the probe needs were measured, and
+/// prints its result line.
+fn guarded(plan: &Plan, width: &Width, search: &str) -> Result<String> {
+    let cell = &plan.cell;
     let reference =
         "let u_tref = u_wtrefs[u_col]\nlet u_qslew = u_wqslews[u_col]\nlet u_refok = (u_tref gt 0) * (u_qslew gt 0)";
-    let probe = probe_block(plan, width, None)?;
-    let bisect = bisect_block(&width.name(), 1, bisection, &probe)?;
     let fields = Fields::new()
         .with("name", width.name())
         .with("level", width.level.name())
         .with("pin", &width.pin)
         .with("stored", width.stored(cell)?)
         .with("reference", reference)
-        .with("bisect", indent(&bisect, "  "));
+        .with("bisect", indent(search, "  "));
     fill(POINT_CONTROL, &fields)
 }
 

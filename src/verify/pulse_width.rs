@@ -1,12 +1,14 @@
 // Pulse-width check between grid points
 
-use super::math::{error_ratio, search_bracket};
-use super::{Allowed, Coverage, ratio_of};
+use super::math::{decision_ends, error_ratio, search_bracket};
+use super::{Allowed, Coverage, Outcome, outcome_of, ratio_of};
 use crate::cell::Cell;
 use crate::char::pulse_width::side_of;
 use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
-use crate::sim::pulse_width::{Level, Width, columns, point_block, reference_block, reference_slews, sides};
+use crate::sim::pulse_width::{
+    Level, Width, columns, decided_point_block, point_block, reference_block, reference_slews, sides,
+};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
 use crate::sim::session::{Bisection, Models, Plan, write_decks};
@@ -95,8 +97,9 @@ fn read_table(library: &Group, values: &Group, header: &Header) -> Result<table:
     table::Table::one_dim(index, row).map_err(anyhow::Error::msg)
 }
 
-/// The control script that searches every point, starting at the written value.
-pub fn control_script(plan: &Plan, points: &[WidthPoint], allowed: &Allowed) -> Result<String> {
+/// The control script that searches every point, starting at the written value. Each
+/// interval middle is decided first, and searched only when its decision does not pass.
+pub fn control_script(plan: &Plan, points: &[WidthPoint], allowed: &Allowed, coverage: Coverage) -> Result<String> {
     let tables: Vec<(Width, Vec<f64>)> = points.iter().map(|point| (point.width.clone(), vec![point.slew])).collect();
     let references = reference_slews(plan, &tables)?;
     let mut script = format!("* udlex verify of the pulse widths of {} at {}\n", plan.cell.cell, plan.corner.name);
@@ -121,7 +124,13 @@ pub fn control_script(plan: &Plan, points: &[WidthPoint], allowed: &Allowed) -> 
             si(point.slew),
             si(point.written)
         ));
-        script.push_str(&point_block(plan, &point.width, &bisection)?);
+        match coverage {
+            Coverage::Unseen => script.push_str(&point_block(plan, &point.width, &bisection)?),
+            Coverage::Intervals => {
+                let (low, high) = decision_ends(point.written, allowed.of(point.written));
+                script.push_str(&decided_point_block(plan, &point.width, &bisection, low, high)?);
+            }
+        }
         script.push('\n');
     }
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
@@ -143,6 +152,32 @@ pub fn judge(cell: &Cell, points: &[WidthPoint], allowed: &Allowed, records: &[R
         ratios.push((name, ratio));
     }
     Ok(ratios)
+}
+
+/// How each interval middle came out. A middle whose decision did not pass takes the ratio
+/// of its full search, as `judge` gives it.
+pub fn judge_decided(
+    cell: &Cell,
+    points: &[WidthPoint],
+    allowed: &Allowed,
+    records: &[Record],
+) -> Result<Vec<(String, Outcome)>> {
+    let mut outcomes = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let (name, table) = (point.name(index), point.width.name());
+        let ends = decision_ends(point.written, allowed.of(point.written));
+        let asynchronous = point.width.kind(cell)?.asynchronous();
+        let searched = || {
+            if asynchronous {
+                side_ratio(records, index, &name, point, allowed)
+            } else {
+                ratio_of(records, "width", index, &name, &table, point.written, allowed)
+            }
+        };
+        let outcome = outcome_of(records, "width", index, &name, &table, ends, searched)?;
+        outcomes.push((name, outcome));
+    }
+    Ok(outcomes)
 }
 
 /// The ratio of the largest width of the side states searched at point `index`. Each side
@@ -211,47 +246,12 @@ pub fn search(
     allowed: &Allowed,
     folder: &Path,
 ) -> Result<Vec<(String, f64)>> {
-    if points.is_empty() {
-        return Ok(Vec::new());
-    }
-    let mut plan = Plan::full(cell, corner);
-    plan.delays = false;
-    plan.capacitance = false;
-    plan.tables.clear();
-    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
-    let parts = shares(points, cores);
-    crate::progress!("udlex verify: {} pulse-width points in {} sessions", points.len(), parts.len());
-
-    let results: Vec<Result<Vec<(usize, f64)>>> = parts
-        .par_iter()
-        .enumerate()
-        .map(|(part, indices)| {
-            let chosen: Vec<WidthPoint> = indices.iter().map(|index| points[*index].clone()).collect();
-            let mut plan = plan.clone();
-            plan.widths = Vec::new();
-            for point in &chosen {
-                if !plan.widths.contains(&point.width) {
-                    plan.widths.push(point.width.clone());
-                }
-            }
-            let place = folder.join(format!("width{part}"));
-            write_decks(kit, &plan, netlist, models, &place)?;
-            std::fs::write(place.join("session.sp"), control_script(&plan, &chosen, allowed)?)?;
-            let records = run_session(&place)?;
-            let ratios = judge(&plan.cell, &chosen, allowed, &records)?;
-            Ok(indices.iter().zip(ratios).map(|(index, (_, ratio))| (*index, ratio)).collect())
-        })
-        .collect();
-    let mut found = vec![None; points.len()];
-    for result in results {
-        for (index, ratio) in result? {
-            found[index] = Some(ratio);
-        }
-    }
-
+    let sessions = Sessions { kit, netlist, models, folder };
+    let found = sessions.run(cell, corner, points, allowed, Coverage::Unseen, |cell, chosen, records| {
+        Ok(judge(cell, chosen, allowed, records)?.into_iter().map(|(_, ratio)| ratio).collect())
+    })?;
     let mut ratios = Vec::new();
     for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
-        let ratio = ratio.with_context(|| format!("{} was not searched", point.name(index)))?;
         crate::progress!(
             "udlex verify: {} slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
             point.name(index),
@@ -262,6 +262,102 @@ pub fn search(
         ratios.push((point.name(index), ratio));
     }
     Ok(ratios)
+}
+
+/// Decides every interval middle in a run folder, searches those whose decision does not
+/// pass, and prints each one's outcome. The sessions are shared out as in `search`.
+#[allow(clippy::too_many_arguments)]
+pub fn decide(
+    kit: &Kit,
+    cell: Cell,
+    corner: Corner,
+    netlist: &str,
+    models: &Models,
+    points: &[WidthPoint],
+    allowed: &Allowed,
+    folder: &Path,
+) -> Result<Vec<(String, Outcome)>> {
+    let sessions = Sessions { kit, netlist, models, folder };
+    let found = sessions.run(cell, corner, points, allowed, Coverage::Intervals, |cell, chosen, records| {
+        Ok(judge_decided(cell, chosen, allowed, records)?.into_iter().map(|(_, outcome)| outcome).collect())
+    })?;
+    let mut outcomes = Vec::new();
+    for (index, (point, outcome)) in points.iter().zip(found).enumerate() {
+        crate::progress!(
+            "udlex verify: {} slew {:.4} ns written {:.2} ps allowed {:.2} ps {outcome}",
+            point.name(index),
+            point.slew * 1e9,
+            point.written * 1e12,
+            allowed.of(point.written) * 1e12
+        );
+        outcomes.push((point.name(index), outcome));
+    }
+    Ok(outcomes)
+}
+
+/// Where the sessions of a check run.
+struct Sessions<'a> {
+    kit: &'a Kit,
+    netlist: &'a str,
+    models: &'a Models,
+    folder: &'a Path,
+}
+
+impl Sessions<'_> {
+    /// Runs the points shared out by slew and gives what `judge` makes of each one, in the
+    /// order of `points`.
+    fn run<T: Clone + Send>(
+        &self,
+        cell: Cell,
+        corner: Corner,
+        points: &[WidthPoint],
+        allowed: &Allowed,
+        coverage: Coverage,
+        judge: impl Fn(&Cell, &[WidthPoint], &[Record]) -> Result<Vec<T>> + Sync,
+    ) -> Result<Vec<T>> {
+        if points.is_empty() {
+            return Ok(Vec::new());
+        }
+        let mut plan = Plan::full(cell, corner);
+        plan.delays = false;
+        plan.capacitance = false;
+        plan.tables.clear();
+        let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+        let parts = shares(points, cores);
+        crate::progress!("udlex verify: {} pulse-width points in {} sessions", points.len(), parts.len());
+
+        let results: Vec<Result<Vec<(usize, T)>>> = parts
+            .par_iter()
+            .enumerate()
+            .map(|(part, indices)| {
+                let chosen: Vec<WidthPoint> = indices.iter().map(|index| points[*index].clone()).collect();
+                let mut plan = plan.clone();
+                plan.widths = Vec::new();
+                for point in &chosen {
+                    if !plan.widths.contains(&point.width) {
+                        plan.widths.push(point.width.clone());
+                    }
+                }
+                let place = self.folder.join(format!("width{part}"));
+                write_decks(self.kit, &plan, self.netlist, self.models, &place)?;
+                std::fs::write(place.join("session.sp"), control_script(&plan, &chosen, allowed, coverage)?)?;
+                let records = run_session(&place)?;
+                let judged = judge(&plan.cell, &chosen, &records)?;
+                Ok(indices.iter().copied().zip(judged).collect())
+            })
+            .collect();
+        let mut found = vec![None; points.len()];
+        for result in results {
+            for (index, judged) in result? {
+                found[index] = Some(judged);
+            }
+        }
+        let mut judged = Vec::new();
+        for (index, (point, result)) in points.iter().zip(found).enumerate() {
+            judged.push(result.with_context(|| format!("{} was not searched", point.name(index)))?);
+        }
+        Ok(judged)
+    }
 }
 
 /// Splits the points into at most `cores` runs of nearly equal length, in order of slew.
@@ -440,6 +536,67 @@ mod tests {
         let mut unknown = found;
         unknown[2] = side_result(SIDES[2], "470e-12", 2, 2);
         fails(unknown, "below=2");
+    }
+
+    /// The decision line of point `index` of `table` between `low` and `high` in ps.
+    fn decision(index: usize, table: &str, low: f64, high: f64, pass: u8) -> Record {
+        let line = format!(
+            "udlex decision table=min_pulse_width:{table} i={index} j=0 low={low}e-12 high={high}e-12 pass={pass} transients=4 status=1"
+        );
+        parse_line(&line, "session.log:3").unwrap().unwrap()
+    }
+
+    #[test]
+    fn a_decided_width_holds_and_a_failed_one_takes_its_search() {
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+        let points = points(&library(), &cell(), Coverage::Unseen).unwrap();
+
+        // 545 ps is decided between 520.475 and 569.525 ps, 385 ps between 367.675 and 402.325 ps,
+        // and 507.5 ps between 484.6625 and 530.3375 ps
+        let mut records = vec![
+            decision(0, "CLK:high", 520.475, 569.525, 1),
+            decision(1, "CLK:low", 367.675, 402.325, 0),
+            result(1, "CLK:low", "350e-12", 1),
+            decision(2, "RESET_B:low", 484.6625, 530.3375, 0),
+        ];
+        records.extend(clear_results(["480e-12", "520e-12", "470e-12", "500e-12"]));
+        let outcomes = judge_decided(&cell(), &points, &allowed, &records).unwrap();
+        assert_eq!(outcomes[0].1, Outcome::Decided);
+        assert!(matches!(outcomes[1].1, Outcome::Searched(ratio) if (ratio - 35.0 / 19.25).abs() < 1e-9), "{outcomes:?}");
+        assert!(matches!(outcomes[2].1, Outcome::Searched(ratio) if (ratio - 12.5 / 25.375).abs() < 1e-9), "{outcomes:?}");
+
+        // a clear point decided once for all its side states has no side result
+        records.truncate(3);
+        records.push(decision(2, "RESET_B:low", 484.6625, 530.3375, 1));
+        assert_eq!(judge_decided(&cell(), &points, &allowed, &records).unwrap()[2].1, Outcome::Decided);
+        records.push(side_result(SIDES[0], "480e-12", 0, 1));
+        assert!(judge_decided(&cell(), &points, &allowed, &records).is_err());
+
+        // a point without its decision fails
+        let error = judge_decided(&cell(), &points[..1], &allowed, &[result(0, "CLK:high", "545e-12", 1)]).unwrap_err();
+        assert!(error.to_string().contains("0 decisions"), "{error}");
+    }
+
+    #[test]
+    fn decides_a_clear_width_over_every_side_state_at_once() {
+        let mut plan = Plan::full(cell(), crate::kit::corner("tt").unwrap());
+        plan.delays = false;
+        plan.capacitance = false;
+        plan.tables.clear();
+        let points = points(&library(), &cell(), Coverage::Unseen).unwrap();
+        plan.widths = points.iter().map(|point| point.width.clone()).collect();
+        let allowed = Allowed { pct: 5.0, floor: 2e-12 };
+
+        let script = control_script(&plan, &points[2..], &allowed, Coverage::Intervals).unwrap();
+        let decision = script.find("echo udlex decision table=min_pulse_width:RESET_B:low").expect(&script);
+        let search = script.find("if u_decided eq 0").unwrap();
+        assert_eq!(script[..decision].matches("* probe the width u_x").count(), 4, "{script}");
+        assert_eq!(script[search..].matches("echo udlex width table=min_pulse_width:RESET_B:low i=$&u_i clock=").count(), 4);
+        assert!(script.contains("low=4.846625e-10 high=5.303375e-10"), "{script}");
+
+        // the unseen points keep their plain search
+        let script = control_script(&plan, &points, &allowed, Coverage::Unseen).unwrap();
+        assert!(!script.contains("udlex decision"), "{script}");
     }
 
     #[test]
