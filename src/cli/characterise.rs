@@ -11,8 +11,9 @@ use udlex::pending;
 use udlex::sim::records::read_jsonl;
 use udlex::sim::session::{Criterion, Grids, Models};
 use udlex::verify::math::worst;
-use udlex::verify::pulse_width::{points as width_points, search as search_widths};
-use udlex::verify::{Allowed, Coverage, points as verify_points, search};
+use udlex::verify::math::DECISION_SHARE;
+use udlex::verify::pulse_width::{decide as decide_widths, points as width_points, search as search_widths};
+use udlex::verify::{Allowed, Coverage, Outcome, by_table, decide, points as verify_points, search};
 
 /// Reads the capture criterion of `udlex sim`.
 pub fn criterion(name: &str, k: f64) -> Result<Criterion> {
@@ -162,39 +163,39 @@ pub fn verify_intervals(
 
     let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
     let intervals = folder.join("intervals");
-    let mut ratios = search(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &intervals)?;
+    let mut outcomes =
+        decide(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &points, &allowed, &intervals)?;
     let found =
-        search_widths(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &widths, &allowed, &intervals)?;
-    ratios.extend(found);
-    let names = points.iter().map(|point| point.table.name()).chain(widths.iter().map(|point| point.width.name()));
+        decide_widths(&kit, cell.clone(), corner.clone(), &netlist, &Models::Kit, &widths, &allowed, &intervals)?;
+    outcomes.extend(found);
+    let names: Vec<String> =
+        points.iter().map(|point| point.table.name()).chain(widths.iter().map(|point| point.width.name())).collect();
+    let decided = outcomes.iter().filter(|(_, outcome)| *outcome == Outcome::Decided).count();
+    say!("udlex verify: {decided} middles decided and {} searched", outcomes.len() - decided)?;
 
-    // Keep the worst ratio of each table
-    let mut tables: Vec<(String, f64, String)> = Vec::new();
-    for ((name, ratio), table) in ratios.iter().zip(names) {
-        match tables.iter_mut().find(|entry| entry.0 == table) {
-            Some(entry) if *ratio > entry.1 => {
-                entry.1 = *ratio;
-                entry.2 = name.clone();
-            }
-            Some(_) => {}
-            None => tables.push((table, *ratio, name.clone())),
-        }
-    }
+    // Keep the worst searched ratio of each table
     let mut problems = Vec::new();
-    for (table, ratio, name) in &tables {
-        let key = format!("arc:{}/{}/{table}", cell.cell, corner.name);
-        say!("udlex verify: {table}: worst {ratio:.3} times the allowed error, at {name}")?;
-        if *ratio > 1.0 && !listed.contains(table) {
-            problems.push(format!(
+    for table in by_table(&outcomes, &names)? {
+        let key = format!("arc:{}/{}/{}", cell.cell, corner.name, table.table);
+        let held = format!("{} decided within {DECISION_SHARE} of the allowed error", table.decided);
+        match &table.worst {
+            Some((name, ratio)) => say!(
+                "udlex verify: {}: {held}, {} searched, worst searched {ratio:.3} times the allowed error, at {name}",
+                table.table,
+                table.searched
+            )?,
+            None => say!("udlex verify: {}: {held}, none searched", table.table)?,
+        }
+        match (table.miss(), listed.contains(&table.table)) {
+            (Some((name, ratio)), false) => problems.push(format!(
                 "{key} misses by {ratio:.2} times the allowed error at {name} but has no row in {}",
                 pending_path.display()
-            ));
-        }
-        if *ratio <= 1.0 && listed.contains(table) {
-            problems.push(format!(
+            )),
+            (None, true) => problems.push(format!(
                 "{key} now holds at every interval middle; remove its row from {}",
                 pending_path.display()
-            ));
+            )),
+            _ => {}
         }
     }
     if !problems.is_empty() {
