@@ -7,8 +7,9 @@ use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
 use common::value;
 use udlex::liberty::read_file;
+use udlex::sim::records::parse_log;
 use udlex::sim::session::{Check, Edge, Models, Table};
-use udlex::verify::{Allowed, Point, search};
+use udlex::verify::{Allowed, Coverage, Outcome, Point, decide, points, search};
 
 /// Searches a grid point of the committed setup table of a rising D edge once more, and
 /// once against the falling edge's value, which a swapped edge would have written there.
@@ -40,4 +41,47 @@ fn a_second_search_agrees_with_the_table_and_catches_a_swapped_edge() {
     println!("ratios {ratios:?}");
     assert!(ratios[0].1 <= 0.25, "the same point searched again gives {}", ratios[0].1);
     assert!(ratios[1].1 > 1.0, "the falling edge's value passes for the rising edge: {}", ratios[1].1);
+}
+
+/// Decides the interval middle of the fastest slews of the committed setup table of a rising
+/// D edge, as `udlex verify --intervals` does.
+#[test]
+fn the_fastest_interval_middle_is_decided_in_four_transients() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let cell = Cell::named(root, "sg13g2_dfrbp_1").unwrap();
+    let library = read_file(&root.join("lib/tt/sg13g2_dfrbp_1.lib")).unwrap();
+    let middles: Vec<Point> = points(&library, &cell, Coverage::Intervals)
+        .unwrap()
+        .into_iter()
+        .filter(|point| point.table.name() == "setup_rising:D:rise")
+        .collect();
+    let point = middles[0].clone();
+    assert!(middles.iter().all(|other| other.data_slew >= point.data_slew && other.clock_slew >= point.clock_slew));
+    let allowed = Allowed::from_limits(&root.join("signoff/udlex.limits.toml"), "tt").unwrap();
+    println!(
+        "setup at {:.4} ns data, {:.4} ns clock: written {:.2} ps, allowed {:.2} ps",
+        point.data_slew * 1e9,
+        point.clock_slew * 1e9,
+        point.written * 1e12,
+        point.allowed(&allowed) * 1e12
+    );
+
+    let folder = std::env::temp_dir().join(format!("udlex-verify-decide-{}", std::process::id()));
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    let outcomes =
+        decide(&kit, cell, corner("tt").unwrap(), &netlist, &Models::Kit, &[point], &allowed, &folder).unwrap();
+    let log = std::fs::read_to_string(folder.join("part0/session.log")).unwrap();
+    std::fs::remove_dir_all(&folder).ok();
+    let records = parse_log(&log, "session.log").unwrap();
+    let decision = records.iter().find(|record| record.kind == "decision").expect("no decision line");
+    for probe in records.iter().filter(|record| record.kind == "probe") {
+        let number = |key: &str| probe.number(key).unwrap();
+        println!("probe {} at {:.2} ps: pass {}", number("stage"), number("offset") * 1e12, number("pass"));
+    }
+
+    println!("outcome {outcomes:?}, decision in {} transients", decision.number("transients").unwrap());
+    assert_eq!(outcomes[0].1, Outcome::Decided);
+    assert_eq!(decision.number("transients").unwrap(), 4.0);
+    assert!(!records.iter().any(|record| record.kind == "constraint"), "a decided middle was searched");
 }
