@@ -167,7 +167,7 @@ A pulse shorter than its own ramps is drawn as a clipped triangle. Each edge kee
 
 Because every run carries its own storing pulse, a run lasts longer than a seeded setup or hold run. In run H of `doc/design_review.rst` the three pulse-width tables of each cell took 27 points at 12.0 transients a point, with at most one widening.
 
-`udlex verify` searches each pulse-width table at the middle of its last slew interval, and `udlex verify --intervals` at the middle of every interval, with the allowed error, the bracket and the ratio of the setup and hold points. The figure `constraint_ratio` is the worst ratio over all tables.
+`udlex verify` searches each pulse-width table at the middle of its last slew interval, with the allowed error, the bracket and the ratio of the setup and hold points. `udlex verify --intervals` decides the middle of every interval in the same way as a setup or hold middle (see `make lib` below). A clear or preset width is decided once for all its side states, and its probe passes at a width only when every side state passes there, so the decision is about the largest width and takes 16 transients. The figure `constraint_ratio` is the worst ratio over all tables.
 
 ## Liberty reader and writer
 
@@ -211,7 +211,7 @@ Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes
 
 The scan shift register of `designs/scan/` is checked in the same way. Its four stages shift `din` towards `dout`, and the scan chain runs the other way, from `scan_in` to `scan_out`, so each stage chooses between two different nets. `dfflibmap` cannot turn a multiplexer and a flip-flop into a scan flip-flop, so Yosys `extract` replaces each pair with `sg13g2_sdfrbp_2` by the pattern in `designs/scan/scan_flop.v`, and the netlist must hold exactly four cells, all of that type. OpenSTA then times it at a 2 ns clock with `set_case_analysis` holding `scan_enable` at 1 and then at 0. Every SCD pin (scan on) or D pin (scan off) must have a setup and a hold check among the timed paths, the other source must have none, because its checks carry a `when` condition on SCE, and the four slacks must be finite and not negative. The check is not part of `make check` until the written library holds `sg13g2_sdfrbp_2`. Until then `cargo test --test scan_check` runs it on the committed cells of `lib/tt/`, where it must fail, and it stands on `signoff/pending` as `miss:scan_design/lib/tt`. `cargo test --test scan_check` runs the check on `tests/cases/scan/scan_flop.lib`, a small library whose scalar tables give known slacks. A constraint just inside zero slack must pass and one just past it must fail. A missing setup or hold group of D or SCD, a check of D or SCD without its `when`, a missing recovery of RESET_B, a library that is missing, garbled or without the cell or its SCE pin, and a design with a fifth stage or a leftover inverter must each fail.
 
-`make lib` also runs `udlex verify --intervals` on each fresh cell, which searches the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
+`make lib` also runs `udlex verify --intervals` on each fresh cell, which checks the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. Each middle is decided rather than searched. The probe must fail at the written value minus 0.9 times the allowed error and pass at the written value plus 0.9 times it, at the 10 ps maximum step and again at 5 ps. A middle thus costs four transients, or eight for SCE, whose probe runs both settings, where the search took about ten. A middle that passes holds within 0.9 of the allowed error and is given no measured ratio. Because the boundary must lie inside that band at both steps, a decision never passes a middle that the search would fail. A middle whose decision fails, because a probe disagrees, loses the stored value or sets no outcome, is searched in full in the same session with the bracket of the verify bench, and its ratio is judged in the same way. The command prints how many middles were decided and how many were searched, and the worst searched ratio of each table. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
 
 Four faults are planted by signoff in a copy of the project, each a patch in `tests/faults/`, and each must fail the verify row of `sg13g2_dfrbp_1`.
 
