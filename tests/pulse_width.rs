@@ -5,12 +5,12 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
 use udlex::sim::pulse_width::{Level, Side, Width, point_block, probe_block, reference_block, sides, waveform};
-use udlex::sim::records::Record;
+use udlex::sim::records::{Record, parse_log};
 use udlex::sim::runner::run_session;
 use udlex::sim::session::{Bisection, Models, Plan, write_decks};
 use udlex::sim::template::si;
-use udlex::verify::Allowed;
-use udlex::verify::pulse_width::{WidthPoint, search};
+use udlex::verify::pulse_width::{WidthPoint, decide, search};
+use udlex::verify::{Allowed, Outcome};
 
 const VDD: f64 = 1.2;
 const PS: f64 = 1e-12;
@@ -388,6 +388,43 @@ fn verify_judges_a_clear_width_by_its_largest_side_state() {
     // the CLK high states fail at both ends of the bracket about 75 ps
     assert!(ratios[0].1 <= 0.25, "the largest width searched again gives {}", ratios[0].1);
     assert_eq!(ratios[1].1, 2.0, "the width of the CLK low states alone passes");
+}
+
+/// Decides the same two clear widths as an interval middle. The first passes in one decision
+/// over the four side states, and the second, which lies below the CLK high states, is searched
+/// in every side state and gives 2.
+#[test]
+fn verify_decides_a_clear_width_over_its_side_states() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let cell = Cell::named(root, "sg13g2_dfrbpq_2").unwrap();
+    let allowed = Allowed::from_limits(&root.join("signoff/udlex.limits.toml"), "tt").unwrap();
+    let points = [
+        WidthPoint { width: clear_low(), slew: 10e-12, written: 90.625e-12 },
+        WidthPoint { width: clear_low(), slew: 10e-12, written: 75.0e-12 },
+    ];
+    let folder = std::env::temp_dir().join(format!("udlex-width-decide-{}", std::process::id()));
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    let outcomes =
+        decide(&kit, cell, corner("tt").unwrap(), &netlist, &Models::Kit, &points, &allowed, &folder).unwrap();
+    let mut records = Vec::new();
+    for part in 0..2 {
+        let log = std::fs::read_to_string(folder.join(format!("width{part}/session.log"))).unwrap();
+        records.extend(parse_log(&log, "session.log").unwrap());
+    }
+    std::fs::remove_dir_all(&folder).ok();
+    println!("outcomes {outcomes:?}");
+
+    let decisions: Vec<&Record> = records.iter().filter(|record| record.kind == "decision").collect();
+    for decision in &decisions {
+        println!("{:?}", decision.fields);
+    }
+    assert_eq!(outcomes[0].1, Outcome::Decided);
+    assert_eq!(outcomes[1].1, Outcome::Searched(2.0));
+    let first = decisions.iter().find(|decision| decision.number("pass").unwrap() == 1.0).unwrap();
+    assert_eq!(first.number("transients").unwrap(), 16.0, "four probes of four side states");
+    let searched = records.iter().filter(|record| record.kind == "width").count();
+    assert_eq!(searched, 4, "only the second width is searched, once in each side state");
 }
 
 /// Adds fitted pulse-width tables to the committed library of the cell and times a flip-flop
