@@ -1,4 +1,4 @@
-* decision of {{name}} at point u_k: the boundary must lie between {{low}} and {{high}}
+* decision of {{name}} at point u_i: the boundary must lie between {{low}} and {{high}}
 * a larger offset always gives more time, so the passing end is the upper one
 
 * hold the measured edges at one time for every probe of the decision, because moving them

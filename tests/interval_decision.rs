@@ -234,3 +234,12 @@ fn a_probe_of_several_runs_is_decided_by_its_largest_boundary() {
         assert!(run.search.is_some());
     }
 }
+
+#[test]
+fn ends_that_are_not_in_order_are_refused() {
+    for (low, high) in [(104.5e-12, 95.5e-12), (100e-12, 100e-12), (f64::NAN, 100e-12)] {
+        let error = decide_block("stub", 2, low, high, &Bisection::default(), STUB_PROBE).unwrap_err();
+        println!("ends {low:e} and {high:e}: {error}");
+        assert!(error.to_string().contains("lower end below the upper one"), "{error}");
+    }
+}
