@@ -1,4 +1,6 @@
 * {{name}}: a {{level}} pulse on {{pin}} with {{stored}} stored, at slew u_sw
+* every point tries its side states from the first
+let u_lastfail = 0
 alterparam stored = {{stored}}
 {{reference}}
 if u_refok

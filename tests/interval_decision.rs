@@ -87,7 +87,8 @@ fn session(boundary: &Boundary, probe: &str) -> Run {
     let block = decide_block("stub", 2, low, high, &bisection, probe).unwrap();
 
     // an earlier probe left a failure in the text outcome
-    let mut script = String::from("* decision test\n.control\nsetplot const\nlet u_total = 0\nset u_passtext = 0\n");
+    let mut script =
+        String::from("* decision test\n.control\nsetplot const\nlet u_total = 0\nlet u_lastfail = 0\nset u_passtext = 0\n");
     script.push_str("compose u_cslews values 1e-11 2e-11\ncompose u_dslews values 1e-11 2e-11\n");
     script.push_str(&format!(
         "let u_found = vector(4) * 0\nlet u_okv = vector(4) * 0\nlet u_given = 1\nlet u_given_centre = {WRITTEN_PS}e-12\n"

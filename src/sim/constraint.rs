@@ -330,19 +330,20 @@ pub fn capture_block(plan: &Plan, nets: &[Net], table: &Table, references: usize
 /// before it sets one fails the whole.
 pub fn all_pass(probes: &[String]) -> String {
     let count = probes.len();
-    let mut text = String::from("  let u_pass = 1\n  let u_stateok = 1\n  let u_runs = 0\n");
-    for start in 0..count {
-        text.push_str(&format!("  if u_lastfail eq {start}\n"));
-        for turn in 0..count {
-            let number = (start + turn) % count;
-            text.push_str("    if u_pass * u_stateok\n");
-            text.push_str("      let u_pass = 0\n      let u_stateok = 0\n      set u_passtext = 0\n      set u_heldtext = 0\n");
-            text.push_str(&indent(probes[number].trim_end(), "    "));
-            text.push_str(&format!("\n      let u_runs = u_runs + 1\n      if u_pass eq 0\n        let u_lastfail = {number}\n      end\n    end\n"));
-        }
-        text.push_str("  end\n");
+    let mut text = format!(
+        "  let u_pass = 1\n  let u_stateok = 1\n  let u_runs = 0\n  let u_turn = 0\n  while u_turn lt {count}\n    \
+         let u_which = u_lastfail + u_turn\n    if u_which ge {count}\n      let u_which = u_which - {count}\n    end\n    \
+         if u_pass * u_stateok\n      let u_pass = 0\n      let u_stateok = 0\n      set u_passtext = 0\n      set u_heldtext = 0\n"
+    );
+    for (number, probe) in probes.iter().enumerate() {
+        text.push_str(&format!("      if u_which eq {number}\n"));
+        text.push_str(&indent(probe.trim_end(), "      "));
+        text.push_str("\n      end\n");
     }
-    text.push_str("  let u_ntran = u_ntran + u_runs - 1\n");
+    text.push_str(
+        "      let u_runs = u_runs + 1\n      if u_pass eq 0\n        let u_lastfail = u_which\n      end\n    end\n    \
+         let u_turn = u_turn + 1\n  end\n  let u_ntran = u_ntran + u_runs - 1\n",
+    );
     text
 }
 
@@ -504,7 +505,7 @@ mod tests {
         // the seeds of the second setting follow the four of the first
         assert!(one.contains(&format!("let u_n = ((0) * 2 + u_r) * {}", crate::sim::start::LEADS)), "{one}");
         assert!(two.contains(&format!("let u_n = ((4) * 2 + u_r) * {}", crate::sim::start::LEADS)), "{two}");
-        assert!(text.contains("  if u_lastfail eq 0\n") && text.contains("  if u_lastfail eq 1\n"), "{text}");
+        assert_eq!(text.matches("      if u_which eq ").count(), 2, "{text}");
         assert!(text.ends_with("  let u_ntran = u_ntran + u_runs - 1\n"), "{text}");
 
         // a missing reference of either edge stops the point
