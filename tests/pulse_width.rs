@@ -422,7 +422,9 @@ fn verify_decides_a_clear_width_over_its_side_states() {
     assert_eq!(outcomes[0].1, Outcome::Decided);
     assert_eq!(outcomes[1].1, Outcome::Searched(2.0));
     let first = decisions.iter().find(|decision| decision.number("pass").unwrap() == 1.0).unwrap();
-    assert_eq!(first.number("transients").unwrap(), 16.0, "four probes of four side states");
+    // both upper ends run all four side states; a lower end stops at its first failing state
+    let runs = first.number("transients").unwrap();
+    assert!((10.0..=16.0).contains(&runs), "{runs} runs: four side states at each upper end and one to four at each lower");
     let searched = records.iter().filter(|record| record.kind == "width").count();
     assert_eq!(searched, 4, "only the second width is searched, once in each side state");
 }

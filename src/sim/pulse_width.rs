@@ -290,7 +290,7 @@ pub fn decided_point_block(plan: &Plan, width: &Width, bisection: &Bisection, lo
         }
         let search = side_blocks(plan, width, bisection)?;
         let decide = decide_or(&name, low, high, bisection, &all_pass(&probes), &search)?;
-        return Ok(format!("alterparam stored = {}\n{decide}\n", width.stored(cell)?));
+        return Ok(format!("alterparam stored = {}\nlet u_lastfail = 0\n{decide}\n", width.stored(cell)?));
     }
     let probe = probe_block(plan, width, None)?;
     guarded(plan, width, &decide_block(&name, 1, low, high, bisection, &probe)?)
