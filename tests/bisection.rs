@@ -192,7 +192,7 @@ fn the_bracket_is_centred_on_the_extrapolated_value() {
 #[test]
 fn compose_keeps_a_negative_value_after_the_first() {
     let mut script = String::from("* compose test\n.control\nsetplot const\n");
-    script.push_str(&udlex::sim::session::compose("u_mixed", &[1e-12, -2e-12, 3e-12]));
+    script.push_str(&udlex::sim::template::compose("u_mixed", &[1e-12, -2e-12, 3e-12]));
     script.push_str("let u_count = length(u_mixed)\nlet u_second = u_mixed[1]\necho udlex compose count=$&u_count second=$&u_second\nquit\n.endc\n.end\n");
     let folder = std::env::temp_dir().join(format!("udlex-compose-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();

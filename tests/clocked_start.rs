@@ -7,9 +7,9 @@ use udlex::pending;
 use udlex::sim::constraint::{check_block, opening, probe_block};
 use udlex::sim::records::{Record, read_jsonl};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Check, Edge, Grids, Models, Plan, Table, compose, write_decks};
+use udlex::sim::session::{Check, Edge, Grids, Models, Plan, Table, write_decks};
 use udlex::sim::start::{LEADS, Net, Start, load_block, seed_vectors, state_index};
-use udlex::sim::template::si;
+use udlex::sim::template::{compose, si};
 
 /// A point of a seeded search: its slews and the ends of its final bracket, in seconds.
 #[derive(Clone, Debug)]

@@ -1,7 +1,7 @@
 // Clear and preset arcs of a session
 
-use super::session::{Edge, Plan, indent, list};
-use super::template::{Fields, fill, si};
+use super::session::{Edge, Plan};
+use super::template::{Fields, fill, indent, list, si};
 use crate::cell::{Cell, Sense, node};
 use anyhow::{Result, bail};
 

@@ -1,8 +1,8 @@
 // Setup and hold blocks of a session
 
-use super::session::{Bisection, Criterion, Edge, Plan, Reload, Table, compose, indent};
+use super::session::{Bisection, Criterion, Edge, Plan, Reload, Table};
 use super::start::{GAP, Net, Seed, Start, load_block, seed_block_for, seed_vectors_for, state_index};
-use super::template::{Fields, fill, si};
+use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
 use crate::function::describe;
 use anyhow::{Result, bail};

@@ -2,9 +2,9 @@
 
 use super::constraint::{check_block, opening, point_block};
 use super::records::Record;
-use super::session::{Plan, Table, TableGrid, compose};
+use super::session::{Plan, Table, TableGrid};
 use super::start::Net;
-use super::template::si;
+use super::template::{compose, si};
 use crate::table::locate;
 use crate::verify::math::unseen_points;
 use anyhow::{Result, bail};

@@ -2,8 +2,8 @@
 
 use super::clear::SIDES;
 use super::constraint::{all_pass, bisect_block, decide_block, decide_or};
-use super::session::{Bisection, Grids, Plan, compose, indent};
-use super::template::{Fields, fill, si};
+use super::session::{Bisection, Grids, Plan};
+use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
 use anyhow::{Context, Result, bail};
 

@@ -4,7 +4,7 @@ use super::clear;
 use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
 use super::pulse_width::{self, WIDTH_DECK, Width};
 use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
-use super::template::{Fields, fill, si};
+use super::template::{Fields, fill, list, si};
 use crate::cell::{Cell, node};
 use crate::kit::{Corner, Kit, extract_subckt};
 use anyhow::{Context, Result, bail};
@@ -602,27 +602,4 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
     Ok(script)
-}
-
-/// A const vector of the given values. nutmeg cannot index a vector of one element, so a
-/// single value is given twice, and every vector the scripts index holds two or more. Each
-/// value stands in parentheses, because nutmeg reads `1 -1` as one difference.
-pub fn compose(name: &str, values: &[f64]) -> String {
-    let words: Vec<String> = values.iter().map(|value| format!("({})", si(*value))).collect();
-    if values.len() == 1 {
-        format!("compose {name} values {} {}\n", words[0], words[0])
-    } else {
-        format!("compose {name} values {}\n", words.join(" "))
-    }
-}
-
-pub fn list(values: &[f64]) -> String {
-    values.iter().map(|value| si(*value)).collect::<Vec<_>>().join(" ")
-}
-
-pub fn indent(text: &str, prefix: &str) -> String {
-    text.lines()
-        .map(|line| if line.is_empty() { String::new() } else { format!("{prefix}{line}") })
-        .collect::<Vec<_>>()
-        .join("\n")
 }

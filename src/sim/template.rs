@@ -55,6 +55,29 @@ pub fn si(value: f64) -> String {
     format!("{rounded:e}")
 }
 
+/// A const vector of the given values. nutmeg cannot index a vector of one element, so a
+/// single value is given twice, and every vector the scripts index holds two or more. Each
+/// value stands in parentheses, because nutmeg reads `1 -1` as one difference.
+pub fn compose(name: &str, values: &[f64]) -> String {
+    let words: Vec<String> = values.iter().map(|value| format!("({})", si(*value))).collect();
+    if values.len() == 1 {
+        format!("compose {name} values {} {}\n", words[0], words[0])
+    } else {
+        format!("compose {name} values {}\n", words.join(" "))
+    }
+}
+
+pub fn list(values: &[f64]) -> String {
+    values.iter().map(|value| si(*value)).collect::<Vec<_>>().join(" ")
+}
+
+pub fn indent(text: &str, prefix: &str) -> String {
+    text.lines()
+        .map(|line| if line.is_empty() { String::new() } else { format!("{prefix}{line}") })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
