@@ -3,7 +3,7 @@
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use udlex::sim::records::{Record, parse_log};
-use udlex::sim::constraint::bisect_block;
+use udlex::sim::search::bisect_block;
 use udlex::sim::session::Bisection;
 
 /// A probe with no circuit: the capture passes when the offset reaches the threshold,

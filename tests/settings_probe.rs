@@ -2,7 +2,7 @@
 
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use udlex::sim::constraint::{all_pass, bisect_block};
+use udlex::sim::search::{all_pass, bisect_block};
 use udlex::sim::records::{Record, parse_log};
 use udlex::sim::session::Bisection;
 

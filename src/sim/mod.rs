@@ -8,6 +8,7 @@ pub mod progress;
 pub mod pulse_width;
 pub mod records;
 pub mod runner;
+pub mod search;
 pub mod session;
 pub mod start;
 pub mod template;

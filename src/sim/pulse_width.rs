@@ -1,7 +1,7 @@
 // Minimum pulse widths
 
 use super::clear::SIDES;
-use super::constraint::{all_pass, bisect_block, decide_block, decide_or};
+use super::search::{all_pass, bisect_block, decide_block, decide_or};
 use super::session::{Bisection, Grids, Plan};
 use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
