@@ -2,9 +2,9 @@
 
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
+use udlex::sim::plan::Bisection;
 use udlex::sim::records::{Record, parse_log};
 use udlex::sim::search::bisect_block;
-use udlex::sim::session::Bisection;
 
 /// A probe with no circuit: the capture passes when the offset reaches the threshold,
 /// which moves by `shift` when the maximum step is below 7 ps.

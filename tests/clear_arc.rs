@@ -8,10 +8,11 @@ use std::thread;
 use udlex::cell::Cell;
 use udlex::char::clear::slowest;
 use udlex::kit::{Kit, corner};
-use udlex::sim::clear::{SIDES, arcs, asynchronous};
+use udlex::sim::clear::{arcs, asynchronous};
+use udlex::sim::plan::{Grids, Plan, SIDES};
 use udlex::sim::records::Record;
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Grids, Plan, prepare};
+use udlex::sim::session::prepare;
 
 const VDD: f64 = 1.2;
 const PS: f64 = 1e-12;

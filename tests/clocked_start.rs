@@ -5,9 +5,10 @@ use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
 use udlex::pending;
 use udlex::sim::constraint::{check_block, opening, probe_block};
+use udlex::sim::plan::{Check, Edge, Grids, Plan, Table};
 use udlex::sim::records::{Record, read_jsonl};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Check, Edge, Grids, Models, Plan, Table, write_decks};
+use udlex::sim::session::{Models, write_decks};
 use udlex::sim::start::{LEADS, Net, Start, load_block, seed_vectors, state_index};
 use udlex::sim::template::{compose, si};
 

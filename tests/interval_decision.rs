@@ -2,9 +2,9 @@
 
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use udlex::sim::search::{all_pass, decide_block};
+use udlex::sim::plan::Bisection;
 use udlex::sim::records::{Record, parse_log};
-use udlex::sim::session::Bisection;
+use udlex::sim::search::{all_pass, decide_block};
 use udlex::verify::math::{decision_ends, search_bracket};
 use udlex::verify::{Allowed, ratio_of};
 

@@ -12,9 +12,9 @@ use common::second::{Simulator, boundary, case_text, field, pwl};
 use udlex::cell::Cell;
 use udlex::char::pulse_width::{largest, side_widths};
 use udlex::kit::{Kit, corner};
-use udlex::sim::pulse_width::{Level, Side, Width, sides};
+use udlex::sim::plan::{Level, Plan, Side, TableGrid, Width, sides};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Plan, TableGrid, prepare};
+use udlex::sim::session::prepare;
 
 const PRESET_CELL: &str = "sg13g2_sdfbbp_1";
 const VDD: f64 = 1.2;

@@ -4,9 +4,10 @@ use std::path::{Path, PathBuf};
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
 use udlex::sim::constraint::{check_block, opening, probe_block, switch_pin};
+use udlex::sim::plan::{Plan, TableGrid};
 use udlex::sim::records::Record;
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Plan, TableGrid, prepare, write_decks};
+use udlex::sim::session::{prepare, write_decks};
 use udlex::sim::start::state_index;
 use udlex::sim::template::si;
 

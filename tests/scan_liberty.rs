@@ -10,8 +10,8 @@ use udlex::char::fit;
 use udlex::kit::corner;
 use udlex::liberty::merge::merge;
 use udlex::liberty::{Group, write_string};
+use udlex::sim::plan::Grids;
 use udlex::sim::records::{Record, parse_line};
-use udlex::sim::session::Grids;
 
 const CELLS: [&str; 4] = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1"];
 
@@ -54,7 +54,7 @@ fn library(folder: &Path) -> PathBuf {
         let grids = Grids { delay_slews: vec![1e-11], delay_loads: vec![1e-15], ..Grids::for_cell(&cell) };
         let mut listed = cell.table_names();
         listed.extend(
-            udlex::sim::session::Plan::full(cell.clone(), corner.clone()).widths.iter().map(|width| width.name()),
+            udlex::sim::plan::Plan::full(cell.clone(), corner.clone()).widths.iter().map(|width| width.name()),
         );
         let result = fit(&cell, &corner, 10.0, &grids, &records(&cell), &listed, "test").unwrap();
         for left in &result.left_out {

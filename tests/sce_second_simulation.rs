@@ -11,9 +11,10 @@ use common::pushout::{self, Delay, Point, Samples, VDD, held, level};
 use common::second::{Simulator, case_text, field, in_slot, pwl};
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
+use udlex::sim::plan::{Plan, TableGrid};
 use udlex::sim::records::{Record, parse_log};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Plan, TableGrid, prepare};
+use udlex::sim::session::prepare;
 
 const CELL: &str = "sg13g2_sdfrbp_2";
 const TABLE: &str = "setup_rising:SCE:rise";

@@ -6,8 +6,9 @@ use udlex::cell::Cell;
 use udlex::char::fit;
 use udlex::kit::{Kit, corner};
 use udlex::liberty::{numbers, write_string};
+use udlex::sim::plan::{Grids, Plan, TableGrid};
 use udlex::sim::runner::run_session;
-use udlex::sim::session::{Grids, Plan, TableGrid, prepare};
+use udlex::sim::session::prepare;
 
 #[test]
 fn a_small_grid_gives_a_complete_cell() {

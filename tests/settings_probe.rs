@@ -2,9 +2,9 @@
 
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use udlex::sim::search::{all_pass, bisect_block};
+use udlex::sim::plan::Bisection;
 use udlex::sim::records::{Record, parse_log};
-use udlex::sim::session::Bisection;
+use udlex::sim::search::{all_pass, bisect_block};
 
 /// A setting with no circuit that passes from the offset `threshold` on, the way the real
 /// probe hands its outcome over through text variables.

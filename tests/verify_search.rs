@@ -7,8 +7,9 @@ use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
 use common::value;
 use udlex::liberty::read_file;
+use udlex::sim::plan::{Check, Edge, Table};
 use udlex::sim::records::parse_log;
-use udlex::sim::session::{Check, Edge, Models, Table};
+use udlex::sim::session::Models;
 use udlex::verify::{Allowed, Coverage, Outcome, Point, decide, points, search};
 
 /// Searches a grid point of the committed setup table of a rising D edge once more, and

@@ -4,9 +4,9 @@ use super::delay::close;
 use super::header::{DELAY_TEMPLATE, ns, pf, table};
 use crate::cell::Cell;
 use crate::liberty::{Group, Value};
-use crate::sim::clear::{Arc, SIDES, arcs};
+use crate::sim::clear::{Arc, arcs};
+use crate::sim::plan::{Edge, Grids, SIDES};
 use crate::sim::records::Record;
-use crate::sim::session::{Edge, Grids};
 use anyhow::{Result, bail};
 
 /// The run that gave the largest delay at one grid point.

@@ -2,8 +2,8 @@
 
 use super::header::{constraint_template, ns, table};
 use crate::liberty::Group;
+use crate::sim::plan::{Edge, Grids, Table};
 use crate::sim::records::Record;
-use crate::sim::session::{Edge, Grids, Table};
 use anyhow::{Result, bail};
 
 /// The `rise_constraint` or `fall_constraint` group of one table. Every point must have
@@ -64,8 +64,8 @@ pub fn status_text(status: i64) -> &'static str {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sim::plan::{Check, TableGrid};
     use crate::sim::records::parse_line;
-    use crate::sim::session::{Check, TableGrid};
 
     fn grids() -> Grids {
         Grids { constraint: TableGrid { data: vec![1e-11, 1e-10], clock: vec![1e-11, 1e-10] }, ..Grids::default() }

@@ -3,8 +3,8 @@
 use super::header::{DELAY_TEMPLATE, ns, pf, table};
 use crate::cell::Cell;
 use crate::liberty::{Group, Value};
+use crate::sim::plan::Grids;
 use crate::sim::records::Record;
-use crate::sim::session::Grids;
 use anyhow::{Result, bail};
 
 /// The `rising_edge` timing group of one output, from the delay records.

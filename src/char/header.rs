@@ -2,7 +2,7 @@
 
 use crate::kit::Corner;
 use crate::liberty::{Group, Value};
-use crate::sim::session::{Grids, TableGrid};
+use crate::sim::plan::{Grids, TableGrid};
 use anyhow::{Result, bail};
 
 pub const DELAY_TEMPLATE: &str = "delay_template";

@@ -11,8 +11,8 @@ pub mod sequential;
 use crate::cell::Cell;
 use crate::kit::Corner;
 use crate::liberty::{Group, Value};
+use crate::sim::plan::{Grids, constraint_tables};
 use crate::sim::records::Record;
-use crate::sim::session::{Grids, constraint_tables};
 use anyhow::{Result, bail};
 
 /// A table or arc that failed, with its pending key and the reason.

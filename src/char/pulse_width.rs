@@ -5,9 +5,9 @@ use super::constraint::status_text;
 use super::header::{index, ns};
 use crate::cell::Cell;
 use crate::liberty::{Group, Value};
-use crate::sim::pulse_width::{Level, Side, Width, sides, slews, widths};
+use crate::sim::plan::{Grids, Level, Side, Width, sides, widths};
+use crate::sim::pulse_width::slews;
 use crate::sim::records::Record;
-use crate::sim::session::Grids;
 use anyhow::{Result, bail};
 
 /// The template of a pulse-width table, named by its size.
@@ -225,8 +225,8 @@ pub fn timing(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sim::plan::TableGrid;
     use crate::sim::records::parse_line;
-    use crate::sim::session::TableGrid;
     use std::path::Path;
 
     fn cell() -> Cell {

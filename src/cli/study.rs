@@ -6,7 +6,7 @@ use std::io::Write;
 use std::path::Path;
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
-use udlex::sim::session::{Grids, Plan, constraint_tables};
+use udlex::sim::plan::{Grids, Plan, constraint_tables};
 use udlex::study::grid;
 use udlex::study::tolerance::{self, Options};
 use udlex::verify::Allowed;

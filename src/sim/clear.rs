@@ -1,16 +1,12 @@
 // Clear and preset arcs of a session
 
-use super::session::{Edge, Plan};
+use super::plan::{Edge, Plan};
 use super::template::{Fields, fill, indent, list, si};
 use crate::cell::{Cell, Sense, node};
 use anyhow::{Result, bail};
 
 pub const CLEAR_DECK: &str = include_str!("../../decks/flop_clear.sp");
 const CLEAR_CONTROL: &str = include_str!("../../decks/flop_clear.ctl");
-
-/// Levels of the clock and the data pin while the clear is asserted, in the order the
-/// session runs them.
-pub const SIDES: [(u8, u8); 4] = [(0, 0), (0, 1), (1, 0), (1, 1)];
 
 /// One arc from a clear or preset pin to an output, named by the output's edge as Liberty does.
 #[derive(Clone, Debug, PartialEq, Eq)]

@@ -1,10 +1,11 @@
 // udlex sim
 
+use super::plan::{Criterion, Plan};
 use super::points::{self, Points};
 use super::progress::Progress;
 use super::records::{Record, read_jsonl, write_jsonl};
 use super::runner::run_watched;
-use super::session::{Criterion, Models, Plan, prepare, write_decks};
+use super::session::{Models, prepare, write_decks};
 use crate::cell::Cell;
 use crate::kit::{Kit, corner};
 use anyhow::{Context, Result, bail};

@@ -1,7 +1,7 @@
 // Setup and hold blocks of a session
 
+use super::plan::{Bisection, Criterion, Edge, Plan, Reload, Table};
 use super::search::{all_pass, bisect_block, decide_block};
-use super::session::{Bisection, Criterion, Edge, Plan, Reload, Table};
 use super::start::{GAP, Net, Seed, Start, load_block, seed_block_for, seed_vectors_for, state_index};
 use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
@@ -389,7 +389,7 @@ fn guarded(plan: &Plan, table: &Table, search: &str) -> Result<String> {
 mod tests {
     use super::*;
     use crate::kit::corner;
-    use crate::sim::session::{Check, constraint_tables};
+    use crate::sim::plan::{Check, constraint_tables};
     use std::path::Path;
 
     fn plan(name: &str) -> Plan {

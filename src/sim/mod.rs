@@ -3,6 +3,7 @@
 pub mod clear;
 pub mod command;
 pub mod constraint;
+pub mod plan;
 pub mod points;
 pub mod progress;
 pub mod pulse_width;

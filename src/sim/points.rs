@@ -1,8 +1,8 @@
 // Chosen points of constraint tables
 
 use super::constraint::{check_block, opening, point_block};
+use super::plan::{Plan, Table, TableGrid};
 use super::records::Record;
-use super::session::{Plan, Table, TableGrid};
 use super::start::Net;
 use super::template::{compose, si};
 use crate::table::locate;

@@ -1,7 +1,7 @@
 // Progress of a running session
 
+use super::plan::Plan;
 use super::records::parse_line;
-use super::session::Plan;
 use std::time::Duration;
 
 /// Counts the points, transients and widenings of a session from its output as ngspice

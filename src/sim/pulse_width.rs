@@ -1,8 +1,7 @@
 // Minimum pulse widths
 
-use super::clear::SIDES;
+use super::plan::{Bisection, Grids, Kind, Level, Plan, Side, Width};
 use super::search::{all_pass, bisect_block, decide_block, decide_or};
-use super::session::{Bisection, Grids, Plan};
 use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
 use anyhow::{Context, Result, bail};
@@ -25,99 +24,6 @@ pub const SETTLE: f64 = 0.5e-9;
 /// Time points of each input's PWL after the one at 0: two conditioning edges of two
 /// points each, then six for the measured pulse.
 const SLOTS: usize = 10;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Level {
-    High,
-    Low,
-}
-
-impl Level {
-    pub fn name(self) -> &'static str {
-        match self {
-            Level::High => "high",
-            Level::Low => "low",
-        }
-    }
-}
-
-/// What a measured pulse must do.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Kind {
-    /// A high clock pulse captures 1 over a stored 0.
-    ClockHigh,
-    /// A low clock pulse lets the master take 1 before the clock rises again over a stored 0.
-    ClockLow,
-    /// A low pulse on an active-low clear takes a stored 1 to 0.
-    Clear,
-    /// A low pulse on an active-low preset takes a stored 0 to 1.
-    Preset,
-}
-
-impl Kind {
-    /// Whether the pulse is on a clear or preset pin, which is searched in every side state.
-    pub fn asynchronous(self) -> bool {
-        matches!(self, Kind::Clear | Kind::Preset)
-    }
-}
-
-/// Levels of the clock and the data pin while a clear or preset pulse is measured.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Side {
-    pub clock: u8,
-    pub data: u8,
-}
-
-/// Every side state of a clear or preset pulse, in the order the session runs them.
-pub fn sides() -> Vec<Side> {
-    SIDES.iter().map(|(clock, data)| Side { clock: *clock, data: *data }).collect()
-}
-
-/// One pulse-width table: the pulse's pin and level, over the pin's own slew.
-#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub struct Width {
-    pub pin: String,
-    pub level: Level,
-}
-
-impl Width {
-    pub fn name(&self) -> String {
-        format!("min_pulse_width:{}:{}", self.pin, self.level.name())
-    }
-
-    pub fn kind(&self, cell: &Cell) -> Result<Kind> {
-        let asserted_low = |pin: Option<(&str, u8)>| pin == Some((self.pin.as_str(), 0));
-        match self.level {
-            Level::High if self.pin == cell.clock => Ok(Kind::ClockHigh),
-            Level::Low if self.pin == cell.clock => Ok(Kind::ClockLow),
-            Level::Low if asserted_low(cell.clear()?) => Ok(Kind::Clear),
-            Level::Low if asserted_low(cell.preset()?) => Ok(Kind::Preset),
-            level => bail!("{} has no {} pulse width on {}", cell.cell, level.name(), self.pin),
-        }
-    }
-
-    /// The value stored before the measured pulse.
-    pub fn stored(&self, cell: &Cell) -> Result<u8> {
-        Ok(if self.kind(cell)? == Kind::Clear { 1 } else { 0 })
-    }
-
-    /// The side states the width is searched in, none for a clock pulse.
-    pub fn sides(&self, cell: &Cell) -> Result<Vec<Side>> {
-        Ok(if self.kind(cell)?.asynchronous() { sides() } else { Vec::new() })
-    }
-}
-
-/// Every pulse-width table that a cell description asks for.
-pub fn widths(cell: &Cell) -> Vec<Width> {
-    let mut widths = Vec::new();
-    for pin in &cell.widths {
-        for level in &pin.levels {
-            let level = if level == "high" { Level::High } else { Level::Low };
-            widths.push(Width { pin: pin.pin.clone(), level });
-        }
-    }
-    widths
-}
 
 /// How one input moves in a run: its level at the start, the levels after two fast edges,
 /// and whether it then makes the measured pulse or keeps its level.
@@ -427,6 +333,7 @@ pub fn block(plan: &Plan) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sim::plan::{SIDES, widths};
     use std::path::Path;
 
     fn cell(name: &str) -> Cell {

@@ -1,6 +1,6 @@
 // Search controllers
 
-use super::session::Bisection;
+use super::plan::Bisection;
 use super::template::{Fields, fill, indent, si};
 use anyhow::{Result, bail};
 

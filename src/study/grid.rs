@@ -1,8 +1,8 @@
 // Coarser constraint grids
 
 use crate::char::constraint::status_text;
+use crate::sim::plan::TableGrid;
 use crate::sim::records::{Record, read_jsonl};
-use crate::sim::session::TableGrid;
 use crate::table::Table;
 use crate::verify::Allowed;
 use anyhow::{Context, Result, bail};

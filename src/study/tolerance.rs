@@ -2,10 +2,11 @@
 
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};
+use crate::sim::plan::{Accuracy, Plan, Reload};
 use crate::sim::points;
 use crate::sim::records::{Record, read_jsonl};
 use crate::sim::runner::run_session;
-use crate::sim::session::{Accuracy, Models, Plan, Reload, write_decks};
+use crate::sim::session::{Models, write_decks};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};

@@ -6,12 +6,11 @@ use crate::cell::Cell;
 use crate::char::pulse_width::side_of;
 use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
-use crate::sim::pulse_width::{
-    Level, Width, columns, decided_point_block, point_block, reference_block, reference_slews, sides,
-};
+use crate::sim::plan::{Bisection, Level, Plan, Width, sides};
+use crate::sim::pulse_width::{columns, decided_point_block, point_block, reference_block, reference_slews};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
-use crate::sim::session::{Bisection, Models, Plan, write_decks};
+use crate::sim::session::{Models, write_decks};
 use crate::sim::template::si;
 use crate::table::{self, interval_midpoints};
 use anyhow::{Context, Result, bail};
