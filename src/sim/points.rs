@@ -5,8 +5,7 @@ use super::plan::{Plan, Table, TableGrid};
 use super::records::Record;
 use super::start::Net;
 use super::template::{compose, si};
-use crate::table::locate;
-use crate::verify::math::unseen_points;
+use crate::table::{locate, unseen_points};
 use anyhow::{Result, bail};
 
 /// Which points of the tables named by `udlex sim --tables` are simulated again.

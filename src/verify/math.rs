@@ -1,7 +1,5 @@
 // Constraint check arithmetic
 
-use crate::table::end_midpoints;
-
 /// The larger of `pct` percent of |written| and `floor`, all in one time unit (ps).
 pub fn allowed_error(written: f64, pct: f64, floor: f64) -> f64 {
     let scaled = pct / 100.0 * written.abs();
@@ -33,17 +31,6 @@ pub fn worst(ratios: &[(String, f64)]) -> Result<Option<(String, f64)>, String> 
     Ok(worst.cloned())
 }
 
-/// The two (data slew, clock slew) points simulated for one constraint table.
-/// They are placed off the diagonal, because index_1 and index_2 often share one grid and
-/// a table written with its axes exchanged would give the same value on the diagonal.
-pub fn unseen_points(index_data: &[f64], index_clock: &[f64]) -> Result<[(f64, f64); 2], String> {
-    let (data_first, data_last) =
-        end_midpoints(index_data).map_err(|message| format!("data slew index: {message}"))?;
-    let (clock_first, clock_last) =
-        end_midpoints(index_clock).map_err(|message| format!("clock slew index: {message}"))?;
-    Ok([(data_first, clock_last), (data_last, clock_first)])
-}
-
 /// Lower and upper start of the search, and the bracket width at which it stops.
 pub fn search_bracket(written: f64, allowed: f64) -> (f64, f64, f64) {
     (written - 2.0 * allowed, written + 2.0 * allowed, allowed / 10.0)
@@ -60,7 +47,6 @@ pub fn decision_ends(written: f64, allowed: f64) -> (f64, f64) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::table::Table;
 
     fn assert_close(actual: f64, expected: f64, what: &str) {
         assert!((actual - expected).abs() < 1e-9, "{what}: got {actual}, expected {expected}");
@@ -135,66 +121,6 @@ mod tests {
             let message = worst(&list).expect_err("a NaN ratio must be an error");
             assert!(message.contains("hold D"), "error must name the entry, got {message:?}");
         }
-    }
-
-    #[test]
-    fn unseen_points_by_hand() {
-        let data = [0.01, 0.03, 0.07, 0.15, 0.31];
-        let clock = [0.02, 0.04, 0.08, 0.16, 0.32];
-
-        // Average the end intervals by hand
-        // data (0.01 + 0.03) / 2 = 0.02 and (0.15 + 0.31) / 2 = 0.23
-        // clock (0.02 + 0.04) / 2 = 0.03 and (0.16 + 0.32) / 2 = 0.24
-        let points = unseen_points(&data, &clock).expect("5-point grids");
-        let expected = [(0.02, 0.24), (0.23, 0.03)];
-        for (k, (point, wanted)) in points.iter().zip(expected).enumerate() {
-            assert_close(point.0, wanted.0, &format!("data slew of point {k}"));
-            assert_close(point.1, wanted.1, &format!("clock slew of point {k}"));
-        }
-    }
-
-    #[test]
-    fn unseen_points_catch_transposed_table() {
-        let grid = vec![0.01, 0.03, 0.07, 0.15, 0.31];
-
-        // Build a setup table that rises with data slew and falls with clock slew
-        let setup =
-            |data: f64, clock: f64| 30.0 + 80.0 * data - 50.0 * clock + 200.0 * data * clock;
-        let values: Vec<Vec<f64>> = grid
-            .iter()
-            .map(|&data| grid.iter().map(|&clock| setup(data, clock)).collect())
-            .collect();
-        let transposed: Vec<Vec<f64>> =
-            (0..grid.len()).map(|i| (0..grid.len()).map(|j| values[j][i]).collect()).collect();
-        assert_ne!(values, transposed, "sample table must not be symmetric");
-
-        let written = Table::new(grid.clone(), grid.clone(), values).expect("written table");
-        let swapped = Table::new(grid.clone(), grid.clone(), transposed).expect("swapped table");
-
-        // Compare both tables at the two points
-        for (data, clock) in unseen_points(&grid, &grid).expect("5-point grid") {
-            let difference = (written.lookup(data, clock) - swapped.lookup(data, clock)).abs();
-            assert!(
-                difference > 1.0,
-                "swap at ({data}, {clock}) changes the value by only {difference}"
-            );
-        }
-
-        // Show that a diagonal point would miss the swap
-        let middle = 0.05;
-        assert_close(
-            written.lookup(middle, middle),
-            swapped.lookup(middle, middle),
-            "diagonal point",
-        );
-    }
-
-    #[test]
-    fn unseen_points_need_two_points() {
-        let grid = [0.01, 0.03, 0.07];
-        assert!(unseen_points(&[0.01], &grid).is_err(), "one data slew must fail");
-        assert!(unseen_points(&grid, &[0.01]).is_err(), "one clock slew must fail");
-        assert!(unseen_points(&[], &grid).is_err(), "no data slew must fail");
     }
 
     #[test]

@@ -13,10 +13,10 @@ use crate::sim::runner::run_session;
 use crate::sim::session::{Models, write_decks};
 use crate::sim::start::Net;
 use crate::sim::template::{compose, si};
-use crate::table::{self, interval_midpoints};
+use crate::table::{self, interval_midpoints, unseen_points};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
-use math::{DECISION_SHARE, allowed_error, decision_ends, error_ratio, search_bracket, unseen_points};
+use math::{DECISION_SHARE, allowed_error, decision_ends, error_ratio, search_bracket};
 use std::path::Path;
 
 /// The allowed constraint error of a corner: a share of the value with a floor.
