@@ -5,12 +5,11 @@ mod cli;
 use clap::{Parser, Subcommand};
 use cli::characterise;
 use cli::edit::{self, Replacement};
+use cli::simulate::{self, Options as SimOptions};
 use cli::study;
 use std::io::Write;
 use std::path::PathBuf;
 use udlex::kit::{CORNERS, corner};
-use udlex::sim::command::{Options as SimOptions, sim};
-use udlex::sim::points::Points;
 
 #[derive(Parser)]
 #[command(name = "udlex", version, about = "Liberty characterisation of the IHP SG13G2 sequential cells")]
@@ -263,9 +262,7 @@ fn main() {
 fn run(cli: Cli) -> anyhow::Result<()> {
     match cli.command {
         Command::Sim { cell, corner, criterion, k, tables, points, constraints, kit, runs, out } => {
-            let criterion = characterise::criterion(&criterion, k)?;
-            let points = Points::parse(&points)?;
-            sim(&SimOptions { cell, corner, criterion, tables, points, constraints, kit, runs, out })
+            simulate::sim(&SimOptions { cell, corner, criterion, k, tables, points, constraints, kit, runs, out })
         }
         Command::Fit { cell, corner, runs, out, pending } => characterise::fit(&cell, &corner, &runs, &out, &pending),
         Command::Verify { cell, lib, intervals: false, .. } => characterise::verify(&cell, &lib),

@@ -8,22 +8,13 @@ use udlex::char::fit as fit_tables;
 use udlex::kit::{Corner, Kit, corner};
 use udlex::liberty::read_file;
 use udlex::pending;
-use udlex::sim::plan::{Criterion, Grids};
+use udlex::sim::plan::Grids;
 use udlex::sim::records::read_jsonl;
 use udlex::sim::session::Models;
 use udlex::verify::math::worst;
 use udlex::verify::math::DECISION_SHARE;
 use udlex::verify::pulse_width::{decide as decide_widths, points as width_points, search as search_widths};
 use udlex::verify::{Allowed, Coverage, Outcome, by_table, decide, points as verify_points, search};
-
-/// Reads the capture criterion of `udlex sim`.
-pub fn criterion(name: &str, k: f64) -> Result<Criterion> {
-    match name {
-        "pushout" => Ok(Criterion::Pushout),
-        "level" => Ok(Criterion::Level { k }),
-        other => bail!("unknown criterion {other} (pushout or level)"),
-    }
-}
 
 /// Fits RUNS/CORNER/CELL/measure.jsonl into OUT/CORNER/CELL.lib.
 pub fn fit(cell_name: &str, corner_name: &str, runs: &Path, out: &Path, pending_path: &Path) -> Result<()> {

@@ -17,4 +17,5 @@ macro_rules! note {
 pub mod characterise;
 pub mod edit;
 pub mod output;
+pub mod simulate;
 pub mod study;

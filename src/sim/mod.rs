@@ -1,7 +1,6 @@
 // Simulation sessions
 
 pub mod clear;
-pub mod command;
 pub mod constraint;
 pub mod plan;
 pub mod points;

@@ -1,25 +1,28 @@
 // udlex sim
 
-use super::plan::{Criterion, Plan};
-use super::points::{self, Points};
-use super::progress::Progress;
-use super::records::{Record, read_jsonl, write_jsonl};
-use super::runner::run_watched;
-use super::session::{Models, prepare, write_decks};
-use crate::cell::Cell;
-use crate::kit::{Kit, corner};
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
+use udlex::cell::Cell;
+use udlex::kit::{Kit, corner};
+use udlex::sim::plan::{Criterion, Plan};
+use udlex::sim::points::{self, Points};
+use udlex::sim::progress::Progress;
+use udlex::sim::records::{Record, read_jsonl, write_jsonl};
+use udlex::sim::runner::run_watched;
+use udlex::sim::session::{Models, prepare, write_decks};
 
 /// What `udlex sim` was asked for.
 pub struct Options {
     pub cell: String,
     pub corner: String,
-    pub criterion: Criterion,
+    /// Capture criterion, pushout or level.
+    pub criterion: String,
+    /// Observation time of the level criterion, in reference delays.
+    pub k: f64,
     pub tables: Vec<String>,
-    /// Which points of `tables` are simulated again.
-    pub points: Points,
+    /// Which points of `tables` are simulated again, all or unseen.
+    pub points: String,
     /// Constraint measurements that stand in for every table not in `tables`.
     pub constraints: Option<PathBuf>,
     pub kit: String,
@@ -29,7 +32,9 @@ pub struct Options {
 
 /// Simulates a cell at a corner into RUNS/CORNER/CELL/measure.jsonl.
 pub fn sim(options: &Options) -> Result<()> {
-    if options.points == Points::Unseen && (options.tables.is_empty() || options.constraints.is_some()) {
+    let criterion = criterion(&options.criterion, options.k)?;
+    let points = Points::parse(&options.points)?;
+    if points == Points::Unseen && (options.tables.is_empty() || options.constraints.is_some()) {
         bail!("--points unseen needs --tables and the measurements of an earlier run, without --constraints");
     }
 
@@ -44,19 +49,19 @@ pub fn sim(options: &Options) -> Result<()> {
     let corner = corner(&options.corner)?;
     let cell = Cell::named(&std::env::current_dir()?, &options.cell)?;
     let mut plan = Plan::full(cell, corner);
-    plan.criterion = options.criterion;
+    plan.criterion = criterion;
     let folder = options.runs.join(plan.corner.name).join(&plan.cell.cell);
     let measures = folder.join("measure.jsonl");
     let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
 
-    if options.points == Points::Unseen {
+    if points == Points::Unseen {
         return unseen(&kit, plan, &netlist, &folder, &options.tables);
     }
 
     match (&options.constraints, options.tables.is_empty()) {
         (None, true) => {
             remove(&measures)?;
-            crate::progress!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
+            udlex::progress!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
             prepare(&kit, &plan, &netlist, &folder)?;
             let records = run(&folder, Progress::of_plan(&plan))?;
             write_jsonl(&records, &measures)?;
@@ -66,7 +71,7 @@ pub fn sim(options: &Options) -> Result<()> {
             let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
             let plan = plan.only_tables(&options.tables)?;
             let partial = folder.join("tables");
-            crate::progress!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
+            udlex::progress!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
             prepare(&kit, &plan, &netlist, &partial)?;
             let fresh = run(&partial, Progress::of_plan(&plan))?;
             let mut records: Vec<Record> =
@@ -86,7 +91,7 @@ pub fn sim(options: &Options) -> Result<()> {
                 .map(|table| table.name())
                 .chain(plan.widths.iter().map(|width| width.name()))
                 .collect();
-            crate::progress!(
+            udlex::progress!(
                 "udlex sim: {} at {}, delays, capacitance and tables {}, the other constraint tables and the clear arcs from {}",
                 plan.cell.cell,
                 plan.corner.name,
@@ -100,6 +105,15 @@ pub fn sim(options: &Options) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Reads the capture criterion of `udlex sim`.
+fn criterion(name: &str, k: f64) -> Result<Criterion> {
+    match name {
+        "pushout" => Ok(Criterion::Pushout),
+        "level" => Ok(Criterion::Level { k }),
+        other => bail!("unknown criterion {other} (pushout or level)"),
+    }
 }
 
 /// Simulates again the grid points that the unseen verify points of each named table read
@@ -128,7 +142,7 @@ fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]
         selections.push((table.clone(), chosen));
     }
     let listed: Vec<String> = parts.iter().map(|(name, count)| format!("{count} points of {name}")).collect();
-    crate::progress!("udlex sim: {} at {}, {}", plan.cell.cell, plan.corner.name, listed.join(", "));
+    udlex::progress!("udlex sim: {} at {}, {}", plan.cell.cell, plan.corner.name, listed.join(", "));
 
     // Search them in a folder of their own
     let partial = folder.join("points");
@@ -161,7 +175,7 @@ fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]
                 ),
                 _ => format!("search failed, status {}", found.number("status")?),
             };
-            crate::progress!("udlex sim: {name} ({}, {}): {moved}", point.row, point.column);
+            udlex::progress!("udlex sim: {name} ({}, {}): {moved}", point.row, point.column);
         }
     }
     write_jsonl(&records, &measures)?;
@@ -173,7 +187,7 @@ fn run(folder: &Path, mut progress: Progress) -> Result<Vec<Record>> {
     let start = Instant::now();
     run_watched(folder, &mut |line| {
         if let Some(text) = progress.line(line, start.elapsed()) {
-            crate::progress!("udlex sim: {text}");
+            udlex::progress!("udlex sim: {text}");
         }
     })
 }
@@ -209,7 +223,7 @@ fn report(plan: &Plan, folder: &Path, records: &[Record]) -> Result<()> {
     let Some(session) = records.iter().find(|record| record.kind == "session") else {
         bail!("{}: the session printed no transient count", folder.display());
     };
-    crate::progress!("udlex sim: {} ran {} transients", folder.display(), session.number("transients")?);
+    udlex::progress!("udlex sim: {} ran {} transients", folder.display(), session.number("transients")?);
     let mut tables: Vec<(String, usize, f64, f64, f64, usize)> = Vec::new();
     for record in records.iter().filter(|record| record.kind == "constraint") {
         let name = record.text("table")?;
@@ -230,18 +244,18 @@ fn report(plan: &Plan, folder: &Path, records: &[Record]) -> Result<()> {
         }
     }
     for (name, points, widenings, transients, most, failed) in tables {
-        crate::progress!(
+        udlex::progress!(
             "udlex sim: {name}: {points} points, {widenings} widenings, {:.1} transients a point (at most {most}), {failed} failed",
             transients / points as f64
         );
     }
     if plan.clear {
-        for line in crate::char::clear::summary(&plan.cell, &plan.grids, records, plan.corner.vdd)? {
-            crate::progress!("udlex sim: {line}");
+        for line in udlex::char::clear::summary(&plan.cell, &plan.grids, records, plan.corner.vdd)? {
+            udlex::progress!("udlex sim: {line}");
         }
     }
-    for line in crate::char::pulse_width::summary(&plan.cell, &plan.widths, &plan.grids, records)? {
-        crate::progress!("udlex sim: {line}");
+    for line in udlex::char::pulse_width::summary(&plan.cell, &plan.widths, &plan.grids, records)? {
+        udlex::progress!("udlex sim: {line}");
     }
     Ok(())
 }
@@ -249,7 +263,7 @@ fn report(plan: &Plan, folder: &Path, records: &[Record]) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sim::records::parse_line;
+    use udlex::sim::records::parse_line;
 
     fn point(table: &str, value: &str) -> Record {
         let line = format!(
