@@ -1,13 +1,14 @@
 // Simulation sessions
 
 pub mod clear;
-pub mod command;
 pub mod constraint;
+pub mod plan;
 pub mod points;
 pub mod progress;
 pub mod pulse_width;
 pub mod records;
 pub mod runner;
+pub mod search;
 pub mod session;
 pub mod start;
 pub mod template;

@@ -1,12 +1,11 @@
 // Chosen points of constraint tables
 
 use super::constraint::{check_block, opening, point_block};
+use super::plan::{Plan, Table, TableGrid};
 use super::records::Record;
-use super::session::{Plan, Table, TableGrid, compose};
 use super::start::Net;
-use super::template::si;
-use crate::table::locate;
-use crate::verify::math::unseen_points;
+use super::template::{compose, si};
+use crate::table::{locate, unseen_points};
 use anyhow::{Result, bail};
 
 /// Which points of the tables named by `udlex sim --tables` are simulated again.

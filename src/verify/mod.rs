@@ -6,16 +6,17 @@ pub mod pulse_width;
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
+use crate::sim::constraint::{check_block, decided_point_block, opening, point_block, switch_pin};
+use crate::sim::plan::{Bisection, Check, Edge, Plan, Table};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
-use crate::sim::constraint::{check_block, decided_point_block, opening, point_block, switch_pin};
-use crate::sim::session::{Bisection, Check, Edge, Models, Plan, Table, compose, write_decks};
+use crate::sim::session::{Models, write_decks};
 use crate::sim::start::Net;
-use crate::sim::template::si;
-use crate::table::{self, interval_midpoints};
+use crate::sim::template::{compose, si};
+use crate::table::{self, interval_midpoints, unseen_points};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
-use math::{DECISION_SHARE, allowed_error, decision_ends, error_ratio, search_bracket, unseen_points};
+use math::{DECISION_SHARE, allowed_error, decision_ends, error_ratio, search_bracket};
 use std::path::Path;
 
 /// The allowed constraint error of a corner: a share of the value with a floor.
