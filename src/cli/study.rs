@@ -32,16 +32,20 @@ pub fn tolerances(cell_name: &str, corner_name: &str, measured: &Path, runs: &Pa
     let sessions = tolerance::run(&kit, &options)?;
     let keepers = tolerance::keepers(&sessions)?;
     let timed = tolerance::side_by_side(&kit, &options, &keepers)?;
+    let swept = tolerance::sweeps(&kit, &keepers, &options.folder)?;
     let command = format!(
         "udlex study tolerances --cell {cell_name} --corner {corner_name} --measured {} --jobs {jobs}",
         measured.display()
     );
-    let (table, chosen) = tolerance::report(&sessions, &timed, &command)?;
+    let (table, chosen) = tolerance::report(&sessions, &timed, &swept, &command)?;
     let text = format!(
         "# Tolerance study of the constraint searches\n\nEach setting searched the grid points under the two unseen verify points of every D table of \
          {cell_name} at {corner_name}, each centred on its value in `{}`, one session a setting and table, {jobs} at a time. \
          A boundary counts as kept when it lies within one quantum of the final bracket (100 ps / 256) of the reference's, \
-         and a failed search (a half-step rerun that changed an outcome, status 3) fails the setting.\n\n{table}",
+         and a failed search (a half-step rerun that changed an outcome, status 3) fails the setting. \
+         The settings that keep every boundary are then timed again side by side, and each sweeps the step points \
+         in 0.1 ps steps at its step and at its rerun step. The chosen setting keeps every boundary, passes each swept \
+         point from the same offset at both steps, and is the fastest side by side.\n\n{table}",
         measured.display()
     );
     let mut file = Output::open(output)?;

@@ -113,7 +113,8 @@ impl Default for Bisection {
 
 /// Tolerances of the transient runs of the constraint searches, their clocked-in states and
 /// their reference delays. The default is the fastest setting of the tolerance study that
-/// kept every boundary within one quantum of a tight reference and changed no rerun.
+/// kept every boundary within one quantum of a tight reference, changed no rerun, and passed a
+/// swept point at the same offset at both steps.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Accuracy {
     pub reltol: f64,
@@ -122,7 +123,7 @@ pub struct Accuracy {
 
 impl Default for Accuracy {
     fn default() -> Accuracy {
-        Accuracy { reltol: 1e-5, trtol: 0.3 }
+        Accuracy { reltol: 1e-6, trtol: 1.0 }
     }
 }
 

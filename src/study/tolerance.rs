@@ -2,10 +2,12 @@
 
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};
+use crate::sim::constraint::{capture_block, check_block, opening, switch_pin};
 use crate::sim::plan::{Accuracy, Plan, Reload};
 use crate::sim::points;
 use crate::sim::records::{Record, read_jsonl};
 use crate::sim::runner::run_session;
+use crate::sim::template::{compose, si};
 use crate::sim::session::{Models, write_decks};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
@@ -320,9 +322,149 @@ pub fn side_by_side(kit: &Kit, options: &Options, chosen: &[usize]) -> Result<Ve
     Ok(sessions)
 }
 
+/// A point swept in fine steps at both steps of a setting, whose first passing offset must
+/// be the same at both.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StepPoint {
+    pub cell: &'static str,
+    pub table: &'static str,
+    pub row: usize,
+    pub column: usize,
+    pub centre: f64,
+}
+
+/// The setup point of SCD of sg13g2_sdfrbp_2 at 0.25 ns data and 1.8 ns clock slew, whose
+/// half-step reruns changed an outcome at reltol=1e-5 in the session of setup_rising:SCD:rise
+/// (run N), centred on the passing end of that search.
+pub const STEP_POINTS: [StepPoint; 1] =
+    [StepPoint { cell: "sg13g2_sdfrbp_2", table: "setup_rising:SCD:rise", row: 3, column: 7, centre: 143.576e-12 }];
+
+/// Offsets of a sweep: 0.1 ps apart, 1.2 ps either side of the centre.
+pub fn sweep_offsets(centre: f64) -> Vec<f64> {
+    (-12..=12).map(|step| centre + step as f64 * 0.1e-12).collect()
+}
+
+/// A session that captures one point at every offset, first at the setting's step and then
+/// at its rerun step, with the measured edges at one time throughout.
+pub fn sweep_script(plan: &Plan, nets: &[crate::sim::start::Net], point: &StepPoint) -> Result<String> {
+    let table = plan.tables.iter().find(|table| table.name() == point.table).context("the swept table is not planned")?;
+    let grid = plan.grids.table(point.table);
+    let (Some(data_slew), Some(clock_slew)) = (grid.data.get(point.row), grid.clock.get(point.column)) else {
+        bail!("{} has no point ({}, {})", point.table, point.row, point.column);
+    };
+    let offsets = sweep_offsets(point.centre);
+    let reach = offsets.iter().fold(0.0f64, |far, offset| far.max(offset.abs())) + 0.25e-9;
+    let (.., reference) = table.waveform();
+
+    let mut script = format!("* udlex sweep of {} ({}, {})\n", point.table, point.row, point.column);
+    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
+    script.push_str(&opening(plan, nets, &[*clock_slew])?);
+    if table.pin != plan.cell.data_pin()? {
+        script.push_str(&switch_pin(plan, nets, &table.pin, &[table], 1)?);
+    }
+    script.push_str(&check_block(plan, table)?);
+    script.push_str(&format!(
+        "let u_i = {}\nlet u_j = 0\nlet u_k = 0\nlet u_r = 0\nlet u_sd = {}\nlet u_sc = {}\nlet u_reach = {}\n\
+         let u_tref = u_trefs_{edge}[0]\nlet u_qslew = u_qslews_{edge}[0]\n",
+        point.row,
+        si(*data_slew),
+        si(*clock_slew),
+        si(reach),
+        edge = reference.name()
+    ));
+    script.push_str(&compose("u_sweep", &offsets));
+    script.push_str(&compose("u_sweepsteps", &[plan.bisection.step, plan.bisection.rerun_step]));
+    script.push_str(&format!(
+        "let u_ws = 0\nwhile u_ws lt 2\nlet u_wn = 0\nwhile u_wn lt {}\n  let u_x = u_sweep[u_wn]\n  let u_tmax = u_sweepsteps[u_ws]\n  let u_ntran = 0\n",
+        offsets.len()
+    ));
+    script.push_str(&capture_block(plan, nets, table, 1)?);
+    script.push_str(&format!(
+        "\n  setplot const\n  let u_total = u_total + u_ntran + 1\n  \
+         echo udlex probe table={} i=$&u_ws j=0 stage=$&u_wn offset=$&u_x pass=$&u_pass\n  let u_wn = u_wn + 1\nend\nlet u_ws = u_ws + 1\nend\n",
+        point.table
+    ));
+    script.push_str("remcirc\necho udlex session transients=$&u_total\nquit\n.endc\n.end\n");
+    Ok(script)
+}
+
+/// The first passing offset of each step of a sweep, which must fail below it and pass from
+/// it on. None for a step that never passes, fails above a pass or misses an offset.
+pub fn first_passes(records: &[Record], offsets: &[f64]) -> Result<[Option<f64>; 2]> {
+    let mut found = [None, None];
+    for (step, first) in found.iter_mut().enumerate() {
+        let mut outcomes = Vec::new();
+        for (index, offset) in offsets.iter().enumerate() {
+            let matches: Vec<&Record> = records
+                .iter()
+                .filter(|record| record.kind == "probe")
+                .filter(|record| record.number("i").is_ok_and(|i| i as usize == step))
+                .filter(|record| record.number("stage").is_ok_and(|stage| stage as usize == index))
+                .collect();
+            let [record] = matches.as_slice() else {
+                bail!("offset {index} at step {step} has {} outcomes where one is needed", matches.len());
+            };
+            outcomes.push((*offset, record.number("pass")? == 1.0));
+        }
+        let start = outcomes.iter().position(|(_, pass)| *pass);
+        *first = start.filter(|start| outcomes[*start..].iter().all(|(_, pass)| *pass)).map(|start| outcomes[start].0);
+    }
+    Ok(found)
+}
+
+/// Sweeps every step point in each of the given settings, all at once.
+pub fn sweeps(kit: &Kit, chosen: &[usize], folder: &Path) -> Result<Vec<(usize, StepPoint, [Option<f64>; 2])>> {
+    let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
+    let settings = settings();
+    let root = std::env::current_dir()?;
+    let mut work = Vec::new();
+    for index in chosen {
+        for point in STEP_POINTS {
+            work.push((*index, point));
+        }
+    }
+    let results: Vec<Result<(usize, StepPoint, [Option<f64>; 2])>> = std::thread::scope(|scope| {
+        let running: Vec<_> = work
+            .iter()
+            .map(|(index, point)| {
+                let (netlist, settings, root) = (&netlist, &settings, &root);
+                scope.spawn(move || -> Result<(usize, StepPoint, [Option<f64>; 2])> {
+                    let setting = &settings[*index];
+                    let cell = Cell::named(root, point.cell)?;
+                    let mut plan = Plan::full(cell, crate::kit::corner("tt")?).only_tables(&[point.table.to_string()])?;
+                    plan.accuracy = setting.accuracy;
+                    plan.reload = setting.reload;
+                    plan.bisection.step = setting.step;
+                    plan.bisection.rerun_step = setting.rerun_step;
+                    let place = folder.join("sweep").join(setting.folder()).join(point.table.replace(':', "_"));
+                    let nets = write_decks(kit, &plan, netlist, &Models::Kit, &place)?;
+                    std::fs::write(place.join("session.sp"), sweep_script(&plan, &nets, point)?)?;
+                    let records = run_session(&place)?;
+                    let found = first_passes(&records, &sweep_offsets(point.centre))?;
+                    crate::progress!("udlex study: {} sweep of {}: first passes {found:?}", setting.name, point.table);
+                    Ok((*index, point.clone(), found))
+                })
+            })
+            .collect();
+        running.into_iter().map(|handle| handle.join().unwrap_or_else(|_| bail!("a sweep thread panicked"))).collect()
+    });
+    results.into_iter().collect()
+}
+
+/// Whether a sweep found the same first passing offset at both steps.
+pub fn steady(found: &[Option<f64>; 2]) -> bool {
+    matches!(found, [Some(first), Some(second)] if (first - second).abs() < 1e-15)
+}
+
 /// The study's tables in Markdown, one row a setting, and the chosen setting: the fastest side
-/// by side of those that keep every boundary.
-pub fn report(sessions: &[Session], timed: &[Session], command: &str) -> Result<(String, Option<Setting>)> {
+/// by side of those that keep every boundary and whose sweeps pass at the same offset at both
+/// steps.
+pub fn report(
+    sessions: &[Session],
+    timed: &[Session],
+    swept: &[(usize, StepPoint, [Option<f64>; 2])],
+    command: &str,
+) -> Result<(String, Option<Setting>)> {
     let settings = settings();
     let of = |index: usize| -> Vec<&Session> { sessions.iter().filter(|session| session.setting == index).collect() };
     let points_of = |index: usize| -> Vec<Found> { of(index).iter().flat_map(|session| session.found.clone()).collect() };
@@ -373,7 +515,26 @@ pub fn report(sessions: &[Session], timed: &[Session], command: &str) -> Result<
         let seconds = rate(&mine)?;
         let transients: f64 = mine.iter().map(|session| session.transients).sum();
         text.push_str(&format!("| {} | {transients} | {seconds:.3} | {:.2} |\n", setting.name, seconds / base));
-        costs.push((index, seconds, judge(&reference, &points_of(index))?.keeps()));
+        let steady_sweeps = swept.iter().filter(|(setting, ..)| *setting == index).all(|(.., found)| steady(found));
+        costs.push((index, seconds, judge(&reference, &points_of(index))?.keeps() && steady_sweeps));
+    }
+
+    // sweep the step points at both steps of each timed setting
+    text.push_str("\nEach step point swept in 0.1 ps steps at the setting's step and at its rerun step:\n\n");
+    text.push_str("| Setting | Point | First pass at the step (ps) | First pass at the rerun step (ps) | Same |\n|---|---|---|---|---|\n");
+    let shown = |found: Option<f64>| found.map(|value| format!("{:.3}", value * 1e12)).unwrap_or_else(|| "none".into());
+    for (index, point, found) in swept {
+        text.push_str(&format!(
+            "| {} | {} of {} ({}, {}) | {} | {} | {} |\n",
+            settings[*index].name,
+            point.table,
+            point.cell,
+            point.row,
+            point.column,
+            shown(found[0]),
+            shown(found[1]),
+            if steady(found) { "yes" } else { "no" }
+        ));
     }
 
     // the two routes of today's tolerances must find the same boundaries
@@ -498,6 +659,50 @@ mod tests {
         assert_eq!(time_points(log).unwrap(), [654.0, 468.0]);
         assert!(time_points("no rows here\n").is_err());
         assert!(time_points("No. of Data Rows : many\n").is_err());
+    }
+
+    fn probe(step: usize, stage: usize, pass: u8) -> Record {
+        let line = format!("udlex probe table=setup_rising:SCD:rise i={step} j=0 stage={stage} offset=1e-10 pass={pass}");
+        crate::sim::records::parse_line(&line, "session.log:1").unwrap().unwrap()
+    }
+
+    fn sweep(first: &[u8], second: &[u8]) -> Vec<Record> {
+        let mut records: Vec<Record> = first.iter().enumerate().map(|(stage, pass)| probe(0, stage, *pass)).collect();
+        records.extend(second.iter().enumerate().map(|(stage, pass)| probe(1, stage, *pass)));
+        records
+    }
+
+    #[test]
+    fn a_sweep_gives_the_first_offset_from_which_every_offset_passes() {
+        let offsets = [1.0e-12, 1.1e-12, 1.2e-12, 1.3e-12];
+        let found = first_passes(&sweep(&[0, 0, 1, 1], &[0, 0, 0, 1]), &offsets).unwrap();
+        assert_eq!(found, [Some(1.2e-12), Some(1.3e-12)]);
+        assert!(!steady(&found));
+        let found = first_passes(&sweep(&[0, 0, 0, 1], &[0, 0, 1, 1]), &offsets).unwrap();
+        assert!(!steady(&found), "a shift the other way is caught too");
+        assert!(steady(&first_passes(&sweep(&[0, 1, 1, 1], &[0, 1, 1, 1]), &offsets).unwrap()));
+
+        // a pass below a failure, or no pass at all, gives none
+        assert_eq!(first_passes(&sweep(&[0, 1, 0, 1], &[0, 0, 0, 0]), &offsets).unwrap(), [None, None]);
+        assert!(!steady(&[None, None]));
+    }
+
+    #[test]
+    fn a_sweep_with_a_missing_or_repeated_offset_fails() {
+        let offsets = [1.0e-12, 1.1e-12, 1.2e-12];
+        assert!(first_passes(&sweep(&[0, 1], &[0, 1, 1]), &offsets).is_err());
+        let mut repeated = sweep(&[0, 1, 1], &[0, 1, 1]);
+        repeated.push(probe(1, 2, 1));
+        assert!(first_passes(&repeated, &offsets).is_err());
+        assert!(first_passes(&[], &offsets).is_err());
+    }
+
+    #[test]
+    fn the_sweep_offsets_straddle_the_centre() {
+        let offsets = sweep_offsets(143.576e-12);
+        assert_eq!(offsets.len(), 25);
+        assert!((offsets[0] - 142.376e-12).abs() < 1e-18 && (offsets[24] - 144.776e-12).abs() < 1e-18);
+        assert!((offsets[12] - 143.576e-12).abs() < 1e-18);
     }
 
     #[test]
