@@ -100,12 +100,20 @@ fn help_describes_every_argument() {
     let commands: Vec<&str> = section(&top, "Commands:").iter().map(|(name, _)| *name).collect();
     assert_eq!(
         commands,
-        ["sim", "fit", "verify", "pending", "fmt", "summary", "merge", "subset", "split", "scale", "replace", "help"]
+        ["sim", "fit", "verify", "study", "pending", "fmt", "summary", "merge", "subset", "split", "scale", "replace", "help"]
     );
+    let study = said(&["study", "--help"]);
+    let studies: Vec<&str> = section(&study, "Commands:").iter().map(|(name, _)| *name).collect();
+    assert_eq!(studies, ["tolerances", "grid", "help"]);
     let corners: Vec<String> =
         CORNERS.iter().map(|corner| format!("{} ({} V, {} C)", corner.name, corner.vdd, corner.temp)).collect();
-    for command in &commands[..commands.len() - 1] {
-        let help = said(&[command, "--help"]);
+    let mut named: Vec<Vec<&str>> = commands[..commands.len() - 1].iter().map(|command| vec![*command]).collect();
+    named.extend(studies[..studies.len() - 1].iter().map(|study| vec!["study", *study]));
+    for words in &named {
+        let command = &words.join(" ");
+        let mut args = words.clone();
+        args.push("--help");
+        let help = said(&args);
         let mut arguments = section(&help, "Arguments:");
         arguments.extend(section(&help, "Options:"));
         println!("udlex {command}: {} arguments", arguments.len());
@@ -121,7 +129,7 @@ fn help_describes_every_argument() {
         }
 
         // Name every written library with -o
-        if ["fit", "fmt", "merge", "subset", "split", "scale", "replace"].contains(command) {
+        if ["fit", "fmt", "merge", "subset", "split", "scale", "replace"].contains(&command.as_str()) {
             assert!(arguments.iter().any(|(name, _)| name.starts_with("-o, --output <")), "udlex {command} has no -o");
         }
     }

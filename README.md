@@ -131,7 +131,7 @@ Every searched point costs about 12 transients, and the grid sets how many point
 
 `sg13g2_sdfrbp_2` and `sg13g2_sdfbbp_1` capture D while SCE is low and SCD while it is high. D and SCD are searched like D of a plain flip-flop, with SCE held at the level that selects them (`side = { SCE = 0 }` or `side = { SCE = 1 }` in `cells/CELL.toml`). The other source holds the value stored before the measured edges (`follows = ["SCD"]` for D, `follows = ["D"]` for SCD), because that level delays the capture. At 10 ps slews the second simulation of `tests/scd_second_simulation.rs` captures a falling SCD from 229 ps with D at 1 and from 225 ps with D at 0. The D tables are written with `when : "!SCE"` and the SCD tables with `when : "SCE"`, each with the matching `sdf_cond`, so OpenSTA times each source only where SCE selects it.
 
-An SCE edge moves the captured value from one source to the other, so each SCE table must hold for both captured values. The description gives two settings, `settings = [{ D = 0, SCD = 1 }, { D = 1, SCD = 0 }]`. A rising SCE takes the captured value from 0 to 1 in the first and from 1 to 0 in the second, so the second setting stores the complement, must capture the complement, and is judged against the reference delay of the other output edge. Every probe of an SCE search runs both settings, each from its own clocked-in state, and passes only when both pass. The boundary found is therefore the larger of the two, and a point costs two transients a probe. A setting whose run sets no outcome fails the probe. `udlex verify` and the interval check of `make lib` use the same probe, so their bracket stays around the written value. `cargo test --test settings_probe` runs the rule in ngspice on probes without a circuit: each setting failing alone, a failed run in either setting, and two settings that pass from 21.3 ps and 63.7 ps, in both orders, whose search must end at 63.7 ps. At 10 ps slews the second simulation of `tests/sce_second_simulation.rs` sweeps each setting in 1 ps steps. A rising SCE is captured from 201 ps in the first setting and from 259 ps in the second, and the udlex search of the same point ends at 258.984 ps.
+An SCE edge moves the captured value from one source to the other, so each SCE table must hold for both captured values. The description gives two settings, `settings = [{ D = 0, SCD = 1 }, { D = 1, SCD = 0 }]`. A rising SCE takes the captured value from 0 to 1 in the first and from 1 to 0 in the second, so the second setting stores the complement, must capture the complement, and is judged against the reference delay of the other output edge. A probe of an SCE search passes only when both settings pass, each run from its own clocked-in state. It runs first the setting that failed last at this point and stops at the first setting that fails, because the probe then fails whatever the other gives. The boundary found is therefore the larger of the two, and a probe costs one or two transients. A setting whose run sets no outcome fails the probe. `udlex verify` and the interval check of `make lib` use the same probe, so their bracket stays around the written value. `cargo test --test settings_probe` runs the rule in ngspice on probes without a circuit: each setting failing alone, a failed run in either setting, and two settings that pass from 21.3 ps and 63.7 ps, in both orders, whose search must end at 63.7 ps. At 10 ps slews the second simulation of `tests/sce_second_simulation.rs` sweeps each setting in 1 ps steps. A rising SCE is captured from 201 ps in the first setting and from 259 ps in the second, and the udlex search of the same point ends at 258.984 ps.
 
 SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q rising) and Q_N (`clear`, Q_N falling) are characterised like those of RESET_B, over a stored 0, and Q must lie within 10% of VDD of ground before SET_B falls. Its recovery and removal are searched with D at 0 (`forces = 1`, `side = { D = 0 }`): a recovery run must capture 0 and a removal run must keep 1. `cargo test --test clear_arc` runs the SET_B and RESET_B arcs of `sg13g2_sdfbbp_1` at 0.4 ns and 0.05 pF in all four side states, and a deck of its own in `tests/cases/clear/`, and requires every delay and transition to agree within 1 ps and the slowest state to give the same delay. They agreed within 0.027 ps when it was added.
 
@@ -146,7 +146,9 @@ SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q r
 
 A removal run has no edge to time, so a Q that rises past 10% of VDD fails it even when it comes back to ground before the end. The reference delays of the D tables serve the recovery search, because the clock captures 1 in both. The cell description gives the value that the pin forces (`forces = 0`), its searched edge (`edges = ["rise"]`) and the level of D while it is searched (`side = { D = 1 }`). `cargo test --test reset_constraints` searches both tables at the fastest slews and checks that each widens its first bracket and stops under the tolerance, and that a removal run on a stand-in cell whose Q leaves ground by 0.13 V for 0.1 ns fails while one that leaves it by 0.11 V passes.
 
-Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `doc/design_review.rst` gives the measurements behind these settings.
+Constraint decks run with `reltol=1e-6` and `trtol=1`, the fastest setting of the tolerance study that keeps every boundary (run M of `doc/design_review.rst`). With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `udlex study tolerances` searches the 32 grid points under the two unseen verify points of every D table of `sg13g2_dfrbp_1`, each centred on its value in the sample fixture, in each setting of a fixed list and in a reference at `reltol=1e-7` with a 2 ps step. A setting is kept when every boundary lies within one quantum of the final bracket (100 ps / 256) of the reference's and no half-step rerun changes an outcome. The kept settings are then timed again side by side, one table at a time, so that each sees the same load. Each also sweeps one point in 0.1 ps steps at its maximum step and at half of it, and must pass from the same offset at both. That point is the setup of SCD of `sg13g2_sdfrbp_2` at 0.25 ns data and 1.8 ns clock slew, whose confirming runs changed an outcome at `reltol=1e-5` although that setting kept every point of the fixed set. The report goes to `reports/tolerance-study.md`.
+
+A point reads its constraint deck with `reset` once, which parses the deck and the kit's model library again, and its other probes move the data edge with `alter` of the data source. A `.ic` seed changes only at a `reset`, so a probe reads the deck again whenever its stored state, its setting or the time of its measured clock edge changes, as after a widening. On the 32 points of the study both routes found every boundary equal to the last digit, and the route with `alter` took about 0.9 of the time.
 
 ## Pulse widths
 
@@ -169,7 +171,7 @@ A pulse shorter than its own ramps is drawn as a clipped triangle. Each edge kee
 
 Because every run carries its own storing pulse, a run lasts longer than a seeded setup or hold run. In run H of `doc/design_review.rst` the three pulse-width tables of each cell took 27 points at 12.0 transients a point, with at most one widening.
 
-`udlex verify` searches each pulse-width table at the middle of its last slew interval, with the allowed error, the bracket and the ratio of the setup and hold points. `udlex verify --intervals` decides the middle of every interval in the same way as a setup or hold middle (see `make lib` below). A clear or preset width is decided once for all its side states, and its probe passes at a width only when every side state passes there, so the decision is about the largest width and takes 16 transients. The figure `constraint_ratio` is the worst ratio over all tables.
+`udlex verify` searches each pulse-width table at the middle of its last slew interval, with the allowed error, the bracket and the ratio of the setup and hold points. `udlex verify --intervals` decides the middle of every interval in the same way as a setup or hold middle (see `make lib` below). A clear or preset width is decided once for all its side states, and its probe passes at a width only when every side state passes there, so the decision is about the largest width. It takes 10 to 16 transients, because a lower end stops at its first failing side state. The figure `constraint_ratio` is the worst ratio over all tables.
 
 ## Liberty reader and writer
 
@@ -213,7 +215,7 @@ Note that the check cannot see everything `udlex fmt` might lose. OpenSTA writes
 
 The scan shift register of `designs/scan/` is checked in the same way. Its four stages shift `din` towards `dout`, and the scan chain runs the other way, from `scan_in` to `scan_out`, so each stage chooses between two different nets. `dfflibmap` cannot turn a multiplexer and a flip-flop into a scan flip-flop, so Yosys `extract` replaces each pair with `sg13g2_sdfrbp_2` by the pattern in `designs/scan/scan_flop.v`, and the netlist must hold exactly four cells, all of that type. OpenSTA then times it at a 2 ns clock with `set_case_analysis` holding `scan_enable` at 1 and then at 0. Every SCD pin (scan on) or D pin (scan off) must have a setup and a hold check among the timed paths, the other source must have none, because its checks carry a `when` condition on SCE, and the four slacks must be finite and not negative. The check is not part of `make check` until the written library holds `sg13g2_sdfrbp_2`. Until then `cargo test --test scan_check` runs it on the committed cells of `lib/tt/`, where it must fail, and it stands on `signoff/pending` as `miss:scan_design/lib/tt`. `cargo test --test scan_check` runs the check on `tests/cases/scan/scan_flop.lib`, a small library whose scalar tables give known slacks. A constraint just inside zero slack must pass and one just past it must fail. A missing setup or hold group of D or SCD, a check of D or SCD without its `when`, a missing recovery of RESET_B, a library that is missing, garbled or without the cell or its SCE pin, and a design with a fifth stage or a leftover inverter must each fail.
 
-`make lib` also runs `udlex verify --intervals` on each fresh cell, which checks the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. Each middle is decided rather than searched. The probe must fail at the written value minus 0.9 times the allowed error and pass at the written value plus 0.9 times it, at the 10 ps maximum step and again at 5 ps. A middle thus costs four transients, or eight for SCE, whose probe runs both settings, where the search took about ten. A middle that passes holds within 0.9 of the allowed error and is given no measured ratio. Because the boundary must lie inside that band at both steps, a decision never passes a middle that the search would fail. A middle whose decision fails, because a probe disagrees, loses the stored value or sets no outcome, is searched in full in the same session with the bracket of the verify bench, and its ratio is judged in the same way. The command prints how many middles were decided and how many were searched, and the worst searched ratio of each table. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
+`make lib` also runs `udlex verify --intervals` on each fresh cell, which checks the middle of every interval pair of every constraint table (like and unlike slews alike) on the kit's netlist, with the allowed error of the locked limits. Each middle is decided rather than searched. The probe must fail at the written value minus 0.9 times the allowed error and pass at the written value plus 0.9 times it, at the 10 ps maximum step and again at 5 ps. A middle thus costs four transients, or five to eight for SCE, whose probe runs a second setting only while the first passes, where the search took about ten. A middle that passes holds within 0.9 of the allowed error and is given no measured ratio. Because the boundary must lie inside that band at both steps, a decision never passes a middle that the search would fail. A middle whose decision fails, because a probe disagrees, loses the stored value or sets no outcome, is searched in full in the same session with the bracket of the verify bench, and its ratio is judged in the same way. The command prints how many middles were decided and how many were searched, and the worst searched ratio of each table. A table that misses anywhere must stand on the pending list, and a listed table that now holds everywhere must leave it. The constraint grid above grew from the 5 by 5 grid of the plan in two steps, each checked this way. The 5 by 5 grid missed at 13 of the 48 interval middles of `sg13g2_dfrbp_1` that were searched, by up to 12.5 ps. With every interval halved, 7 of 448 middles of both cells still missed, all in tables of a falling D edge and between 0.4 and 0.75 ns in one axis, by up to 1.25 times the allowed error, so those tables take a point at 0.55 ns. `doc/design_review.rst` names the runs.
 
 Four faults are planted by signoff in a copy of the project, each a patch in `tests/faults/`, and each must fail the verify row of `sg13g2_dfrbp_1`.
 
