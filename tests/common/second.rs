@@ -1,10 +1,12 @@
 // Second simulation runner
 
 use std::collections::BTreeMap;
+use std::ops::RangeInclusive;
 use std::path::Path;
 use std::process::{Command, Output};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Condvar, Mutex};
+use std::thread;
 
 use udlex::kit::Kit;
 
@@ -129,4 +131,57 @@ pub fn boundary(outcomes: &BTreeMap<i32, bool>) -> Result<i32, String> {
         return Err("the swept steps are not contiguous".to_string());
     }
     Ok(first)
+}
+
+/// The first passing offset of a sweep, how often the sweep grew, and what the pass test
+/// kept at each probed offset.
+#[derive(Debug)]
+pub struct FirstPass<T> {
+    pub offset: i32,
+    pub widenings: usize,
+    pub samples: BTreeMap<i32, T>,
+}
+
+/// Sweeps the offsets of `window` in 1 ps steps with `passes`, and grows the sweep by
+/// `reach` steps below while its lowest offset passes, or above while its highest fails, at
+/// most `widenings` times. `widening` is told each added range before it is probed. Every
+/// offset of a range is probed in a thread of its own, and the ranges one after the other.
+/// Returns the first pass of the sweep, or what is wrong with it.
+pub fn first_pass<T: Send>(
+    window: RangeInclusive<i32>,
+    reach: i32,
+    widenings: usize,
+    passes: impl Fn(i32) -> (bool, T) + Sync,
+    mut widening: impl FnMut(&RangeInclusive<i32>),
+) -> Result<FirstPass<T>, String> {
+    let probe = |offsets: RangeInclusive<i32>| -> Vec<(i32, (bool, T))> {
+        let passes = &passes;
+        thread::scope(|scope| {
+            let handles: Vec<_> = offsets.map(|offset| scope.spawn(move || (offset, passes(offset)))).collect();
+            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+        })
+    };
+
+    // sweep, and grow the sweep while the boundary lies outside
+    let mut outcomes: BTreeMap<i32, (bool, T)> = probe(window).into_iter().collect();
+    let mut used = 0;
+    while used < widenings {
+        let (&lowest, &(low, _)) = outcomes.first_key_value().unwrap();
+        let (&highest, &(high, _)) = outcomes.last_key_value().unwrap();
+        let offsets = if low {
+            lowest - reach..=lowest - 1
+        } else if !high {
+            highest + 1..=highest + reach
+        } else {
+            break;
+        };
+        widening(&offsets);
+        outcomes.extend(probe(offsets));
+        used += 1;
+    }
+
+    // take the first pass
+    let offset = boundary(&outcomes.iter().map(|(offset, (pass, _))| (*offset, *pass)).collect())?;
+    let samples = outcomes.into_iter().map(|(offset, (_, kept))| (offset, kept)).collect();
+    Ok(FirstPass { offset, widenings: used, samples })
 }
