@@ -2,10 +2,9 @@
 
 use std::collections::BTreeMap;
 use std::ops::RangeInclusive;
-use std::thread;
 use std::time::Instant;
 
-use super::second::{boundary, field};
+use super::second::{field, first_pass};
 
 pub const VDD: f64 = 1.2;
 const PS: f64 = 1e-12;
@@ -83,36 +82,6 @@ pub struct Point<'a> {
     pub probe: &'a (dyn Fn(f64, Delay) -> Samples + Sync),
 }
 
-/// Probes every offset of `offsets` (in ps), printing each outcome as its run ends. The
-/// runner holds the number of ngspice runs at two.
-fn probe_offsets(
-    point: &Point,
-    reference: Delay,
-    offsets: RangeInclusive<i32>,
-    started: Instant,
-) -> Vec<(i32, Samples)> {
-    thread::scope(|scope| {
-        let handles: Vec<_> = offsets
-            .map(|offset| {
-                scope.spawn(move || {
-                    let samples = (point.probe)(offset as f64 * PS, reference);
-                    println!(
-                        "{}: {offset:4} ps {} (Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after, {:.1} s)",
-                        point.name,
-                        if captured(&samples, point.rises) { "pass" } else { "fail" },
-                        samples.observed,
-                        samples.lowest,
-                        samples.highest,
-                        started.elapsed().as_secs_f64()
-                    );
-                    (offset, samples)
-                })
-            })
-            .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-    })
-}
-
 /// Sweeps the offset of one point in 1 ps steps over `window`, growing the sweep while the
 /// boundary lies outside, and returns the first passing offset in ps with every probe's
 /// samples.
@@ -127,25 +96,29 @@ pub fn sweep(point: &Point, window: RangeInclusive<i32>, started: Instant) -> (i
         window.end()
     );
 
-    // sweep, and grow the sweep while the boundary lies outside
-    let mut samples: BTreeMap<i32, Samples> = probe_offsets(point, reference, window, started).into_iter().collect();
-    for _ in 0..WIDENINGS {
-        let (&lowest, low) = samples.first_key_value().unwrap();
-        let (&highest, high) = samples.last_key_value().unwrap();
-        let offsets = if captured(low, point.rises) {
-            lowest - REACH..=lowest - 1
-        } else if !captured(high, point.rises) {
-            highest + 1..=highest + REACH
-        } else {
-            break;
-        };
+    // probe each offset, and grow the sweep while the boundary lies outside
+    let probe = |offset: i32| {
+        let samples = (point.probe)(offset as f64 * PS, reference);
+        let pass = captured(&samples, point.rises);
+        println!(
+            "{}: {offset:4} ps {} (Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after, {:.1} s)",
+            point.name,
+            if pass { "pass" } else { "fail" },
+            samples.observed,
+            samples.lowest,
+            samples.highest,
+            started.elapsed().as_secs_f64()
+        );
+        (pass, samples)
+    };
+    let widening = |offsets: &RangeInclusive<i32>| {
         println!("{}: the boundary lies outside, sweeping {} to {} ps", point.name, offsets.start(), offsets.end());
-        samples.extend(probe_offsets(point, reference, offsets, started));
-    }
+    };
+    let first =
+        first_pass(window, REACH, WIDENINGS, probe, widening).unwrap_or_else(|error| panic!("{}: {error}", point.name));
+    let (found, samples) = (first.offset, first.samples);
 
-    // take the first pass
-    let outcomes = samples.iter().map(|(offset, samples)| (*offset, captured(samples, point.rises))).collect();
-    let found = boundary(&outcomes).unwrap_or_else(|error| panic!("{}: {error}", point.name));
+    // list the offsets that a longer watch judges otherwise
     let longer: Vec<i32> = samples
         .iter()
         .filter(|(_, samples)| captured_long(samples, point.rises) != captured(samples, point.rises))
