@@ -2,13 +2,10 @@
 
 mod common;
 
-use std::collections::BTreeMap;
-use std::ops::RangeInclusive;
 use std::path::Path;
-use std::thread;
 use std::time::Instant;
 
-use common::second::{Simulator, boundary, case_text, field, pwl};
+use common::second::{Simulator, case_text, field, first_pass, pwl};
 use udlex::cell::Cell;
 use udlex::char::pulse_width::{largest, side_widths};
 use udlex::kit::{Kit, corner};
@@ -149,50 +146,27 @@ fn udlex_widths(slew: f64) -> Vec<f64> {
 /// while the first pass lies outside, and returns the first passing width and its step.
 fn sweep(bench: &Bench, side: Side, centre: f64) -> (f64, i32) {
     let started = Instant::now();
-    let run = |steps: RangeInclusive<i32>| -> Vec<(i32, bool)> {
-        thread::scope(|scope| {
-            let handles: Vec<_> = steps
-                .map(|step| {
-                    scope.spawn(move || {
-                        let width = centre + step as f64 * PS;
-                        let samples = bench.probe(side, width);
-                        println!(
-                            "CLK={} D={}: {:9.3} ps {} (Q {:.3} V at the observation, {:.3} to {:.3} V after, {:.1} s)",
-                            side.clock,
-                            side.data,
-                            width / PS,
-                            if preset(&samples) { "pass" } else { "fail" },
-                            samples.observed,
-                            samples.lowest,
-                            samples.highest,
-                            started.elapsed().as_secs_f64()
-                        );
-                        (step, preset(&samples))
-                    })
-                })
-                .collect();
-            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-        })
+
+    // probe each step, and grow the sweep while the boundary lies outside
+    let passes = |step: i32| {
+        let width = centre + step as f64 * PS;
+        let samples = bench.probe(side, width);
+        println!(
+            "CLK={} D={}: {:9.3} ps {} (Q {:.3} V at the observation, {:.3} to {:.3} V after, {:.1} s)",
+            side.clock,
+            side.data,
+            width / PS,
+            if preset(&samples) { "pass" } else { "fail" },
+            samples.observed,
+            samples.lowest,
+            samples.highest,
+            started.elapsed().as_secs_f64()
+        );
+        (preset(&samples), ())
     };
-
-    // sweep, and grow the sweep while the boundary lies outside
-    let mut outcomes: BTreeMap<i32, bool> = run(-REACH..=REACH).into_iter().collect();
-    for _ in 0..WIDENINGS {
-        let (&lowest, &low) = outcomes.first_key_value().unwrap();
-        let (&highest, &high) = outcomes.last_key_value().unwrap();
-        let steps = if low {
-            lowest - REACH..=lowest - 1
-        } else if !high {
-            highest + 1..=highest + REACH
-        } else {
-            break;
-        };
-        outcomes.extend(run(steps));
-    }
-
-    // take the first pass
-    let step = boundary(&outcomes).unwrap_or_else(|error| panic!("CLK={} D={}: {error}", side.clock, side.data));
-    (centre + step as f64 * PS, step)
+    let first = first_pass(-REACH..=REACH, REACH, WIDENINGS, passes, |_| ())
+        .unwrap_or_else(|error| panic!("CLK={} D={}: {error}", side.clock, side.data));
+    (centre + first.offset as f64 * PS, first.offset)
 }
 
 #[test]
