@@ -2,13 +2,11 @@
 
 mod common;
 
-use std::collections::BTreeMap;
-use std::ops::RangeInclusive;
 use std::path::Path;
 use std::thread;
 use std::time::Instant;
 
-use common::second::{Simulator, boundary, case_text, field, pwl, read_result};
+use common::second::{Simulator, boundary, case_text, field, first_pass, pwl, read_result};
 use common::{index, value, values};
 use udlex::liberty::{Group, read_file};
 
@@ -360,44 +358,24 @@ fn written_removal(reset_ns: f64, clock_ns: f64) -> f64 {
 /// lies outside, and returns the first passing value and its step.
 fn sweep_values(name: &str, written: f64, probe: &(dyn Fn(f64) -> (bool, String) + Sync)) -> (f64, i32) {
     let started = Instant::now();
-    let run = |steps: RangeInclusive<i32>| -> Vec<(i32, bool)> {
-        thread::scope(|scope| {
-            let handles: Vec<_> = steps
-                .map(|step| {
-                    scope.spawn(move || {
-                        let value = written + step as f64 * PS;
-                        let (pass, detail) = probe(value);
-                        println!(
-                            "{name}: {:9.3} ps {} ({detail}, {:.1} s)",
-                            value / PS,
-                            if pass { "pass" } else { "fail" },
-                            started.elapsed().as_secs_f64()
-                        );
-                        (step, pass)
-                    })
-                })
-                .collect();
-            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-        })
-    };
 
-    // sweep, and grow the sweep while the boundary lies outside
-    let mut outcomes: BTreeMap<i32, bool> = run(-REACH..=REACH).into_iter().collect();
-    for _ in 0..WIDENINGS {
-        let (&lowest, &low) = outcomes.first_key_value().unwrap();
-        let (&highest, &high) = outcomes.last_key_value().unwrap();
-        let steps = if low {
-            lowest - REACH..=lowest - 1
-        } else if !high {
-            highest + 1..=highest + REACH
-        } else {
-            break;
-        };
-        outcomes.extend(run(steps));
-    }
+    // probe each step, and grow the sweep while the boundary lies outside
+    let passes = |step: i32| {
+        let value = written + step as f64 * PS;
+        let (pass, detail) = probe(value);
+        println!(
+            "{name}: {:9.3} ps {} ({detail}, {:.1} s)",
+            value / PS,
+            if pass { "pass" } else { "fail" },
+            started.elapsed().as_secs_f64()
+        );
+        (pass, ())
+    };
+    let first =
+        first_pass(-REACH..=REACH, REACH, WIDENINGS, passes, |_| ()).unwrap_or_else(|error| panic!("{name}: {error}"));
 
     // take the first pass
-    let step = boundary(&outcomes).unwrap_or_else(|error| panic!("{name}: {error}"));
+    let step = first.offset;
     let found = written + step as f64 * PS;
     println!("{name}: first pass at {:.3} ps, {:.1} s", found / PS, started.elapsed().as_secs_f64());
     (found, step)
@@ -410,40 +388,6 @@ struct Sweep {
     step: i32,
     reference: Delay,
     short_differs: Vec<i32>,
-}
-
-/// Probes every step of `steps` and returns each step's samples, printing each outcome as
-/// its run ends.
-fn probe_steps(
-    bench: &Bench,
-    case: &Case,
-    written: f64,
-    reference: Delay,
-    steps: RangeInclusive<i32>,
-    started: Instant,
-) -> Vec<(i32, Samples)> {
-    thread::scope(|scope| {
-        let handles: Vec<_> = steps
-            .map(|step| {
-                scope.spawn(move || {
-                    let offset = written + step as f64 * PS;
-                    let samples = bench.probe(case, offset, reference);
-                    println!(
-                        "{}: {:9.3} ps {} (Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after, {:.1} s)",
-                        case.name(),
-                        offset / PS,
-                        if captured(&samples) { "pass" } else { "fail" },
-                        samples.observed,
-                        samples.lowest,
-                        samples.highest,
-                        started.elapsed().as_secs_f64()
-                    );
-                    (step, samples)
-                })
-            })
-            .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-    })
 }
 
 /// Sweeps the RESET_B offset in 1 ps steps around the written value, probing two at a time.
@@ -460,25 +404,27 @@ fn sweep(bench: &Bench, case: &Case, written: f64) -> Sweep {
         released.slew / PS
     );
 
-    // sweep, and grow the sweep while the boundary lies outside
-    let mut samples: BTreeMap<i32, Samples> = BTreeMap::new();
-    samples.extend(probe_steps(bench, case, written, reference, -REACH..=REACH, started));
-    for _ in 0..WIDENINGS {
-        let (&lowest, low) = samples.first_key_value().unwrap();
-        let (&highest, high) = samples.last_key_value().unwrap();
-        let steps = if captured(low) {
-            lowest - REACH..=lowest - 1
-        } else if !captured(high) {
-            highest + 1..=highest + REACH
-        } else {
-            break;
-        };
-        samples.extend(probe_steps(bench, case, written, reference, steps, started));
-    }
+    // probe each step, and grow the sweep while the boundary lies outside
+    let passes = |step: i32| {
+        let offset = written + step as f64 * PS;
+        let samples = bench.probe(case, offset, reference);
+        println!(
+            "{}: {:9.3} ps {} (Q {:.3} V at 1.1 delays, {:.3} to {:.3} V after, {:.1} s)",
+            case.name(),
+            offset / PS,
+            if captured(&samples) { "pass" } else { "fail" },
+            samples.observed,
+            samples.lowest,
+            samples.highest,
+            started.elapsed().as_secs_f64()
+        );
+        (captured(&samples), samples)
+    };
+    let first = first_pass(-REACH..=REACH, REACH, WIDENINGS, passes, |_| ())
+        .unwrap_or_else(|error| panic!("{}: {error}", case.name()));
 
     // take the first pass
-    let outcomes: BTreeMap<i32, bool> = samples.iter().map(|(step, samples)| (*step, captured(samples))).collect();
-    let step = boundary(&outcomes).unwrap_or_else(|error| panic!("{}: {error}", case.name()));
+    let (step, samples) = (first.offset, first.samples);
     let found = written + step as f64 * PS;
     let short_differs = samples
         .iter()
