@@ -2,11 +2,13 @@
 
 mod common;
 
+use std::ops::RangeInclusive;
 use std::path::Path;
+use std::sync::Mutex;
 use std::thread;
 use std::time::Instant;
 
-use common::second::{Simulator, boundary, case_text, field, first_pass, pwl, read_result};
+use common::second::{FirstPass, Simulator, boundary, case_text, field, first_pass, pwl, read_result};
 use common::{index, value, values};
 use udlex::liberty::{Group, read_file};
 
@@ -599,6 +601,102 @@ fn the_boundary_is_the_first_pass_of_a_clean_sweep() {
     assert!(sweep(&[(0, false), (1, true), (2, false), (3, true)]).is_err());
     assert!(sweep(&[(0, false), (2, true)]).is_err());
     assert!(sweep(&[]).is_err());
+}
+
+/// Runs the generic sweep with `passes` standing in for the probes, with the reach and
+/// widenings of this file, and returns its result with the offsets probed and the ranges
+/// added, each in the order they came.
+fn stand_in(
+    window: RangeInclusive<i32>,
+    passes: impl Fn(i32) -> bool + Sync,
+) -> (Result<FirstPass<i32>, String>, Vec<i32>, Vec<RangeInclusive<i32>>) {
+    let probed = Mutex::new(Vec::new());
+    let mut added = Vec::new();
+    let first = first_pass(
+        window,
+        REACH,
+        WIDENINGS,
+        |offset| {
+            probed.lock().unwrap().push(offset);
+            (passes(offset), 10 * offset)
+        },
+        |offsets| added.push(offsets.clone()),
+    );
+    let mut probed = probed.into_inner().unwrap();
+    println!("stand-in sweep: {:?} after {added:?}", first.as_ref().map(|first| first.offset));
+
+    // check each range was probed whole before the next
+    let mut start = 0;
+    for range in std::iter::once(-REACH..=REACH).chain(added.iter().cloned()) {
+        let count = range.clone().count();
+        probed[start..start + count].sort();
+        assert_eq!(probed[start..start + count], range.collect::<Vec<_>>());
+        start += count;
+    }
+    assert_eq!(start, probed.len());
+    (first, probed, added)
+}
+
+#[test]
+fn a_boundary_inside_the_window_needs_no_widening() {
+    let (first, probed, added) = stand_in(-REACH..=REACH, |offset| offset >= 2);
+    let first = first.unwrap();
+    assert_eq!((first.offset, first.widenings), (2, 0));
+    assert_eq!(first.samples.keys().copied().collect::<Vec<_>>(), (-5..=5).collect::<Vec<_>>());
+    assert_eq!(first.samples[&-3], -30);
+    assert_eq!(probed.len(), 11);
+    assert!(added.is_empty());
+}
+
+#[test]
+fn a_boundary_below_the_window_widens_it_downwards() {
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset >= -12);
+    let first = first.unwrap();
+    assert_eq!((first.offset, first.widenings), (-12, 2));
+    assert_eq!(added, [-10..=-6, -15..=-11]);
+    assert_eq!(first.samples.keys().copied().collect::<Vec<_>>(), (-15..=5).collect::<Vec<_>>());
+}
+
+#[test]
+fn a_boundary_above_the_window_widens_it_upwards() {
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset >= 17);
+    let first = first.unwrap();
+    assert_eq!((first.offset, first.widenings), (17, 3));
+    assert_eq!(added, [6..=10, 11..=15, 16..=20]);
+    assert_eq!(first.samples[&17], 170);
+
+    // a boundary on the first step of a widening needs no more
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset >= 6);
+    assert_eq!(first.map(|first| (first.offset, first.widenings)), Ok((6, 1)));
+    assert_eq!(added, [6..=10]);
+}
+
+#[test]
+fn a_boundary_beyond_the_reach_is_refused() {
+    let (first, probed, added) = stand_in(-REACH..=REACH, |offset| offset >= 26);
+    assert_eq!(first.unwrap_err(), "no step passes");
+    assert_eq!(added, [6..=10, 11..=15, 16..=20, 21..=25]);
+    assert_eq!(probed.len(), 31);
+
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset >= -26);
+    assert_eq!(first.unwrap_err(), "the lowest step (-25) passes already");
+    assert_eq!(added.len(), WIDENINGS);
+
+    // the last widening may still find it
+    let (first, _, _) = stand_in(-REACH..=REACH, |offset| offset >= 25);
+    assert_eq!(first.map(|first| (first.offset, first.widenings)), Ok((25, 4)));
+}
+
+#[test]
+fn a_sweep_that_passes_again_after_failing_is_refused() {
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset == -1 || offset >= 1);
+    assert_eq!(first.unwrap_err(), "step 0 fails after step -1 passed");
+    assert!(added.is_empty());
+
+    // only the ends of the sweep decide a widening
+    let (first, _, added) = stand_in(-REACH..=REACH, |offset| offset == 7 || offset >= 10);
+    assert_eq!(first.unwrap_err(), "step 8 fails after step 7 passed");
+    assert_eq!(added, [6..=10]);
 }
 
 #[test]
