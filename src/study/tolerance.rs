@@ -551,8 +551,12 @@ pub fn report(
     ));
     let chosen = fastest(&costs).map(|index| settings[index].clone());
     match &chosen {
-        Some(setting) => text.push_str(&format!("\nThe fastest setting that keeps every boundary is {}.\n", setting.name)),
-        None => text.push_str("\nNo setting keeps every boundary.\n"),
+        Some(setting) => text.push_str(&format!(
+            "\nThe fastest setting side by side that keeps every boundary and passes each swept point from the same offset \
+             at both steps is {}.\n",
+            setting.name
+        )),
+        None => text.push_str("\nNo setting keeps every boundary and passes each swept point from the same offset at both steps.\n"),
     }
     text.push_str(&format!("\nMade by `{command}`.\n"));
     Ok((text, chosen))
