@@ -240,6 +240,15 @@ enum Study {
         /// Allowed errors of every corner
         #[arg(long, default_value = "signoff/udlex.limits.toml")]
         limits: PathBuf,
+        /// Description whose grids the measurements were made on, cells/CELL.toml when left out
+        #[arg(long)]
+        description: Option<PathBuf>,
+        /// Try only grids with the same slews on both axes, as a cell description gives them
+        #[arg(long)]
+        square: bool,
+        /// Also study one grid shared by every named table, whatever its pin
+        #[arg(long)]
+        shared: bool,
         /// Report to write
         #[arg(short, long, default_value = "reports/grid-study.md")]
         output: PathBuf,
@@ -273,8 +282,9 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         Command::Study { study: Study::Tolerances { cell, corner: corner_name, measured, runs, jobs, output } } => {
             study::tolerances(&cell, &corner_name, &measured, &runs, jobs, &output)
         }
-        Command::Study { study: Study::Grid { measured, cell, corner, tables, limits, output } } => {
-            study::grids(&cell, &corner, &measured, &tables, &limits, &output)
+        Command::Study { study: Study::Grid { measured, cell, corner, tables, limits, description, square, shared, output } } => {
+            let options = study::GridOptions { description, square, shared };
+            study::grids(&cell, &corner, &measured, &tables, &limits, &options, &output)
         }
         Command::Pending { pending, libs } => characterise::check_pending(&pending, &libs),
         Command::Fmt { input, output } => edit::fmt(&input, &output),

@@ -59,9 +59,34 @@ pub fn tolerances(cell_name: &str, corner_name: &str, measured: &Path, runs: &Pa
 }
 
 /// Tries every coarser grid of the measured constraint tables of a cell and writes the report.
-pub fn grids(cell_name: &str, corner_name: &str, measured: &Path, tables: &[String], limits: &Path, output: &Path) -> Result<()> {
+/// How the grid study reads and groups its tables.
+pub struct GridOptions {
+    pub description: Option<std::path::PathBuf>,
+    pub square: bool,
+    pub shared: bool,
+}
+
+pub fn grids(
+    cell_name: &str,
+    corner_name: &str,
+    measured: &Path,
+    tables: &[String],
+    limits: &Path,
+    options: &GridOptions,
+    output: &Path,
+) -> Result<()> {
+    let (square, shared) = (options.square, options.shared);
     let corner = corner(corner_name)?;
-    let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
+    let cell = match &options.description {
+        Some(path) => {
+            let cell = Cell::load(path)?;
+            if cell.cell != cell_name {
+                bail!("{} describes {}, not {cell_name}", path.display(), cell.cell);
+            }
+            cell
+        }
+        None => Cell::named(&std::env::current_dir()?, cell_name)?,
+    };
     let allowed = Allowed::from_limits(limits, corner.name)?;
     let cell_grids = Grids::for_cell(&cell);
     let known: Vec<String> = constraint_tables(&cell).iter().map(|table| table.name()).collect();
@@ -94,7 +119,7 @@ pub fn grids(cell_name: &str, corner_name: &str, measured: &Path, tables: &[Stri
     let mut studies = Vec::new();
     for table in &chosen {
         note!("udlex study: coarser grids of {}", table.name);
-        studies.push(grid::study(std::slice::from_ref(table), &allowed)?);
+        studies.push(grid::study(std::slice::from_ref(table), &allowed, square)?);
     }
     let mut pins: Vec<&str> = Vec::new();
     for table in &chosen {
@@ -108,21 +133,29 @@ pub fn grids(cell_name: &str, corner_name: &str, measured: &Path, tables: &[Stri
             chosen.iter().filter(|table| table.name.split(':').nth(1) == Some(pin)).cloned().collect();
         if group.len() > 1 {
             note!("udlex study: coarser grids shared by the {} tables of {pin}", group.len());
-            studies.push(grid::study(&group, &allowed)?);
+            studies.push(grid::study(&group, &allowed, square)?);
         }
+    }
+    if shared && chosen.len() > 1 {
+        note!("udlex study: coarser grids shared by all {} tables", chosen.len());
+        studies.push(grid::study(&chosen, &allowed, square)?);
     }
 
     // Write the report
     let command = format!(
-        "udlex study grid --measured {shown} --cell {cell_name} --corner {corner_name} --tables {}",
-        chosen.iter().map(|table| table.name.as_str()).collect::<Vec<_>>().join(",")
+        "udlex study grid --measured {shown} --cell {cell_name} --corner {corner_name} --tables {}{}{}{}",
+        chosen.iter().map(|table| table.name.as_str()).collect::<Vec<_>>().join(","),
+        options.description.as_ref().map(|path| format!(" --description {}", path.display())).unwrap_or_default(),
+        if square { " --square" } else { "" },
+        if shared { " --shared" } else { "" }
     );
     let mut text = format!(
         "# Coarser constraint grids\n\nEach candidate grid keeps the end slews of every axis and any subset of the interior slews, \
-         the two axes chosen independently. The measured value of every dropped grid point is compared with the bilinear lookup \
+         {}. The measured value of every dropped grid point is compared with the bilinear lookup \
          on the kept points, and the ratio is the difference over the allowed error at {corner_name} (the larger of {}% of the \
          measured value and {} ps). A candidate fits when its worst ratio is at most {}. Every table lists the candidate of \
          least worst ratio for each count of kept points. The measurements come from `{shown}`.\n",
+        if square { "the same slews on both axes, as a cell description gives them" } else { "the two axes chosen independently" },
         allowed.pct,
         allowed.floor * 1e12,
         grid::LIMIT

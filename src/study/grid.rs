@@ -195,20 +195,27 @@ impl Study {
 }
 
 /// Tries every coarser grid that keeps the end slews of each table, the interior slews of
-/// each axis kept or dropped on their own, and the two axes chosen independently. A slew
-/// that only some tables have is kept in those tables when the candidate keeps it.
-pub fn study(tables: &[Measured], allowed: &Allowed) -> Result<Study> {
+/// each axis kept or dropped on their own, and the two axes chosen independently, or with
+/// `square` the same slews on both axes, as a cell description gives them. A slew that only
+/// some tables have is kept in those tables when the candidate keeps it.
+pub fn study(tables: &[Measured], allowed: &Allowed, square: bool) -> Result<Study> {
     if tables.is_empty() {
         bail!("no table to study");
     }
     let data = Axis::new(tables.iter().map(|table| table.data.as_slice()).collect())?;
     let clock = Axis::new(tables.iter().map(|table| table.clock.as_slice()).collect())?;
+    if square && (data.slews.len() != clock.slews.len() || data.slews.iter().zip(&clock.slews).any(|(a, b)| !same(*a, *b))) {
+        bail!("a square grid needs the same slews on both axes");
+    }
 
     let mut best: BTreeMap<usize, Candidate> = BTreeMap::new();
     for data_mask in 0..1usize << data.free.len() {
         let data_kept = data.kept(data_mask);
         let rows = data.own(&data_kept);
         for clock_mask in 0..1usize << clock.free.len() {
+            if square && clock_mask != data_mask {
+                continue;
+            }
             let clock_kept = clock.kept(clock_mask);
             let columns = clock.own(&clock_kept);
 
@@ -446,7 +453,7 @@ mod tests {
 
         let (ratio, _) = worst(&table, &[0, 2, 4], &[0, 2, 4], &ALLOWED).unwrap();
         assert!(ratio < 1e-9, "{ratio}");
-        let found = study(std::slice::from_ref(&table), &ALLOWED).unwrap();
+        let found = study(std::slice::from_ref(&table), &ALLOWED, false).unwrap();
         assert!(found.best.iter().find(|candidate| candidate.points() == 9).unwrap().worst < 1e-9);
         assert!(found.smallest(LIMIT).unwrap().points() <= 9);
         assert!(worst(&table, &[0, 4], &[0, 4], &ALLOWED).unwrap().0 > 0.1, "the corners alone are not bilinear");
@@ -467,7 +474,7 @@ mod tests {
         for (lift, points) in [(4.495, 4), (4.505, 9)] {
             let mut values = plane(&grid, |data, clock| 100.0 - lift + 30.0 * (data - 0.1) - 20.0 * (clock - 0.1));
             values[1][1] = 100.0;
-            let found = study(&[measured(&grid, values)], &ALLOWED).unwrap();
+            let found = study(&[measured(&grid, values)], &ALLOWED, false).unwrap();
             let smallest = found.smallest(LIMIT).unwrap();
             println!("lift {lift} ps: smallest within {LIMIT} keeps {} points", smallest.points());
             assert_eq!(smallest.points(), points);
@@ -567,6 +574,67 @@ mod tests {
     }
 
     #[test]
+    fn the_scan_grids_are_those_that_run_n_supports() {
+        use crate::cell::Cell;
+        use crate::sim::plan::Grids;
+
+        // Study the measured SCD and SCE tables of run N on the grids they were made on
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cases = root.join("tests/cases/study");
+        let made_on = Cell::load(&cases.join("sg13g2_sdfrbp_2.run-n.toml")).unwrap();
+        let grids = Grids::for_cell(&made_on);
+        let path = cases.join("sg13g2_sdfrbp_2.tt.jsonl");
+        let records = read(&path).unwrap();
+        let tables: Vec<Measured> = ["setup_rising:SCD:rise", "setup_rising:SCE:rise"]
+            .iter()
+            .map(|name| gather(&records, "run N", name, grids.table(name)).unwrap().complete().unwrap())
+            .collect();
+        let allowed = Allowed::from_limits(&root.join("signoff/udlex.limits.toml"), "tt").unwrap();
+        let shared = study(&tables, &allowed, true).unwrap();
+
+        // the written grids of both scan cells are the 64-point candidate, within 0.9
+        let chosen = shared.best.iter().find(|candidate| candidate.points() == 64).unwrap();
+        println!("64 points: worst {:.3} at {:?}", chosen.worst, chosen.at);
+        assert!((chosen.worst - 0.642).abs() < 0.0005, "{}", chosen.worst);
+        for name in ["sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1"] {
+            let written = Grids::for_cell(&Cell::named(root, name).unwrap());
+            for table in ["setup_rising:SCE:rise", "hold_rising:SCE:fall", "setup_rising:SCD:fall"] {
+                assert_eq!(written.table(table).data.len(), chosen.data.len(), "{name} {table}");
+                for (slew, kept) in written.table(table).data.iter().zip(&chosen.data) {
+                    assert!(same(*slew, *kept), "{name} {table}: {slew} against {kept}");
+                }
+            }
+        }
+
+        // no grid with a third slew dropped keeps a margin
+        let smaller = shared.best.iter().find(|candidate| candidate.points() == 49).unwrap();
+        assert!(smaller.worst > 0.85, "{}", smaller.worst);
+    }
+
+    #[test]
+    fn a_square_study_keeps_the_same_slews_on_both_axes() {
+        // Bend the table along the clock axis only, so the free study keeps fewer data slews
+        let grid = [0.01, 0.1, 0.25, 0.4];
+        let mut values = plane(&grid, |data, clock| 100.0 + 10.0 * data - 5.0 * clock);
+        for row in values.iter_mut() {
+            row[2] += 10.0;
+        }
+        let table = measured(&grid, values);
+        let free = study(std::slice::from_ref(&table), &ALLOWED, false).unwrap().smallest(LIMIT).unwrap().clone();
+        let square = study(std::slice::from_ref(&table), &ALLOWED, true).unwrap();
+        assert!(free.data.len() < free.clock.len(), "{free:?}");
+        for candidate in &square.best {
+            assert_eq!(candidate.data, candidate.clock);
+        }
+        assert!(square.smallest(LIMIT).unwrap().points() > free.points());
+
+        // a table whose axes differ cannot be square
+        let mut odd = measured(&grid, plane(&grid, |data, clock| data + clock));
+        odd.clock = vec![ps(10.0), ps(100.0), ps(300.0), ps(400.0)];
+        assert!(study(&[odd], &ALLOWED, true).is_err());
+    }
+
+    #[test]
     fn a_shared_grid_keeps_a_slew_only_where_a_table_has_it() {
         // Give one table an extra slew that bends it, so the shared grid must keep it
         let nine = [0.01, 0.1, 0.4];
@@ -575,7 +643,7 @@ mod tests {
         let mut second = measured(&ten, plane(&ten, |data, clock| 80.0 + 20.0 * data + 5.0 * clock));
         second.name = "hold_rising:D:rise".into();
         second.values[2][2] += ps(10.0);
-        let found = study(&[first, second], &ALLOWED).unwrap();
+        let found = study(&[first, second], &ALLOWED, false).unwrap();
         assert_eq!(found.points(), 16);
         assert_eq!(found.sizes, [9, 16]);
         let smallest = found.smallest(LIMIT).unwrap();

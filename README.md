@@ -125,7 +125,7 @@ A hold search stores the value opposite to the one that must be captured, so the
 
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must stay within 10% of VDD of its rail from two reference output slews later to the end of the run. The reference delay is measured for every clock slew with the data moving to the captured value 2 ns before the edge, at a 10 ps slew. At 2.5 ns data slew a hold boundary moves about eight times as far as the reference delay does, because the output is pushed out only slowly as the offset shrinks. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
-Every searched point costs about 12 transients, and the grid sets how many points a session searches. `udlex study grid --measured FILE --cell C` tells you whether a coarser starting grid would serve the constraint tables of a `measure.jsonl`. Each candidate keeps the end slews of both axes and any subset of the interior slews, chosen on the two axes independently, and the bilinear lookup on the kept points is compared with the measured value at every dropped point. For each table the report lists the candidate of least worst ratio for every count of kept points, and it names the smallest candidate whose worst ratio stays within 0.9 of the allowed error of the corner (`--corner`, tt by default, as given in `signoff/udlex.limits.toml`). The same is done for one grid shared by the tables of each pin, in which a table keeps a slew only where its own grid has it. `--tables` names the tables to study, and without it every constraint table that the file holds complete is studied. A missing, failed or repeated point refuses its table. The report goes to `reports/grid-study.md` unless you give `-o`, and stdout gets one summary line for each table and each shared grid.
+Every searched point costs about 12 transients, and the grid sets how many points a session searches. `udlex study grid --measured FILE --cell C` tells you whether a coarser starting grid would serve the constraint tables of a `measure.jsonl`. Each candidate keeps the end slews of both axes and any subset of the interior slews, chosen on the two axes independently, and the bilinear lookup on the kept points is compared with the measured value at every dropped point. For each table the report lists the candidate of least worst ratio for every count of kept points, and it names the smallest candidate whose worst ratio stays within 0.9 of the allowed error of the corner (`--corner`, tt by default, as given in `signoff/udlex.limits.toml`). The same is done for one grid shared by the tables of each pin, in which a table keeps a slew only where its own grid has it. `--tables` names the tables to study, and without it every constraint table that the file holds complete is studied. A missing, failed or repeated point refuses its table. `--square` tries only grids with the same slews on both axes, the only kind a cell description can give, `--shared` adds one grid shared by all named tables whatever their pin, and `--description FILE` reads the grids that the measurements were made on from a copy of the description. The SCD and SCE tables of both scan flip-flops start from the 64-point candidate of `reports/grid-study.md`, which drops 0.055 and 1.1 ns and met the dropped points of the measured setup tables of run N within 0.642 of the allowed error. The best grid that drops a third slew came to 0.886, too near 0.9 for the tables of those pins that were not measured, and the interval check of `make lib` still decides every middle of the coarser grid. The report goes to `reports/grid-study.md` unless you give `-o`, and stdout gets one summary line for each table and each shared grid.
 
 ## Scan flip-flops
 
