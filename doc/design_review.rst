@@ -3,8 +3,9 @@ Design review
 
 The table holds every case raised against the design of udlex: the eleven findings of the
 first review of the plan (DR-1 to DR-11), the findings that came up while the slices
-were built (DR-12 to DR-25), the five cases of the second review of the plan (SR-1 to SR-5)
-and the seven findings of the review of the plan after the first build (R2-1 to R2-7).
+were built (DR-12 to DR-27), the five cases of the second review of the plan (SR-1 to SR-5),
+the seven findings of the review of the plan after the first build (R2-1 to R2-7) and the
+findings of the third review on session throughput that this slice answers (R3-0 to R3-2).
 Each row names the test or run that covers its fix, or says plainly which part is not
 built yet. Severity is high where the case gives wrong numbers in a written library or a
 check that cannot fail, medium where it fails a run or costs a budget, and low otherwise.
@@ -337,6 +338,67 @@ The runs are listed below the table.
        within 1 ps), ``clear_arc::one_preset_point_agrees_with_a_hand_built_deck`` (the SET_B
        arcs, within 0.027 ps); run L
 
+   * - R3-0
+     - A scan flip-flop session took 6.5 to 7 hours: ``sg13g2_sdfrbp_2`` at tt ran about
+       21,000 transients at 1.0 s each in run K, and both sessions of run K were stopped
+       before they ended, so nothing of them was kept.
+     - medium
+     - The constraint searches run at ``reltol=1e-6`` and ``trtol=1``, the fastest setting of
+       the tolerance study that kept every boundary, changed no rerun and passed the swept
+       scan point at the same offset at both steps (0.82 of the time of the old setting side
+       by side). A point reads its deck once and moves the data edge by ``alter`` (every
+       boundary of the study equal to the last digit, 0.93 of the time). A two-setting probe
+       runs first the setting that failed last and stops at the first failure (18.8
+       transients a point of ``setup_rising:SCE:rise`` against 24 or more). The interval
+       check decides a middle in four transients. The SCD and SCE tables start from a
+       coarser square grid that the measured tables of run N support within 0.642 of the
+       allowed error.
+     - runs M and N; tests ``settings_probe``, ``interval_decision``,
+       ``study::tolerance``, ``study::grid::tests::the_scan_grids_are_those_that_run_n_supports``
+   * - R3-1
+     - ``alter`` without ``reset`` cannot change a seeded start: a ``.ic`` seed changes only at
+       a ``reset``, so the second setting of an SCE probe would start from the first one's
+       state and fail its start check.
+     - high
+     - A probe reads its deck again whenever its stored state, its setting or the time of its
+       measured clock edge changes, and every point starts with a read. The two settings of
+       an SCE probe, which store opposite values, each keep their own ``reset`` and seed.
+     - test ``sce_second_simulation::sce_rise_setup_agrees_with_a_second_simulation`` (one
+       SCE point searched by udlex ends with status 1, so every run of either setting kept
+       its stored value, and runs outnumber probes, so both settings ran; the boundary agrees
+       with the deck written apart within 1 ps); run M (32 points, both routes equal)
+   * - R3-2
+     - The throughput budgets were missed by the plan's own figures: 4 hours a cell on one
+       core with the other cores busy, 4.5 hours a corner under ``make -j lib`` on 8 cores.
+     - medium
+     - The session of each scan cell at tt is estimated from run N's transients a point by
+       table kind and the grid's point count, and its time a transient from run N and run
+       P. The estimate is given under run N.
+     - run N
+   * - DR-26
+     - ``reltol=1e-5`` kept every point of the study's fixed set but not the scan cell: in
+       the session of ``setup_rising:SCD:rise`` of ``sg13g2_sdfrbp_2`` the confirming runs
+       of the point at 0.25 ns data and 1.8 ns clock slew changed an outcome. Swept in 0.1 ps
+       steps, that point first passes at 143.576 ps with a 10 ps step and at 143.676 ps with
+       a 5 ps step at ``reltol=1e-5`` and at ``reltol=1e-6 trtol=3``, and at 143.676 ps with
+       both steps at ``reltol=1e-6`` and ``trtol`` of 0.3 or 1. A failed point leaves its
+       table out of the library.
+     - medium
+     - The study sweeps that point at both steps of every setting that keeps the fixed set,
+       and a setting must pass it from the same offset at both. ``reltol=1e-6 trtol=1`` is
+       taken instead of ``reltol=1e-5``.
+     - run M; test ``study::tolerance::tests::a_sweep_gives_the_first_offset_from_which_every_offset_passes``
+   * - DR-27
+     - The first run of the tolerance study timed its settings under a load that changed as
+       its sessions ended, six sessions at first and two at the end. The old route with a
+       ``reset`` before every probe came out faster than the route with ``alter`` (0.737
+       against 0.765 s a transient), and the setting chosen was one that side by side is not
+       the fastest.
+     - low
+     - The settings that keep every boundary are timed again side by side, one table at a
+       time with all of them running at once, and the choice is made on that time.
+     - run M
+
 Runs
 ----
 
@@ -432,11 +494,11 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
    * - K
      - ``make build/full/tt/CELL.sim`` of ``sg13g2_sdfrbp_2`` and ``sg13g2_sdfbbp_1``, the
        sessions of ``make lib CORNERS=tt``, one core each, from 12:37 on 2026-12-20
-     - still running when this table was last written. At 14:50, after 7695 s,
+     - stopped before they ended, so nothing of them was kept. At 14:50, after 7695 s,
        ``sg13g2_sdfrbp_2`` had run 7904 transients and 622 of its 1286 grid points, and
        ``sg13g2_sdfbbp_1`` 8270 transients and 616 of its 1448, every point with status 1,
-       about 1.0 s a transient with the machine shared. At that pace the sessions end near
-       18:40 and 19:20, because every SCE point runs two transients a probe
+       about 1.0 s a transient with the machine shared, because every SCE point ran two
+       transients a probe
    * - L
      - ``udlex sim --tables min_pulse_width:RESET_B:low`` of both plain flip-flops on top of
        run H, then ``udlex verify --intervals`` of every table of both cells and

@@ -123,7 +123,7 @@ pub struct Accuracy {
 
 impl Default for Accuracy {
     fn default() -> Accuracy {
-        Accuracy { reltol: 1e-6, trtol: 1.0 }
+        Accuracy { reltol: 1e-6, trtol: 0.3 }
     }
 }
 

@@ -331,13 +331,18 @@ pub struct StepPoint {
     pub row: usize,
     pub column: usize,
     pub centre: f64,
+    /// The reach of that search, which places its measured edges
+    pub reach: f64,
 }
 
-/// The setup point of SCD of sg13g2_sdfrbp_2 at 0.25 ns data and 1.8 ns clock slew, whose
-/// half-step reruns changed an outcome at reltol=1e-5 in the session of setup_rising:SCD:rise
-/// (run N), centred on the passing end of that search.
-pub const STEP_POINTS: [StepPoint; 1] =
-    [StepPoint { cell: "sg13g2_sdfrbp_2", table: "setup_rising:SCD:rise", row: 3, column: 7, centre: 143.576e-12 }];
+/// Points whose half-step reruns changed an outcome in a full session at a setting that had
+/// kept the fixed set, each centred on the passing end of that search: the setup of SCD of
+/// sg13g2_sdfrbp_2 at 0.25 ns data and 1.8 ns clock slew at reltol=1e-5 (run N), and the hold
+/// of a rising D of sg13g2_dfrbpq_2 at 2.5 ns data and 1.8 ns clock slew at trtol=1 (run O).
+pub const STEP_POINTS: [StepPoint; 2] = [
+    StepPoint { cell: "sg13g2_sdfrbp_2", table: "setup_rising:SCD:rise", row: 3, column: 7, centre: 143.576e-12, reach: 435.373e-12 },
+    StepPoint { cell: "sg13g2_dfrbpq_2", table: "hold_rising:D:rise", row: 8, column: 7, centre: -284.809e-12, reach: 582.856e-12 },
+];
 
 /// Offsets of a sweep: 0.1 ps apart, 1.2 ps either side of the centre.
 pub fn sweep_offsets(centre: f64) -> Vec<f64> {
@@ -353,7 +358,11 @@ pub fn sweep_script(plan: &Plan, nets: &[crate::sim::start::Net], point: &StepPo
         bail!("{} has no point ({}, {})", point.table, point.row, point.column);
     };
     let offsets = sweep_offsets(point.centre);
-    let reach = offsets.iter().fold(0.0f64, |far, offset| far.max(offset.abs())) + 0.25e-9;
+    let far = offsets.iter().fold(0.0f64, |far, offset| far.max(offset.abs()));
+    if far > point.reach {
+        bail!("{} ({}, {}): the sweep reaches past the search's reach", point.table, point.row, point.column);
+    }
+    let reach = point.reach;
     let (.., reference) = table.waveform();
 
     let mut script = format!("* udlex sweep of {} ({}, {})\n", point.table, point.row, point.column);
