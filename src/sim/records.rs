@@ -129,10 +129,15 @@ pub fn write_jsonl(records: &[Record], path: &Path) -> Result<()> {
 
 pub fn read_jsonl(path: &Path) -> Result<Vec<Record>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_jsonl(&text, &path.display().to_string())
+}
+
+/// Parses the lines of a measurement file named `name`.
+pub fn parse_jsonl(text: &str, name: &str) -> Result<Vec<Record>> {
     let mut records = Vec::new();
     for (number, line) in text.lines().enumerate() {
-        let record: Record = serde_json::from_str(line)
-            .with_context(|| format!("{}:{}: not a measurement record", path.display(), number + 1))?;
+        let record: Record =
+            serde_json::from_str(line).with_context(|| format!("{name}:{}: not a measurement record", number + 1))?;
         records.push(record);
     }
     Ok(records)

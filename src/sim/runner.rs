@@ -1,11 +1,27 @@
 // ngspice runner
 
-use super::records::{Record, parse_log};
+use super::records::{Record, parse_line};
 use crate::kit::KIT_NAME;
 use anyhow::{Context, Result, bail};
 use std::io::{BufRead, BufReader, BufWriter, Write};
 use std::path::Path;
-use std::process::{Command, Stdio};
+use std::process::{Child, Command, Stdio};
+
+/// How a session is run: the control script in its folder, the log that keeps ngspice's
+/// output there, and the transients that the script's count takes over from an earlier part
+/// of the same session.
+#[derive(Clone, Debug)]
+pub struct Run {
+    pub script: String,
+    pub log: String,
+    pub earlier: usize,
+}
+
+impl Default for Run {
+    fn default() -> Run {
+        Run { script: "session.sp".to_string(), log: "session.log".to_string(), earlier: 0 }
+    }
+}
 
 /// Runs `session.sp` in its folder and returns the result lines.
 pub fn run_session(folder: &Path) -> Result<Vec<Record>> {
@@ -15,10 +31,18 @@ pub fn run_session(folder: &Path) -> Result<Vec<Record>> {
 /// Runs `session.sp` in its folder, hands every line of output to `watch` as ngspice
 /// prints it, and returns the result lines. The output is kept in `session.log`.
 pub fn run_watched(folder: &Path, watch: &mut dyn FnMut(&str)) -> Result<Vec<Record>> {
-    let log_path = folder.join("session.log");
-    let mut log =
-        BufWriter::new(std::fs::File::create(&log_path).with_context(|| format!("creating {}", log_path.display()))?);
+    run_kept(folder, &Run::default(), watch, &mut |_| Ok(()))
+}
 
+/// Runs a session as `run` says, hands every result to `keep` and then every line of output
+/// to `watch` as ngspice prints them, and returns the result lines. A failed write of the log or
+/// of `keep` stops ngspice at once and fails with the file it names.
+pub fn run_kept(
+    folder: &Path,
+    run: &Run,
+    watch: &mut dyn FnMut(&str),
+    keep: &mut dyn FnMut(&Record) -> Result<()>,
+) -> Result<Vec<Record>> {
     // Give stdout and stderr one pipe, so the log keeps the order ngspice wrote them in.
     // The command is dropped once ngspice runs, so the pipe ends when ngspice exits.
     let (reader, writer) = std::io::pipe().context("opening a pipe for ngspice")?;
@@ -26,7 +50,7 @@ pub fn run_watched(folder: &Path, watch: &mut dyn FnMut(&str)) -> Result<Vec<Rec
         let mut command = Command::new("ngspice");
         command
             .arg("-b")
-            .arg("session.sp")
+            .arg(&run.script)
             .current_dir(folder)
             .env("PDK", KIT_NAME)
             .stdin(Stdio::null())
@@ -35,39 +59,68 @@ pub fn run_watched(folder: &Path, watch: &mut dyn FnMut(&str)) -> Result<Vec<Rec
         command.spawn().context("starting ngspice (is it on PATH?)")?
     };
 
-    // Copy every line to the log, and keep reading after a failed write so ngspice never blocks
+    // Open the log only once ngspice runs, so a missing ngspice leaves no empty log behind
+    let log_path = folder.join(&run.log);
+    let name = log_path.display().to_string();
+    let mut log = match std::fs::File::create(&log_path) {
+        Ok(file) => BufWriter::new(file),
+        Err(error) => return Err(stop(&mut child, error.into())).with_context(|| format!("creating {name}")),
+    };
+
+    // Copy every line to the log and parse it as it comes
     let mut lines = BufReader::new(reader);
     let mut line = Vec::new();
-    let mut copied = Ok(());
+    let mut records = Vec::new();
+    let mut garbled = None;
+    let mut number = 0;
     loop {
         line.clear();
         match lines.read_until(b'\n', &mut line) {
             Ok(0) => break,
             Ok(_) => {}
+            Err(error) => return Err(stop(&mut child, error.into())).context("reading the output of ngspice"),
+        }
+        number += 1;
+        if let Err(error) = log.write_all(&line) {
+            return Err(stop(&mut child, error.into())).with_context(|| format!("writing {name}"));
+        }
+        let text = String::from_utf8_lossy(&line);
+        let text = text.trim_end();
+        match parse_line(text, &format!("{name}:{number}")) {
+            Ok(Some(record)) => {
+                if let Err(error) = keep(&record) {
+                    return Err(stop(&mut child, error));
+                }
+                records.push(record);
+            }
+            Ok(None) => {}
             Err(error) => {
-                let _ = child.kill();
-                let _ = child.wait();
-                return Err(error).context("reading the output of ngspice");
+                garbled.get_or_insert(error);
             }
         }
-        if copied.is_ok() {
-            copied = log.write_all(&line);
-        }
-        watch(String::from_utf8_lossy(&line).trim_end());
+        watch(text);
     }
     let status = child.wait().context("waiting for ngspice")?;
-    copied.and_then(|_| log.flush()).with_context(|| format!("writing {}", log_path.display()))?;
+    log.flush().with_context(|| format!("writing {name}"))?;
     drop(log);
 
-    let text = std::fs::read_to_string(&log_path)?;
-    let name = log_path.display().to_string();
+    let text = std::fs::read_to_string(&log_path).with_context(|| format!("reading {name}"))?;
     check_log(&text, &name)?;
     if !status.success() {
         bail!("ngspice exited with {status}, see {name}");
     }
-    let records = parse_log(&text, &name)?;
-    check_count(&records, &text, &name)?;
+    if let Some(error) = garbled {
+        return Err(error);
+    }
+    check_count(&records, &text, &name, run.earlier)?;
     Ok(records)
+}
+
+/// Kills ngspice after a failure and hands the failure back.
+fn stop(child: &mut Child, error: anyhow::Error) -> anyhow::Error {
+    let _ = child.kill();
+    let _ = child.wait();
+    error
 }
 
 /// Fails on any ngspice error but a `when` measure that found no crossing, which the
@@ -83,15 +136,17 @@ pub fn check_log(text: &str, name: &str) -> Result<()> {
     Ok(())
 }
 
-/// The session's own count of transients must match the analyses ngspice reported.
-fn check_count(records: &[Record], text: &str, name: &str) -> Result<()> {
+/// The session's own count of transients, less those of an earlier part, must match the
+/// analyses ngspice reported.
+fn check_count(records: &[Record], text: &str, name: &str, earlier: usize) -> Result<()> {
     let Some(session) = records.iter().rev().find(|record| record.kind == "session") else {
         bail!("{name}: the session ended before its last line");
     };
     let counted = session.number("transients")? as usize;
     let analyses = text.lines().filter(|line| line.trim_start().starts_with("No. of Data Rows")).count();
-    if counted != analyses {
-        bail!("{name}: the session counted {counted} transients but ngspice ran {analyses}");
+    if counted != analyses + earlier {
+        let before = if earlier > 0 { format!(" after {earlier} of an earlier part") } else { String::new() };
+        bail!("{name}: the session counted {counted} transients but ngspice ran {analyses}{before}");
     }
     Ok(())
 }
