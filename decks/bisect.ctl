@@ -200,8 +200,10 @@ while u_stage lt 9
   end
 end
 
-* keep the result for the next point's bracket
-let u_found[u_k] = u_hi
+* keep the result for the next point's bracket as it is printed, so a resumed session
+* that reads it back centres its brackets on exactly the same value
+set u_foundtext = $&u_hi
+let u_found[u_k] = $u_foundtext
 let u_okv[u_k] = u_status eq 1
 let u_total = u_total + u_ntran
 echo udlex constraint table={{name}} i=$&u_i j=$&u_j value=$&u_hi low=$&u_lo widen=$&u_widen transients=$&u_ntran reach=$&u_reach status=$&u_status
