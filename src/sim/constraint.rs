@@ -1,6 +1,7 @@
 // Setup and hold blocks of a session
 
 use super::plan::{Bisection, Criterion, Edge, Plan, Reload, Table};
+use super::resume::Done;
 use super::search::{all_pass, bisect_block, decide_block};
 use super::start::{GAP, Net, Seed, Start, load_block, seed_block_for, seed_vectors_for, state_index};
 use super::template::{Fields, compose, fill, indent, si};
@@ -161,8 +162,9 @@ pub fn searched_pins(plan: &Plan) -> Result<Vec<String>> {
     Ok(pins)
 }
 
-/// One bisection a point of every table of the plan, the tables of each searched pin in turn.
-pub fn tables_block(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<String> {
+/// One bisection a point of every table of the plan, the tables of each searched pin in turn,
+/// but for the points that `done` holds.
+pub fn tables_block(plan: &Plan, nets: &[Net], references: &[f64], done: &Done) -> Result<String> {
     let mut script = String::new();
     for (index, pin) in searched_pins(plan)?.iter().enumerate() {
         let tables: Vec<&Table> = plan.tables.iter().filter(|table| &table.pin == pin).collect();
@@ -170,13 +172,13 @@ pub fn tables_block(plan: &Plan, nets: &[Net], references: &[f64]) -> Result<Str
             script.push_str(&switch_pin(plan, nets, pin, &tables, references.len())?);
         }
         for table in tables {
-            script.push_str(&table_block(plan, nets, table, references)?);
+            script.push_str(&table_block(plan, nets, table, references, done)?);
         }
     }
     Ok(script)
 }
 
-fn table_block(plan: &Plan, nets: &[Net], table: &Table, references: &[f64]) -> Result<String> {
+fn table_block(plan: &Plan, nets: &[Net], table: &Table, references: &[f64], done: &Done) -> Result<String> {
     let grid = plan.grids.table(&table.name());
     let columns: Vec<f64> = grid
         .clock
@@ -188,12 +190,13 @@ fn table_block(plan: &Plan, nets: &[Net], table: &Table, references: &[f64]) -> 
     script.push_str(&compose("u_cslews", &grid.clock));
     script.push_str(&compose("u_refcol", &columns));
     let point = point_block(plan, nets, table, &plan.bisection, grid.clock.len(), references.len())?;
+    let points = (grid.data.len() * grid.clock.len()).max(2);
     let fields = Fields::new()
         .with("check", check_block(plan, table)?)
-        .with("points", (grid.data.len() * grid.clock.len()).max(2))
+        .with("vectors", done.vectors(&table.name(), points, points).trim_end())
         .with("rows", grid.data.len())
         .with("columns", grid.clock.len())
-        .with("point", indent(&point, "    "));
+        .with("point", indent(&point, "      "));
     script.push_str(&fill(TABLE_CONTROL, &fields)?);
     Ok(script)
 }

@@ -7,6 +7,7 @@ pub mod points;
 pub mod progress;
 pub mod pulse_width;
 pub mod records;
+pub mod resume;
 pub mod runner;
 pub mod search;
 pub mod session;

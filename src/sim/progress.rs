@@ -1,7 +1,7 @@
 // Progress of a running session
 
 use super::plan::Plan;
-use super::records::parse_line;
+use super::records::{Record, parse_line};
 use std::time::Duration;
 
 /// Counts the points, transients and widenings of a session from its output as ngspice
@@ -52,28 +52,49 @@ impl Progress {
             return None;
         }
         let record = parse_line(text, "progress").ok()??;
-        let name = match record.kind.as_str() {
-            "delay" => "delays".to_string(),
-            "clear" => "clear arcs".to_string(),
-            "constraint" => record.text("table").ok()?,
-            _ => return None,
-        };
+        let (all, done) = self.count(&record)?;
+        let tenth = |count: usize| count * 10 / all.max(1);
+        if tenth(done) == tenth(done - 1) && done != all {
+            return None;
+        }
+        let counted = |count: usize, what: &str| format!("{count} {what}{}", if count == 1 { "" } else { "s" });
+        Some(format!(
+            "{}: {done} of {all} points, {}, {}, {} s",
+            part(&record)?,
+            counted(self.transients, "transient"),
+            counted(self.widenings, "widening"),
+            elapsed.as_secs()
+        ))
+    }
+
+    /// Counts the points of records that an earlier part of the session kept, with the
+    /// transients they took.
+    pub fn already(&mut self, records: &[Record], transients: usize) {
+        for record in records {
+            self.count(record);
+        }
+        self.transients += transients;
+    }
+
+    /// Counts one point and returns the points of its part and those done.
+    fn count(&mut self, record: &Record) -> Option<(usize, usize)> {
+        let name = part(record)?;
         if record.kind == "constraint" {
             self.widenings += record.number("widen").unwrap_or(0.0) as usize;
         }
         let (_, all, done) = self.parts.iter_mut().find(|part| part.0 == name)?;
         *done += 1;
-        let tenth = |count: usize| count * 10 / (*all).max(1);
-        if tenth(*done) == tenth(*done - 1) && *done != *all {
-            return None;
-        }
-        let counted = |count: usize, what: &str| format!("{count} {what}{}", if count == 1 { "" } else { "s" });
-        Some(format!(
-            "{name}: {done} of {all} points, {}, {}, {} s",
-            counted(self.transients, "transient"),
-            counted(self.widenings, "widening"),
-            elapsed.as_secs()
-        ))
+        Some((*all, *done))
+    }
+}
+
+/// The part of the session that a record counts a point of.
+fn part(record: &Record) -> Option<String> {
+    match record.kind.as_str() {
+        "delay" => Some("delays".to_string()),
+        "clear" => Some("clear arcs".to_string()),
+        "constraint" => record.text("table").ok(),
+        _ => None,
     }
 }
 

@@ -1,6 +1,7 @@
 // Minimum pulse widths
 
 use super::plan::{Bisection, Grids, Kind, Level, Plan, Side, Width};
+use super::resume::Done;
 use super::search::{all_pass, bisect_block, decide_block, decide_or};
 use super::template::{Fields, compose, fill, indent, si};
 use crate::cell::{Cell, node};
@@ -303,8 +304,8 @@ pub fn columns(slews: &[f64], references: &[f64]) -> Vec<f64> {
 }
 
 /// Loads the width deck, measures the references, and searches every point of every width
-/// table of the plan.
-pub fn block(plan: &Plan) -> Result<String> {
+/// table of the plan but those that `done` holds.
+pub fn block(plan: &Plan, done: &Done) -> Result<String> {
     let tables: Vec<(Width, Vec<f64>)> =
         plan.widths.iter().map(|width| (width.clone(), slews(&plan.grids, width))).collect();
     let references = reference_slews(plan, &tables)?;
@@ -319,11 +320,12 @@ pub fn block(plan: &Plan) -> Result<String> {
         script.push_str(&compose("u_dslews", slews));
         script.push_str(&compose("u_wcol", &columns(slews, &references)));
         let point = point_block(plan, width, &plan.bisection)?;
+        let length = searches(&plan.cell, &plan.grids, width).max(2);
         let fields = Fields::new()
             .with("name", width.name())
-            .with("length", searches(&plan.cell, &plan.grids, width).max(2))
+            .with("vectors", done.vectors(&width.name(), length, slews.len().max(2)).trim_end())
             .with("points", slews.len())
-            .with("point", indent(&point, "  "));
+            .with("point", indent(&point, "    "));
         script.push_str(&fill(TABLE_CONTROL, &fields)?);
     }
     script.push_str("remcirc\n");

@@ -4,6 +4,7 @@ use super::clear;
 use super::constraint::{self, CONSTRAINT_DECK, PULSE_DECK};
 use super::plan::{Plan, Table};
 use super::pulse_width::{self, WIDTH_DECK};
+use super::resume::Done;
 use super::start::{Net, Start, nets as seed_nets, saved, seed_lines};
 use super::template::{Fields, fill, list, si};
 use crate::cell::node;
@@ -28,9 +29,16 @@ pub enum Models {
 
 /// Writes the netlist, decks, `.spiceinit` and control script into a run folder.
 pub fn prepare(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path) -> Result<()> {
-    let nets = write_decks(kit, plan, netlist, &Models::Kit, folder)?;
-    std::fs::write(folder.join("session.sp"), control_script(plan, &nets)?)?;
+    let script = prepare_after(kit, plan, netlist, folder, &Done::default())?;
+    std::fs::write(folder.join("session.sp"), script)?;
     Ok(())
+}
+
+/// Writes the netlist, decks and `.spiceinit` into a run folder, and returns the control
+/// script that continues a session after what `done` holds.
+pub fn prepare_after(kit: &Kit, plan: &Plan, netlist: &str, folder: &Path, done: &Done) -> Result<String> {
+    let nets = write_decks(kit, plan, netlist, &Models::Kit, folder)?;
+    control_script_after(plan, &nets, done)
 }
 
 /// Writes the decks that a plan needs and returns the nets that a seeded start sets.
@@ -182,15 +190,21 @@ fn deck_extra(plan: &Plan, deck: &str, searched: Option<&str>, mut fields: Field
 
 /// The `.control` script of one session.
 pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
+    control_script_after(plan, nets, &Done::default())
+}
+
+/// The `.control` script that continues a session after what `done` holds. Its count of
+/// transients starts from those of the records kept.
+pub fn control_script_after(plan: &Plan, nets: &[Net], done: &Done) -> Result<String> {
     let cell = &plan.cell;
     let vdd = plan.corner.vdd;
     let step = si(plan.bisection.step);
     let mut script = String::new();
     script.push_str(&format!("* udlex session {} at {}, criterion {}\n", cell.cell, plan.corner.name, plan.criterion.name()));
-    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
+    script.push_str(&format!(".control\nset num_threads=1\nsetplot const\nlet u_total = {}\n", done.transients));
 
     // clock-to-output tables
-    if plan.delays {
+    if plan.delays && !done.delays {
         let mut measures = String::new();
         for (output, sense) in &cell.outputs {
             for edge in ["a", "b"] {
@@ -219,12 +233,12 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
     }
 
     // clear arcs in every side state
-    if plan.clear {
+    if plan.clear && !done.clear {
         script.push_str(&clear::block(plan)?);
     }
 
     // input capacitance in every state of the other inputs
-    if plan.capacitance {
+    if plan.capacitance && !done.capacitance {
         script.push_str("source capacitance.sp\n");
         let inputs: Vec<String> = cell.inputs().map(|pin| pin.name.clone()).collect();
         let ramp = plan.grids.capacitance_ramp;
@@ -263,13 +277,13 @@ pub fn control_script(plan: &Plan, nets: &[Net]) -> Result<String> {
         let names: Vec<String> = plan.tables.iter().map(Table::name).collect();
         let references = plan.grids.clock_slews(names.iter().map(String::as_str));
         script.push_str(&constraint::opening(plan, nets, &references)?);
-        script.push_str(&constraint::tables_block(plan, nets, &references)?);
+        script.push_str(&constraint::tables_block(plan, nets, &references, done)?);
         script.push_str("remcirc\n");
     }
 
     // minimum pulse widths
     if !plan.widths.is_empty() {
-        script.push_str(&pulse_width::block(plan)?);
+        script.push_str(&pulse_width::block(plan, done)?);
     }
 
     script.push_str("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n");
