@@ -51,6 +51,10 @@ enum Command {
         /// Measurements (measure.jsonl) that give every constraint table not named by --tables
         #[arg(long)]
         constraints: Option<PathBuf>,
+        /// Continue the stopped session of the run folder from its measure.jsonl.partial, given the same
+        /// arguments; refused when the session script or a deck it reads has changed
+        #[arg(long)]
+        resume: bool,
         /// Kit name, which must be ihp-sg13g2
         #[arg(long, default_value = udlex::kit::KIT_NAME)]
         kit: String,
@@ -261,8 +265,8 @@ fn main() {
 
 fn run(cli: Cli) -> anyhow::Result<()> {
     match cli.command {
-        Command::Sim { cell, corner, criterion, k, tables, points, constraints, kit, runs, out } => {
-            simulate::sim(&SimOptions { cell, corner, criterion, k, tables, points, constraints, kit, runs, out })
+        Command::Sim { cell, corner, criterion, k, tables, points, constraints, resume, kit, runs, out } => {
+            simulate::sim(&SimOptions { cell, corner, criterion, k, tables, points, constraints, resume, kit, runs, out })
         }
         Command::Fit { cell, corner, runs, out, pending } => characterise::fit(&cell, &corner, &runs, &out, &pending),
         Command::Verify { cell, lib, intervals: false, .. } => characterise::verify(&cell, &lib),

@@ -2,15 +2,15 @@
 
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
-use std::time::Instant;
 use udlex::cell::Cell;
 use udlex::kit::{Kit, corner};
+use udlex::sim::partial::{Job, Lock, MEASURES};
 use udlex::sim::plan::{Criterion, Plan};
 use udlex::sim::points::{self, Points};
 use udlex::sim::progress::Progress;
-use udlex::sim::records::{Record, read_jsonl, write_jsonl};
-use udlex::sim::runner::run_watched;
-use udlex::sim::session::{Models, prepare, write_decks};
+use udlex::sim::records::{Record, read_jsonl};
+use udlex::sim::resume::Done;
+use udlex::sim::session::{Models, prepare_after, write_decks};
 
 /// What `udlex sim` was asked for.
 pub struct Options {
@@ -25,12 +25,15 @@ pub struct Options {
     pub points: String,
     /// Constraint measurements that stand in for every table not in `tables`.
     pub constraints: Option<PathBuf>,
+    /// Continue the session from the partial file of the run folder.
+    pub resume: bool,
     pub kit: String,
     pub runs: PathBuf,
     pub out: PathBuf,
 }
 
-/// Simulates a cell at a corner into RUNS/CORNER/CELL/measure.jsonl.
+/// Simulates a cell at a corner into RUNS/CORNER/CELL/measure.jsonl. The records go to a
+/// partial file as they come, and onto measure.jsonl only once the session has ended well.
 pub fn sim(options: &Options) -> Result<()> {
     let criterion = criterion(&options.criterion, options.k)?;
     let points = Points::parse(&options.points)?;
@@ -51,37 +54,52 @@ pub fn sim(options: &Options) -> Result<()> {
     let mut plan = Plan::full(cell, corner);
     plan.criterion = criterion;
     let folder = options.runs.join(plan.corner.name).join(&plan.cell.cell);
-    let measures = folder.join("measure.jsonl");
+    let measures = folder.join(MEASURES);
     let netlist = std::fs::read_to_string(kit.netlist()).context("reading the kit netlist")?;
 
+    // Hold the run folder from here on, so that no other session reads or writes it
+    let lock = Lock::take(&folder)?;
     if points == Points::Unseen {
-        return unseen(&kit, plan, &netlist, &folder, &options.tables);
+        return unseen(&kit, plan, &netlist, &folder, &options.tables, lock, options.resume);
     }
 
     match (&options.constraints, options.tables.is_empty()) {
         (None, true) => {
-            remove(&measures)?;
             udlex::progress!("udlex sim: {} at {}, criterion {}", plan.cell.cell, plan.corner.name, plan.criterion.name());
-            prepare(&kit, &plan, &netlist, &folder)?;
-            let records = run(&folder, Progress::of_plan(&plan))?;
-            write_jsonl(&records, &measures)?;
-            report(&plan, &folder, &records)?;
+            let write = |done: &Done| prepare_after(&kit, &plan, &netlist, &folder, done);
+            let job = Job {
+                plan: &plan,
+                folder: &folder,
+                session: folder.clone(),
+                base: Vec::new(),
+                keeps: &|_| true,
+                inputs: Vec::new(),
+                write: &write,
+            };
+            let ended = job.run(lock, options.resume, Progress::of_plan(&plan))?;
+            report(&plan, &folder, &ended.records)?;
+            ended.keep()?;
         }
         (None, false) => {
             let kept = read_jsonl(&measures).context("--tables needs the measurements of a full run")?;
             let plan = plan.only_tables(&options.tables)?;
-            let partial = folder.join("tables");
+            let session = folder.join("tables");
             udlex::progress!("udlex sim: {} at {}, tables {}", plan.cell.cell, plan.corner.name, options.tables.join(", "));
-            prepare(&kit, &plan, &netlist, &partial)?;
-            let fresh = run(&partial, Progress::of_plan(&plan))?;
-            let mut records: Vec<Record> =
-                kept.into_iter().filter(|record| !of_tables(record, &options.tables)).collect();
-            records.extend(fresh.iter().filter(|record| of_tables(record, &options.tables)).cloned());
-            write_jsonl(&records, &measures)?;
-            report(&plan, &partial, &fresh)?;
+            let write = |done: &Done| prepare_after(&kit, &plan, &netlist, &session, done);
+            let job = Job {
+                plan: &plan,
+                folder: &folder,
+                session: session.clone(),
+                base: kept.into_iter().filter(|record| !of_tables(record, &options.tables)).collect(),
+                keeps: &|record| of_tables(record, &options.tables),
+                inputs: Vec::new(),
+                write: &write,
+            };
+            let ended = job.run(lock, options.resume, Progress::of_plan(&plan))?;
+            report(&plan, &session, &ended.records)?;
+            ended.keep()?;
         }
         (Some(base), _) => {
-            remove(&measures)?;
             let given = read_jsonl(base)?;
             let mut plan = plan.with_tables(&options.tables)?;
             plan.clear = false;
@@ -98,10 +116,19 @@ pub fn sim(options: &Options) -> Result<()> {
                 if names.is_empty() { "none".to_string() } else { names.join(", ") },
                 base.display()
             );
-            prepare(&kit, &plan, &netlist, &folder)?;
-            let fresh = run(&folder, Progress::of_plan(&plan))?;
-            report(&plan, &folder, &fresh)?;
-            write_jsonl(&combine(&given, fresh, &options.tables), &measures)?;
+            let write = |done: &Done| prepare_after(&kit, &plan, &netlist, &folder, done);
+            let job = Job {
+                plan: &plan,
+                folder: &folder,
+                session: folder.clone(),
+                base: taken(&given, &options.tables),
+                keeps: &|_| true,
+                inputs: vec![base.clone()],
+                write: &write,
+            };
+            let ended = job.run(lock, options.resume, Progress::of_plan(&plan))?;
+            report(&plan, &folder, &ended.records)?;
+            ended.keep()?;
         }
     }
     Ok(())
@@ -119,8 +146,8 @@ fn criterion(name: &str, k: f64) -> Result<Criterion> {
 /// Simulates again the grid points that the unseen verify points of each named table read
 /// from, each search centred on the point's earlier value, and replaces just those points
 /// in `measure.jsonl`.
-fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]) -> Result<()> {
-    let measures = folder.join("measure.jsonl");
+fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String], lock: Lock, resume: bool) -> Result<()> {
+    let measures = folder.join(MEASURES);
     let kept = read_jsonl(&measures).context("--points needs the measurements of an earlier run")?;
     let plan = plan.only_tables(tables)?;
     let data = plan.cell.data_pin()?;
@@ -144,70 +171,53 @@ fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]
     let listed: Vec<String> = parts.iter().map(|(name, count)| format!("{count} points of {name}")).collect();
     udlex::progress!("udlex sim: {} at {}, {}", plan.cell.cell, plan.corner.name, listed.join(", "));
 
-    // Search them in a folder of their own
-    let partial = folder.join("points");
-    let nets = write_decks(kit, &plan, netlist, &Models::Kit, &partial)?;
-    std::fs::write(partial.join("session.sp"), points::control_script(&plan, &nets, &selections)?)?;
-    let fresh = run(&partial, Progress::new(parts))?;
+    // Search them in a folder of their own, keeping every other record
+    let places = |chosen: &[points::Chosen]| -> Vec<(usize, usize)> {
+        chosen.iter().map(|point| (point.row, point.column)).collect()
+    };
+    let mut base = kept;
+    for (table, chosen) in &selections {
+        base = points::without(base, &table.name(), &places(chosen));
+    }
+    let session = folder.join("points");
+    let write = |done: &Done| {
+        let nets = write_decks(kit, &plan, netlist, &Models::Kit, &session)?;
+        points::control_script(&plan, &nets, &selections, done)
+    };
+    let keeps = |record: &Record| {
+        selections.iter().any(|(table, chosen)| points::at_points(record, &table.name(), &places(chosen)))
+    };
+    let job = Job { plan: &plan, folder, session: session.clone(), base, keeps: &keeps, inputs: Vec::new(), write: &write };
+    let ended = job.run(lock, resume, Progress::new(parts))?;
 
-    // Replace the chosen records and print how far each point moved
-    let mut records = kept;
+    // Print how far each point moved
     for (table, chosen) in &selections {
         let name = table.name();
-        let places: Vec<(usize, usize)> = chosen.iter().map(|point| (point.row, point.column)).collect();
-        records = points::replace(records, &fresh, &name, &places)?;
-        for point in chosen {
-            let found = records
-                .iter()
-                .find(|record| {
-                    record.kind == "constraint"
-                        && record.text("table").is_ok_and(|table| table == name)
-                        && record.number("i").is_ok_and(|i| i as usize == point.row)
-                        && record.number("j").is_ok_and(|j| j as usize == point.column)
-                })
-                .context("a replaced point is missing")?;
-            let moved = match found.measured("value") {
-                Ok(value) if found.number("status")? == 1.0 => format!(
+        let found = points::results(&ended.records, &name, &places(chosen))?;
+        for (point, record) in chosen.iter().zip(found) {
+            let moved = match record.measured("value") {
+                Ok(value) if record.number("status")? == 1.0 => format!(
                     "{:.2} ps, was {:.2} ps, moved {:+.2} ps",
                     value * 1e12,
                     point.earlier * 1e12,
                     (value - point.earlier) * 1e12
                 ),
-                _ => format!("search failed, status {}", found.number("status")?),
+                _ => format!("search failed, status {}", record.number("status")?),
             };
             udlex::progress!("udlex sim: {name} ({}, {}): {moved}", point.row, point.column);
         }
     }
-    write_jsonl(&records, &measures)?;
-    report(&plan, &partial, &fresh)
-}
-
-/// Runs a session and prints its progress as the result lines arrive.
-fn run(folder: &Path, mut progress: Progress) -> Result<Vec<Record>> {
-    let start = Instant::now();
-    run_watched(folder, &mut |line| {
-        if let Some(text) = progress.line(line, start.elapsed()) {
-            udlex::progress!("udlex sim: {text}");
-        }
-    })
-}
-
-fn remove(path: &Path) -> Result<()> {
-    if path.exists() {
-        std::fs::remove_file(path).with_context(|| format!("removing {}", path.display()))?;
-    }
-    Ok(())
+    report(&plan, &session, &ended.records)?;
+    ended.keep()
 }
 
 /// The clear arcs, and the constraint and pulse-width points of every table not in `tables`,
-/// from `given`, then `fresh`.
-fn combine(given: &[Record], fresh: Vec<Record>, tables: &[String]) -> Vec<Record> {
+/// from `given`.
+fn taken(given: &[Record], tables: &[String]) -> Vec<Record> {
     let taken = |record: &&Record| {
         record.kind == "clear" || (matches!(record.kind.as_str(), "constraint" | "width") && !of_tables(record, tables))
     };
-    let mut records: Vec<Record> = given.iter().filter(taken).cloned().collect();
-    records.extend(fresh);
-    records
+    given.iter().filter(taken).cloned().collect()
 }
 
 /// Whether a record is a constraint or pulse-width point or a probe of one of the named tables.
@@ -290,13 +300,11 @@ mod tests {
             .unwrap()
             .unwrap(),
         ];
-        let fresh = vec![point("setup_rising:D:rise", "1.1e-10")];
         let tables = ["setup_rising:D:rise".to_string()];
-        let records = combine(&given, fresh, &tables);
-        assert_eq!(records.len(), 3);
+        let records = taken(&given, &tables);
+        assert_eq!(records.len(), 2);
         assert_eq!(records[0].text("table").unwrap(), "hold_rising:D:rise");
         assert_eq!(records[1].kind, "clear");
-        assert_eq!(records[2].number("value").unwrap(), 1.1e-10);
     }
 
     #[test]

@@ -2,6 +2,7 @@
 
 pub mod clear;
 pub mod constraint;
+pub mod partial;
 pub mod plan;
 pub mod points;
 pub mod progress;

@@ -3,6 +3,7 @@
 use super::constraint::{check_block, opening, point_block};
 use super::plan::{Plan, Table, TableGrid};
 use super::records::Record;
+use super::resume::Done;
 use super::start::Net;
 use super::template::{compose, si};
 use crate::table::{locate, unseen_points};
@@ -59,7 +60,7 @@ pub struct Chosen {
 }
 
 /// Whether a record is a constraint point or probe of `table` at one of `points`.
-fn at_points(record: &Record, table: &str, points: &[(usize, usize)]) -> bool {
+pub fn at_points(record: &Record, table: &str, points: &[(usize, usize)]) -> bool {
     if record.kind != "constraint" && record.kind != "probe" {
         return false;
     }
@@ -93,10 +94,13 @@ pub fn earlier(table: &str, points: &[(usize, usize)], records: &[Record]) -> Re
     Ok(chosen)
 }
 
-/// The earlier records with the constraint record of each point of `table` replaced by its
-/// fresh one in place. The earlier probes of those points are dropped and the fresh probes
-/// added at the end.
-pub fn replace(earlier: Vec<Record>, fresh: &[Record], table: &str, points: &[(usize, usize)]) -> Result<Vec<Record>> {
+/// The earlier records without the constraint records and probes of the points of `table`.
+pub fn without(earlier: Vec<Record>, table: &str, points: &[(usize, usize)]) -> Vec<Record> {
+    earlier.into_iter().filter(|record| !at_points(record, table, points)).collect()
+}
+
+/// The fresh constraint record of every point of `table`, exactly one each.
+pub fn results<'a>(fresh: &'a [Record], table: &str, points: &[(usize, usize)]) -> Result<Vec<&'a Record>> {
     let mut results = Vec::new();
     for &(row, column) in points {
         let found: Vec<&Record> = fresh
@@ -106,31 +110,14 @@ pub fn replace(earlier: Vec<Record>, fresh: &[Record], table: &str, points: &[(u
         let [record] = found.as_slice() else {
             bail!("point ({row}, {column}) of {table} has {} fresh results, where one is needed", found.len());
         };
-        results.push(((row, column), (*record).clone()));
+        results.push(*record);
     }
-
-    let mut records = Vec::new();
-    for record in earlier {
-        if !at_points(&record, table, points) {
-            records.push(record);
-        } else if record.kind == "constraint" {
-            let place = (record.number("i")? as usize, record.number("j")? as usize);
-            let Some(index) = results.iter().position(|(point, _)| *point == place) else {
-                bail!("point ({}, {}) of {table} appears twice in the earlier results", place.0, place.1);
-            };
-            records.push(results.remove(index).1);
-        }
-    }
-    if let Some(((row, column), _)) = results.first() {
-        bail!("point ({row}, {column}) of {table} has no earlier result to replace");
-    }
-    records.extend(fresh.iter().filter(|record| record.kind == "probe" && at_points(record, table, points)).cloned());
-    Ok(records)
+    Ok(results)
 }
 
-/// The control script that searches the chosen points of each table, every search centred
-/// on the point's earlier value.
-pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chosen>)]) -> Result<String> {
+/// The control script that searches the chosen points of each table but those that `done`
+/// holds, every search centred on the point's earlier value.
+pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chosen>)], done: &Done) -> Result<String> {
     // Take references and clocked-in states only for the clock slews searched
     let mut references: Vec<f64> = Vec::new();
     for (table, chosen) in selections {
@@ -151,7 +138,7 @@ pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chose
         plan.corner.name,
         plan.criterion.name()
     );
-    script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
+    script.push_str(&format!(".control\nset num_threads=1\nsetplot const\nlet u_total = {}\n", done.transients));
     script.push_str(&opening(plan, nets, &references)?);
 
     for (table, chosen) in selections {
@@ -172,7 +159,7 @@ pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chose
         let length = (rows * columns).max(2);
         script.push_str(&format!("let u_found = vector({length}) * 0\nlet u_okv = vector({length}) * 0\n"));
 
-        for point in chosen {
+        for point in chosen.iter().filter(|point| !done.has(&table.name(), point.row * columns + point.column)) {
             script.push_str(&format!(
                 "let u_i = {}\nlet u_j = {}\nlet u_k = {}\nlet u_sd = {}\nlet u_sc = {}\nlet u_given = 1\nlet u_given_centre = {}\n",
                 point.row,
@@ -261,7 +248,7 @@ mod tests {
     }
 
     #[test]
-    fn replaces_only_the_chosen_points() {
+    fn drops_only_the_chosen_points() {
         let table = "setup_rising:D:rise";
         let earlier = vec![
             record("constraint", table, 0, 0, "1e-10", 1),
@@ -270,20 +257,12 @@ mod tests {
             record("constraint", "hold_rising:D:rise", 0, 0, "-2e-11", 1),
             record("probe", table, 0, 1, "1.1e-10", 1),
         ];
-        let fresh = vec![record("probe", table, 0, 0, "1.3e-10", 1), record("constraint", table, 0, 0, "1.3e-10", 1)];
-        let records = replace(earlier, &fresh, table, &[(0, 0)]).unwrap();
+        let records = without(earlier, table, &[(0, 0)]);
         let values: Vec<(&str, f64)> = records
             .iter()
             .map(|record| (record.kind.as_str(), record.number("value").or(record.number("offset")).unwrap()))
             .collect();
-        let expected = [
-            ("constraint", 1.3e-10),
-            ("constraint", 1.1e-10),
-            ("constraint", -2e-11),
-            ("probe", 1.1e-10),
-            ("probe", 1.3e-10),
-        ];
-        assert_eq!(values, expected);
+        assert_eq!(values, [("constraint", 1.1e-10), ("constraint", -2e-11), ("probe", 1.1e-10)]);
     }
 
     #[test]
@@ -297,11 +276,12 @@ mod tests {
         let missing = super::earlier(table, &[(1, 1)], &earlier).unwrap_err().to_string();
         assert!(missing.contains("0 earlier results"), "{missing}");
 
-        // a fresh run that lacks a point, or an earlier file without it, fails the merge
-        let fresh = vec![record("constraint", table, 0, 0, "1.2e-10", 1)];
-        assert!(replace(earlier.clone(), &[], table, &[(0, 0)]).unwrap_err().to_string().contains("0 fresh results"));
-        let lacking = replace(vec![earlier[1].clone()], &fresh, table, &[(0, 0)]).unwrap_err().to_string();
-        assert!(lacking.contains("no earlier result"), "{lacking}");
+        // a fresh run that lacks a point, or holds it twice, fails
+        let fresh = vec![record("constraint", table, 0, 0, "1.2e-10", 1), record("probe", table, 0, 0, "1.2e-10", 1)];
+        assert_eq!(results(&fresh, table, &[(0, 0)]).unwrap().len(), 1);
+        assert!(results(&fresh, table, &[(0, 1)]).unwrap_err().to_string().contains("0 fresh results"));
+        let twice = [fresh[0].clone(), fresh[0].clone()];
+        assert!(results(&twice, table, &[(0, 0)]).unwrap_err().to_string().contains("2 fresh results"));
     }
 
     #[test]
@@ -320,7 +300,7 @@ mod tests {
             Chosen { row: 7, column: 1, earlier: 472.266e-12 },
             Chosen { row: 0, column: 8, earlier: -39.0625e-12 },
         ];
-        let script = control_script(&plan, &nets, &[(table, chosen)]).unwrap();
+        let script = control_script(&plan, &nets, &[(table, chosen)], &Done::default()).unwrap();
 
         // references for the two clock slews searched, and a column map without a negative entry
         assert!(script.contains("compose u_rslews values (5.5e-11) (2.5e-9)\n"), "{script}");

@@ -256,7 +256,7 @@ fn one(
     let chosen = points::earlier(table, &points::unseen(grid)?, kept)?;
     let place = root.join(setting.folder()).join(table.replace(':', "_"));
     let nets = write_decks(kit, &plan, netlist, &Models::Kit, &place)?;
-    std::fs::write(place.join("session.sp"), points::control_script(&plan, &nets, &[(spec, chosen)])?)?;
+    std::fs::write(place.join("session.sp"), points::control_script(&plan, &nets, &[(spec, chosen)], &crate::sim::resume::Done::default())?)?;
     let start = Instant::now();
     let records = run_session(&place)?;
     let seconds = start.elapsed().as_secs_f64();
