@@ -300,7 +300,7 @@ mod tests {
             Chosen { row: 7, column: 1, earlier: 472.266e-12 },
             Chosen { row: 0, column: 8, earlier: -39.0625e-12 },
         ];
-        let script = control_script(&plan, &nets, &[(table, chosen)], &Done::default()).unwrap();
+        let script = control_script(&plan, &nets, &[(table.clone(), chosen.clone())], &Done::default()).unwrap();
 
         // references for the two clock slews searched, and a column map without a negative entry
         assert!(script.contains("compose u_rslews values (5.5e-11) (2.5e-9)\n"), "{script}");
@@ -315,6 +315,13 @@ mod tests {
             "two searches, each with its failure line"
         );
         assert!(script.ends_with("echo udlex session transients=$&u_total\nquit\n.endc\n.end\n"));
+
+        // a resumed script searches only the point not found, with the same references
+        let found = record("constraint", &table.name(), 7, 1, "4.8e-10", 1);
+        let (done, _) = Done::read(&plan, &[found]).unwrap();
+        let resumed = control_script(&plan, &nets, &[(table, chosen)], &done).unwrap();
+        assert!(resumed.contains("let u_total = 12\n") && resumed.contains("compose u_rslews values (5.5e-11) (2.5e-9)\n"));
+        assert!(!resumed.contains(first) && resumed.contains(second), "{resumed}");
     }
 
     fn earlier_values(records: &[Record], points: &[(usize, usize)]) -> Vec<f64> {

@@ -267,6 +267,35 @@ mod tests {
     }
 
     #[test]
+    fn the_resumed_script_skips_what_is_done_and_loads_the_values_found() {
+        use crate::sim::session::control_script_after;
+        use crate::sim::start::Net;
+
+        let plan = plan();
+        let nets = [Net { node: "xdut.net5".into(), param: "s_net5".into() }];
+        let fresh = control_script_after(&plan, &nets, &Done::default()).unwrap();
+        let table = "setup_rising:D:rise";
+        let mut records: Vec<Record> = ["1e-11", "4e-10"]
+            .iter()
+            .flat_map(|slew| [("Q", "rise"), ("Q", "fall"), ("Q_N", "rise"), ("Q_N", "fall")].map(|(pin, edge)| delay(slew, pin, edge)))
+            .collect();
+        records.push(point(table, 0, 1, "-1.78385E-11", 1));
+        let (done, _) = Done::read(&plan, &records).unwrap();
+        let resumed = control_script_after(&plan, &nets, &done).unwrap();
+        assert!(fresh.contains("let u_total = 0\n") && fresh.contains("source delay.sp\n"));
+        assert!(resumed.contains("let u_total = 13\n") && !resumed.contains("source delay.sp\n"));
+        assert!(resumed.contains("source clear.sp\n") && resumed.contains("source capacitance.sp\n"));
+
+        // the point's value is loaded in its own table only, and the loop skips it
+        let block = &resumed[resumed.find(&format!("* {table}:")).unwrap()..];
+        let block = &block[..block.find("let u_i = 0").unwrap()];
+        println!("{block}");
+        assert!(block.ends_with("let u_done = vector(9) * 0\nlet u_found[1] = -1.78385e-11\nlet u_okv[1] = 1\nlet u_done[1] = 1\n"));
+        assert_eq!(resumed.matches("let u_done[1] = 1").count(), 1);
+        assert_eq!(resumed.matches("    if u_done[u_k] eq 0\n").count(), fresh.matches("    if u_done[u_k] eq 0\n").count());
+    }
+
+    #[test]
     fn a_clear_width_slew_counts_only_with_every_side_state() {
         let plan = plan();
         let name = "min_pulse_width:RESET_B:low";
