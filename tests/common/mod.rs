@@ -8,6 +8,7 @@ use std::process::Command;
 use udlex::liberty::{Group, Item, numbers, read_file};
 
 pub mod pushout;
+pub mod runs;
 pub mod second;
 
 pub fn case(name: &str) -> PathBuf {
