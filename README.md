@@ -33,7 +33,7 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 
 | Stage | Command | Reads | Writes |
 |---|---|---|---|
-| Simulate | `udlex sim --cell C --corner K` | kit netlist, `cells/C.toml`, `decks/` | `build/runs/K/C/` with the decks, `session.sp`, `session.log` and `measure.jsonl` |
+| Simulate | `udlex sim --cell C --corner K` | kit netlist, `cells/C.toml`, `decks/` | `build/runs/K/C/` with the decks, `session.sp`, a log of each session and `measure.jsonl` |
 | Fit | `udlex fit --cell C --corner K` | `measure.jsonl`, `signoff/pending` | `build/char/K/C.lib` |
 | Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
@@ -46,9 +46,33 @@ While a session runs, `udlex sim` prints a progress line at every tenth of the d
 udlex sim: setup_rising:D:rise: 41 of 81 points, 605 transients, 1 widening, 495 s
 ```
 
-ngspice's output is read as it comes and kept whole in `session.log` of the run folder.
+ngspice's output is read as it comes and kept whole in a log of each session, `session-N.log` in the folder that the session runs in (the run folder, or `tables/` or `points/` below it). Every record names the log line that printed it, and a later session never writes over a log that a record cites.
 
 The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 7000 transients (run H of `doc/design_review.rst`), which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its RESET_B arcs, its pulse widths and its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the RESET_B arcs, the pulse widths and the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
+
+## Kept measurements
+
+A session writes its records to `measure.jsonl.partial` in the run folder as ngspice prints them. The file is moved onto `measure.jsonl` only after the session has ended well and its checks have passed, and it is synced to disk first. A session that simulates named tables again starts its partial file with the records that it keeps. `--tables` keeps every record of `measure.jsonl` but those of the named tables, `--points unseen` every record but the constraint points and probes of the chosen points, and `--constraints FILE` the clear arcs and the points of every other table of FILE. The fresh records follow, so the points that `--points unseen` replaced stand at the end of the file. Once `measure.jsonl` has been replaced, the session logs of the run folder that none of its records cite are removed.
+
+| When the session | `measure.jsonl` | The run folder also holds |
+|---|---|---|
+| ends well | holds the new records | the logs its records cite |
+| cannot start ngspice | is left as it was | the partial file with the records kept from earlier, and `session.key` |
+| is stopped, or ngspice is killed or fails | is left as it was | the partial file with every record printed so far, `session.key`, and the session's log |
+| cannot write a file, as on a full disk | is left as it was | the partial file up to the failed write (ngspice is stopped at once, and the message names the file) |
+| finds another session in the folder | is left as it was | nothing new, because it is refused at once with the other session's process id |
+
+The earlier Liberty of the cell is still removed before anything else, so a failed run leaves none. While a session runs it holds `session.lock` in the run folder, which gives its process id and start time. A lock whose process no longer runs, for example after a restart of the machine, is taken over with a message.
+
+To continue a stopped session, give the same command again with `--resume`:
+
+```
+udlex sim --cell sg13g2_sdfrbp_2 --corner tt --resume
+```
+
+`session.key` holds the length and FNV-1a hash of the session script and of every file it reads, which are the decks it sources, the cell netlist and model library that they include, `.spiceinit` and the file of `--constraints`. `--resume` generates the session afresh and refuses to continue when any of these differs, and names the files that changed. To start afresh instead, run without `--resume`, which replaces the partial file and says so. A missing partial file or key is refused as well. A partial file whose last line was cut by a failed write loses that line with a message.
+
+A resumed session skips the delay, clear and capacitance blocks that ran whole and every point whose search ended, and loads the values of those points, so each remaining bracket is centred exactly as in a session that was never stopped. A found value is kept for the next bracket as ngspice prints it, to six digits, because that is the value that a resumed session reads back. A block that was cut runs again whole, and so do the clocked-in states and the reference delays, which take a few dozen transients and are not all printed. A pulse-width slew that lacks one of its side states is searched again in every side state. The continuation runs from `resume.sp`, and its count of transients starts from those of the records kept. A resumed session therefore ends with the same records and the same count of transients as one that was never stopped, though the records of the blocks that ran again may stand in another order. `cargo test --test resume --test resume_width` kills a session on a small grid after a few points, resumes it and compares it with the same session run whole, and `cargo test --test measures_kept` runs the other cases of the table.
 
 ## What the library holds
 
