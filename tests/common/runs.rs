@@ -176,6 +176,20 @@ impl Started {
     }
 }
 
+/// Stops a session that a failed test left running, its ngspice first.
+impl Drop for Started {
+    fn drop(&mut self) {
+        if let Ok(None) = self.child.try_wait() {
+            if let Some(pid) = ngspice_of(self.id()) {
+                let _ = Command::new("kill").args(["-KILL", &pid.to_string()]).status();
+            }
+            let _ = self.child.kill();
+            let _ = self.child.wait();
+            println!("stopped udlex sim {} after the test failed", self.args);
+        }
+    }
+}
+
 /// The ngspice child of a process, if one runs.
 pub fn ngspice_of(parent: u32) -> Option<u32> {
     for entry in std::fs::read_dir("/proc").ok()? {
