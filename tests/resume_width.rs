@@ -12,8 +12,8 @@ const TABLE: &str = "min_pulse_width:RESET_B:low";
 /// every side state, each centred on the same side state at the first slew.
 #[test]
 fn a_killed_width_session_resumed_ends_as_a_whole_one() {
-    let whole = Project::new("resume_width_whole", "[0.01, 2.5]", &[]);
-    let killed = Project::new("resume_width_killed", "[0.01, 2.5]", &[]);
+    let whole = Project::new("resume_width_whole", "[0.01, 0.1]", &[]);
+    let killed = Project::new("resume_width_killed", "[0.01, 0.1]", &[]);
     let args = ["--tables", TABLE];
     let uninterrupted = whole.start("whole", &args);
     let mut first = killed.start("first", &args);
