@@ -40,8 +40,11 @@ fn a_missing_ngspice_keeps_the_earlier_measurements_and_logs() {
 
     println!("running with PATH={}", empty.display());
     let given_file = sample_text();
-    let output =
-        project.command(&["--tables", SAMPLE_TABLE, "--constraints", &given_file]).env("PATH", &empty).output().unwrap();
+    let output = project
+        .command(&["--tables", SAMPLE_TABLE, "--constraints", &given_file])
+        .env("PATH", &empty)
+        .output()
+        .unwrap();
     let said = String::from_utf8_lossy(&output.stderr);
     println!("udlex said: {said}");
     assert!(!output.status.success());
@@ -74,7 +77,11 @@ fn a_killed_ngspice_keeps_the_earlier_measurements_and_leaves_a_partial_file() {
     let given: Vec<Record> = read_jsonl(&sample())
         .unwrap()
         .into_iter()
-        .filter(|record| record.kind == "clear" || (matches!(record.kind.as_str(), "constraint" | "width") && table(record).as_deref() != Some(SAMPLE_TABLE)))
+        .filter(|record| {
+            record.kind == "clear"
+                || (matches!(record.kind.as_str(), "constraint" | "width")
+                    && table(record).as_deref() != Some(SAMPLE_TABLE))
+        })
         .collect();
     println!("{} records in the partial file, {} of them given", partial.len(), given.len());
     assert_eq!(partial[..given.len()], given[..]);
@@ -159,7 +166,13 @@ fn a_stale_lock_is_taken_over_with_a_message() {
     let said = String::from_utf8_lossy(&output.stdout);
     let error = String::from_utf8_lossy(&output.stderr);
     println!("udlex said: {said}{error}");
-    assert!(said.contains(&format!("took over {} from process {ended}, which no longer runs", project.lock().strip_prefix(&project.root).unwrap().display())), "{said}");
+    assert!(
+        said.contains(&format!(
+            "took over {} from process {ended}, which no longer runs",
+            project.lock().strip_prefix(&project.root).unwrap().display()
+        )),
+        "{said}"
+    );
     assert!(error.contains("starting ngspice"), "{error}");
     assert!(!project.lock().exists(), "the lock was left behind");
 
@@ -203,13 +216,16 @@ fn a_tables_session_keeps_every_other_table() {
     let run = project.run(&["--tables", SAMPLE_TABLE]);
     assert!(run.ok, "{}", run.stderr);
     let named = |record: &Record| {
-        matches!(record.kind.as_str(), "constraint" | "probe" | "width") && table(record).as_deref() == Some(SAMPLE_TABLE)
+        matches!(record.kind.as_str(), "constraint" | "probe" | "width")
+            && table(record).as_deref() == Some(SAMPLE_TABLE)
     };
     let (wanted, found) = kept_and_found(&earlier, &project.measures(), &named);
     assert_eq!(found[..wanted.len()], wanted[..]);
     let widths: Vec<&Record> = found[wanted.len()..].iter().filter(|record| record.kind == "width").collect();
     assert_eq!(widths.len(), 3, "one width a slew");
-    assert!(found[wanted.len()..].iter().all(|record| named(record) && record.source.contains("tables/session-1.log:")));
+    assert!(
+        found[wanted.len()..].iter().all(|record| named(record) && record.source.contains("tables/session-1.log:"))
+    );
     assert!(!project.partial().exists() && !project.lock().exists() && !project.folder().join("session.key").exists());
 }
 
@@ -222,9 +238,12 @@ fn the_sample_session_keeps_every_table_of_its_constraints_file() {
     let run = project.run(&["--tables", SAMPLE_TABLE, "--constraints", &given_file]);
     assert!(run.ok, "{}", run.stderr);
     let given = |record: &Record| {
-        record.kind == "clear" || (matches!(record.kind.as_str(), "constraint" | "width") && table(record).as_deref() != Some(SAMPLE_TABLE))
+        record.kind == "clear"
+            || (matches!(record.kind.as_str(), "constraint" | "width")
+                && table(record).as_deref() != Some(SAMPLE_TABLE))
     };
-    let (wanted, found) = kept_and_found(&read_jsonl(&sample()).unwrap(), &project.measures(), &|record| !given(record));
+    let (wanted, found) =
+        kept_and_found(&read_jsonl(&sample()).unwrap(), &project.measures(), &|record| !given(record));
     assert_eq!(found[..wanted.len()], wanted[..]);
     let fresh = &found[wanted.len()..];
     let count = |kind: &str| fresh.iter().filter(|record| record.kind == kind).count();

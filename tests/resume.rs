@@ -76,7 +76,9 @@ fn a_killed_session_resumed_ends_as_a_whole_one() {
     let whole_run = uninterrupted.finish();
     assert!(whole_run.ok, "{}", whole_run.stderr);
     let (expected, found) = (values(&whole.measures()), values(&killed.measures()));
-    let points = found.iter().filter(|record| record.kind == "constraint" && record.text("table").is_ok_and(|name| name == TABLE));
+    let points = found
+        .iter()
+        .filter(|record| record.kind == "constraint" && record.text("table").is_ok_and(|name| name == TABLE));
     println!("{} records, {} points of {TABLE}", found.len(), points.count());
     assert_eq!(found.len(), expected.len());
     for (number, (found, expected)) in found.iter().zip(&expected).enumerate() {

@@ -29,14 +29,19 @@ fn a_killed_width_session_resumed_ends_as_a_whole_one() {
 
     // the records of the cut slew come again in the order of the whole session
     let (expected, found) = (values(&whole.measures()), values(&killed.measures()));
-    let widths = found.iter().filter(|record| record.kind == "width" && record.text("table").is_ok_and(|name| name == TABLE)).count();
+    let widths = found
+        .iter()
+        .filter(|record| record.kind == "width" && record.text("table").is_ok_and(|name| name == TABLE))
+        .count();
     println!("{} records, {widths} widths", found.len());
     assert_eq!(widths, 8);
     assert_eq!(found.len(), expected.len());
     for (number, (found, expected)) in found.iter().zip(&expected).enumerate() {
         assert_eq!(found, expected, "record {} differs", number + 1);
     }
-    let count = |text: &str| text.lines().find(|line| line.contains(" ran ")).map(|line| line.rsplit_once(" ran ").unwrap().1.to_string());
+    let count = |text: &str| {
+        text.lines().find(|line| line.contains(" ran ")).map(|line| line.rsplit_once(" ran ").unwrap().1.to_string())
+    };
     assert_eq!(count(&resumed.stdout), count(&whole_run.stdout));
     assert!(count(&resumed.stdout).is_some(), "the resumed session reported no transient count");
 }

@@ -146,7 +146,15 @@ fn criterion(name: &str, k: f64) -> Result<Criterion> {
 /// Simulates again the grid points that the unseen verify points of each named table read
 /// from, each search centred on the point's earlier value, and replaces just those points
 /// in `measure.jsonl`.
-fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String], lock: Lock, resume: bool) -> Result<()> {
+fn unseen(
+    kit: &Kit,
+    plan: Plan,
+    netlist: &str,
+    folder: &Path,
+    tables: &[String],
+    lock: Lock,
+    resume: bool,
+) -> Result<()> {
     let measures = folder.join(MEASURES);
     let kept = read_jsonl(&measures).context("--points needs the measurements of an earlier run")?;
     let plan = plan.only_tables(tables)?;
@@ -187,7 +195,8 @@ fn unseen(kit: &Kit, plan: Plan, netlist: &str, folder: &Path, tables: &[String]
     let keeps = |record: &Record| {
         selections.iter().any(|(table, chosen)| points::at_points(record, &table.name(), &places(chosen)))
     };
-    let job = Job { plan: &plan, folder, session: session.clone(), base, keeps: &keeps, inputs: Vec::new(), write: &write };
+    let job =
+        Job { plan: &plan, folder, session: session.clone(), base, keeps: &keeps, inputs: Vec::new(), write: &write };
     let ended = job.run(lock, resume, Progress::new(parts))?;
 
     // Print how far each point moved

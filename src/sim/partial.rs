@@ -80,7 +80,10 @@ fn take(folder: &Path, path: &Path, written: &Path, own: &Holder) -> Result<()> 
             let _ = std::fs::hard_link(&aside, path);
             let _ = std::fs::remove_file(&aside);
             let pid = moved.map(|moved| moved.pid.to_string()).unwrap_or_default();
-            bail!("{} was taken by the session of process {pid} meanwhile, so a second session is refused", folder.display());
+            bail!(
+                "{} was taken by the session of process {pid} meanwhile, so a second session is refused",
+                folder.display()
+            );
         }
         std::fs::remove_file(&aside).with_context(|| format!("removing {}", aside.display()))?;
         crate::progress!("udlex sim: took over {} from process {}, which no longer runs", path.display(), holder.pid);
@@ -153,8 +156,11 @@ impl Fingerprint {
         };
         let mut names = vec![script.to_string(), ".spiceinit".to_string()];
         let text = String::from_utf8_lossy(&read(script)?).into_owned();
-        let decks: Vec<String> =
-            text.lines().filter_map(|line| line.trim().strip_prefix("source ")).map(|deck| deck.trim().to_string()).collect();
+        let decks: Vec<String> = text
+            .lines()
+            .filter_map(|line| line.trim().strip_prefix("source "))
+            .map(|deck| deck.trim().to_string())
+            .collect();
         for deck in &decks {
             names.push(deck.clone());
             for line in String::from_utf8_lossy(&read(deck)?).lines() {
@@ -225,7 +231,9 @@ impl Key {
     fn parse(text: &str, name: &str) -> Result<Key> {
         let mut lines = text.lines();
         let base = match (lines.next(), lines.next().and_then(|line| line.strip_prefix("base "))) {
-            (Some("udlex session key"), Some(base)) => base.parse().with_context(|| format!("{name}:2: no record count"))?,
+            (Some("udlex session key"), Some(base)) => {
+                base.parse().with_context(|| format!("{name}:2: no record count"))?
+            }
             _ => bail!("{name}: not a session key"),
         };
         let mut files = Vec::new();
@@ -414,7 +422,12 @@ impl Job<'_> {
         // Keep what the earlier parts completed and continue after it
         let records = read_partial(&partial_path)?;
         if records.len() < key.base {
-            bail!("{} holds {} records, fewer than the {} it began with", partial_path.display(), records.len(), key.base);
+            bail!(
+                "{} holds {} records, fewer than the {} it began with",
+                partial_path.display(),
+                records.len(),
+                key.base
+            );
         }
         let (base, earlier) = records.split_at(key.base);
         let (done, kept) = Done::read(self.plan, earlier)?;
@@ -432,7 +445,8 @@ impl Job<'_> {
         let next = self.folder.join(format!("{PARTIAL}.next"));
         let mut partial = Partial::create(&next, &[base, &kept].concat())?;
         partial.sync()?;
-        std::fs::rename(&next, &partial_path).with_context(|| format!("moving {} onto {}", next.display(), partial_path.display()))?;
+        std::fs::rename(&next, &partial_path)
+            .with_context(|| format!("moving {} onto {}", next.display(), partial_path.display()))?;
         partial.path = partial_path;
 
         progress.already(&kept, done.transients);
@@ -498,7 +512,9 @@ fn write(path: &Path, text: &str) -> Result<()> {
 
 fn remove(path: &Path) -> Result<()> {
     match std::fs::remove_file(path) {
-        Err(error) if error.kind() != ErrorKind::NotFound => Err(error).with_context(|| format!("removing {}", path.display())),
+        Err(error) if error.kind() != ErrorKind::NotFound => {
+            Err(error).with_context(|| format!("removing {}", path.display()))
+        }
         _ => Ok(()),
     }
 }
@@ -539,8 +555,10 @@ mod tests {
         std::fs::write(folder.join(LOCK), "12 start\n").unwrap();
         let error = Lock::take(&folder).unwrap_err().to_string();
         assert!(error.contains("12 start"), "{error}");
-        let entries: Vec<String> =
-            std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        let entries: Vec<String> = std::fs::read_dir(&folder)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+            .collect();
         assert_eq!(entries, [LOCK], "only the lock is left");
         std::fs::remove_dir_all(&folder).ok();
     }
@@ -563,13 +581,21 @@ mod tests {
         std::fs::write(folder.join("cell.sp"), "cell.sP").unwrap();
         let second = Fingerprint::of(&folder, "session.sp", &inputs).unwrap();
         assert_eq!(first.differences(&second), ["cell.sp"]);
-        assert_eq!(Fingerprint::of(&folder, "session.sp", &[]).unwrap().differences(&second), [inputs[0].display().to_string()]);
+        assert_eq!(
+            Fingerprint::of(&folder, "session.sp", &[]).unwrap().differences(&second),
+            [inputs[0].display().to_string()]
+        );
 
         // the key keeps the fingerprint through its text
         let key = Key { base: 12, fingerprint: second };
         assert_eq!(Key::parse(&key.text(), "session.key").unwrap(), key);
         assert!(Key::parse("udlex session key\nbase x\n", "session.key").is_err());
-        assert!(Key::parse("udlex session key\nbase 1\n12 zz cell.sp\n", "session.key").unwrap_err().to_string().contains(":3:"));
+        assert!(
+            Key::parse("udlex session key\nbase 1\n12 zz cell.sp\n", "session.key")
+                .unwrap_err()
+                .to_string()
+                .contains(":3:")
+        );
         std::fs::remove_dir_all(&folder).ok();
     }
 

@@ -320,7 +320,9 @@ mod tests {
         let found = record("constraint", &table.name(), 7, 1, "4.8e-10", 1);
         let (done, _) = Done::read(&plan, &[found]).unwrap();
         let resumed = control_script(&plan, &nets, &[(table, chosen)], &done).unwrap();
-        assert!(resumed.contains("let u_total = 12\n") && resumed.contains("compose u_rslews values (5.5e-11) (2.5e-9)\n"));
+        assert!(
+            resumed.contains("let u_total = 12\n") && resumed.contains("compose u_rslews values (5.5e-11) (2.5e-9)\n")
+        );
         assert!(!resumed.contains(first) && resumed.contains(second), "{resumed}");
     }
 

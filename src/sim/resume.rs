@@ -90,7 +90,10 @@ impl Done {
             let name = width.name();
             let sides = width.sides(cell)?.len();
             let mut slews: BTreeMap<usize, Vec<(usize, &Record)>> = BTreeMap::new();
-            for record in records.iter().filter(|record| record.kind == "width" && record.text("table").is_ok_and(|table| table == name)) {
+            for record in records
+                .iter()
+                .filter(|record| record.kind == "width" && record.text("table").is_ok_and(|table| table == name))
+            {
                 let slew = record.number("i")? as usize;
                 let side = match sides {
                     0 => 0,
@@ -208,7 +211,9 @@ mod tests {
     }
 
     fn delay(slew: &str, pin: &str, edge: &str) -> Record {
-        record(&format!("udlex delay pin={pin} related=CLK edge={edge} slew={slew} load=1e-15 delay=2e-10 transition=3e-11"))
+        record(&format!(
+            "udlex delay pin={pin} related=CLK edge={edge} slew={slew} load=1e-15 delay=2e-10 transition=3e-11"
+        ))
     }
 
     #[test]
@@ -277,7 +282,10 @@ mod tests {
         let table = "setup_rising:D:rise";
         let mut records: Vec<Record> = ["1e-11", "4e-10"]
             .iter()
-            .flat_map(|slew| [("Q", "rise"), ("Q", "fall"), ("Q_N", "rise"), ("Q_N", "fall")].map(|(pin, edge)| delay(slew, pin, edge)))
+            .flat_map(|slew| {
+                [("Q", "rise"), ("Q", "fall"), ("Q_N", "rise"), ("Q_N", "fall")]
+                    .map(|(pin, edge)| delay(slew, pin, edge))
+            })
             .collect();
         records.push(point(table, 0, 1, "-1.78385E-11", 1));
         let (done, _) = Done::read(&plan, &records).unwrap();
@@ -290,9 +298,14 @@ mod tests {
         let block = &resumed[resumed.find(&format!("* {table}:")).unwrap()..];
         let block = &block[..block.find("let u_i = 0").unwrap()];
         println!("{block}");
-        assert!(block.ends_with("let u_done = vector(9) * 0\nlet u_found[1] = -1.78385e-11\nlet u_okv[1] = 1\nlet u_done[1] = 1\n"));
+        assert!(block.ends_with(
+            "let u_done = vector(9) * 0\nlet u_found[1] = -1.78385e-11\nlet u_okv[1] = 1\nlet u_done[1] = 1\n"
+        ));
         assert_eq!(resumed.matches("let u_done[1] = 1").count(), 1);
-        assert_eq!(resumed.matches("    if u_done[u_k] eq 0\n").count(), fresh.matches("    if u_done[u_k] eq 0\n").count());
+        assert_eq!(
+            resumed.matches("    if u_done[u_k] eq 0\n").count(),
+            fresh.matches("    if u_done[u_k] eq 0\n").count()
+        );
     }
 
     #[test]

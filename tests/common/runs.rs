@@ -154,7 +154,11 @@ impl Started {
             if let Some(pid) = ngspice_of(self.id()) {
                 break pid;
             }
-            assert!(self.child.try_wait().unwrap().is_none(), "udlex sim {} ended before its ngspice was found", self.args);
+            assert!(
+                self.child.try_wait().unwrap().is_none(),
+                "udlex sim {} ended before its ngspice was found",
+                self.args
+            );
             assert!(start.elapsed() < PATIENCE, "no ngspice of process {} in {PATIENCE:?}", self.id());
             std::thread::sleep(Duration::from_millis(50));
         };
