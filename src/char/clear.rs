@@ -2,6 +2,7 @@
 
 use super::delay::close;
 use super::header::{DELAY_TEMPLATE, ns, pf, table};
+use super::side::by_side;
 use crate::cell::Cell;
 use crate::liberty::{Group, Value};
 use crate::sim::clear::{Arc, arcs};
@@ -22,7 +23,7 @@ pub struct Slowest {
 /// with the stored 1 on the state output within 10% of VDD before the clear and both
 /// measures found, or the point fails.
 pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) -> Result<Slowest> {
-    let mut runs: Vec<Option<&Record>> = vec![None; SIDES.len()];
+    let mut at_point = Vec::new();
     for record in records.iter().filter(|record| record.kind == "clear") {
         let same = record.text("pin")? == arc.pin
             && record.text("related")? == arc.related
@@ -40,25 +41,13 @@ pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) ->
                 arc.edge.name()
             );
         }
-        let (clock, data) = (record.number("clock")?, record.number("data")?);
-        let Some(side) = SIDES.iter().position(|(c, d)| f64::from(*c) == clock && f64::from(*d) == data) else {
-            bail!("{}: side state clock={clock} data={data} is not a pair of logic levels", record.source);
-        };
-        if runs[side].is_some() {
-            bail!("{}: a second run of {} with clock {clock} and data {data}", record.source, arc.name());
-        }
-        runs[side] = Some(record);
+        at_point.push(record);
     }
+    let runs = by_side(at_point, &format!("{} at slew {slew:e} s and load {load:e} F", arc.name()))?;
 
     // judge every run, then keep the largest delay
     let mut slowest: Option<Slowest> = None;
-    for ((clock, data), run) in SIDES.iter().zip(runs) {
-        let Some(record) = run else {
-            bail!(
-                "{} was not measured with clock {clock} and data {data} at slew {slew:e} s and load {load:e} F",
-                arc.name()
-            );
-        };
+    for ((clock, data), record) in SIDES.iter().zip(runs) {
         let start = record.measured("start")?;
         let level = f64::from(arc.stored) * vdd;
         if !((start - level).abs() < 0.1 * vdd) {
@@ -231,11 +220,12 @@ mod tests {
         let mut missing = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
         missing.remove(1);
         let error = slowest(&arc("Q"), 1e-11, 1e-15, &missing, VDD).unwrap_err().to_string();
-        assert!(error.contains("clock 0 and data 1"), "{error}");
+        assert_eq!(error, "clear:RESET_B:Q at slew 1e-11 s and load 1e-15 F has no record with clock=0 data=1");
 
         let mut doubled = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
         doubled.push(doubled[0].clone());
-        assert!(slowest(&arc("Q"), 1e-11, 1e-15, &doubled, VDD).unwrap_err().to_string().contains("second run"));
+        let error = slowest(&arc("Q"), 1e-11, 1e-15, &doubled, VDD).unwrap_err().to_string();
+        assert!(error.contains("session.log:1") && error.contains("a second record with clock=0 data=0"), "{error}");
 
         let garbled = parse_line(
             "udlex clear pin=Q related=RESET_B edge=fall clock=high data=1 slew=1e-11 load=1e-15 start=1.19 delay=2e-10 transition=2e-11",
@@ -266,7 +256,7 @@ mod tests {
         let lines = summary(&cell(), &grids(), &records, VDD).unwrap();
         assert_eq!(lines[0], "clear:RESET_B:Q: slowest side state CLK=0 D=1 at 1, CLK=1 D=0 at 1 of 2 points");
         assert!(
-            lines[1].starts_with("preset:RESET_B:Q_N: failed, preset:RESET_B:Q_N was not measured"),
+            lines[1].starts_with("preset:RESET_B:Q_N: failed, preset:RESET_B:Q_N at slew 1e-11 s and load 1e-15 F has no record"),
             "{}",
             lines[1]
         );

@@ -7,6 +7,7 @@ pub mod delay;
 pub mod header;
 pub mod pulse_width;
 pub mod sequential;
+pub mod side;
 
 use crate::cell::Cell;
 use crate::kit::Corner;

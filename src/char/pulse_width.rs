@@ -2,6 +2,7 @@
 
 use super::LeftOut;
 use super::constraint::status_text;
+use super::side::by_side;
 use super::header::{index, ns};
 use crate::cell::Cell;
 use crate::liberty::{Group, Value};
@@ -84,43 +85,19 @@ fn clock_widths(width: &Width, points: usize, records: &[Record]) -> Result<Vec<
 /// each side state in the order of `sides()`. Each side state must have been searched once.
 pub fn side_widths(width: &Width, points: usize, records: &[Record]) -> Result<Vec<Vec<f64>>> {
     let name = width.name();
-    let sides = sides();
-    let mut values = vec![vec![f64::NAN; sides.len()]; points];
+    let mut mine = Vec::new();
     for record in records.iter().filter(|record| record.kind == "width") {
-        if record.text("table")? != name {
-            continue;
+        if record.text("table")? == name {
+            mine.push((point_of(record, &name, points)?, record));
         }
-        let i = point_of(record, &name, points)?;
-        let side = side_of(record)?;
-        let place = sides.iter().position(|known| *known == side).expect("side_of gives a side state");
-        if !values[i][place].is_nan() {
-            bail!("{}: point {i} of {name} appears twice with clock={} data={}", record.source, side.clock, side.data);
-        }
-        values[i][place] = found(record, &name, i)?;
     }
-    for (i, point) in values.iter().enumerate() {
-        if let Some(place) = point.iter().position(|value| value.is_nan()) {
-            let side = sides[place];
-            bail!("point {i} of {name} was not measured with clock={} data={}", side.clock, side.data);
-        }
+    let mut values = Vec::new();
+    for i in 0..points {
+        let at_point = mine.iter().filter(|(place, _)| *place == i).map(|(_, record)| *record);
+        let found_here = by_side(at_point, &format!("point {i} of {name}"))?;
+        values.push(found_here.into_iter().map(|record| found(record, &name, i)).collect::<Result<Vec<f64>>>()?);
     }
     Ok(values)
-}
-
-/// The side state a result line names, which must be a pair of logic levels.
-pub fn side_of(record: &Record) -> Result<Side> {
-    let level = |key: &str| -> Result<u8> {
-        if !record.fields.contains_key(key) {
-            bail!("{}: no side state, {key} is missing", record.source);
-        }
-        let value = record.number(key)?;
-        match value {
-            0.0 => Ok(0),
-            1.0 => Ok(1),
-            _ => bail!("{}: side state {key}={value} is not a logic level", record.source),
-        }
-    };
-    Ok(Side { clock: level("clock")?, data: level("data")? })
 }
 
 /// The side state with the largest width at one point, and that width.
@@ -340,12 +317,12 @@ mod tests {
         // a side state missing at one point
         let mut lines = clear_lines(["9e-11"; 4]);
         lines.remove(6);
-        fails(lines, "point 1 of min_pulse_width:RESET_B:low was not measured with clock=1 data=0");
+        fails(lines, "point 1 of min_pulse_width:RESET_B:low has no record with clock=1 data=0");
 
         // a side state repeated in place of another
         let mut lines = clear_lines(["9e-11"; 4]);
         lines[3].1 = "clock=1 data=0";
-        fails(lines, "appears twice with clock=1 data=0");
+        fails(lines, "session.log:4: point 0 of min_pulse_width:RESET_B:low has a second record with clock=1 data=0");
 
         // garbled or absent side states
         for (garbled, expected) in [

@@ -3,10 +3,10 @@
 use super::math::{decision_ends, error_ratio, search_bracket};
 use super::{Allowed, Coverage, Outcome, outcome_of, ratio_of};
 use crate::cell::Cell;
-use crate::char::pulse_width::side_of;
+use crate::char::side::by_side;
 use crate::kit::{Corner, Kit};
 use crate::liberty::{Group, Header, numbers};
-use crate::sim::plan::{Bisection, Level, Plan, Width, sides};
+use crate::sim::plan::{Bisection, Level, Plan, Width};
 use crate::sim::pulse_width::{columns, decided_point_block, point_block, reference_block, reference_slews};
 use crate::sim::records::Record;
 use crate::sim::runner::run_session;
@@ -184,8 +184,7 @@ pub fn judge_decided(
 /// side state's below it, gives 2.
 fn side_ratio(records: &[Record], index: usize, name: &str, point: &WidthPoint, allowed: &Allowed) -> Result<f64> {
     let table = point.width.name();
-    let sides = sides();
-    let mut results: Vec<Option<&Record>> = vec![None; sides.len()];
+    let mut at_point = Vec::new();
     for record in records.iter().filter(|record| record.kind == "width") {
         if record.number("i").map(|i| i as usize != index).unwrap_or(true) {
             continue;
@@ -193,20 +192,14 @@ fn side_ratio(records: &[Record], index: usize, name: &str, point: &WidthPoint, 
         if record.text("table")? != table {
             bail!("{}: result of {} where {table} was expected", record.source, record.text("table")?);
         }
-        let side = side_of(record)?;
-        let place = sides.iter().position(|known| *known == side).expect("side_of gives a side state");
-        if results[place].replace(record).is_some() {
-            bail!("{}: point {name} has a second result with clock={} data={}", record.source, side.clock, side.data);
-        }
+        at_point.push(record);
     }
+    let results = by_side(at_point, &format!("point {name}"))?;
 
     // take the largest boundary found, unless one lies above the bracket
     let mut largest: Option<f64> = None;
     let mut above = false;
-    for (side, result) in sides.iter().zip(results) {
-        let Some(record) = result else {
-            bail!("point {name} has no result with clock={} data={}", side.clock, side.data);
-        };
+    for record in results {
         match record.number("status")? as i64 {
             1 => {
                 let value = record.measured("value")?;
@@ -519,10 +512,10 @@ mod tests {
             assert!(error.contains(expected), "{error}");
         };
         let found = clear_results(["480e-12", "520e-12", "470e-12", "500e-12"]);
-        fails(found[..3].to_vec(), "no result with clock=1 data=1");
+        fails(found[..3].to_vec(), "point min_pulse_width:RESET_B:low@2 has no record with clock=1 data=1");
         let mut twice = found.clone();
         twice[3] = side_result(SIDES[2], "500e-12", 0, 1);
-        fails(twice, "second result with clock=1 data=0");
+        fails(twice, "session.log:11: point min_pulse_width:RESET_B:low@2 has a second record with clock=1 data=0");
         let mut garbled = found.clone();
         garbled[1] = side_result("clock=0 data=3", "520e-12", 0, 1);
         fails(garbled, "data=3 is not a logic level");
