@@ -16,14 +16,15 @@ pub struct PinCapacitance {
 
 impl PinCapacitance {
     /// Writes the largest value of each edge, their mean, and each edge's range.
-    pub fn write(&self, pin: &mut Group) {
+    pub fn write(&self, pin: &mut Group) -> Result<()> {
         let (rise_low, rise_high) = range(&self.rise);
         let (fall_low, fall_high) = range(&self.fall);
-        pin.simple("capacitance", Value::number(pf((rise_high + fall_high) / 2.0)))
-            .simple("rise_capacitance", Value::number(pf(rise_high)))
-            .complex("rise_capacitance_range", vec![Value::number(pf(rise_low)), Value::number(pf(rise_high))])
-            .simple("fall_capacitance", Value::number(pf(fall_high)))
-            .complex("fall_capacitance_range", vec![Value::number(pf(fall_low)), Value::number(pf(fall_high))]);
+        pin.simple("capacitance", Value::number(pf((rise_high + fall_high) / 2.0))?)
+            .simple("rise_capacitance", Value::number(pf(rise_high))?)
+            .complex("rise_capacitance_range", vec![Value::number(pf(rise_low))?, Value::number(pf(rise_high))?])
+            .simple("fall_capacitance", Value::number(pf(fall_high))?)
+            .complex("fall_capacitance_range", vec![Value::number(pf(fall_low))?, Value::number(pf(fall_high))?]);
+        Ok(())
     }
 }
 
@@ -60,7 +61,7 @@ mod tests {
     fn writes_the_largest_of_each_edge_in_either_order() {
         for (rise, fall) in [(vec![1e-15, 2e-15], vec![4e-15, 3e-15]), (vec![2e-15, 1e-15], vec![3e-15, 4e-15])] {
             let mut pin = Group::new("pin", vec![Value::bare("D")]);
-            PinCapacitance { rise, fall }.write(&mut pin);
+            PinCapacitance { rise, fall }.write(&mut pin).unwrap();
             assert_eq!(pin.get("rise_capacitance").unwrap().text(), "0.002");
             assert_eq!(pin.get("fall_capacitance").unwrap().text(), "0.004");
             assert_eq!(pin.get("capacitance").unwrap().text(), "0.003");

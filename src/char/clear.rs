@@ -99,8 +99,8 @@ pub fn fit(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Gro
         Edge::Rise => ("cell_rise", "rise_transition"),
         Edge::Fall => ("cell_fall", "fall_transition"),
     };
-    timing.push(table(delay_name, DELAY_TEMPLATE, &slews, &loads, &delays));
-    timing.push(table(transition_name, DELAY_TEMPLATE, &slews, &loads, &transitions));
+    timing.push(table(delay_name, DELAY_TEMPLATE, &slews, &loads, &delays)?);
+    timing.push(table(transition_name, DELAY_TEMPLATE, &slews, &loads, &transitions)?);
     Ok(timing)
 }
 

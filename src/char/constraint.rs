@@ -46,7 +46,7 @@ pub fn fit(spec: &Table, grids: &Grids, records: &[Record]) -> Result<Group> {
         Edge::Rise => "rise_constraint",
         Edge::Fall => "fall_constraint",
     };
-    Ok(table(kind, &constraint_template(grid), &data, &clock, &values))
+    table(kind, &constraint_template(grid), &data, &clock, &values)
 }
 
 pub fn status_text(status: i64) -> &'static str {

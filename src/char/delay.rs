@@ -27,8 +27,8 @@ pub fn fit(cell: &Cell, output: &str, grids: &Grids, records: &[Record]) -> Resu
                 transitions[i][j] = ns(record.measured("transition")?);
             }
         }
-        timing.push(table(delay_name, DELAY_TEMPLATE, &slews, &loads, &delays));
-        timing.push(table(transition_name, DELAY_TEMPLATE, &slews, &loads, &transitions));
+        timing.push(table(delay_name, DELAY_TEMPLATE, &slews, &loads, &delays)?);
+        timing.push(table(transition_name, DELAY_TEMPLATE, &slews, &loads, &transitions)?);
     }
     Ok(timing)
 }

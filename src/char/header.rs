@@ -1,9 +1,10 @@
 // Library header
 
 use crate::kit::Corner;
+use crate::liberty::tree::format_number;
 use crate::liberty::{Group, Value};
 use crate::sim::plan::{Grids, TableGrid};
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 pub const DELAY_TEMPLATE: &str = "delay_template";
 /// The template of a constraint grid, named by its size.
@@ -21,8 +22,9 @@ pub fn pf(farads: f64) -> f64 {
     farads * 1e12
 }
 
-pub fn index(values: &[f64]) -> Value {
-    Value::quoted(values.iter().map(|value| Value::number(*value).to_string()).collect::<Vec<_>>().join(", "))
+pub fn index(values: &[f64]) -> Result<Value> {
+    let written: Vec<String> = values.iter().map(|value| format_number(*value)).collect::<Result<_>>()?;
+    Ok(Value::quoted(written.join(", ")))
 }
 
 /// The header of a one-corner library, with the kit's units and thresholds and a template
@@ -40,27 +42,27 @@ pub fn library(corner: &Corner, grids: &Grids, tables: &[String], generator: &st
         .simple("leakage_power_unit", Value::quoted("1pW"))
         .complex("capacitive_load_unit", vec![Value::bare("1"), Value::bare("pf")]);
     for name in ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"] {
-        library.simple(name, Value::number(50.0));
+        library.simple(name, Value::number(50.0)?);
     }
     for edge in ["rise", "fall"] {
-        library.simple(&format!("slew_lower_threshold_pct_{edge}"), Value::number(20.0));
-        library.simple(&format!("slew_upper_threshold_pct_{edge}"), Value::number(80.0));
+        library.simple(&format!("slew_lower_threshold_pct_{edge}"), Value::number(20.0)?);
+        library.simple(&format!("slew_upper_threshold_pct_{edge}"), Value::number(80.0)?);
     }
     library
-        .simple("slew_derate_from_library", Value::number(1.0))
-        .simple("nom_process", Value::number(1.0))
-        .simple("nom_temperature", Value::number(corner.temp))
-        .simple("nom_voltage", Value::number(corner.vdd));
+        .simple("slew_derate_from_library", Value::number(1.0)?)
+        .simple("nom_process", Value::number(1.0)?)
+        .simple("nom_temperature", Value::number(corner.temp)?)
+        .simple("nom_voltage", Value::number(corner.vdd)?);
 
     let mut conditions = Group::new("operating_conditions", vec![Value::bare(&name)]);
     conditions
-        .simple("process", Value::number(1.0))
-        .simple("temperature", Value::number(corner.temp))
-        .simple("voltage", Value::number(corner.vdd));
+        .simple("process", Value::number(1.0)?)
+        .simple("temperature", Value::number(corner.temp)?)
+        .simple("voltage", Value::number(corner.vdd)?);
     library.push(conditions);
     library.simple("default_operating_conditions", Value::bare(&name));
-    library.complex("voltage_map", vec![Value::bare("VDD"), Value::number(corner.vdd)]);
-    library.complex("voltage_map", vec![Value::bare("VSS"), Value::number(0.0)]);
+    library.complex("voltage_map", vec![Value::bare("VDD"), Value::number(corner.vdd)?]);
+    library.complex("voltage_map", vec![Value::bare("VSS"), Value::number(0.0)?]);
 
     let slews: Vec<f64> = grids.delay_slews.iter().map(|value| ns(*value)).collect();
     let loads: Vec<f64> = grids.delay_loads.iter().map(|value| pf(*value)).collect();
@@ -68,8 +70,8 @@ pub fn library(corner: &Corner, grids: &Grids, tables: &[String], generator: &st
     delay
         .simple("variable_1", Value::bare("input_net_transition"))
         .simple("variable_2", Value::bare("total_output_net_capacitance"))
-        .complex("index_1", vec![index(&slews)])
-        .complex("index_2", vec![index(&loads)]);
+        .complex("index_1", vec![index(&slews)?])
+        .complex("index_2", vec![index(&loads)?]);
     library.push(delay);
 
     let mut written: Vec<(String, &TableGrid)> = Vec::new();
@@ -89,17 +91,18 @@ pub fn library(corner: &Corner, grids: &Grids, tables: &[String], generator: &st
         constraint
             .simple("variable_1", Value::bare("constrained_pin_transition"))
             .simple("variable_2", Value::bare("related_pin_transition"))
-            .complex("index_1", vec![index(&data)])
-            .complex("index_2", vec![index(&clock)]);
+            .complex("index_1", vec![index(&data)?])
+            .complex("index_2", vec![index(&clock)?]);
         library.push(constraint);
     }
     Ok(library)
 }
 
 /// A `values` table as written under a template.
-pub fn table(kind: &str, template: &str, index_1: &[f64], index_2: &[f64], values: &[Vec<f64>]) -> Group {
+pub fn table(kind: &str, template: &str, index_1: &[f64], index_2: &[f64], values: &[Vec<f64>]) -> Result<Group> {
     let mut group = Group::new(kind, vec![Value::bare(template)]);
-    group.complex("index_1", vec![index(index_1)]).complex("index_2", vec![index(index_2)]);
-    group.complex("values", values.iter().map(|row| index(row)).collect());
-    group
+    group.complex("index_1", vec![index(index_1)?]).complex("index_2", vec![index(index_2)?]);
+    let rows = values.iter().map(|row| index(row)).collect::<Result<_>>().with_context(|| format!("writing {kind}"))?;
+    group.complex("values", rows);
+    Ok(group)
 }

@@ -50,7 +50,7 @@ pub fn fit(
     let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
 
     let mut group = Group::new("cell", vec![Value::bare(&cell.cell)]);
-    group.simple("area", Value::number(area));
+    group.simple("area", Value::number(area)?);
     for (pin, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
         let mut pg = Group::new("pg_pin", vec![Value::bare(pin)]);
         pg.simple("voltage_name", Value::bare(pin)).simple("pg_type", Value::bare(kind));
@@ -76,8 +76,8 @@ pub fn fit(
             let Some(pin_capacitance) = capacitances.get(&pin.name) else {
                 bail!("no capacitance was measured on {}", pin.name);
             };
-            pin_capacitance.write(&mut pin_group);
-            pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap())));
+            pin_capacitance.write(&mut pin_group)?;
+            pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap()))?);
 
             for timing_type in crate::cell::CONSTRAINT_KINDS {
                 let mine: Vec<_> =
@@ -123,7 +123,7 @@ pub fn fit(
             if let Some(function) = &pin.function {
                 pin_group.simple("function", Value::quoted(function));
             }
-            pin_group.simple("max_capacitance", Value::number(header::pf(*grids.delay_loads.last().unwrap())));
+            pin_group.simple("max_capacitance", Value::number(header::pf(*grids.delay_loads.last().unwrap()))?);
             match delay::fit(cell, &pin.name, grids, records) {
                 Ok(timing) => {
                     pin_group.push(timing);

@@ -34,7 +34,7 @@ pub fn templates(cell: &Cell, grids: &Grids) -> Result<Vec<Group>> {
     for (name, slews) in written {
         let values: Vec<f64> = slews.iter().map(|value| ns(*value)).collect();
         let mut template = Group::new("lu_table_template", vec![Value::bare(name)]);
-        template.simple("variable_1", Value::bare("related_pin_transition")).complex("index_1", vec![index(&values)]);
+        template.simple("variable_1", Value::bare("related_pin_transition")).complex("index_1", vec![index(&values)?]);
         groups.push(template);
     }
     Ok(groups)
@@ -57,7 +57,7 @@ pub fn fit(cell: &Cell, width: &Width, grids: &Grids, records: &[Record]) -> Res
     };
     let index_1: Vec<f64> = slews.iter().map(|value| ns(*value)).collect();
     let mut group = Group::new(kind, vec![Value::bare(template_name(&slews))]);
-    group.complex("index_1", vec![index(&index_1)]).complex("values", vec![index(&values)]);
+    group.complex("index_1", vec![index(&index_1)?]).complex("values", vec![index(&values)?]);
     Ok(group)
 }
 

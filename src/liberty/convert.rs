@@ -166,7 +166,7 @@ impl Conversion {
             .ok_or_else(|| format!("{path}: the unit of {name} is not known, so it cannot be converted"))?;
         let factor = self.factor(quantity).map_err(|error| format!("{path}: {name} cannot be converted, {error}"))?;
         if factor != 1.0 {
-            *value = renumber(value, number * factor);
+            *value = renumber(value, number * factor).map_err(|error| format!("{path}: {name}: {error}"))?;
         }
         Ok(())
     }
@@ -183,7 +183,7 @@ impl Conversion {
         for (arg, quantity) in args.iter_mut().zip(quantities) {
             let factor = self.factor(quantity).map_err(|error| format!("{path}: {name} cannot be converted, {error}"))?;
             if let (Some(number), true) = (arg.as_f64(), factor != 1.0) {
-                *arg = renumber(arg, number * factor);
+                *arg = renumber(arg, number * factor).map_err(|error| format!("{path}: {name}: {error}"))?;
             }
         }
         Ok(())
@@ -239,7 +239,11 @@ impl Conversion {
         }
         for arg in args.iter_mut() {
             let row = numbers(arg).map_err(|error| format!("{path}: {error}"))?;
-            let text: Vec<String> = row.iter().map(|number| format_number(number * factor)).collect();
+            let text: Vec<String> = row
+                .iter()
+                .map(|number| format_number(number * factor))
+                .collect::<anyhow::Result<_>>()
+                .map_err(|error| format!("{path}: {error}"))?;
             *arg = Value::quoted(text.join(", "));
         }
         Ok(())
@@ -333,9 +337,9 @@ pub fn simple_quantity(kind: &str, name: &str) -> Option<Quantity> {
 }
 
 /// A number written in the form of the value it replaces.
-fn renumber(old: &Value, number: f64) -> Value {
+fn renumber(old: &Value, number: f64) -> anyhow::Result<Value> {
     match old {
-        Value::Quoted(_) => Value::quoted(format_number(number)),
+        Value::Quoted(_) => Ok(Value::quoted(format_number(number)?)),
         Value::Bare(_) => Value::number(number),
     }
 }
@@ -386,7 +390,7 @@ mod tests {
         let target = header("time_unit : \"1ns\";");
         let source = header("time_unit : \"1ps\";");
         let mut cell = Group::new("cell", vec![Value::bare("x")]);
-        cell.simple("mystery_number", Value::number(3.0));
+        cell.simple("mystery_number", Value::number(3.0).unwrap());
         assert!(Conversion::between(&target, &target).group(&mut cell.clone(), &[]).is_ok());
         let error = Conversion::between(&source, &target).group(&mut cell, &[]).unwrap_err();
         assert!(error.contains("mystery_number"), "{error}");

@@ -147,7 +147,7 @@ pub fn scale(library: &Group, ratio: f64, generator: &str) -> Result<Group> {
     }
     let mut scaled = library.clone();
     divide(&mut scaled, ratio, "library").map_err(anyhow::Error::msg)?;
-    stamp(&mut scaled, &format!("{generator}, every delay, transition and constraint divided by the ratio {}", format_number(ratio)));
+    stamp(&mut scaled, &format!("{generator}, every delay, transition and constraint divided by the ratio {}", format_number(ratio)?));
     Ok(scaled)
 }
 
@@ -194,7 +194,7 @@ fn quotient(number: f64, ratio: f64, path: &str) -> Result<String, String> {
     if !result.is_finite() {
         return Err(format!("{path}: {number} divided by the ratio {ratio} is out of range"));
     }
-    Ok(format_number(result))
+    format_number(result).map_err(|error| format!("{path}: {error}"))
 }
 
 /// One step of a group path such as `pin(D)/timing(setup_rising,CLK)`.

@@ -48,7 +48,8 @@ pub fn summary(library: &Group, origin: &str, lists: usize) -> Result<String, St
     for (quantity, text, scale, base) in units {
         match (text, scale) {
             (Some(text), Some(scale)) => {
-                let _ = writeln!(out, "  {quantity:<14} {text:<8} {} {base}", format_number(scale));
+                let scale = format_number(scale).unwrap_or_else(|error| format!("({error})"));
+                let _ = writeln!(out, "  {quantity:<14} {text:<8} {scale} {base}");
             }
             _ => {
                 let _ = writeln!(out, "  {quantity:<14} not given");

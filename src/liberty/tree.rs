@@ -1,5 +1,6 @@
 // Liberty tree
 
+use anyhow::{Result, bail};
 use std::fmt;
 
 /// One attribute or argument value, kept in the form it was read or written.
@@ -20,8 +21,8 @@ impl Value {
         Value::Bare(text.into())
     }
 
-    pub fn number(value: f64) -> Value {
-        Value::Bare(format_number(value))
+    pub fn number(value: f64) -> Result<Value> {
+        Ok(Value::Bare(format_number(value)?))
     }
 
     pub fn text(&self) -> &str {
@@ -130,20 +131,26 @@ impl Group {
     }
 }
 
-/// Numbers are written with up to six significant digits, as the kit does.
-pub fn format_number(value: f64) -> String {
+/// Numbers are written with up to six significant digits, as the kit does. An infinite or
+/// undefined value has no Liberty form and fails.
+pub fn format_number(value: f64) -> Result<String> {
+    if !value.is_finite() {
+        bail!("{value} has no Liberty form, it is not a finite number");
+    }
     if value == 0.0 {
-        return "0".to_string();
+        return Ok("0".to_string());
     }
     let text = format!("{:.6e}", value);
-    let (mantissa, exponent) = text.split_once('e').unwrap();
-    let exponent: i32 = exponent.parse().unwrap();
+    let Some((mantissa, exponent)) = text.split_once('e') else {
+        bail!("{value} was formatted as {text}, without an exponent");
+    };
+    let exponent: i32 = exponent.parse()?;
     if (-5..7).contains(&exponent) {
         let decimals = (5 - exponent).max(0) as usize;
         let plain = format!("{:.*}", decimals, value);
-        trim_zeros(&plain)
+        Ok(trim_zeros(&plain))
     } else {
-        format!("{}e{}", trim_zeros(mantissa), exponent)
+        Ok(format!("{}e{}", trim_zeros(mantissa), exponent))
     }
 }
 
@@ -161,11 +168,36 @@ mod tests {
 
     #[test]
     fn numbers_keep_six_digits() {
-        assert_eq!(format_number(0.0), "0");
-        assert_eq!(format_number(1.0), "1");
-        assert_eq!(format_number(0.0186), "0.0186");
-        assert_eq!(format_number(-0.123456789), "-0.123457");
-        assert_eq!(format_number(567.0123), "567.012");
-        assert_eq!(format_number(1.5e-9), "1.5e-9");
+        let written = |value: f64| format_number(value).unwrap();
+        assert_eq!(written(0.0), "0");
+        assert_eq!(written(1.0), "1");
+        assert_eq!(written(0.0186), "0.0186");
+        assert_eq!(written(-0.123456789), "-0.123457");
+        assert_eq!(written(567.0123), "567.012");
+        assert_eq!(written(1.5e-9), "1.5e-9");
+    }
+
+    #[test]
+    fn every_finite_number_is_written_and_no_other() {
+        for (value, expected) in [
+            (1e300, "1e300"),
+            (-1e300, "-1e300"),
+            (f64::MAX, "1.797693e308"),
+            (f64::MIN_POSITIVE, "2.225074e-308"),
+            (5e-324, "4.940656e-324"),
+            (-0.0, "0"),
+            (123456.7, "123457"),
+            (12345678.0, "1.234568e7"),
+        ] {
+            println!("{value:e} is written {expected}");
+            assert_eq!(format_number(value).unwrap(), expected);
+            assert_eq!(Value::number(value).unwrap().text(), expected);
+        }
+        for value in [f64::INFINITY, f64::NEG_INFINITY, f64::NAN, 1e300 * 1e9] {
+            let error = format_number(value).unwrap_err().to_string();
+            println!("{value}: {error}");
+            assert!(error.contains("not a finite number"), "{error}");
+            assert!(Value::number(value).is_err());
+        }
     }
 }
