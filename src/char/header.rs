@@ -106,3 +106,23 @@ pub fn table(kind: &str, template: &str, index_1: &[f64], index_2: &[f64], value
     group.complex("values", rows);
     Ok(group)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_value_without_a_liberty_form_fails_its_table() {
+        let written = table("cell_rise", DELAY_TEMPLATE, &[0.01], &[0.001, 0.3], &[vec![0.2, 1e300]]).unwrap();
+        assert_eq!(written.get_complex("values").unwrap()[0].text(), "0.2, 1e300");
+
+        // 1e300 s in ns overflows
+        for value in [ns(1e300), f64::NAN, f64::NEG_INFINITY] {
+            let error = format!("{:#}", table("cell_rise", DELAY_TEMPLATE, &[0.01], &[0.001, 0.3], &[vec![0.2, value]]).unwrap_err());
+            println!("{value}: {error}");
+            assert!(error.contains("writing cell_rise") && error.contains("not a finite number"), "{error}");
+        }
+        let error = table("cell_rise", DELAY_TEMPLATE, &[f64::INFINITY], &[0.001], &[vec![0.2]]).unwrap_err();
+        assert!(error.to_string().contains("inf has no Liberty form"), "{error}");
+    }
+}
