@@ -5,6 +5,7 @@ pub mod clear;
 pub mod constraint;
 pub mod delay;
 pub mod header;
+pub mod limits;
 pub mod pulse_width;
 pub mod sequential;
 pub mod side;
@@ -13,8 +14,9 @@ use crate::cell::Cell;
 use crate::kit::Corner;
 use crate::liberty::{Group, Value};
 use crate::sim::plan::{Grids, constraint_tables};
-use crate::sim::records::Record;
+use crate::sim::records::{Record, read_jsonl};
 use anyhow::{Result, bail};
+use std::path::Path;
 
 /// A table or arc that failed, with its pending key and the reason.
 #[derive(Clone, Debug, PartialEq)]
@@ -29,6 +31,25 @@ pub struct Fit {
     pub left_out: Vec<LeftOut>,
 }
 
+/// Reads the measurements of one cell at one corner. The file must hold records, one of
+/// which names the cell and corner of its session.
+pub fn read_measures(path: &Path, cell: &Cell, corner: &Corner) -> Result<Vec<Record>> {
+    let records = read_jsonl(path)?;
+    if records.is_empty() {
+        bail!("{} is empty", path.display());
+    }
+    let line = |index: usize, _: &Record| format!("{}:{}", path.display(), index + 1);
+    let named = limits::check_session(cell, corner, &records, &line)?;
+    if named == 0 {
+        bail!(
+            "{} names no cell and corner, so it cannot be told from the measurements of another cell; \
+             its session must write a run record with both",
+            path.display()
+        );
+    }
+    Ok(records)
+}
+
 /// Builds the Liberty of one cell from its session records.
 /// Tables named in `listed` stand on the pending list and are left out whatever their runs gave.
 pub fn fit(
@@ -40,6 +61,9 @@ pub fn fit(
     listed: &[String],
     generator: &str,
 ) -> Result<Fit> {
+    limits::check_session(cell, corner, records, &|_, record| record.source.clone())?;
+    limits::check(cell, grids, records)?;
+
     let tables = constraint_tables(cell);
     let names: Vec<String> = tables.iter().map(|table| table.name()).collect();
     let mut library = header::library(corner, grids, &names, generator)?;
