@@ -105,7 +105,8 @@ fixture:
 	for cell in $(SAMPLE_CELLS); do \
 		runs=build/runs/$(SAMPLE_CORNER)/$$cell/measure.jsonl; \
 		test -f build/full/$(SAMPLE_CORNER)/$$cell.done || { echo "make lib CORNERS=$(SAMPLE_CORNER) first"; exit 1; }; \
-		{ printf '{"kind":"generated","fields":{"command":"make fixture, from %s of make lib CORNERS=%s"},"source":"Makefile"}\n' $$runs $(SAMPLE_CORNER); \
+		{ printf '{"kind":"generated","fields":{"cell":"%s","command":"make fixture, from %s of make lib CORNERS=%s","corner":"%s"},"source":"Makefile"}\n' \
+			$$cell $$runs $(SAMPLE_CORNER) $(SAMPLE_CORNER); \
 		  grep -E '"kind":"(constraint|clear|width)"' $$runs; } > $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl || exit 1; \
 		echo "wrote $(MEASURED)/$$cell.$(SAMPLE_CORNER).jsonl"; \
 	done

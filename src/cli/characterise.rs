@@ -4,12 +4,11 @@ use super::output::Output;
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 use udlex::cell::Cell;
-use udlex::char::fit as fit_tables;
+use udlex::char::{fit as fit_tables, read_measures};
 use udlex::kit::{Corner, Kit, corner};
 use udlex::liberty::read_file;
 use udlex::pending;
 use udlex::sim::plan::Grids;
-use udlex::sim::records::read_jsonl;
 use udlex::sim::session::Models;
 use udlex::verify::math::worst;
 use udlex::verify::math::DECISION_SHARE;
@@ -29,7 +28,7 @@ pub fn fit(cell_name: &str, corner_name: &str, runs: &Path, out: &Path, pending_
     let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
     let kit = Kit::from_env()?;
     let folder = runs.join(corner.name).join(&cell.cell);
-    let records = read_jsonl(&folder.join("measure.jsonl"))?;
+    let records = read_measures(&folder.join("measure.jsonl"), &cell, &corner)?;
     let generator =
         format!("udlex fit --cell {} --corner {} from {}/measure.jsonl", cell.cell, corner.name, folder.display());
     let rows = pending::read(pending_path)?;
@@ -131,7 +130,7 @@ pub fn verify_intervals(
     let cell = Cell::named(&std::env::current_dir()?, cell_name)?;
     let allowed = Allowed::from_limits(limits, corner.name)?;
     let folder = runs.join(corner.name).join(&cell.cell);
-    let records = read_jsonl(&folder.join("measure.jsonl"))?;
+    let records = read_measures(&folder.join("measure.jsonl"), &cell, &corner)?;
     let grids = Grids::for_cell(&cell);
     let result =
         fit_tables(&cell, &corner, kit.cell_area(&cell.cell)?, &grids, &records, &[], "udlex verify --intervals")?;
