@@ -48,7 +48,9 @@ mod tests {
     use crate::sim::records::parse_line;
 
     fn line(side: &str, number: usize) -> Record {
-        let text = format!("udlex width table=min_pulse_width:RESET_B:low i=0 {side} value=9e-11 low=0 widen=0 transients=12 below=0 status=1");
+        let text = format!(
+            "udlex width table=min_pulse_width:RESET_B:low i=0 {side} value=9e-11 low=0 widen=0 transients=12 below=0 status=1"
+        );
         parse_line(&text, &format!("session.log:{number}")).unwrap().unwrap()
     }
 
