@@ -173,6 +173,22 @@ Because every run carries its own storing pulse, a run lasts longer than a seede
 
 `udlex verify` searches each pulse-width table at the middle of its last slew interval, with the allowed error, the bracket and the ratio of the setup and hold points. `udlex verify --intervals` decides the middle of every interval in the same way as a setup or hold middle (see `make lib` below). A clear or preset width is decided once for all its side states, and its probe passes at a width only when every side state passes there, so the decision is about the largest width. It takes 10 to 16 transients, because a lower end stops at its first failing side state. The figure `constraint_ratio` is the worst ratio over all tables.
 
+## What the fit takes
+
+`udlex fit` writes nothing from a file it cannot trust. It stops at the first record that its session could not have written and names the record's `source`, the line of `session.log` that printed it. The file must not be empty, and it must name the cell and corner of its session in a `run` record (`udlex run cell=C corner=K`) or in the `generated` record that begins a fixture such as `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. A file that names another cell or corner, or none, is refused, so the measurements of one cell cannot be fitted as another. Every pin, table and clear or preset arc that a record names must belong to the cell, every delay and clear point must lie on the delay grid of the cell, every table point on the grid of its table, and every record must be of a kind that a session writes.
+
+Each value must lie where its session could have found it.
+
+| Value | Taken when it is | Reason |
+|---|---|---|
+| constraint found by a search | from -900 to 1000 ps | A search starts from a bracket of 0 to 100 ps, or from one centred on a value found nearby, which is taken to lie within one bracket width of the first. It then widens by 100 ps at most 8 times. The committed tables lie between -546 and 746 ps. |
+| pulse width found by a search | above 0 and at most 1000 ps | The search is the same, and a pulse has a positive width. |
+| delay of a CLK or clear arc | above 0 and at most slew / 1.2 + 1 ns + 25 ns/pF × load | A run of `decks/flop_delay.ctl` or `decks/flop_clear.ctl` ends this long after the 50% point of its input edge. |
+| transition of a CLK or clear arc | above 0 and at most slew / 0.6 + 1 ns + 25 ns/pF × load | The measures of that run start half an input ramp before the 50% point. |
+| input capacitance | above 0 and below 1 pF | The inputs of the kit's flip-flops are 1 to 4.5 fF, and 1 pF is the capacitance of millimetres of wire. |
+
+The reach of a search follows the bisection settings (`Bisection` in `src/sim/plan.rs`), and the delay window follows the decks. `cargo test` checks a value just inside and just past each limit. A failed measure (-1e30) or a failed search is not refused, but leaves its table or arc out of the library, which then needs its row on `signoff/pending`. A number that the Liberty writer cannot print, such as 1e300 s converted to ns, stops the fit with a message.
+
 ## Liberty reader and writer
 
 udlex reads Liberty into an ordered tree of groups, simple attributes, complex attributes and `define` statements, and writes the tree back in the same order with its own indentation. Comments and line breaks of the source are not kept, but every statement is, including the header with its units and thresholds. Every library that udlex writes, from `udlex fit` to `udlex merge`, goes through this writer.
