@@ -5,15 +5,18 @@ pub mod clear;
 pub mod constraint;
 pub mod delay;
 pub mod header;
+pub mod limits;
 pub mod pulse_width;
 pub mod sequential;
+pub mod side;
 
 use crate::cell::Cell;
 use crate::kit::Corner;
 use crate::liberty::{Group, Value};
 use crate::sim::plan::{Grids, constraint_tables};
-use crate::sim::records::Record;
+use crate::sim::records::{Record, read_jsonl};
 use anyhow::{Result, bail};
+use std::path::Path;
 
 /// A table or arc that failed, with its pending key and the reason.
 #[derive(Clone, Debug, PartialEq)]
@@ -28,6 +31,25 @@ pub struct Fit {
     pub left_out: Vec<LeftOut>,
 }
 
+/// Reads the measurements of one cell at one corner. The file must hold records, one of
+/// which names the cell and corner of its session.
+pub fn read_measures(path: &Path, cell: &Cell, corner: &Corner) -> Result<Vec<Record>> {
+    let records = read_jsonl(path)?;
+    if records.is_empty() {
+        bail!("{} is empty", path.display());
+    }
+    let line = |index: usize, _: &Record| format!("{}:{}", path.display(), index + 1);
+    let named = limits::check_session(cell, corner, &records, &line)?;
+    if named == 0 {
+        bail!(
+            "{} names no cell and corner, so it cannot be told from the measurements of another cell; \
+             its session must write a run record with both",
+            path.display()
+        );
+    }
+    Ok(records)
+}
+
 /// Builds the Liberty of one cell from its session records.
 /// Tables named in `listed` stand on the pending list and are left out whatever their runs gave.
 pub fn fit(
@@ -39,6 +61,9 @@ pub fn fit(
     listed: &[String],
     generator: &str,
 ) -> Result<Fit> {
+    limits::check_session(cell, corner, records, &|_, record| record.source.clone())?;
+    limits::check(cell, grids, records)?;
+
     let tables = constraint_tables(cell);
     let names: Vec<String> = tables.iter().map(|table| table.name()).collect();
     let mut library = header::library(corner, grids, &names, generator)?;
@@ -49,7 +74,7 @@ pub fn fit(
     let arc_key = |name: &str| format!("arc:{}/{}/{}", cell.cell, corner.name, name);
 
     let mut group = Group::new("cell", vec![Value::bare(&cell.cell)]);
-    group.simple("area", Value::number(area));
+    group.simple("area", Value::number(area)?);
     for (pin, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
         let mut pg = Group::new("pg_pin", vec![Value::bare(pin)]);
         pg.simple("voltage_name", Value::bare(pin)).simple("pg_type", Value::bare(kind));
@@ -75,8 +100,8 @@ pub fn fit(
             let Some(pin_capacitance) = capacitances.get(&pin.name) else {
                 bail!("no capacitance was measured on {}", pin.name);
             };
-            pin_capacitance.write(&mut pin_group);
-            pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap())));
+            pin_capacitance.write(&mut pin_group)?;
+            pin_group.simple("max_transition", Value::number(header::ns(*grids.delay_slews.last().unwrap()))?);
 
             for timing_type in crate::cell::CONSTRAINT_KINDS {
                 let mine: Vec<_> =
@@ -122,7 +147,7 @@ pub fn fit(
             if let Some(function) = &pin.function {
                 pin_group.simple("function", Value::quoted(function));
             }
-            pin_group.simple("max_capacitance", Value::number(header::pf(*grids.delay_loads.last().unwrap())));
+            pin_group.simple("max_capacitance", Value::number(header::pf(*grids.delay_loads.last().unwrap()))?);
             match delay::fit(cell, &pin.name, grids, records) {
                 Ok(timing) => {
                     pin_group.push(timing);
