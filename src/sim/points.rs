@@ -139,6 +139,7 @@ pub fn control_script(plan: &Plan, nets: &[Net], selections: &[(Table, Vec<Chose
         plan.criterion.name()
     );
     script.push_str(&format!(".control\nset num_threads=1\nsetplot const\nlet u_total = {}\n", done.transients));
+    script.push_str(&done.run_line(plan));
     script.push_str(&opening(plan, nets, &references)?);
 
     for (table, chosen) in selections {

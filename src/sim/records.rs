@@ -28,7 +28,8 @@ pub struct Record {
     pub source: String,
 }
 
-const KINDS: [(&str, &[&str]); 11] = [
+const KINDS: [(&str, &[&str]); 12] = [
+    ("run", &["cell", "corner"]),
     ("delay", &["pin", "related", "edge", "slew", "load", "delay", "transition"]),
     ("clear", &["pin", "related", "edge", "clock", "data", "slew", "load", "start", "delay", "transition"]),
     ("capacitance", &["pin", "state", "rise", "fall"]),

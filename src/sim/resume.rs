@@ -23,9 +23,20 @@ pub struct Done {
     pub points: BTreeMap<String, BTreeSet<usize>>,
     /// Transients of the kept records, which the resumed session's count starts from
     pub transients: usize,
+    /// Whether the kept records name the session's cell and corner already
+    pub named: bool,
 }
 
 impl Done {
+    /// The line that names the session's cell and corner among its records, unless the kept
+    /// records name them already.
+    pub fn run_line(&self, plan: &Plan) -> String {
+        if self.named {
+            return String::new();
+        }
+        format!("echo udlex run cell={} corner={}\n", plan.cell.cell, plan.corner.name)
+    }
+
     /// Reads the records that an earlier part of a session printed, and returns what they
     /// complete with the records that a resumed session keeps. A block that did not run whole
     /// runs again, and its records are dropped. The clocked-in states and reference delays run
@@ -126,6 +137,8 @@ impl Done {
             }
         }
 
+        done.named = records.iter().any(|record| record.kind == "run");
+
         // Keep the records of what is not run again
         let mut kept = Vec::new();
         for record in records {
@@ -133,6 +146,7 @@ impl Done {
                 "delay" => done.delays,
                 "clear" => done.clear,
                 "capacitance" => done.capacitance,
+                "run" => true,
                 "constraint" if !widths.contains(&record.text("table")?) => true,
                 "constraint" | "width" | "probe" => done.searched(plan, record)?,
                 _ => false,

@@ -202,6 +202,7 @@ pub fn control_script_after(plan: &Plan, nets: &[Net], done: &Done) -> Result<St
     let mut script = String::new();
     script.push_str(&format!("* udlex session {} at {}, criterion {}\n", cell.cell, plan.corner.name, plan.criterion.name()));
     script.push_str(&format!(".control\nset num_threads=1\nsetplot const\nlet u_total = {}\n", done.transients));
+    script.push_str(&done.run_line(plan));
 
     // clock-to-output tables
     if plan.delays && !done.delays {
