@@ -111,7 +111,7 @@ fn a_full_disk_fails_naming_the_file_and_keeps_measure_jsonl() {
     let run = project.run(&[]);
     refused(&run, &["measure.jsonl.partial", "No space left on device"]);
     let log = std::fs::read_to_string(project.folder().join("session-1.log")).unwrap();
-    assert!(log.contains("udlex delay"), "ngspice stopped before its first record:\n{log}");
+    assert!(log.contains("udlex run cell=sg13g2_dfrbp_1 corner=tt"), "ngspice stopped before its first record:\n{log}");
     assert_eq!(bytes(&project.measures()), before, "measure.jsonl changed");
 
     assert!(!project.lock().exists(), "the lock was left behind");

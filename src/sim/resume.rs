@@ -195,6 +195,16 @@ impl Done {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn a_session_names_its_cell_and_corner_once() {
+        let cell = crate::cell::Cell::named(std::path::Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2_dfrbp_1").unwrap();
+        let plan = Plan::full(cell, crate::kit::corner("tt").unwrap());
+        assert_eq!(Done::default().run_line(&plan), "echo udlex run cell=sg13g2_dfrbp_1 corner=tt\n");
+        let named = Done { named: true, ..Done::default() };
+        assert_eq!(named.run_line(&plan), "");
+    }
+
     use super::*;
     use crate::cell::Cell;
     use crate::kit::corner;
