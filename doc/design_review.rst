@@ -3,9 +3,10 @@ Design review
 
 The table holds every case raised against the design of udlex: the eleven findings of the
 first review of the plan (DR-1 to DR-11), the findings that came up while the slices
-were built (DR-12 to DR-27), the five cases of the second review of the plan (SR-1 to SR-5),
+were built (DR-12 to DR-28), the five cases of the second review of the plan (SR-1 to SR-5),
 the seven findings of the review of the plan after the first build (R2-1 to R2-7) and the
-findings of the third review on session throughput that this slice answers (R3-0 to R3-2).
+findings of the third review on session throughput and kept measurements that are built
+(R3-0 to R3-2 and R3-4).
 Each row names the test or run that covers its fix, or says plainly which part is not
 built yet. Severity is high where the case gives wrong numbers in a written library or a
 check that cannot fail, medium where it fails a run or costs a budget, and low otherwise.
@@ -375,6 +376,22 @@ The runs are listed below the table.
        table kind and the grid's point count, and its time a transient from run N and run
        P. The estimate is given under run N.
      - run N
+   * - R3-4
+     - Renaming the partial file lost the tables a ``--tables`` run did not simulate. The CI
+       sample re-simulates the CLK arcs, the capacitances and ``setup_rising:D:rise`` on top
+       of the committed constraint records, so a partial file of its fresh records alone
+       drops every other table: the fit leaves them out, ``[[rebuilt]]`` fails on every
+       landing and the pass-device fault has no table to fail on.
+     - high
+     - A session that simulates named tables again starts its partial file with the records
+       it keeps (``--tables`` every record of ``measure.jsonl`` but those of the named
+       tables, ``--points unseen`` every record but the chosen points, ``--constraints FILE``
+       the clear arcs and every other table of FILE), and moving it onto ``measure.jsonl``
+       stays the last step. ``--resume`` keys on the session script and every file it reads.
+     - tests ``measures_kept::a_tables_session_keeps_every_other_table``,
+       ``measures_kept::the_sample_session_keeps_every_table_of_its_constraints_file``,
+       ``measures_kept::a_points_unseen_session_keeps_every_other_point``,
+       ``resume::a_killed_session_resumed_ends_as_a_whole_one``
    * - DR-26
      - ``reltol=1e-5`` kept every point of the study's fixed set but not the scan cell: in
        the session of ``setup_rising:SCD:rise`` of ``sg13g2_sdfrbp_2`` the confirming runs
@@ -398,6 +415,19 @@ The runs are listed below the table.
      - The settings that keep every boundary are timed again side by side, one table at a
        time with all of them running at once, and the choice is made on that time.
      - run M
+
+   * - DR-28
+     - ``udlex fit`` wrote negative and absurd values (a setup of 1 s as 1e9 ns), stopped in
+       ``format_number`` on 1e300 s, took records of another pin, table, arc or grid point
+       without a word, fitted one cell's file as another's, and called an empty file "CLK has
+       0 capacitance records".
+     - high
+     - The fit refuses, with the record's line, any record outside the cell's pins, tables,
+       arcs and grids and any value outside what its run could have found (the limits are in
+       the README). The file must name its cell and corner in a ``run`` record, which every
+       session prints first, or in the ``generated`` record of a fixture. An empty file is
+       named as such, and a number with no Liberty form gives a message.
+     - tests ``fit_refusals``, ``char::limits``, ``liberty::tree::tests::every_finite_number_is_written_and_no_other``
 
 Runs
 ----
