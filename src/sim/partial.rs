@@ -171,8 +171,6 @@ impl Fingerprint {
                 }
             }
         }
-        names.extend(inputs.iter().map(|path| path.display().to_string()));
-
         let mut files: Vec<(String, u64, u64)> = Vec::new();
         for name in names {
             if files.iter().any(|(known, ..)| *known == name) {
@@ -180,6 +178,12 @@ impl Fingerprint {
             }
             let bytes = read(&name)?;
             files.push((name, bytes.len() as u64, fnv(&bytes)));
+        }
+
+        // Read the inputs where the command was given them, not in the session's folder
+        for path in inputs {
+            let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+            files.push((path.display().to_string(), bytes.len() as u64, fnv(&bytes)));
         }
         Ok(Fingerprint(files))
     }
@@ -585,6 +589,11 @@ mod tests {
             Fingerprint::of(&folder, "session.sp", &[]).unwrap().differences(&second),
             [inputs[0].display().to_string()]
         );
+
+        // an input named relative to the command's folder is read from there
+        let relative = [PathBuf::from("tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl")];
+        let given = Fingerprint::of(&folder, "session.sp", &relative).unwrap();
+        assert_eq!(given.0.last().unwrap().0, "tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl");
 
         // the key keeps the fingerprint through its text
         let key = Key { base: 12, fingerprint: second };
