@@ -3,7 +3,7 @@
 use crate::cell::Cell;
 use crate::kit::{Corner, Kit};
 use crate::sim::constraint::{capture_block, check_block, opening, switch_pin};
-use crate::sim::plan::{Accuracy, Plan, Reload};
+use crate::sim::plan::{Accuracy, Plan, Reload, TableGrid};
 use crate::sim::points;
 use crate::sim::records::{Record, read_jsonl};
 use crate::sim::runner::run_session;
@@ -328,8 +328,8 @@ pub fn side_by_side(kit: &Kit, options: &Options, chosen: &[usize]) -> Result<Ve
 pub struct StepPoint {
     pub cell: &'static str,
     pub table: &'static str,
-    pub row: usize,
-    pub column: usize,
+    pub data_slew: f64,
+    pub clock_slew: f64,
     pub centre: f64,
     /// The reach of that search, which places its measured edges
     pub reach: f64,
@@ -340,9 +340,30 @@ pub struct StepPoint {
 /// sg13g2_sdfrbp_2 at 0.25 ns data and 1.8 ns clock slew at reltol=1e-5 (run N), and the hold
 /// of a rising D of sg13g2_dfrbpq_2 at 2.5 ns data and 1.8 ns clock slew at trtol=1 (run O).
 pub const STEP_POINTS: [StepPoint; 2] = [
-    StepPoint { cell: "sg13g2_sdfrbp_2", table: "setup_rising:SCD:rise", row: 3, column: 7, centre: 143.576e-12, reach: 435.373e-12 },
-    StepPoint { cell: "sg13g2_dfrbpq_2", table: "hold_rising:D:rise", row: 8, column: 7, centre: -284.809e-12, reach: 582.856e-12 },
+    StepPoint {
+        cell: "sg13g2_sdfrbp_2",
+        table: "setup_rising:SCD:rise",
+        data_slew: 0.25e-9,
+        clock_slew: 1.8e-9,
+        centre: 143.576e-12,
+        reach: 435.373e-12,
+    },
+    StepPoint {
+        cell: "sg13g2_dfrbpq_2",
+        table: "hold_rising:D:rise",
+        data_slew: 2.5e-9,
+        clock_slew: 1.8e-9,
+        centre: -284.809e-12,
+        reach: 582.856e-12,
+    },
 ];
+
+impl StepPoint {
+    /// Its slews in ns.
+    pub fn place(&self) -> String {
+        format!("{} ns data and {} ns clock slew", self.data_slew * 1e9, self.clock_slew * 1e9)
+    }
+}
 
 /// Offsets of a sweep: 0.1 ps apart, 1.2 ps either side of the centre.
 pub fn sweep_offsets(centre: f64) -> Vec<f64> {
@@ -353,19 +374,16 @@ pub fn sweep_offsets(centre: f64) -> Vec<f64> {
 /// at its rerun step, with the measured edges at one time throughout.
 pub fn sweep_script(plan: &Plan, nets: &[crate::sim::start::Net], point: &StepPoint) -> Result<String> {
     let table = plan.tables.iter().find(|table| table.name() == point.table).context("the swept table is not planned")?;
-    let grid = plan.grids.table(point.table);
-    let (Some(data_slew), Some(clock_slew)) = (grid.data.get(point.row), grid.clock.get(point.column)) else {
-        bail!("{} has no point ({}, {})", point.table, point.row, point.column);
-    };
+    let (data_slew, clock_slew) = (&point.data_slew, &point.clock_slew);
     let offsets = sweep_offsets(point.centre);
     let far = offsets.iter().fold(0.0f64, |far, offset| far.max(offset.abs()));
     if far > point.reach {
-        bail!("{} ({}, {}): the sweep reaches past the search's reach", point.table, point.row, point.column);
+        bail!("{} at {}: the sweep reaches past the search's reach", point.table, point.place());
     }
     let reach = point.reach;
     let (.., reference) = table.waveform();
 
-    let mut script = format!("* udlex sweep of {} ({}, {})\n", point.table, point.row, point.column);
+    let mut script = format!("* udlex sweep of {} at {}\n", point.table, point.place());
     script.push_str(".control\nset num_threads=1\nsetplot const\nlet u_total = 0\n");
     script.push_str(&opening(plan, nets, &[*clock_slew])?);
     if table.pin != plan.cell.data_pin()? {
@@ -373,9 +391,8 @@ pub fn sweep_script(plan: &Plan, nets: &[crate::sim::start::Net], point: &StepPo
     }
     script.push_str(&check_block(plan, table)?);
     script.push_str(&format!(
-        "let u_i = {}\nlet u_j = 0\nlet u_k = 0\nlet u_r = 0\nlet u_sd = {}\nlet u_sc = {}\nlet u_reach = {}\n\
+        "let u_i = 0\nlet u_j = 0\nlet u_k = 0\nlet u_r = 0\nlet u_sd = {}\nlet u_sc = {}\nlet u_reach = {}\n\
          let u_tref = u_trefs_{edge}[0]\nlet u_qslew = u_qslews_{edge}[0]\n",
-        point.row,
         si(*data_slew),
         si(*clock_slew),
         si(reach),
@@ -441,6 +458,8 @@ pub fn sweeps(kit: &Kit, chosen: &[usize], folder: &Path) -> Result<Vec<(usize, 
                     let setting = &settings[*index];
                     let cell = Cell::named(root, point.cell)?;
                     let mut plan = Plan::full(cell, crate::kit::corner("tt")?).only_tables(&[point.table.to_string()])?;
+                    let grid = TableGrid { data: vec![point.data_slew], clock: vec![point.clock_slew] };
+                    plan.grids.tables.insert(point.table.to_string(), grid);
                     plan.accuracy = setting.accuracy;
                     plan.reload = setting.reload;
                     plan.bisection.step = setting.step;
@@ -534,12 +553,11 @@ pub fn report(
     let shown = |found: Option<f64>| found.map(|value| format!("{:.3}", value * 1e12)).unwrap_or_else(|| "none".into());
     for (index, point, found) in swept {
         text.push_str(&format!(
-            "| {} | {} of {} ({}, {}) | {} | {} | {} |\n",
+            "| {} | {} of {} at {} | {} | {} | {} |\n",
             settings[*index].name,
             point.table,
             point.cell,
-            point.row,
-            point.column,
+            point.place(),
             shown(found[0]),
             shown(found[1]),
             if steady(found) { "yes" } else { "no" }
