@@ -578,14 +578,14 @@ mod tests {
         use crate::cell::Cell;
         use crate::sim::plan::Grids;
 
-        // Study the measured SCD and SCE tables of run N on the grids they were made on
+        // Study the measured D, SCD and SCE tables of run N on the grids they were made on
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let cases = root.join("tests/cases/study");
         let made_on = Cell::load(&cases.join("sg13g2_sdfrbp_2.run-n.toml")).unwrap();
         let grids = Grids::for_cell(&made_on);
         let path = cases.join("sg13g2_sdfrbp_2.tt.jsonl");
         let records = read(&path).unwrap();
-        let tables: Vec<Measured> = ["setup_rising:SCD:rise", "setup_rising:SCE:rise"]
+        let tables: Vec<Measured> = ["setup_rising:D:rise", "setup_rising:SCD:rise", "setup_rising:SCE:rise"]
             .iter()
             .map(|name| gather(&records, "run N", name, grids.table(name)).unwrap().complete().unwrap())
             .collect();
@@ -598,7 +598,7 @@ mod tests {
         assert!((chosen.worst - 0.642).abs() < 0.0005, "{}", chosen.worst);
         for name in ["sg13g2_sdfrbp_2", "sg13g2_sdfbbp_1"] {
             let written = Grids::for_cell(&Cell::named(root, name).unwrap());
-            for table in ["setup_rising:SCE:rise", "hold_rising:SCE:fall", "setup_rising:SCD:fall"] {
+            for table in ["setup_rising:SCE:rise", "hold_rising:SCE:fall", "setup_rising:SCD:fall", "hold_rising:D:fall"] {
                 assert_eq!(written.table(table).data.len(), chosen.data.len(), "{name} {table}");
                 for (slew, kept) in written.table(table).data.iter().zip(&chosen.data) {
                     assert!(same(*slew, *kept), "{name} {table}: {slew} against {kept}");

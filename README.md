@@ -149,7 +149,7 @@ A hold search stores the value opposite to the one that must be captured, so the
 
 A capture is judged from level samples of the state output, so every run gives a number. With the pushout criterion, which the written library uses, the output must be past 50% of VDD at the reference clock-to-output delay times 1.1 after the clock's 50% time, and must stay within 10% of VDD of its rail from two reference output slews later to the end of the run. The reference delay is measured for every clock slew with the data moving to the captured value 2 ns before the edge, at a 10 ps slew. At 2.5 ns data slew a hold boundary moves about eight times as far as the reference delay does, because the output is pushed out only slowly as the offset shrinks. The output-level criterion (`--criterion level --k 1.0`) asks instead that the output has moved 45% of VDD at k reference delays after the edge.
 
-Every searched point costs about 12 transients, and the grid sets how many points a session searches. `udlex study grid --measured FILE --cell C` tells you whether a coarser starting grid would serve the constraint tables of a `measure.jsonl`. Each candidate keeps the end slews of both axes and any subset of the interior slews, chosen on the two axes independently, and the bilinear lookup on the kept points is compared with the measured value at every dropped point. For each table the report lists the candidate of least worst ratio for every count of kept points, and it names the smallest candidate whose worst ratio stays within 0.9 of the allowed error of the corner (`--corner`, tt by default, as given in `signoff/udlex.limits.toml`). The same is done for one grid shared by the tables of each pin, in which a table keeps a slew only where its own grid has it. `--tables` names the tables to study, and without it every constraint table that the file holds complete is studied. A missing, failed or repeated point refuses its table. `--square` tries only grids with the same slews on both axes, the only kind a cell description can give, `--shared` adds one grid shared by all named tables whatever their pin, and `--description FILE` reads the grids that the measurements were made on from a copy of the description. The SCD and SCE tables of both scan flip-flops start from the 64-point candidate of `reports/grid-study.md`, which drops 0.055 and 1.1 ns and met the dropped points of the measured setup tables of run N within 0.642 of the allowed error. The best grid that drops a third slew came to 0.886, too near 0.9 for the tables of those pins that were not measured, and the interval check of `make lib` still decides every middle of the coarser grid. The report goes to `reports/grid-study.md` unless you give `-o`, and stdout gets one summary line for each table and each shared grid.
+Every searched point costs about 12 transients, and the grid sets how many points a session searches. `udlex study grid --measured FILE --cell C` tells you whether a coarser starting grid would serve the constraint tables of a `measure.jsonl`. Each candidate keeps the end slews of both axes and any subset of the interior slews, chosen on the two axes independently, and the bilinear lookup on the kept points is compared with the measured value at every dropped point. For each table the report lists the candidate of least worst ratio for every count of kept points, and it names the smallest candidate whose worst ratio stays within 0.9 of the allowed error of the corner (`--corner`, tt by default, as given in `signoff/udlex.limits.toml`). The same is done for one grid shared by the tables of each pin, in which a table keeps a slew only where its own grid has it. `--tables` names the tables to study, and without it every constraint table that the file holds complete is studied. A missing, failed or repeated point refuses its table. `--square` tries only grids with the same slews on both axes, the only kind a cell description can give, `--shared` adds one grid shared by all named tables whatever their pin, and `--description FILE` reads the grids that the measurements were made on from a copy of the description. The D, SCD and SCE tables of both scan flip-flops start from the 64-point candidate of `reports/grid-study.md`, which drops 0.055 and 1.1 ns and met the dropped points of the three measured setup tables of run N within 0.642 of the allowed error. The best grid that drops a third slew came to 0.886, too near 0.9 for the tables of those pins that were not measured, and the interval check of `make lib` still decides every middle of the coarser grid. The RESET_B tables keep the full grid, because on the committed tables of `sg13g2_dfrbp_1` no grid that drops two slews stayed within 0.9. The report goes to `reports/grid-study.md` unless you give `-o`, and stdout gets one summary line for each table and each shared grid.
 
 ## Scan flip-flops
 
@@ -170,7 +170,7 @@ SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q r
 
 A removal run has no edge to time, so a Q that rises past 10% of VDD fails it even when it comes back to ground before the end. The reference delays of the D tables serve the recovery search, because the clock captures 1 in both. The cell description gives the value that the pin forces (`forces = 0`), its searched edge (`edges = ["rise"]`) and the level of D while it is searched (`side = { D = 1 }`). `cargo test --test reset_constraints` searches both tables at the fastest slews and checks that each widens its first bracket and stops under the tolerance, and that a removal run on a stand-in cell whose Q leaves ground by 0.13 V for 0.1 ns fails while one that leaves it by 0.11 V passes.
 
-Constraint decks run with `reltol=1e-6` and `trtol=1`, the fastest setting of the tolerance study that keeps every boundary (run M of `doc/design_review.rst`). With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `udlex study tolerances` searches the 32 grid points under the two unseen verify points of every D table of `sg13g2_dfrbp_1`, each centred on its value in the sample fixture, in each setting of a fixed list and in a reference at `reltol=1e-7` with a 2 ps step. A setting is kept when every boundary lies within one quantum of the final bracket (100 ps / 256) of the reference's and no half-step rerun changes an outcome. The kept settings are then timed again side by side, one table at a time, so that each sees the same load. Each also sweeps one point in 0.1 ps steps at its maximum step and at half of it, and must pass from the same offset at both. That point is the setup of SCD of `sg13g2_sdfrbp_2` at 0.25 ns data and 1.8 ns clock slew, whose confirming runs changed an outcome at `reltol=1e-5` although that setting kept every point of the fixed set. The report goes to `reports/tolerance-study.md`.
+Constraint decks run with `reltol=1e-6` and `trtol=0.3`. With ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `udlex study tolerances` searches the 32 grid points under the two unseen verify points of every D table of `sg13g2_dfrbp_1`, each centred on its value in the sample fixture, in each setting of a fixed list and in a reference at `reltol=1e-7` with a 2 ps step. A setting is kept when every boundary lies within one quantum of the final bracket (100 ps / 256) of the reference's and no half-step rerun changes an outcome. The kept settings are then timed again side by side, one table at a time, so that each sees the same load. Each also sweeps two points in 0.1 ps steps at its maximum step and at half of it, and must pass each from the same offset at both. These are the points whose confirming runs changed an outcome in full sessions at settings that had kept the fixed set: the setup of SCD of `sg13g2_sdfrbp_2` at 0.25 ns data and 1.8 ns clock slew at `reltol=1e-5` (run N), and the hold of a rising D of `sg13g2_dfrbpq_2` at 2.5 ns data and 1.8 ns clock slew at `trtol=1` (run O). Both faster settings pass the sweeps from an offset 0.1 ps earlier at the 10 ps step than at 5 ps, so the searches keep `trtol=0.3` (run M of `doc/design_review.rst`). The report goes to `reports/tolerance-study.md`.
 
 A point reads its constraint deck with `reset` once, which parses the deck and the kit's model library again, and its other probes move the data edge with `alter` of the data source. A `.ic` seed changes only at a `reset`, so a probe reads the deck again whenever its stored state, its setting or the time of its measured clock edge changes, as after a widening. On the 32 points of the study both routes found every boundary equal to the last digit, and the route with `alter` took about 0.9 of the time.
 
