@@ -344,17 +344,16 @@ The runs are listed below the table.
        21,000 transients at 1.0 s each in run K, and both sessions of run K were stopped
        before they ended, so nothing of them was kept.
      - medium
-     - The constraint searches run at ``reltol=1e-6`` and ``trtol=1``, the fastest setting of
-       the tolerance study that kept every boundary, changed no rerun and passed the swept
-       scan point at the same offset at both steps (0.82 of the time of the old setting side
-       by side). A point reads its deck once and moves the data edge by ``alter`` (every
-       boundary of the study equal to the last digit, 0.93 of the time). A two-setting probe
-       runs first the setting that failed last and stops at the first failure (18.8
-       transients a point of ``setup_rising:SCE:rise`` against 24 or more). The interval
-       check decides a middle in four transients. The SCD and SCE tables start from a
-       coarser square grid that the measured tables of run N support within 0.642 of the
-       allowed error.
-     - runs M and N; tests ``settings_probe``, ``interval_decision``,
+     - A point reads its deck once and moves the data edge by ``alter`` (every boundary of
+       the tolerance study equal to the last digit, 0.93 of the time side by side). A
+       two-setting probe runs first the setting that failed last and stops at the first
+       failure (18.8 transients a point of ``setup_rising:SCE:rise`` against 24 or more). The
+       interval check decides a middle in four transients. The D, SCD and SCE tables of the
+       scan cells start from a coarser square grid that the measured tables of run N support
+       within 0.642 of the allowed error. The tolerances stay at ``reltol=1e-6 trtol=0.3``:
+       every faster setting that kept the study's fixed set changed a confirming run in a
+       full session (DR-26).
+     - runs M, N and P; tests ``settings_probe``, ``interval_decision``,
        ``study::tolerance``, ``study::grid::tests::the_scan_grids_are_those_that_run_n_supports``
    * - R3-1
      - ``alter`` without ``reset`` cannot change a seeded start: a ``.ic`` seed changes only at
@@ -372,10 +371,12 @@ The runs are listed below the table.
      - The throughput budgets were missed by the plan's own figures: 4 hours a cell on one
        core with the other cores busy, 4.5 hours a corner under ``make -j lib`` on 8 cores.
      - medium
-     - The session of each scan cell at tt is estimated from run N's transients a point by
-       table kind and the grid's point count, and its time a transient from run N and run
-       P. The estimate is given under run N.
-     - run N
+     - Estimated from run N's transients a point and run P's time a transient on a full
+       machine: about 13,400 transients and 3.97 hours for ``sg13g2_sdfrbp_2``, just within
+       its budget, and about 16,200 transients and 4.8 hours for ``sg13g2_sdfbbp_1``, which
+       misses both budgets. Not met yet for ``sg13g2_sdfbbp_1``; the breakdown is under
+       run N.
+     - runs N and P
    * - R3-4
      - Renaming the partial file lost the tables a ``--tables`` run did not simulate. The CI
        sample re-simulates the CLK arcs, the capacitances and ``setup_rising:D:rise`` on top
@@ -393,17 +394,18 @@ The runs are listed below the table.
        ``measures_kept::a_points_unseen_session_keeps_every_other_point``,
        ``resume::a_killed_session_resumed_ends_as_a_whole_one``
    * - DR-26
-     - ``reltol=1e-5`` kept every point of the study's fixed set but not the scan cell: in
-       the session of ``setup_rising:SCD:rise`` of ``sg13g2_sdfrbp_2`` the confirming runs
-       of the point at 0.25 ns data and 1.8 ns clock slew changed an outcome. Swept in 0.1 ps
-       steps, that point first passes at 143.576 ps with a 10 ps step and at 143.676 ps with
-       a 5 ps step at ``reltol=1e-5`` and at ``reltol=1e-6 trtol=3``, and at 143.676 ps with
-       both steps at ``reltol=1e-6`` and ``trtol`` of 0.3 or 1. A failed point leaves its
-       table out of the library.
+     - Faster tolerances kept every point of the study's fixed set but not the full sessions.
+       At ``reltol=1e-5`` the confirming runs of ``setup_rising:SCD:rise`` of
+       ``sg13g2_sdfrbp_2`` at 0.25 ns data and 1.8 ns clock slew changed an outcome (run N),
+       and at ``reltol=1e-6 trtol=1`` those of ``hold_rising:D:rise`` of ``sg13g2_dfrbpq_2``
+       at 2.5 ns data and 1.8 ns clock slew (run O). A failed point leaves its table out of
+       the library. Swept in 0.1 ps steps, each faster setting passes these points 0.1 ps
+       earlier with a 10 ps step than with 5 ps, and ``trtol=0.3`` passes them at the same
+       offset with both.
      - medium
-     - The study sweeps that point at both steps of every setting that keeps the fixed set,
-       and a setting must pass it from the same offset at both. ``reltol=1e-6 trtol=1`` is
-       taken instead of ``reltol=1e-5``.
+     - The study sweeps both points at both steps of every setting that keeps the fixed set,
+       and a setting must pass each from the same offset at both. The searches keep
+       ``reltol=1e-6 trtol=0.3``.
      - run M; test ``study::tolerance::tests::a_sweep_gives_the_first_offset_from_which_every_offset_passes``
    * - DR-27
      - The first run of the tolerance study timed its settings under a load that changed as
@@ -540,3 +542,44 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        times the allowed error (a D table in both cells) and the RESET_B width at 0.562, in
        15.0 and 14.3 minutes on four cores. At 10 ps slew the width is 93.36 ps
        (``sg13g2_dfrbp_1``) and 90.63 ps (``sg13g2_dfrbpq_2``), both with CLK high
+   * - N
+     - ``udlex sim --cell sg13g2_sdfrbp_2 --corner tt --tables TABLE`` for
+       ``setup_rising:D:rise``, ``setup_rising:SCD:rise`` and ``setup_rising:SCE:rise``, each
+       from an empty ``measure.jsonl`` on the 9 by 9 and 10 by 10 grids, three sessions at
+       once at ``reltol=1e-6 trtol=1`` with ``alter`` and the ordered two-setting probe, on
+       a machine loaded to a load average of 9 to 17. Its constraint records are
+       ``tests/cases/study/sg13g2_sdfrbp_2.tt.jsonl``
+     - D: 81 points, 1009 transients, 12.0 a point, one widening, 1071 s (1.06 s a
+       transient). SCD: 81 points, 1018 transients, 12.0 a point, one widening, 1112 s
+       (1.09 s). SCE: 100 points, 1943 transients, 18.8 a point (at most 21), two widenings,
+       2059 s (1.06 s). Every point with status 1. A first try of the same three tables at
+       ``reltol=1e-5`` was stopped after D and SCD, whose boundaries lay within one quantum
+       of these, because one SCD point failed its confirming runs (DR-26). The square grid
+       that drops 0.055 and 1.1 ns interpolates the dropped points of all three tables within
+       0.642 of the allowed error (``reports/grid-study.md``). With those grids a session of
+       ``sg13g2_sdfrbp_2`` comes to about 13,400 transients: 2700 for the 226 D points and
+       2700 for the 226 SCD points at 12.0, 4800 for the 256 SCE points at 18.8, 1900 for
+       the 162 recovery and removal points and 650 for the 54 pulse-width searches at 12.0,
+       and about 600 for the delays, clear arcs, capacitances, clocked-in states and
+       reference delays. At run P's 1.07 s a transient that is 3.97 hours, just within the 4
+       hours of a cell. ``sg13g2_sdfbbp_1`` adds the SET_B recovery and removal (1900), its width
+       (430), its preset arcs (260) and the capacitances of a sixth input (110), about 16,200
+       transients and 4.8 hours, which misses the 4 hours of a cell and, with its interval
+       checks, the 4.5 hours of a corner
+   * - O
+     - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at
+       ``reltol=1e-6 trtol=1``, the setting the study had chosen before its sweep of
+       ``sg13g2_dfrbpq_2`` was added, on a loaded machine
+     - stopped, nothing kept. ``sg13g2_dfrbpq_2`` ran 7355 transients in 4511 s (0.61 s a
+       transient), and its interval check stopped at once, because ``hold_rising:D:rise`` at
+       2.5 ns data and 1.8 ns clock slew had failed its confirming runs and the table had no
+       row on the pending list (DR-26). The session of ``sg13g2_dfrbp_1`` was stopped in its
+       pulse widths. Since the tolerances stay as they were, the libraries of run H and L
+       stand, and the CI sample searches ``setup_rising:D:rise`` with the new route on every
+       run, which ``[[rebuilt]]`` compares with them
+   * - P
+     - ``udlex sim --cell sg13g2_sdfrbp_2 --corner tt --tables setup_rising:D:rise --points
+       unseen`` at the final settings, six sessions at once, each pinned to one of cores 2
+       to 7 while a clean-clone CI held cores 0 and 1, so every core was busy
+     - 112 transients a session (8 points at 12.0 a point, and 16 clocked-in states and
+       reference delays) in 115 to 127 s, 1.03 to 1.13 s a transient, 1.07 s on average

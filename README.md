@@ -76,7 +76,7 @@ A resumed session skips the delay, clear and capacitance blocks that ran whole a
 
 ## What the library holds
 
-The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. RESET_B has `recovery_rising` and `removal_rising` with a `rise_constraint` each, and a `min_pulse_width` for its low pulse, and CLK a `min_pulse_width` for its high and its low pulse. The RESET_B width was first searched with CLK low only, and signoff found the cell still failing with CLK high at a pulse 8.5% longer than that table gave. It is now the largest over the four states of CLK and D, and CLK high needs the longest pulse at every slew of both cells (run L of `doc/design_review.rst`). The scan flip-flops `sg13g2_sdfrbp_2` and `sg13g2_sdfbbp_1` are described and their sessions run (run K), but they are not in the written library yet. Leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
+The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. RESET_B has `recovery_rising` and `removal_rising` with a `rise_constraint` each, and a `min_pulse_width` for its low pulse, and CLK a `min_pulse_width` for its high and its low pulse. The RESET_B width was first searched with CLK low only, and signoff found the cell still failing with CLK high at a pulse 8.5% longer than that table gave. It is now the largest over the four states of CLK and D, and CLK high needs the longest pulse at every slew of both cells (run L of `doc/design_review.rst`). The scan flip-flops `sg13g2_sdfrbp_2` and `sg13g2_sdfbbp_1` are described, but their sessions (run K) were stopped before they ended, so they are not in the written library yet. Leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
 
 RESET_B clears the stored value, so every output also has an arc from RESET_B on the delay grid of the CLK arcs. Liberty names such an arc by the edge of the output. Q has a `clear` arc with `timing_sense : positive_unate`, `cell_fall` and `fall_transition`, and Q_N has a `preset` arc with `negative_unate`, `cell_rise` and `rise_transition`. In each transient a clock edge stores 1, CLK and D are set to their side levels, and RESET_B then falls at the grid slew with both outputs loaded by the grid load. The delay is taken from 50% of RESET_B to 50% of the output, and the transition from 20% to 80% of the output. Every grid point is run with CLK high and low and with D high and low, and the largest of the four delays is written with the transition of the same run, so the value holds in every state. Q must be within 10% of VDD of its high rail before RESET_B falls, or the point fails. A failed measure or start check at any point leaves the arc out, and the arc must then stand on `signoff/pending`. The pin and the level that asserts it are read from `clear` in the `ff` group of `cells/CELL.toml`. Note that OpenSTA times these arcs only when `sta_preset_clear_arcs_enabled` is set to 1.
 
@@ -199,7 +199,7 @@ Because every run carries its own storing pulse, a run lasts longer than a seede
 
 ## What the fit takes
 
-`udlex fit` writes nothing from a file it cannot trust. It stops at the first record that its session could not have written and names the record's `source`, the line of `session.log` that printed it. The file must not be empty, and it must name the cell and corner of its session in a `run` record (`udlex run cell=C corner=K`) or in the `generated` record that begins a fixture such as `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. A file that names another cell or corner, or none, is refused, so the measurements of one cell cannot be fitted as another. Every pin, table and clear or preset arc that a record names must belong to the cell, every delay and clear point must lie on the delay grid of the cell, every table point on the grid of its table, and every record must be of a kind that a session writes.
+`udlex fit` writes nothing from a file it cannot trust. It stops at the first record that its session could not have written and names the record's `source`, the line of the session's log that printed it. The file must not be empty, and it must name the cell and corner of its session in a `run` record (`udlex run cell=C corner=K`) or in the `generated` record that begins a fixture such as `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. A file that names another cell or corner, or none, is refused, so the measurements of one cell cannot be fitted as another. Every pin, table and clear or preset arc that a record names must belong to the cell, every delay and clear point must lie on the delay grid of the cell, every table point on the grid of its table, and every record must be of a kind that a session writes.
 
 Each value must lie where its session could have found it.
 
