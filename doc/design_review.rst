@@ -345,7 +345,7 @@ The runs are listed below the table.
        before they ended, so nothing of them was kept.
      - medium
      - A point reads its deck once and moves the data edge by ``alter`` (every boundary of
-       the tolerance study equal to the last digit, 0.93 of the time side by side). A
+       the tolerance study equal to the last digit, 0.89 of the time side by side). A
        two-setting probe runs first the setting that failed last and stops at the first
        failure (18.8 transients a point of ``setup_rising:SCE:rise`` against 24 or more). The
        interval check decides a middle in four transients. The D, SCD and SCE tables of the
@@ -542,6 +542,25 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        times the allowed error (a D table in both cells) and the RESET_B width at 0.562, in
        15.0 and 14.3 minutes on four cores. At 10 ps slew the width is 93.36 ps
        (``sg13g2_dfrbp_1``) and 90.63 ps (``sg13g2_dfrbpq_2``), both with CLK high
+   * - M
+     - ``udlex study tolerances --jobs 5`` (``reports/tolerance-study.md``): the 32 grid
+       points under the unseen verify points of the four D tables of ``sg13g2_dfrbp_1``,
+       centred on the sample fixture, in 16 settings and a reference at ``reltol=1e-7`` with
+       a 2 ps step, then the kept settings side by side and the two swept points, on cores 2
+       to 7 while a clean-clone CI held cores 0 and 1
+     - The reference took 3.2 times today's time a transient and 2693 time points a
+       transient against 714. Five settings kept every boundary within one quantum and
+       changed no rerun: today's with a ``reset`` before every probe and with ``alter``,
+       and, all with ``alter``, ``trtol=1`` (625 time points), ``trtol=3`` and
+       ``reltol=1e-5`` (571 each). Every setting at ``reltol=1e-4``, with a 20 ps step, or
+       at ``reltol=1e-5`` with a ``trtol`` of 1 or more changed reruns at 1 to 19 points, and
+       three were off the reference by two quanta. Side by side the kept settings took 1.00,
+       0.89, 0.82, 0.76 and 0.71 of today's time. The two routes found every boundary equal
+       to the last digit. ``trtol=1`` passed the hold point of ``sg13g2_dfrbpq_2`` 0.1 ps
+       earlier with a 10 ps step than with 5 ps, ``trtol=3`` and ``reltol=1e-5`` both
+       points, so the study chose ``reltol=1e-6 trtol=0.3`` with ``alter``. An earlier run of
+       the study without the side-by-side timing chose ``trtol=3`` on unfair times (DR-27),
+       and one that swept the SCD point alone chose ``trtol=1``, which run O then failed
    * - N
      - ``udlex sim --cell sg13g2_sdfrbp_2 --corner tt --tables TABLE`` for
        ``setup_rising:D:rise``, ``setup_rising:SCD:rise`` and ``setup_rising:SCE:rise``, each
