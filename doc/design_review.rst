@@ -602,3 +602,14 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        to 7 while a clean-clone CI held cores 0 and 1, so every core was busy
      - 112 transients a session (8 points at 12.0 a point, and 16 clocked-in states and
        reference delays) in 115 to 127 s, 1.03 to 1.13 s a transient, 1.07 s on average
+   * - Q
+     - ``.ci/run`` on a clean clone of ``81986aa`` with an empty HOME under ``taskset -c 0,1``,
+       while the tolerance study of run M and run P held the other six cores
+     - green in 2523 s: build 102 s, ``cargo test`` 1651 s beside the sample, sample 745 s
+       (1085 transients, 0.69 s a transient), round trip 4 s, shift register 0 s, signoff
+       765 s with the four faults caught (520 s). SIGNOFF OPEN: lock, rebuilt, reference,
+       spec (2 of 2), logic, arcs (66 of 66), goals and faults pass, and liberty is open on the
+       ``present`` rows of the cells not characterised. The fresh ``setup_rising:D:rise`` of
+       the sample differs from the committed table by at most 0.004 ps at 80 of its 81
+       points and by one quantum (0.363 ps) at 2.5 ns data and 1.8 ns clock slew, because a
+       found value is now kept for the next bracket at six digits

@@ -12,18 +12,20 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
 | `make fixture` | after `make lib`, writes the sample's constraint points, RESET_B arcs and pulse widths to `tests/cases/sample/` for CI |
 
-`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` (run I of `doc/design_review.rst`), in which the sample took 0.74 s a transient beside `cargo test`, so its times are already near that pace.
+`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` while the tolerance study held the other six cores (run Q of `doc/design_review.rst`), in which the sample took 0.69 s a transient beside `cargo test`.
 
 | Stage | ngspice transients | Measured |
 |---|---|---|
-| build | | 85 s |
-| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 801 s |
-| `cargo test`, beside the sample | about 900 | 779 s |
+| build | | 102 s |
+| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 745 s |
+| `cargo test`, beside the sample | not counted | 1651 s |
 | round trip of the kit corners, shift register | | 4 s |
-| signoff: spec rows with the verify benches, logic and arcs checks | | 592 s of the 696 s below, run side by side |
-| signoff faults: three refits and the pass-device fault, each with its verify run | about 560 | 477 s |
-| signoff in all | | 696 s |
-| whole run | about 2600 | 1587 s (26.5 minutes) |
+| signoff: spec rows with the verify benches, logic and arcs checks | | 243 s of the 765 s below, run side by side |
+| signoff faults: three refits and the pass-device fault, each with its verify run | | 520 s |
+| signoff in all | | 765 s |
+| whole run | | 2523 s (42 minutes) |
+
+`cargo test` sets the pace: its longest files are `measures_kept` (259 s), `session` (224 s), `resume_width` (128 s) and `resume` (101 s), which run whole sessions on small grids, kill them and resume them.
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
