@@ -610,6 +610,6 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        765 s with the four faults caught (520 s). SIGNOFF OPEN: lock, rebuilt, reference,
        spec (2 of 2), logic, arcs (66 of 66), goals and faults pass, and liberty is open on the
        ``present`` rows of the cells not characterised. The fresh ``setup_rising:D:rise`` of
-       the sample differs from the committed table by at most 0.004 ps at 80 of its 81
+       the sample differs from the committed table by at most 0.037 ps at 80 of its 81
        points and by one quantum (0.363 ps) at 2.5 ns data and 1.8 ns clock slew, because a
        found value is now kept for the next bracket at six digits
