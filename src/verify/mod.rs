@@ -369,22 +369,10 @@ pub fn search(
     folder: &Path,
 ) -> Result<Vec<(String, f64)>> {
     let sessions = Sessions { kit, netlist, models, folder };
-    let found = sessions.run(cell, corner, points, allowed, Coverage::Unseen, |chosen, records| {
+    let judged = |chosen: &[Point], records: &[Record]| -> Result<Vec<f64>> {
         Ok(judge(chosen, allowed, records)?.into_iter().map(|(_, ratio)| ratio).collect())
-    })?;
-    let mut ratios = Vec::new();
-    for (index, (point, ratio)) in points.iter().zip(found).enumerate() {
-        crate::progress!(
-            "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps ratio {ratio:.3}",
-            point.name(index),
-            point.data_slew * 1e9,
-            point.clock_slew * 1e9,
-            point.written * 1e12,
-            point.allowed(allowed) * 1e12
-        );
-        ratios.push((point.name(index), ratio));
-    }
-    Ok(ratios)
+    };
+    sessions.check(cell, corner, points, allowed, Coverage::Unseen, judged, |ratio| format!("ratio {ratio:.3}"))
 }
 
 /// Decides every interval middle in a run folder, searches those whose decision does not
@@ -401,22 +389,10 @@ pub fn decide(
     folder: &Path,
 ) -> Result<Vec<(String, Outcome)>> {
     let sessions = Sessions { kit, netlist, models, folder };
-    let found = sessions.run(cell, corner, points, allowed, Coverage::Intervals, |chosen, records| {
+    let judged = |chosen: &[Point], records: &[Record]| -> Result<Vec<Outcome>> {
         Ok(judge_decided(chosen, allowed, records)?.into_iter().map(|(_, outcome)| outcome).collect())
-    })?;
-    let mut outcomes = Vec::new();
-    for (index, (point, outcome)) in points.iter().zip(found).enumerate() {
-        crate::progress!(
-            "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps {outcome}",
-            point.name(index),
-            point.data_slew * 1e9,
-            point.clock_slew * 1e9,
-            point.written * 1e12,
-            point.allowed(allowed) * 1e12
-        );
-        outcomes.push((point.name(index), outcome));
-    }
-    Ok(outcomes)
+    };
+    sessions.check(cell, corner, points, allowed, Coverage::Intervals, judged, Outcome::to_string)
 }
 
 /// Where the sessions of a check run.
@@ -428,6 +404,36 @@ struct Sessions<'a> {
 }
 
 impl Sessions<'_> {
+    /// Runs the points and prints what `judge` makes of each one, named, in the order of
+    /// `points`.
+    #[allow(clippy::too_many_arguments)]
+    fn check<T: Clone + Send>(
+        &self,
+        cell: Cell,
+        corner: Corner,
+        points: &[Point],
+        allowed: &Allowed,
+        coverage: Coverage,
+        judge: impl Fn(&[Point], &[Record]) -> Result<Vec<T>> + Sync,
+        shown: impl Fn(&T) -> String,
+    ) -> Result<Vec<(String, T)>> {
+        let found = self.run(cell, corner, points, allowed, coverage, judge)?;
+        let mut named = Vec::new();
+        for (index, (point, outcome)) in points.iter().zip(found).enumerate() {
+            crate::progress!(
+                "udlex verify: {} data slew {:.4} ns clock slew {:.4} ns written {:.2} ps allowed {:.2} ps {}",
+                point.name(index),
+                point.data_slew * 1e9,
+                point.clock_slew * 1e9,
+                point.written * 1e12,
+                point.allowed(allowed) * 1e12,
+                shown(&outcome)
+            );
+            named.push((point.name(index), outcome));
+        }
+        Ok(named)
+    }
+
     /// Runs the points shared out by clock slew and gives what `judge` makes of each one, in
     /// the order of `points`.
     fn run<T: Clone + Send>(
