@@ -1,6 +1,8 @@
 * {{cell}} {{clear_pin}} to outputs at {{corner}}
 {{preamble}}
-.option noinit
+* the tolerances of the constraint decks, since at ngspice's defaults the transitions at
+* light loads came out up to 2.8 ps long
+{{options}}
 .param slew=10p sfast={{fast}} cload=1f
 .param tr=3n ck=0 dl=1 off={{released}} on={{asserted}}
 .param rc={slew/0.6} rf={sfast/0.6}

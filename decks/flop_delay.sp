@@ -1,6 +1,8 @@
 * {{cell}} clock-to-output delay at {{corner}}
 {{preamble}}
-.option noinit
+* the tolerances of the constraint decks, since at ngspice's defaults the transitions at
+* light loads came out up to 2.8 ps long
+{{options}}
 .param slew=10p sfast={{fast}} cload=1f
 .param ta=2n tf=3n td2=3.5n tb=4.5n
 .param rc={slew/0.6} rf={sfast/0.6}

@@ -111,10 +111,10 @@ impl Default for Bisection {
     }
 }
 
-/// Tolerances of the transient runs of the constraint searches, their clocked-in states and
-/// their reference delays. The default is the fastest setting of the tolerance study that
-/// kept every boundary within one quantum of a tight reference, changed no rerun, and passed a
-/// swept point at the same offset at both steps.
+/// Tolerances of the transient runs of a session: the delay and clear arcs, the constraint
+/// searches, their clocked-in states and their reference delays. The default is the fastest
+/// setting of the tolerance study that kept every boundary within one quantum of a tight
+/// reference, changed no rerun, and passed a swept point at the same offset at both steps.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Accuracy {
     pub reltol: f64,
