@@ -23,10 +23,12 @@ X1 q qn clk d reset_b scd sce set_b vdd vss sg13g2_sdfbbp_1
 Cq q 0 {load}
 Cqn qn 0 {load}
 
+.option reltol=1e-6 trtol=0.3
+
 .control
 set num_threads=1
 set wr_singlescale
-tran 1p {stop} 0 10p
+tran 0.1p {stop} 0 0.5p
 wrdata wave.txt v(reset_b) v(q) v(qn)
 quit
 .endc
