@@ -3,7 +3,7 @@ Design review
 
 The table holds every case raised against the design of udlex: the eleven findings of the
 first review of the plan (DR-1 to DR-11), the findings that came up while the slices
-were built (DR-12 to DR-28), the five cases of the second review of the plan (SR-1 to SR-5),
+were built (DR-12 to DR-29), the five cases of the second review of the plan (SR-1 to SR-5),
 the seven findings of the review of the plan after the first build (R2-1 to R2-7) and the
 findings of the third review on session throughput and kept measurements that are built
 (R3-0 to R3-2 and R3-4).
@@ -430,6 +430,13 @@ The runs are listed below the table.
        session prints first, or in the ``generated`` record of a fixture. An empty file is
        named as such, and a number with no Liberty form gives a message.
      - tests ``fit_refusals``, ``char::limits``, ``liberty::tree::tests::every_finite_number_is_written_and_no_other``
+   * - DR-29
+     - CLK->Q transitions at light loads came out up to 2.8 ps long, because the delay and
+       clear decks ran at ngspice's default tolerances.
+     - high
+     - Both decks run at the constraint decks' tolerances, and run S characterised both
+       cells again.
+     - tests ``clock_arc_second_simulation``, ``delay_convergence``; runs R, S
 
 Runs
 ----
@@ -613,3 +620,14 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        the sample differs from the committed table by at most 0.037 ps at 80 of its 81
        points and by one quantum (0.363 ps) at 2.5 ns data and 1.8 ns clock slew, because a
        found value is now kept for the next bracket at six digits
+   * - R
+     - the delay block of ``sg13g2_dfrbp_1`` at 0.01, 0.1, 1.5 and 2.5 ns and 1, 5.5, 25 and
+       300 fF, one ngspice run for each of nine settings side by side on eight cores (a
+       tenth, ``reltol=1e-7`` at 0.25 ps, was stopped unfinished), then
+       ``cargo test --test delay_convergence``
+     - Against ``reltol=1e-7`` at a 5 ps step and ``reltol=1e-6`` at a 1 ps step, the
+       session's ``reltol=1e-6 trtol=0.3`` at 10 ps moved no delay by more than 0.02 ps and
+       no transition by more than 0.042 ps, in 1.9 times the time of ngspice's defaults,
+       which were off by up to 0.67 ps in delay and 2.42 ps in transition.
+       ``reltol=1e-5`` moved a transition by 0.27 ps. In the test, a tenth of ``reltol``
+       and half the step moved the delay and clear figures by at most 0.037 ps
