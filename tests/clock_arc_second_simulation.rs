@@ -2,13 +2,10 @@
 
 mod common;
 
-use std::path::Path;
 use std::thread;
 
-use common::second::{Simulator, case_text, pwl};
-use common::{cell, index, pin, table, timing, values};
-use udlex::liberty::read_file;
-use udlex::table::Table;
+use common::second::{Simulator, case_text, crossing, pwl};
+use common::written_table;
 
 const VDD: f64 = 1.2;
 const PS: f64 = 1e-12;
@@ -29,19 +26,6 @@ struct Subject {
 struct Edges {
     captures_one: (f64, f64),
     captures_zero: (f64, f64),
-}
-
-/// The time of the first crossing of `volts` after `from`, linear between samples.
-fn crossing(wave: &[(f64, f64)], from: f64, volts: f64, rising: bool) -> Result<f64, String> {
-    let start = wave.partition_point(|(time, _)| *time < from);
-    for index in start.max(1)..wave.len() {
-        let ((t0, v0), (t1, v1)) = (wave[index - 1], wave[index]);
-        let crossed = if rising { v0 < volts && v1 >= volts } else { v0 > volts && v1 <= volts };
-        if crossed {
-            return Ok(t0 + (t1 - t0) * (volts - v0) / (v1 - v0));
-        }
-    }
-    Err(format!("no {} crossing of {volts} V after {:.3} ns", if rising { "rising" } else { "falling" }, from / NS))
 }
 
 /// Delay from the clock's 50% point and transition of the output's first edge after `from`.
@@ -127,18 +111,6 @@ fn simulate(simulator: &Simulator, subject: &Subject, slew: f64, load: f64) -> V
         .collect()
 }
 
-/// A table of the written library read as OpenSTA reads it, in seconds.
-fn written(subject: &Subject, output: &str, kind: &str) -> Table {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let library = read_file(&root.join("lib/tt").join(format!("{}.lib", subject.cell))).unwrap();
-    let arc = timing(pin(cell(&library, subject.cell), output), "rising_edge", "CLK");
-    let group = table(arc, kind);
-    let rows = values(group).into_iter().map(|row| row.into_iter().map(|value| value * NS).collect()).collect();
-    let slews = index(group, 1).into_iter().map(|value| value * NS).collect();
-    let loads = index(group, 2).into_iter().map(|value| value * 1e-12).collect();
-    Table::new(slews, loads, rows).unwrap()
-}
-
 /// Compares every delay and transition of every output at each point with the written
 /// tables, and returns the misses of the larger of 5% and 2 ps.
 fn misses(subject: &Subject, points: &[(f64, f64)]) -> Vec<String> {
@@ -165,7 +137,7 @@ fn misses(subject: &Subject, points: &[(f64, f64)]) -> Vec<String> {
                 (format!("{zero}_transition"), edges.captures_zero.1),
             ];
             for (kind, reference) in figures {
-                let value = written(subject, output, &kind).lookup(slew, load);
+                let value = written_table(subject.cell, output, "rising_edge", "CLK", &kind).lookup(slew, load);
                 let allowed = (0.05 * reference).max(2.0 * PS);
                 let line = format!(
                     "{} CLK->{output} {kind} at {} ns and {} fF: written {:.3} ps, second simulation {:.3} ps, \

@@ -199,3 +199,14 @@ pub fn value(pin: &Group, timing_type: &str, kind: &str, data_ns: f64, clock_ns:
     let rows = table.get_complex("values").unwrap();
     numbers(&rows[position("index_1", data_ns)]).unwrap()[position("index_2", clock_ns)] * 1e-9
 }
+
+/// A timing table of the committed tt library of `cell`, read as OpenSTA reads it, with its
+/// values and indices in seconds and farads.
+pub fn written_table(cell_name: &str, pin_name: &str, timing_type: &str, related: &str, kind: &str) -> udlex::table::Table {
+    let library = read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/tt").join(format!("{cell_name}.lib")));
+    let group = table(timing(pin(cell(&library, cell_name), pin_name), timing_type, related), kind);
+    let rows = values(group).into_iter().map(|row| row.into_iter().map(|value| value * 1e-9).collect()).collect();
+    let slews = index(group, 1).into_iter().map(|value| value * 1e-9).collect();
+    let loads = index(group, 2).into_iter().map(|value| value * 1e-12).collect();
+    udlex::table::Table::new(slews, loads, rows).unwrap()
+}

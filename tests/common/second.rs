@@ -110,6 +110,19 @@ pub fn field(fields: &BTreeMap<String, f64>, key: &str) -> Result<f64, String> {
     fields.get(key).copied().ok_or_else(|| format!("no {key} in the result line"))
 }
 
+/// The time of the first crossing of `volts` after `from`, linear between samples.
+pub fn crossing(wave: &[(f64, f64)], from: f64, volts: f64, rising: bool) -> Result<f64, String> {
+    let start = wave.partition_point(|(time, _)| *time < from);
+    for index in start.max(1)..wave.len() {
+        let ((t0, v0), (t1, v1)) = (wave[index - 1], wave[index]);
+        let crossed = if rising { v0 < volts && v1 >= volts } else { v0 > volts && v1 <= volts };
+        if crossed {
+            return Ok(t0 + (t1 - t0) * (volts - v0) / (v1 - v0));
+        }
+    }
+    Err(format!("no {} crossing of {volts} V after {from:e} s", if rising { "rising" } else { "falling" }))
+}
+
 pub fn pwl(points: &[(f64, f64)]) -> String {
     assert!(points.windows(2).all(|pair| pair[0].0 < pair[1].0), "PWL time points out of order: {points:?}");
     points.iter().map(|(time, volts)| format!("{time:.6e} {volts}")).collect::<Vec<_>>().join(" ")
