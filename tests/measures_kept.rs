@@ -248,7 +248,7 @@ fn the_sample_session_keeps_every_table_of_its_constraints_file() {
     let fresh = &found[wanted.len()..];
     let count = |kind: &str| fresh.iter().filter(|record| record.kind == kind).count();
     println!("fresh: {} delays, {} capacitances, {} widths", count("delay"), count("capacitance"), count("width"));
-    assert_eq!((count("delay"), count("capacitance"), count("width"), count("session")), (256, 12, 3, 1));
+    assert_eq!((count("delay"), count("capacitance"), count("width"), count("session")), (288, 12, 3, 1));
     let constraints = fresh.iter().filter(|record| record.kind == "constraint");
     assert!(constraints.clone().all(|record| table(record).as_deref() == Some(SAMPLE_TABLE)));
     assert_eq!(constraints.count(), 3, "one bisection line a width");

@@ -186,6 +186,7 @@ mod tests {
             .with("fast", "1e-11")
             .with("preamble", "* models")
             .with("dut", "xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1")
+            .with("options", crate::sim::plan::Accuracy::default().option_line())
     }
 
     #[test]
@@ -215,6 +216,7 @@ mod tests {
         let plan = plan("sg13g2_dfrbp_1");
         let text = deck(&plan, &asynchronous(&plan.cell).unwrap()[0], common()).unwrap();
         assert!(text.contains(".param tr=3n ck=0 dl=1 off=1 on=0"), "{text}");
+        assert!(text.contains(".option noinit reltol=0.000001 trtol=0.3\n"), "{text}");
         assert!(text.contains("vreset_b reset_b 0 pwl(0 {off*vdd} {tr-rc/2} {off*vdd} {tr+rc/2} {on*vdd})"));
         assert!(text.contains("vclk clk 0 pwl(") && text.contains("vd d 0 pwl("));
         assert!(text.contains("cq q 0 {cload}\ncq_n q_n 0 {cload}"), "{text}");

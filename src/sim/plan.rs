@@ -36,7 +36,9 @@ pub struct Grids {
 impl Default for Grids {
     fn default() -> Grids {
         let slews = [0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5];
-        let loads = [0.001, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
+        // 4 fF, because Q_N of sg13g2_dfrbp_1 bends between 1 and 10 fF and its fall
+        // transition missed there by up to 1.18 times the allowed error
+        let loads = [0.001, 0.004, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21, 0.3];
         Grids {
             delay_slews: slews.iter().map(|ns| ns * 1e-9).collect(),
             delay_loads: loads.iter().map(|pf| pf * 1e-12).collect(),

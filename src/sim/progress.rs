@@ -15,7 +15,7 @@ pub struct Progress {
 }
 
 impl Progress {
-    /// Parts with their point counts, such as `("delays", 256)` or `("setup_rising:D:rise", 81)`.
+    /// Parts with their point counts, such as `("delays", 288)` or `("setup_rising:D:rise", 81)`.
     pub fn new(parts: Vec<(String, usize)>) -> Progress {
         Progress { parts: parts.into_iter().map(|(name, all)| (name, all, 0)).collect(), transients: 0, widenings: 0 }
     }
@@ -164,8 +164,8 @@ mod tests {
         let progress = Progress::of_plan(&Plan::full(cell, crate::kit::corner("tt").unwrap()));
         let part = |name: &str| progress.parts.iter().find(|part| part.0 == name).map(|part| part.1);
 
-        // 64 grid points in four side states, one line for each of Q and Q_N
-        assert_eq!(part("clear arcs"), Some(512));
+        // 72 grid points in four side states, one line for each of Q and Q_N
+        assert_eq!(part("clear arcs"), Some(576));
         assert_eq!(part("min_pulse_width:CLK:high"), Some(9));
         // nine slews of the clear pulse in four side states
         assert_eq!(part("min_pulse_width:RESET_B:low"), Some(36));
