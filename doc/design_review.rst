@@ -631,3 +631,39 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        which were off by up to 0.67 ps in delay and 2.42 ps in transition.
        ``reltol=1e-5`` moved a transition by 0.27 ps. In the test, a tenth of ``reltol``
        and half the step moved the delay and clear figures by at most 0.037 ps
+   * - S
+     - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at ``d2c03ce``, with
+       the delay and clear decks at ``reltol=1e-6 trtol=0.3`` on the 8 by 8 delay grid, on
+       cores 2 to 7
+     - 7356 transients (``sg13g2_dfrbp_1``) and 7355 (``sg13g2_dfrbpq_2``) in 4197 s and
+       3853 s, 12.0 transients a point, at most two widenings a table, no failed point.
+       Every one of the 442 interval middles of each cell was decided, none searched, in
+       234 s and 288 s. Every constraint table lay within one quantum (0.39 ps) of runs H
+       and L. The CLK->Q transitions fell by up to 2.43 ps and the clear transitions by up
+       to 2.46 ps. ``clock_arc_second_simulation`` then held every CLK->Q figure within
+       0.03 ps at 1 fF and 1.36 ps at 5.5 fF, but CLK->Q_N fall_transition of
+       ``sg13g2_dfrbp_1`` at 0.1 ns and 5.5 fF missed by 2.777 ps against 2.582 ps, so
+       these files were not committed
+   * - T
+     - the delay and clear blocks of run S's decks for ``sg13g2_dfrbp_1`` at 15 slews (the
+       grid and the middle of each interval) and 20 loads (the grid, the middle of each
+       interval, and 2, 3, 4 and 5 fF), twelve ngspice runs on cores 2 to 7, each figure
+       then read between the grid points of a candidate grid, bound the larger of 5% and
+       2 ps
+     - On the 8 by 8 grid 45 of 1888 off-grid CLK figures missed, all CLK->Q_N
+       fall_transition between 1 and 10 fF, the worst 1.18 times the allowed error at 0.3
+       ns and 4 fF. The largest transition of a clear or preset arc over its four side
+       states came to 0.945, while the transition of the slowest run missed at 38 of 472
+       preset points, by up to 5.25 times at 0.04 ns and 2 fF. With 4 fF added every CLK
+       and RESET_B figure held within 0.33 (3 fF gave 0.57 and 5 fF 0.37)
+   * - U
+     - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at ``f00326e``,
+       with 4 fF added to the delay grid, on cores 2 to 7, then ``make fixture``, which made
+       the committed files of ``lib/tt/`` and ``tests/cases/sample/``
+     - 7396 transients (``sg13g2_dfrbp_1``) and 7395 (``sg13g2_dfrbpq_2``) in 4326 s and
+       4006 s, 12.0 transients a point, at most two widenings a table, no failed point.
+       Every one of the 442 interval middles of each cell was decided, none searched, in
+       254 s and 332 s. Every constraint and pulse-width table came out equal to run S's to
+       the last digit. ``clock_arc_second_simulation`` held all 28 figures, the worst at
+       0.30 of the allowed error (CLK->Q_N fall_transition of ``sg13g2_dfrbp_1`` at 0.1 ns
+       and 5.5 fF, 0.785 ps against 2.582 ps)

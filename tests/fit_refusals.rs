@@ -181,7 +181,7 @@ fn negative_values_are_refused_with_their_line() {
     refused("negative delay", &damaged, &[&source, "delay=-1.7e-10 s", "positive"]);
 
     // a delay of -170 ps of a RESET_B arc from the sample
-    let at = find(&lines, "clear", "session.log");
+    let at = find(&lines, "clear", "\"related\":\"RESET_B\"");
     let (damaged, source) = changed(at, "delay", "-1.7e-10");
     refused("negative clear delay", &damaged, &[&source, "delay=-1.7e-10 s"]);
 
@@ -242,7 +242,7 @@ fn records_of_another_cell_or_grid_are_refused_with_their_line() {
     mixed("pin SCD", edited(&lines[at], "pin", "\"SCD\"", "mixed.log:9"), &["mixed.log:9", "no pin SCD"]);
 
     // an arc of SET_B
-    let at = find(&lines, "clear", "session.log");
+    let at = find(&lines, "clear", "\"related\":\"RESET_B\"");
     mixed("SET_B arc", edited(&lines[at], "related", "\"SET_B\"", "mixed.log:1"), &["mixed.log:1", "no pin SET_B"]);
 
     // a point of setup_rising:SCD:rise

@@ -50,7 +50,7 @@ udlex sim: setup_rising:D:rise: 41 of 81 points, 605 transients, 1 widening, 495
 
 ngspice's output is read as it comes and kept whole in a log of each session, `session-N.log` in the folder that the session runs in (the run folder, or `tables/` or `points/` below it). Every record names the log line that printed it, and a later session never writes over a log that a record cites.
 
-The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 7000 transients (run H of `doc/design_review.rst`), which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its RESET_B arcs, its pulse widths and its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the RESET_B arcs, the pulse widths and the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
+The committed per-cell files in `lib/tt/` come from `make lib CORNERS=tt`. Each says in its comment which command generated it. A full session of a flip-flop runs about 7400 transients (run U of `doc/design_review.rst`), which is too long for CI, so the fixed sample is a list of arcs of `sg13g2_dfrbp_1` at tt. Every `make` simulates its CLK to output tables, its pin capacitances and its `setup_rising:D:rise` table afresh, and takes its RESET_B arcs, its pulse widths and its other constraint tables from `tests/cases/sample/sg13g2_dfrbp_1.tt.jsonl`. That file holds the RESET_B arcs, the pulse widths and the constraint points of the last `make lib` run, and `make fixture` writes it again after such a run. signoff compares the fitted sample with its committed copy.
 
 ## Kept measurements
 
@@ -127,7 +127,7 @@ A group from another corner of the kit is refused by default, with a message tha
 | Delay thresholds | 50% of VDD on input and output |
 | Slew thresholds | 20% and 80%, `slew_derate_from_library` 1.0 |
 | Input waveform | a straight ramp from rail to rail lasting slew / 0.6 |
-| Delay grid | input slew 0.01 to 2.5 ns and load 0.001 to 0.3 pF, 8 by 8 |
+| Delay grid | input slew 0.01, 0.04, 0.1, 0.2, 0.4, 0.8, 1.5 and 2.5 ns by load 0.001, 0.004, 0.01, 0.025, 0.05, 0.09, 0.14, 0.21 and 0.3 pF |
 | Constraint grid | data slew (`index_1`) and clock slew (`index_2`), each 0.01, 0.055, 0.1, 0.25, 0.4, 0.75, 1.1, 1.8 and 2.5 ns, with 0.55 ns added for the tables of a falling D edge; set for each table in `cells/CELL.toml` |
 | Constraint load | 1 fF on every output |
 | Setup | clock 50% time minus data 50% time at the limit |
