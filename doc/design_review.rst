@@ -3,7 +3,7 @@ Design review
 
 The table holds every case raised against the design of udlex: the eleven findings of the
 first review of the plan (DR-1 to DR-11), the findings that came up while the slices
-were built (DR-12 to DR-29), the five cases of the second review of the plan (SR-1 to SR-5),
+were built (DR-12 to DR-30), the five cases of the second review of the plan (SR-1 to SR-5),
 the seven findings of the review of the plan after the first build (R2-1 to R2-7) and the
 findings of the third review on session throughput and kept measurements that are built
 (R3-0 to R3-2 and R3-4).
@@ -437,6 +437,13 @@ The runs are listed below the table.
      - Both decks run at the constraint decks' tolerances, and run S characterised both
        cells again.
      - tests ``clock_arc_second_simulation``, ``delay_convergence``; runs R, S
+   * - DR-30
+     - The clear and preset arcs wrote the transition of the slowest run, so at 0.07 ns and
+       1 fF the preset transition of ``sg13g2_dfrbp_1`` missed every side state, by 4.2 to
+       6.5 ps.
+     - high
+     - Each table takes the largest transition over the side states.
+     - test ``clear_arc``; runs T, U
 
 Runs
 ----
@@ -624,13 +631,14 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
      - the delay block of ``sg13g2_dfrbp_1`` at 0.01, 0.1, 1.5 and 2.5 ns and 1, 5.5, 25 and
        300 fF, one ngspice run for each of nine settings side by side on eight cores (a
        tenth, ``reltol=1e-7`` at 0.25 ps, was stopped unfinished), then
-       ``cargo test --test delay_convergence``
+       ``cargo test --test delay_convergence`` and ``cargo test --test clear_arc``
      - Against ``reltol=1e-7`` at a 5 ps step and ``reltol=1e-6`` at a 1 ps step, the
        session's ``reltol=1e-6 trtol=0.3`` at 10 ps moved no delay by more than 0.02 ps and
        no transition by more than 0.042 ps, in 1.9 times the time of ngspice's defaults,
        which were off by up to 0.67 ps in delay and 2.42 ps in transition.
        ``reltol=1e-5`` moved a transition by 0.27 ps. In the test, a tenth of ``reltol``
-       and half the step moved the delay and clear figures by at most 0.037 ps
+       and half the step moved the delay and clear figures by at most 0.037 ps, and the
+       hand-built clear decks at a 0.5 ps step agreed with the session within 0.142 ps
    * - S
      - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at ``d2c03ce``, with
        the delay and clear decks at ``reltol=1e-6 trtol=0.3`` on the 8 by 8 delay grid, on

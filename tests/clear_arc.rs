@@ -1,12 +1,16 @@
 // Clear and preset arcs at one grid point against hand-built decks
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
 use std::thread;
 
+use common::second::crossing;
+use common::written_table;
 use udlex::cell::Cell;
-use udlex::char::clear::slowest;
+use udlex::char::clear::worst;
 use udlex::kit::{Kit, corner};
 use udlex::sim::clear::{arcs, asynchronous};
 use udlex::sim::plan::{Grids, Plan, SIDES};
@@ -50,19 +54,6 @@ fn level(high: u8) -> f64 {
     f64::from(high) * VDD
 }
 
-/// The time of the first crossing of `volts` after `from`, linear between samples.
-fn crossing(wave: &[(f64, f64)], from: f64, volts: f64, rising: bool) -> f64 {
-    let start = wave.partition_point(|(time, _)| *time < from);
-    for index in start.max(1)..wave.len() {
-        let ((t0, v0), (t1, v1)) = (wave[index - 1], wave[index]);
-        let crossed = if rising { v0 < volts && v1 >= volts } else { v0 > volts && v1 <= volts };
-        if crossed {
-            return t0 + (t1 - t0) * (volts - v0) / (v1 - v0);
-        }
-    }
-    panic!("no crossing of {volts} V after {from:e} s");
-}
-
 fn at(wave: &[(f64, f64)], time: f64) -> f64 {
     let after = wave.partition_point(|(sample, _)| *sample < time).clamp(1, wave.len() - 1);
     let ((t0, v0), (t1, v1)) = (wave[after - 1], wave[after]);
@@ -70,9 +61,9 @@ fn at(wave: &[(f64, f64)], time: f64) -> f64 {
 }
 
 /// Runs the case's deck for one side state and measures it.
-fn hand(kit: &Kit, case: &Case, subcircuit: &str, clock: u8, data: u8) -> Measured {
+fn hand(kit: &Kit, case: &Case, subcircuit: &str, (slew, load): (f64, f64), clock: u8, data: u8) -> Measured {
     // store the value with the clock at 0.5 ns, then set the side state and wait for the load
-    let settle = 25e-9 / 1e-12 * LOAD;
+    let settle = 25e-9 / 1e-12 * load;
     let mut clock_points = vec![(0.0, 0.0), (0.5 * NS - FAST_RAMP / 2.0, 0.0), (0.5 * NS + FAST_RAMP / 2.0, VDD)];
     if clock == 0 {
         clock_points.extend([(1.5 * NS - FAST_RAMP / 2.0, VDD), (1.5 * NS + FAST_RAMP / 2.0, 0.0)]);
@@ -80,7 +71,7 @@ fn hand(kit: &Kit, case: &Case, subcircuit: &str, clock: u8, data: u8) -> Measur
     let stored = level(case.stored);
     let data_points = [(0.0, stored), (2.0 * NS - FAST_RAMP / 2.0, stored), (2.0 * NS + FAST_RAMP / 2.0, level(data))];
     let pin_start = 3.0 * NS + settle;
-    let pin_end = pin_start + SLEW / 0.6;
+    let pin_end = pin_start + slew / 0.6;
     let pin_points = [(0.0, VDD), (pin_start, VDD), (pin_end, 0.0)];
     let stop = pin_end + 2.0 * NS + settle;
 
@@ -92,11 +83,18 @@ fn hand(kit: &Kit, case: &Case, subcircuit: &str, clock: u8, data: u8) -> Measur
         .replace("{clock}", &pwl(&clock_points))
         .replace("{data}", &pwl(&data_points))
         .replace("{pin}", &pwl(&pin_points))
-        .replace("{load}", &format!("{:.3}f", LOAD / 1e-15))
+        .replace("{load}", &format!("{:.3}f", load / 1e-15))
         .replace("{stop}", &format!("{stop:.6e}"));
 
     // run in a folder of its own
-    let name = format!("udlex-clear-hand-{}-{}-{}-{clock}{data}", std::process::id(), case.cell, case.pin);
+    let name = format!(
+        "udlex-clear-hand-{}-{}-{}-{:.0}-{:.0}-{clock}{data}",
+        std::process::id(),
+        case.cell,
+        case.pin,
+        slew / 1e-12,
+        load / 1e-15
+    );
     let folder = std::env::temp_dir().join(name);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::copy(kit.spiceinit(), folder.join(".spiceinit")).unwrap();
@@ -124,11 +122,11 @@ fn hand(kit: &Kit, case: &Case, subcircuit: &str, clock: u8, data: u8) -> Measur
         q.push((fields[0], fields[2]));
         q_n.push((fields[0], fields[3]));
     }
-    let half = crossing(&pin, pin_start, 0.5 * VDD, false);
+    let half = crossing(&pin, pin_start, 0.5 * VDD, false).unwrap();
     let edge = |wave: &[(f64, f64)], rising: bool| {
-        let cross = crossing(wave, pin_start, 0.5 * VDD, rising);
-        let low = crossing(wave, pin_start, 0.2 * VDD, rising);
-        let high = crossing(wave, pin_start, 0.8 * VDD, rising);
+        let cross = crossing(wave, pin_start, 0.5 * VDD, rising).unwrap();
+        let low = crossing(wave, pin_start, 0.2 * VDD, rising).unwrap();
+        let high = crossing(wave, pin_start, 0.8 * VDD, rising).unwrap();
         (cross - half, (high - low).abs())
     };
     Measured { q: edge(&q, case.q_rises), q_n: edge(&q_n, !case.q_rises), start: at(&q, pin_start) }
@@ -189,7 +187,7 @@ fn agree(cases: &[Case]) {
             let measured: Vec<Measured> = thread::scope(|scope| {
                 let handles: Vec<_> = pair
                     .iter()
-                    .map(|&(clock, data)| scope.spawn(move || hand(kit, case, subcircuit, clock, data)))
+                    .map(|&(clock, data)| scope.spawn(move || hand(kit, case, subcircuit, (SLEW, LOAD), clock, data)))
                     .collect();
                 handles.into_iter().map(|handle| handle.join().unwrap()).collect()
             });
@@ -197,7 +195,7 @@ fn agree(cases: &[Case]) {
         }
 
         // compare every side state
-        let mut worst: f64 = 0.0;
+        let mut largest: f64 = 0.0;
         for ((clock, data), measured) in &hands {
             let stored = level(case.stored);
             assert!(
@@ -219,34 +217,41 @@ fn agree(cases: &[Case]) {
                     session_transition / PS,
                     transition / PS
                 );
-                worst = worst.max((session_delay - delay).abs()).max((session_transition - transition).abs());
+                largest = largest.max((session_delay - delay).abs()).max((session_transition - transition).abs());
             }
         }
-        println!("{name} {}: largest difference {:.3} ps", case.pin, worst / PS);
-        assert!(worst <= 1.0 * PS, "{}: the session and the hand-built deck differ by {:.3} ps", case.pin, worst / PS);
+        println!("{name} {}: largest difference {:.3} ps", case.pin, largest / PS);
+        assert!(largest <= 1.0 * PS, "{}: the session and the hand-built deck differ by {:.3} ps", case.pin, largest / PS);
 
-        // the written value is the largest delay by hand
+        // the written values are the largest delay and the largest transition by hand
         for arc in arcs(&cell).unwrap().iter().filter(|arc| arc.related == case.pin) {
-            let pick = slowest(arc, SLEW, LOAD, &records, VDD).unwrap();
-            let by_hand = hands
-                .iter()
-                .map(|(side, measured)| (*side, if arc.pin == "Q" { measured.q.0 } else { measured.q_n.0 }))
-                .max_by(|a, b| a.1.total_cmp(&b.1))
-                .unwrap();
-            println!(
-                "{}: slowest CLK={} D={} by the session, {:?} by hand",
-                arc.name(),
-                pick.clock,
-                pick.data,
-                by_hand.0
-            );
-            assert!(
-                (pick.delay - by_hand.1).abs() <= 1.0 * PS,
-                "{}: {:e} against {:e}",
-                arc.name(),
-                pick.delay,
-                by_hand.1
-            );
+            let found = worst(arc, SLEW, LOAD, &records, VDD).unwrap();
+            let figures = |index: usize| -> Vec<((u8, u8), f64)> {
+                hands
+                    .iter()
+                    .map(|(side, measured)| {
+                        let (delay, transition) = if arc.pin == "Q" { measured.q } else { measured.q_n };
+                        (*side, if index == 0 { delay } else { transition })
+                    })
+                    .collect()
+            };
+            for (name, pick, index) in [("delay", &found.delay, 0), ("transition", &found.transition, 1)] {
+                let by_hand = figures(index).into_iter().max_by(|a, b| a.1.total_cmp(&b.1)).unwrap();
+                println!(
+                    "{}: largest {name} CLK={} D={} by the session, {:?} by hand",
+                    arc.name(),
+                    pick.clock,
+                    pick.data,
+                    by_hand.0
+                );
+                assert!(
+                    (pick.value - by_hand.1).abs() <= 1.0 * PS,
+                    "{} {name}: {:e} against {:e}",
+                    arc.name(),
+                    pick.value,
+                    by_hand.1
+                );
+            }
         }
     }
 }
@@ -262,4 +267,65 @@ fn one_preset_point_agrees_with_a_hand_built_deck() {
         Case { cell: "sg13g2_sdfbbp_1", pin: "SET_B", deck: "preset.sp", stored: 0, q_rises: true },
         Case { cell: "sg13g2_sdfbbp_1", pin: "RESET_B", deck: "scan_clear.sp", stored: 1, q_rises: false },
     ]);
+}
+
+#[test]
+fn written_reset_arcs_between_slew_rows_hold_the_largest_of_every_side_state() {
+    // between the 0.04 and 0.1 ns rows the preset delays with CLK low and high lie within
+    // 0.6 ps of each other, while their transitions differ by 11 ps
+    let point = (0.07 * NS, 1e-15);
+    let case = Case { cell: "sg13g2_dfrbp_1", pin: "RESET_B", deck: "point.sp", stored: 1, q_rises: false };
+    let _turn = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    let begin = netlist.find(&format!(".subckt {} ", case.cell)).unwrap();
+    let end = begin + netlist[begin..].find(".ends").unwrap() + ".ends".len();
+    let subcircuit = format!("{}\n", &netlist[begin..end]);
+
+    // run every side state, two at a time
+    let mut hands = Vec::new();
+    for pair in SIDES.chunks(2) {
+        println!("{}: running the hand-built deck at 0.07 ns and 1 fF for {pair:?}", case.cell);
+        let (kit, case, subcircuit) = (&kit, &case, subcircuit.as_str());
+        let measured: Vec<Measured> = thread::scope(|scope| {
+            let handles: Vec<_> = pair
+                .iter()
+                .map(|&(clock, data)| scope.spawn(move || hand(kit, case, subcircuit, point, clock, data)))
+                .collect();
+            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+        });
+        hands.extend(pair.iter().copied().zip(measured));
+    }
+
+    // compare the largest delay and transition of every arc with the written tables
+    let mut missed = Vec::new();
+    let arcs = [("Q", "clear", "cell_fall", "fall_transition"), ("Q_N", "preset", "cell_rise", "rise_transition")];
+    for (pin, timing_type, delay_kind, transition_kind) in arcs {
+        for (kind, index) in [(delay_kind, 0), (transition_kind, 1)] {
+            let states: Vec<f64> = hands
+                .iter()
+                .map(|(_, measured)| {
+                    let (delay, transition) = if pin == "Q" { measured.q } else { measured.q_n };
+                    if index == 0 { delay } else { transition }
+                })
+                .collect();
+            let largest = states.iter().copied().fold(f64::MIN, f64::max);
+            let value = written_table(case.cell, pin, timing_type, "RESET_B", kind).lookup(point.0, point.1);
+            let allowed = (0.05 * largest).max(2.0 * PS);
+            let line = format!(
+                "RESET_B->{pin} {kind} at 0.07 ns and 1 fF: written {:.3} ps, side states {} ps, largest {:.3} ps, \
+                 error {:.3} ps against {:.3} ps allowed",
+                value / PS,
+                states.iter().map(|state| format!("{:.3}", state / PS)).collect::<Vec<_>>().join(", "),
+                largest / PS,
+                (value - largest).abs() / PS,
+                allowed / PS
+            );
+            println!("{line}");
+            if (value - largest).abs() > allowed {
+                missed.push(line);
+            }
+        }
+    }
+    assert!(missed.is_empty(), "{} misses:\n{}", missed.len(), missed.join("\n"));
 }

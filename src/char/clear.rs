@@ -10,19 +10,26 @@ use crate::sim::plan::{Edge, Grids, SIDES};
 use crate::sim::records::Record;
 use anyhow::{Result, bail};
 
-/// The run that gave the largest delay at one grid point.
+/// One side state of CLK and D and the figure it gave.
 #[derive(Clone, Debug, PartialEq)]
-pub struct Slowest {
+pub struct Pick {
     pub clock: u8,
     pub data: u8,
-    pub delay: f64,
-    pub transition: f64,
+    pub value: f64,
 }
 
-/// The slowest side state of an arc at one grid point. Every side state must have run once,
-/// with the stored 1 on the state output within 10% of VDD before the clear and both
-/// measures found, or the point fails.
-pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) -> Result<Slowest> {
+/// The largest delay and the largest transition over the side states at one grid point,
+/// each with the side state that gave it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Worst {
+    pub delay: Pick,
+    pub transition: Pick,
+}
+
+/// The largest delay and transition of an arc at one grid point. Every side state must have
+/// run once, with the stored value on the state output within 10% of VDD before the clear
+/// and both measures found, or the point fails.
+pub fn worst(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) -> Result<Worst> {
     let mut at_point = Vec::new();
     for record in records.iter().filter(|record| record.kind == "clear") {
         let same = record.text("pin")? == arc.pin
@@ -45,8 +52,8 @@ pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) ->
     }
     let runs = by_side(at_point, &format!("{} at slew {slew:e} s and load {load:e} F", arc.name()))?;
 
-    // judge every run, then keep the largest delay
-    let mut slowest: Option<Slowest> = None;
+    // judge every run, then keep the largest delay and the largest transition
+    let mut worst: Option<Worst> = None;
     for ((clock, data), record) in SIDES.iter().zip(runs) {
         let start = record.measured("start")?;
         let level = f64::from(arc.stored) * vdd;
@@ -58,30 +65,39 @@ pub fn slowest(arc: &Arc, slew: f64, load: f64, records: &[Record], vdd: f64) ->
                 arc.related
             );
         }
-        let delay = record.measured("delay")?;
-        let transition = record.measured("transition")?;
-        if slowest.as_ref().is_none_or(|known| delay > known.delay) {
-            slowest = Some(Slowest { clock: *clock, data: *data, delay, transition });
+        let delay = Pick { clock: *clock, data: *data, value: record.measured("delay")? };
+        let transition = Pick { clock: *clock, data: *data, value: record.measured("transition")? };
+        match worst.as_mut() {
+            None => worst = Some(Worst { delay, transition }),
+            Some(known) => {
+                if delay.value > known.delay.value {
+                    known.delay = delay;
+                }
+                if transition.value > known.transition.value {
+                    known.transition = transition;
+                }
+            }
         }
     }
-    Ok(slowest.expect("SIDES is not empty"))
+    Ok(worst.expect("SIDES is not empty"))
 }
 
-/// The slowest side state at every point of the delay grid, by input slew and load.
-pub fn picks(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Vec<Vec<Slowest>>> {
+/// The largest delay and transition at every point of the delay grid, by input slew and load.
+pub fn picks(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Vec<Vec<Worst>>> {
     let mut rows = Vec::new();
     for slew in &grids.delay_slews {
         let mut row = Vec::new();
         for load in &grids.delay_loads {
-            row.push(slowest(arc, *slew, *load, records, vdd)?);
+            row.push(worst(arc, *slew, *load, records, vdd)?);
         }
         rows.push(row);
     }
     Ok(rows)
 }
 
-/// The timing group of one arc, with the delay of the slowest side state at each point and
-/// the transition of that same run.
+/// The timing group of one arc, with the largest delay and the largest transition over the
+/// side states at each point. The two may come from different side states, since an arc
+/// without `when` must hold in every state.
 pub fn fit(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Group> {
     let picks = picks(arc, grids, records, vdd)?;
     let mut timing = Group::new("timing", vec![]);
@@ -92,9 +108,9 @@ pub fn fit(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Gro
 
     let slews: Vec<f64> = grids.delay_slews.iter().map(|value| ns(*value)).collect();
     let loads: Vec<f64> = grids.delay_loads.iter().map(|value| pf(*value)).collect();
-    let delays: Vec<Vec<f64>> = picks.iter().map(|row| row.iter().map(|pick| ns(pick.delay)).collect()).collect();
+    let delays: Vec<Vec<f64>> = picks.iter().map(|row| row.iter().map(|pick| ns(pick.delay.value)).collect()).collect();
     let transitions: Vec<Vec<f64>> =
-        picks.iter().map(|row| row.iter().map(|pick| ns(pick.transition)).collect()).collect();
+        picks.iter().map(|row| row.iter().map(|pick| ns(pick.transition.value)).collect()).collect();
     let (delay_name, transition_name) = match arc.edge {
         Edge::Rise => ("cell_rise", "rise_transition"),
         Edge::Fall => ("cell_fall", "fall_transition"),
@@ -104,8 +120,8 @@ pub fn fit(arc: &Arc, grids: &Grids, records: &[Record], vdd: f64) -> Result<Gro
     Ok(timing)
 }
 
-/// One line an arc, naming the side states that were slowest and at how many grid points,
-/// or why the arc failed.
+/// One line an arc, naming the side states that gave the largest delay and the largest
+/// transition and at how many grid points, or why the arc failed.
 pub fn summary(cell: &Cell, grids: &Grids, records: &[Record], vdd: f64) -> Result<Vec<String>> {
     let data = cell.data_pin()?;
     let mut lines = Vec::new();
@@ -117,18 +133,28 @@ pub fn summary(cell: &Cell, grids: &Grids, records: &[Record], vdd: f64) -> Resu
                 continue;
             }
         };
-        let mut counts = [0usize; SIDES.len()];
-        for pick in picks.iter().flatten() {
-            counts[SIDES.iter().position(|side| *side == (pick.clock, pick.data)).unwrap()] += 1;
-        }
-        let mut order: Vec<usize> = (0..SIDES.len()).filter(|side| counts[*side] > 0).collect();
-        order.sort_by_key(|side| std::cmp::Reverse(counts[*side]));
-        let parts: Vec<String> = order
-            .iter()
-            .map(|side| format!("{}={} {data}={} at {}", cell.clock, SIDES[*side].0, SIDES[*side].1, counts[*side]))
-            .collect();
-        let total: usize = counts.iter().sum();
-        lines.push(format!("{}: slowest side state {} of {total} points", arc.name(), parts.join(", ")));
+
+        // count each side state, most often first
+        let sides = |choose: &dyn Fn(&Worst) -> &Pick| {
+            let mut counts = [0usize; SIDES.len()];
+            for pick in picks.iter().flatten().map(choose) {
+                counts[SIDES.iter().position(|side| *side == (pick.clock, pick.data)).unwrap()] += 1;
+            }
+            let mut order: Vec<usize> = (0..SIDES.len()).filter(|side| counts[*side] > 0).collect();
+            order.sort_by_key(|side| std::cmp::Reverse(counts[*side]));
+            let parts: Vec<String> = order
+                .iter()
+                .map(|side| format!("{}={} {data}={} at {}", cell.clock, SIDES[*side].0, SIDES[*side].1, counts[*side]))
+                .collect();
+            parts.join(", ")
+        };
+        let total = picks.iter().flatten().count();
+        lines.push(format!(
+            "{}: slowest side state {} of {total} points, longest transition {}",
+            arc.name(),
+            sides(&|pick| &pick.delay),
+            sides(&|pick| &pick.transition)
+        ));
     }
     Ok(lines)
 }
@@ -153,14 +179,18 @@ mod tests {
         Grids { delay_slews: vec![1e-11], delay_loads: vec![1e-15, 1e-14], ..Grids::default() }
     }
 
-    /// Lines of Q at load 1e-15 in the order of SIDES, with the given delays.
+    /// Lines of Q at one load in the order of SIDES, with the given delays and transitions
+    /// that grow in that order.
     fn runs(delays: [&str; 4], load: &str, start: &str) -> Vec<Record> {
+        runs_with(delays, ["2e-11", "3e-11", "4e-11", "5e-11"], load, start)
+    }
+
+    fn runs_with(delays: [&str; 4], transitions: [&str; 4], load: &str, start: &str) -> Vec<Record> {
         SIDES
             .iter()
-            .zip(delays)
+            .zip(delays.into_iter().zip(transitions))
             .enumerate()
-            .map(|(number, ((clock, data), delay))| {
-                let transition = format!("{}e-11", number + 2);
+            .map(|(number, ((clock, data), (delay, transition)))| {
                 let line = format!(
                     "udlex clear pin=Q related=RESET_B edge=fall clock={clock} data={data} slew=1e-11 load={load} \
                      start={start} delay={delay} transition={transition}"
@@ -171,40 +201,50 @@ mod tests {
     }
 
     #[test]
-    fn picks_the_largest_delay_and_the_transition_of_its_run() {
+    fn picks_the_largest_delay_and_the_largest_transition_in_both_orders() {
         let records = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
-        let pick = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
-        assert_eq!(pick, Slowest { clock: 0, data: 1, delay: 2.4e-10, transition: 3e-11 });
+        let found = worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
+        assert_eq!(found.delay, Pick { clock: 0, data: 1, value: 2.4e-10 });
+        assert_eq!(found.transition, Pick { clock: 1, data: 1, value: 5e-11 });
 
-        let records = runs(["2.4e-10", "2.1e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
-        let pick = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
-        assert_eq!(pick, Slowest { clock: 0, data: 0, delay: 2.4e-10, transition: 2e-11 });
+        let transitions = ["5e-11", "4e-11", "3e-11", "2e-11"];
+        let records = runs_with(["2.4e-10", "2.1e-10", "2.2e-10", "2.3e-10"], transitions, "1e-15", "1.19");
+        let found = worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap();
+        assert_eq!(found.delay, Pick { clock: 0, data: 0, value: 2.4e-10 });
+        assert_eq!(found.transition, Pick { clock: 0, data: 0, value: 5e-11 });
 
+        // values that differ in the sixth digit, in both orders
         let records = runs(["2.1e-10", "2.2e-10", "2.3e-10", "2.30001e-10"], "1e-15", "1.19");
-        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().clock, 1);
-        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().data, 1);
+        assert_eq!(worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().delay.data, 1);
         let records = runs(["2.1e-10", "2.2e-10", "2.30001e-10", "2.3e-10"], "1e-15", "1.19");
-        assert_eq!(slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().data, 0);
+        assert_eq!(worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().delay.data, 0);
+        let delays = ["2.1e-10", "2.2e-10", "2.3e-10", "2.4e-10"];
+        let records = runs_with(delays, ["2e-11", "3.50001e-11", "3.5e-11", "2e-11"], "1e-15", "1.19");
+        let found = worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().transition;
+        assert_eq!((found.clock, found.data), (0, 1));
+        let records = runs_with(delays, ["2e-11", "3.5e-11", "3.50001e-11", "2e-11"], "1e-15", "1.19");
+        let found = worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap().transition;
+        assert_eq!((found.clock, found.data), (1, 0));
     }
 
     #[test]
     fn the_start_check_fails_just_past_its_limit() {
         let delays = ["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"];
-        assert!(slowest(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0801"), VDD).is_ok());
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0799"), VDD).unwrap_err().to_string();
+        assert!(worst(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0801"), VDD).is_ok());
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &runs(delays, "1e-15", "1.0799"), VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:1") && error.contains("within 10% of VDD"), "{error}");
 
         // one run of four that started low fails the point
         let mut records = runs(delays, "1e-15", "1.19");
         records[2] = runs(delays, "1e-15", "0.7")[2].clone();
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &records, VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:3"), "{error}");
     }
 
     #[test]
     fn a_failed_missing_or_doubled_run_fails_the_point() {
         let failed = runs(["2.1e-10", "-1e30", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:2") && error.contains("delay"), "{error}");
 
         let mut failed = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
@@ -214,17 +254,17 @@ mod tests {
         )
         .unwrap()
         .unwrap();
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &failed, VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:9") && error.contains("transition"), "{error}");
 
         let mut missing = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
         missing.remove(1);
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &missing, VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &missing, VDD).unwrap_err().to_string();
         assert_eq!(error, "clear:RESET_B:Q at slew 1e-11 s and load 1e-15 F has no record with clock=0 data=1");
 
         let mut doubled = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
         doubled.push(doubled[0].clone());
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &doubled, VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &doubled, VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:1") && error.contains("a second record with clock=0 data=0"), "{error}");
 
         let garbled = parse_line(
@@ -233,7 +273,7 @@ mod tests {
         )
         .unwrap()
         .unwrap();
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &[garbled], VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &[garbled], VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:5"), "{error}");
         assert!(parse_line("udlex clear pin=Q related=RESET_B edge=fall clock=1 data=1 slew=1e-11", "x").is_err());
     }
@@ -241,7 +281,8 @@ mod tests {
     #[test]
     fn writes_the_clear_arc_of_q() {
         let mut records = runs(["2.1e-10", "2.4e-10", "2.2e-10", "2.3e-10"], "1e-15", "1.19");
-        records.extend(runs(["3.1e-10", "3.0e-10", "3.3e-10", "3.2e-10"], "1e-14", "1.19"));
+        let transitions = ["6e-11", "4e-11", "3e-11", "2e-11"];
+        records.extend(runs_with(["3.1e-10", "3.0e-10", "3.3e-10", "3.2e-10"], transitions, "1e-14", "1.19"));
         let timing = fit(&arc("Q"), &grids(), &records, VDD).unwrap();
         assert_eq!(timing.get("related_pin").unwrap().text(), "RESET_B");
         assert_eq!(timing.get("timing_type").unwrap().text(), "clear");
@@ -251,10 +292,14 @@ mod tests {
         let delays = timing.groups().next().unwrap().get_complex("values").unwrap();
         assert_eq!(delays[0].text(), "0.24, 0.33");
         let transitions = timing.groups().nth(1).unwrap().get_complex("values").unwrap();
-        assert_eq!(transitions[0].text(), "0.03, 0.04");
+        assert_eq!(transitions[0].text(), "0.05, 0.06");
 
         let lines = summary(&cell(), &grids(), &records, VDD).unwrap();
-        assert_eq!(lines[0], "clear:RESET_B:Q: slowest side state CLK=0 D=1 at 1, CLK=1 D=0 at 1 of 2 points");
+        assert_eq!(
+            lines[0],
+            "clear:RESET_B:Q: slowest side state CLK=0 D=1 at 1, CLK=1 D=0 at 1 of 2 points, \
+             longest transition CLK=0 D=0 at 1, CLK=1 D=1 at 1"
+        );
         assert!(
             lines[1].starts_with("preset:RESET_B:Q_N: failed, preset:RESET_B:Q_N at slew 1e-11 s and load 1e-15 F has no record"),
             "{}",
@@ -313,7 +358,7 @@ mod tests {
     fn an_edge_other_than_the_arc_fails() {
         let line = "udlex clear pin=Q related=RESET_B edge=rise clock=0 data=0 slew=1e-11 load=1e-15 start=1.19 delay=2e-10 transition=2e-11";
         let record = parse_line(line, "session.log:4").unwrap().unwrap();
-        let error = slowest(&arc("Q"), 1e-11, 1e-15, &[record], VDD).unwrap_err().to_string();
+        let error = worst(&arc("Q"), 1e-11, 1e-15, &[record], VDD).unwrap_err().to_string();
         assert!(error.contains("session.log:4") && error.contains("rise edge"), "{error}");
     }
 }

@@ -235,9 +235,9 @@ fn of_tables(record: &Record, tables: &[String]) -> bool {
         && record.text("table").map(|name| tables.contains(&name)).unwrap_or(false)
 }
 
-/// Prints the transient count, each constraint table's widenings and transients, the
-/// slowest side states of each clear arc, and the width in each side state of each clear or
-/// preset pulse.
+/// Prints the transient count, each constraint table's widenings and transients, the side
+/// states that gave the largest delay and transition of each clear arc, and the width in
+/// each side state of each clear or preset pulse.
 fn report(plan: &Plan, folder: &Path, records: &[Record]) -> Result<()> {
     let Some(session) = records.iter().find(|record| record.kind == "session") else {
         bail!("{}: the session printed no transient count", folder.display());

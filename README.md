@@ -40,7 +40,7 @@ You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) an
 | Merge | `udlex merge --corner K lib --fresh build/char/K/C.lib -o OUT` | `lib/K/*.lib`, with each fresh sample file in place of its committed copy | `build/lib/K/udlex_K.lib` |
 | Verify | `udlex verify --cell C` (a signoff bench) | the merged library, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | `constraint_ratio = X` |
 
-One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and the RESET_B arcs, the pulse widths and every other constraint table are taken from FILE. For each RESET_B arc, `udlex sim` prints which side states of CLK and D were slowest and at how many grid points. With `--points unseen` instead, only the grid points that the two unseen verify points of each named table read from are simulated again. These are the corners of the two grid cells that hold the verify points, eight points of a 9 by 9 table. Each search is centred on the point's value in the earlier `measure.jsonl`, and only those points are replaced there.
+One ngspice process runs one cell at one corner. The control script in `session.sp` is generated from the templates in `decks/` and prints every result as a `udlex KIND key=value` line, which `udlex sim` parses into `measure.jsonl`. Fitting reads only that file, so a change to fitting or writing is rebuilt in seconds. `udlex sim --tables setup_rising:D:rise` re-simulates the named constraint tables of an earlier run and replaces them in `measure.jsonl`. With `--constraints FILE` as well, the delays, the capacitances and the named tables are simulated afresh, and the RESET_B arcs, the pulse widths and every other constraint table are taken from FILE. For each RESET_B arc, `udlex sim` prints which side states of CLK and D gave the largest delay and the largest transition, and at how many grid points. With `--points unseen` instead, only the grid points that the two unseen verify points of each named table read from are simulated again. These are the corners of the two grid cells that hold the verify points, eight points of a 9 by 9 table. Each search is centred on the point's value in the earlier `measure.jsonl`, and only those points are replaced there.
 
 While a session runs, `udlex sim` prints a progress line at every tenth of the delay points and of each constraint table. It gives the points done, the transients and widenings of the session so far and the elapsed time.
 
@@ -80,7 +80,7 @@ A resumed session skips the delay, clear and capacitance blocks that ran whole a
 
 The written library holds `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` at tt. For each cell it holds the area from the kit's LEF, `pg_pin` groups for VDD and VSS, the `ff` group and the output functions, the capacitance of every input, and `rising_edge` arcs from CLK to every output with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`. D has `setup_rising` and `hold_rising` with a `rise_constraint` and a `fall_constraint` each. RESET_B has `recovery_rising` and `removal_rising` with a `rise_constraint` each, and a `min_pulse_width` for its low pulse, and CLK a `min_pulse_width` for its high and its low pulse. The RESET_B width was first searched with CLK low only, and signoff found the cell still failing with CLK high at a pulse 8.5% longer than that table gave. It is now the largest over the four states of CLK and D, and CLK high needs the longest pulse at every slew of both cells (run L of `doc/design_review.rst`). The scan flip-flops `sg13g2_sdfrbp_2` and `sg13g2_sdfbbp_1` are described, but their sessions (run K) were stopped before they ended, so they are not in the written library yet. Leakage and internal power are not characterised yet, and the other cells and corners are not either. Each stands on `signoff/pending`.
 
-RESET_B clears the stored value, so every output also has an arc from RESET_B on the delay grid of the CLK arcs. Liberty names such an arc by the edge of the output. Q has a `clear` arc with `timing_sense : positive_unate`, `cell_fall` and `fall_transition`, and Q_N has a `preset` arc with `negative_unate`, `cell_rise` and `rise_transition`. In each transient a clock edge stores 1, CLK and D are set to their side levels, and RESET_B then falls at the grid slew with both outputs loaded by the grid load. The delay is taken from 50% of RESET_B to 50% of the output, and the transition from 20% to 80% of the output. Every grid point is run with CLK high and low and with D high and low, and the largest of the four delays is written with the transition of the same run, so the value holds in every state. Q must be within 10% of VDD of its high rail before RESET_B falls, or the point fails. A failed measure or start check at any point leaves the arc out, and the arc must then stand on `signoff/pending`. The pin and the level that asserts it are read from `clear` in the `ff` group of `cells/CELL.toml`. Note that OpenSTA times these arcs only when `sta_preset_clear_arcs_enabled` is set to 1.
+RESET_B clears the stored value, so every output also has an arc from RESET_B on the delay grid of the CLK arcs. Liberty names such an arc by the edge of the output. Q has a `clear` arc with `timing_sense : positive_unate`, `cell_fall` and `fall_transition`, and Q_N has a `preset` arc with `negative_unate`, `cell_rise` and `rise_transition`. In each transient a clock edge stores 1, CLK and D are set to their side levels, and RESET_B then falls at the grid slew with both outputs loaded by the grid load. The delay is taken from 50% of RESET_B to 50% of the output, and the transition from 20% to 80% of the output. Every grid point is run with CLK high and low and with D high and low. The largest of the four delays and the largest of the four transitions are written, each from the state that gives it, so at a grid point neither is shorter than that of any state. The two may come from different states. At 1 fF and slews up to 0.1 ns the preset delays of `sg13g2_dfrbp_1` with CLK low and with CLK high lie within 0.6 ps of each other, while its transition is 35.5 ps with CLK low and 24.8 ps with CLK high (run U of `doc/design_review.rst`). `cargo test --test clear_arc` compares both RESET_B arcs of `sg13g2_dfrbp_1` at 0.07 ns and 1 fF, between slew rows, with a deck of its own in all four side states, bound the larger of 5% and 2 ps. Q must be within 10% of VDD of its high rail before RESET_B falls, or the point fails. A failed measure or start check at any point leaves the arc out, and the arc must then stand on `signoff/pending`. The pin and the level that asserts it are read from `clear` in the `ff` group of `cells/CELL.toml`. Note that OpenSTA times these arcs only when `sta_preset_clear_arcs_enabled` is set to 1.
 
 A scan flip-flop stores `(SCD&SCE)|(D&!SCE)`, and its D, SCD and SCE pins carry `nextstate_type`. The cell also holds a `test_cell` group, which a scan-insertion tool reads as the cell with scan off. It repeats every pin with its direction and the output functions, marks SCD as `test_scan_in`, SCE as `test_scan_enable`, Q as `test_scan_out` and Q_N as `test_scan_out_inverted`, and has an `ff` group that stores D. udlex refuses to write a cell whose test cell stores something other than the cell itself with SCE low, or whose `next_state` does not store SCD with SCE high. A cell with both a clear and a preset gives Q and Q_N while both are asserted as `clear_preset_var1` and `clear_preset_var2`, in both `ff` groups. In `cells/CELL.toml` they come from the `[test_cell]` table, the `signal_type` of each pin and the `[ff]` table. `cargo test --test scan_liberty` writes every cell of `cells/` from placeholder records and checks that OpenSTA reads the library without a warning and that Yosys reads it with `read_liberty -lib`.
 
@@ -159,7 +159,7 @@ Every searched point costs about 12 transients, and the grid sets how many point
 
 An SCE edge moves the captured value from one source to the other, so each SCE table must hold for both captured values. The description gives two settings, `settings = [{ D = 0, SCD = 1 }, { D = 1, SCD = 0 }]`. A rising SCE takes the captured value from 0 to 1 in the first and from 1 to 0 in the second, so the second setting stores the complement, must capture the complement, and is judged against the reference delay of the other output edge. A probe of an SCE search passes only when both settings pass, each run from its own clocked-in state. It runs first the setting that failed last at this point and stops at the first setting that fails, because the probe then fails whatever the other gives. The boundary found is therefore the larger of the two, and a probe costs one or two transients. A setting whose run sets no outcome fails the probe. `udlex verify` and the interval check of `make lib` use the same probe, so their bracket stays around the written value. `cargo test --test settings_probe` runs the rule in ngspice on probes without a circuit: each setting failing alone, a failed run in either setting, and two settings that pass from 21.3 ps and 63.7 ps, in both orders, whose search must end at 63.7 ps. At 10 ps slews the second simulation of `tests/sce_second_simulation.rs` sweeps each setting in 1 ps steps. A rising SCE is captured from 201 ps in the first setting and from 259 ps in the second, and the udlex search of the same point ends at 258.984 ps.
 
-SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q rising) and Q_N (`clear`, Q_N falling) are characterised like those of RESET_B, over a stored 0, and Q must lie within 10% of VDD of ground before SET_B falls. Its recovery and removal are searched with D at 0 (`forces = 1`, `side = { D = 0 }`): a recovery run must capture 0 and a removal run must keep 1. `cargo test --test clear_arc` runs the SET_B and RESET_B arcs of `sg13g2_sdfbbp_1` at 0.4 ns and 0.05 pF in all four side states, and a deck of its own in `tests/cases/clear/`, and requires every delay and transition to agree within 1 ps and the slowest state to give the same delay. They agreed within 0.027 ps when it was added.
+SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q rising) and Q_N (`clear`, Q_N falling) are characterised like those of RESET_B, over a stored 0, and Q must lie within 10% of VDD of ground before SET_B falls. Its recovery and removal are searched with D at 0 (`forces = 1`, `side = { D = 0 }`): a recovery run must capture 0 and a removal run must keep 1. `cargo test --test clear_arc` runs the SET_B and RESET_B arcs of `sg13g2_sdfbbp_1` at 0.4 ns and 0.05 pF in all four side states, and a deck of its own in `tests/cases/clear/`, and requires every delay and transition to agree within 1 ps, and the largest delay and transition over the states to agree as well. Both decks run at `reltol=1e-6` and `trtol=0.3`, the hand-built one at a 0.5 ps step, and they agreed within 0.142 ps in run R of `doc/design_review.rst`.
 
 ## Recovery and removal
 
