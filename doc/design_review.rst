@@ -3,7 +3,7 @@ Design review
 
 The table holds every case raised against the design of udlex: the eleven findings of the
 first review of the plan (DR-1 to DR-11), the findings that came up while the slices
-were built (DR-12 to DR-30), the five cases of the second review of the plan (SR-1 to SR-5),
+were built (DR-12 to DR-31), the five cases of the second review of the plan (SR-1 to SR-5),
 the seven findings of the review of the plan after the first build (R2-1 to R2-7) and the
 findings of the third review on session throughput and kept measurements that are built
 (R3-0 to R3-2 and R3-4).
@@ -444,6 +444,12 @@ The runs are listed below the table.
      - high
      - Each table takes the largest transition over the side states.
      - test ``clear_arc``; runs T, U
+   * - DR-31
+     - The README named no netlist, and said the clear transitions held in every state.
+     - low
+     - It names the kit's schematic netlists, without parasitics, and what each written
+       clear value is.
+     - README
 
 Runs
 ----

@@ -1,6 +1,6 @@
 # udlex
 
-udlex characterises the sequential cells of the IHP SG13G2 standard-cell library in ngspice and writes Liberty that OpenSTA and Yosys read. Setup and hold are found by bisection on the data offset, as in "Measurement of the Metastability Window of a CMOS D-FF Using the Bisection Method" (section III). Every number in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty is read for comparison only.
+udlex characterises the sequential cells of the IHP SG13G2 standard-cell library in ngspice and writes Liberty that OpenSTA and Yosys read. Setup and hold are found by bisection on the data offset, as in "Measurement of the Metastability Window of a CMOS D-FF Using the Bisection Method" (section III). Every number in a written library comes from the project's own ngspice runs on the kit's schematic netlists of the cells (`sg13g2_stdcell.spice`), which hold no layout parasitics. The library describes the cells before layout, and the laid-out cells need longer setup and recovery times than it gives. The kit's shipped Liberty is read for comparison only.
 
 ## Commands
 
