@@ -637,14 +637,16 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
      - the delay block of ``sg13g2_dfrbp_1`` at 0.01, 0.1, 1.5 and 2.5 ns and 1, 5.5, 25 and
        300 fF, one ngspice run for each of nine settings side by side on eight cores (a
        tenth, ``reltol=1e-7`` at 0.25 ps, was stopped unfinished), then
-       ``cargo test --test delay_convergence`` and ``cargo test --test clear_arc``
+       ``cargo test`` of ``delay_convergence``, ``clock_arc_second_simulation`` and
+       ``clear_arc``, each of the last two with its hand-built decks at 0.5 and 2 ps
      - Against ``reltol=1e-7`` at a 5 ps step and ``reltol=1e-6`` at a 1 ps step, the
        session's ``reltol=1e-6 trtol=0.3`` at 10 ps moved no delay by more than 0.02 ps and
        no transition by more than 0.042 ps, in 1.9 times the time of ngspice's defaults,
        which were off by up to 0.67 ps in delay and 2.42 ps in transition.
        ``reltol=1e-5`` moved a transition by 0.27 ps. In the test, a tenth of ``reltol``
-       and half the step moved the delay and clear figures by at most 0.037 ps, and the
-       hand-built clear decks at a 0.5 ps step agreed with the session within 0.142 ps
+       and half the step moved the delay and clear figures by at most 0.037 ps. The
+       hand-built decks of both tests moved no figure by more than 0.03 ps from a 0.5 ps to
+       a 2 ps step, and the clear decks at 2 ps agreed with the session within 0.146 ps
    * - S
      - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at ``d2c03ce``, with
        the delay and clear decks at ``reltol=1e-6 trtol=0.3`` on the 8 by 8 delay grid, on

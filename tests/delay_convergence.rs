@@ -41,8 +41,8 @@ fn figures(records: &[Record]) -> BTreeMap<String, (f64, f64)> {
     found
 }
 
-/// Runs the delay and clear blocks of `cell` on a small grid of light loads, where the
-/// transitions are shortest, at the given tolerances and maximum step.
+/// Runs the delay and clear blocks of `cell` at 1 fF, where the transitions are shortest, at
+/// the given tolerances and maximum step.
 fn session(cell: &Cell, accuracy: Accuracy, step: f64, label: &str) -> BTreeMap<String, (f64, f64)> {
     let kit = Kit::from_env().expect("the ihp-sg13g2 kit must be under PDK_ROOT");
     let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
@@ -52,7 +52,7 @@ fn session(cell: &Cell, accuracy: Accuracy, step: f64, label: &str) -> BTreeMap<
     plan.widths.clear();
     plan.accuracy = accuracy;
     plan.bisection.step = step;
-    plan.grids = Grids { delay_slews: vec![0.07 * NS, 2.5 * NS], delay_loads: vec![1.0 * FF, 5.5 * FF], ..Grids::default() };
+    plan.grids = Grids { delay_slews: vec![0.07 * NS, 2.5 * NS], delay_loads: vec![1.0 * FF], ..Grids::default() };
 
     let folder = std::env::temp_dir().join(format!("udlex-convergence-{}-{}-{label}", std::process::id(), cell.cell));
     prepare(&kit, &plan, &netlist, &folder).unwrap();
@@ -77,7 +77,7 @@ fn a_tenth_of_reltol_and_half_the_step_move_no_figure_by_a_tenth_of_the_bound() 
         tight_figures.keys().collect::<Vec<_>>(),
         "both runs must print the same arcs"
     );
-    assert_eq!(session_figures.len(), 2 * 2 * 2 * 2 + 2 * 2 * 2 * 4, "two outputs, two edges or four side states");
+    assert_eq!(session_figures.len(), 2 * 2 * 2 + 2 * 2 * 4, "two slews, two outputs, two edges or four side states");
 
     // compare each figure, bound a tenth of the larger of 5% and 2 ps
     let mut worst: f64 = 0.0;

@@ -28,7 +28,7 @@ Cqn qn 0 {load}
 .control
 set num_threads=1
 set wr_singlescale
-tran 0.1p {stop} 0 0.5p
+tran 0.1p {stop} 0 2p
 wrdata wave.txt v(reset_b) v(q) v(qn)
 quit
 .endc

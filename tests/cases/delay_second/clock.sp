@@ -22,7 +22,7 @@ Vd d 0 pwl({data})
 .control
 set num_threads=1
 set wr_singlescale
-tran 0.1p {stop} 0 0.5p
+tran 0.1p {stop} 0 2p
 wrdata wave.txt v(clk) {outputs}
 quit
 .endc

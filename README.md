@@ -159,7 +159,7 @@ Every searched point costs about 12 transients, and the grid sets how many point
 
 An SCE edge moves the captured value from one source to the other, so each SCE table must hold for both captured values. The description gives two settings, `settings = [{ D = 0, SCD = 1 }, { D = 1, SCD = 0 }]`. A rising SCE takes the captured value from 0 to 1 in the first and from 1 to 0 in the second, so the second setting stores the complement, must capture the complement, and is judged against the reference delay of the other output edge. A probe of an SCE search passes only when both settings pass, each run from its own clocked-in state. It runs first the setting that failed last at this point and stops at the first setting that fails, because the probe then fails whatever the other gives. The boundary found is therefore the larger of the two, and a probe costs one or two transients. A setting whose run sets no outcome fails the probe. `udlex verify` and the interval check of `make lib` use the same probe, so their bracket stays around the written value. `cargo test --test settings_probe` runs the rule in ngspice on probes without a circuit: each setting failing alone, a failed run in either setting, and two settings that pass from 21.3 ps and 63.7 ps, in both orders, whose search must end at 63.7 ps. At 10 ps slews the second simulation of `tests/sce_second_simulation.rs` sweeps each setting in 1 ps steps. A rising SCE is captured from 201 ps in the first setting and from 259 ps in the second, and the udlex search of the same point ends at 258.984 ps.
 
-SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q rising) and Q_N (`clear`, Q_N falling) are characterised like those of RESET_B, over a stored 0, and Q must lie within 10% of VDD of ground before SET_B falls. Its recovery and removal are searched with D at 0 (`forces = 1`, `side = { D = 0 }`): a recovery run must capture 0 and a removal run must keep 1. `cargo test --test clear_arc` runs the SET_B and RESET_B arcs of `sg13g2_sdfbbp_1` at 0.4 ns and 0.05 pF in all four side states, and a deck of its own in `tests/cases/clear/`, and requires every delay and transition to agree within 1 ps, and the largest delay and transition over the states to agree as well. Both decks run at `reltol=1e-6` and `trtol=0.3`, the hand-built one at a 0.5 ps step, and they agreed within 0.142 ps in run R of `doc/design_review.rst`.
+SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q rising) and Q_N (`clear`, Q_N falling) are characterised like those of RESET_B, over a stored 0, and Q must lie within 10% of VDD of ground before SET_B falls. Its recovery and removal are searched with D at 0 (`forces = 1`, `side = { D = 0 }`): a recovery run must capture 0 and a removal run must keep 1. `cargo test --test clear_arc` runs the SET_B and RESET_B arcs of `sg13g2_sdfbbp_1` at 0.4 ns and 0.05 pF in all four side states, and a deck of its own in `tests/cases/clear/`, and requires every delay and transition to agree within 1 ps, and the largest delay and transition over the states to agree as well. Both decks run at `reltol=1e-6` and `trtol=0.3`, the hand-built one at a 2 ps step, and they agreed within 0.146 ps in run R of `doc/design_review.rst`.
 
 ## Recovery and removal
 
@@ -172,7 +172,7 @@ SET_B of `sg13g2_sdfbbp_1` is an active-low preset. Its arcs to Q (`preset`, Q r
 
 A removal run has no edge to time, so a Q that rises past 10% of VDD fails it even when it comes back to ground before the end. The reference delays of the D tables serve the recovery search, because the clock captures 1 in both. The cell description gives the value that the pin forces (`forces = 0`), its searched edge (`edges = ["rise"]`) and the level of D while it is searched (`side = { D = 1 }`). `cargo test --test reset_constraints` searches both tables at the fastest slews and checks that each widens its first bracket and stops under the tolerance, and that a removal run on a stand-in cell whose Q leaves ground by 0.13 V for 0.1 ns fails while one that leaves it by 0.11 V passes.
 
-Every deck of a session but the input capacitance deck runs with `reltol=1e-6` and `trtol=0.3` and a 10 ps maximum step: the delay and clear decks, the constraint decks and the pulse-width decks. The capacitance deck keeps ngspice's defaults. For the delay and clear decks, a tenth of `reltol` and half the step move no delay or transition by more than a tenth of the allowed error, which `cargo test --test delay_convergence` checks on `sg13g2_dfrbp_1` at 0.07 and 2.5 ns and 1 and 5.5 fF (at most 0.037 ps in run R of `doc/design_review.rst`). `cargo test --test clock_arc_second_simulation` compares the written CLK arcs of both plain flip-flops at 1 and 5.5 fF, on and between grid points, with a deck of its own at a 0.5 ps step, bound the larger of 5% and 2 ps. For the constraint decks, with ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `udlex study tolerances` searches the 32 grid points under the two unseen verify points of every D table of `sg13g2_dfrbp_1`, each centred on its value in the sample fixture, in each setting of a fixed list and in a reference at `reltol=1e-7` with a 2 ps step. A setting is kept when every boundary lies within one quantum of the final bracket (100 ps / 256) of the reference's and no half-step rerun changes an outcome. The kept settings are then timed again side by side, one table at a time, so that each sees the same load. Each also sweeps two points in 0.1 ps steps at its maximum step and at half of it, and must pass each from the same offset at both. These are the points whose confirming runs changed an outcome in full sessions at settings that had kept the fixed set: the setup of SCD of `sg13g2_sdfrbp_2` at 0.25 ns data and 1.8 ns clock slew at `reltol=1e-5` (run N), and the hold of a rising D of `sg13g2_dfrbpq_2` at 2.5 ns data and 1.8 ns clock slew at `trtol=1` (run O). Both faster settings pass the sweeps from an offset 0.1 ps earlier at the 10 ps step than at 5 ps, so the searches keep `trtol=0.3` (run M of `doc/design_review.rst`). The report goes to `reports/tolerance-study.md`.
+Every deck of a session but the input capacitance deck runs with `reltol=1e-6` and `trtol=0.3` and a 10 ps maximum step: the delay and clear decks, the constraint decks and the pulse-width decks. The capacitance deck keeps ngspice's defaults. For the delay and clear decks, a tenth of `reltol` and half the step move no delay or transition by more than a tenth of the allowed error, which `cargo test --test delay_convergence` checks on `sg13g2_dfrbp_1` at 0.07 and 2.5 ns and 1 fF (at most 0.037 ps in run R of `doc/design_review.rst`). `cargo test --test clock_arc_second_simulation` compares the written CLK arcs of both plain flip-flops at 1 and 5.5 fF, on and between grid points, with a deck of its own at a 2 ps step, bound the larger of 5% and 2 ps. For the constraint decks, with ngspice's default tolerances, halving the maximum step moved the boundary of `sg13g2_dfrbp_1` by about 0.9 ps at the smallest slews, more than the bisection tolerance. `udlex study tolerances` searches the 32 grid points under the two unseen verify points of every D table of `sg13g2_dfrbp_1`, each centred on its value in the sample fixture, in each setting of a fixed list and in a reference at `reltol=1e-7` with a 2 ps step. A setting is kept when every boundary lies within one quantum of the final bracket (100 ps / 256) of the reference's and no half-step rerun changes an outcome. The kept settings are then timed again side by side, one table at a time, so that each sees the same load. Each also sweeps two points in 0.1 ps steps at its maximum step and at half of it, and must pass each from the same offset at both. These are the points whose confirming runs changed an outcome in full sessions at settings that had kept the fixed set: the setup of SCD of `sg13g2_sdfrbp_2` at 0.25 ns data and 1.8 ns clock slew at `reltol=1e-5` (run N), and the hold of a rising D of `sg13g2_dfrbpq_2` at 2.5 ns data and 1.8 ns clock slew at `trtol=1` (run O). Both faster settings pass the sweeps from an offset 0.1 ps earlier at the 10 ps step than at 5 ps, so the searches keep `trtol=0.3` (run M of `doc/design_review.rst`). The report goes to `reports/tolerance-study.md`.
 
 A point reads its constraint deck with `reset` once, which parses the deck and the kit's model library again, and its other probes move the data edge with `alter` of the data source. A `.ic` seed changes only at a `reset`, so a probe reads the deck again whenever its stored state, its setting or the time of its measured clock edge changes, as after a widening. On the 32 points of the study both routes found every boundary equal to the last digit, and the route with `alter` took about 0.9 of the time.
 
