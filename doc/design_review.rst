@@ -646,7 +646,10 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        ``reltol=1e-5`` moved a transition by 0.27 ps. In the test, a tenth of ``reltol``
        and half the step moved the delay and clear figures by at most 0.037 ps. The
        hand-built decks of both tests moved no figure by more than 0.03 ps from a 0.5 ps to
-       a 2 ps step, and the clear decks at 2 ps agreed with the session within 0.146 ps
+       a 2 ps step, and the clear decks at 2 ps agreed with the session within 0.146 ps. At
+       2 ps, and with ``delay_convergence`` at 1 fF only, ``clear_arc``,
+       ``clock_arc_second_simulation`` and ``delay_convergence`` took 56 s, 18 s and 25 s,
+       each run alone on two free cores
    * - S
      - ``make -j2 lib CORNERS=tt CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2"`` at ``d2c03ce``, with
        the delay and clear decks at ``reltol=1e-6 trtol=0.3`` on the 8 by 8 delay grid, on
@@ -654,8 +657,8 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
      - 7356 transients (``sg13g2_dfrbp_1``) and 7355 (``sg13g2_dfrbpq_2``) in 4197 s and
        3853 s, 12.0 transients a point, at most two widenings a table, no failed point.
        Every one of the 442 interval middles of each cell was decided, none searched, in
-       234 s and 288 s. Every constraint table lay within one quantum (0.39 ps) of runs H
-       and L. The CLK->Q transitions fell by up to 2.43 ps and the clear transitions by up
+       234 s and 288 s. Every constraint table lay within 0.4 ps of runs H and L, about
+       one quantum (0.39 ps). The CLK->Q transitions fell by up to 2.43 ps and the clear transitions by up
        to 2.46 ps. ``clock_arc_second_simulation`` then held every CLK->Q figure within
        0.03 ps at 1 fF and 1.36 ps at 5.5 fF, but CLK->Q_N fall_transition of
        ``sg13g2_dfrbp_1`` at 0.1 ns and 5.5 fF missed by 2.777 ps against 2.582 ps, so
@@ -683,3 +686,16 @@ Every run below was made on this project's machine, at tt, with ngspice 45.
        the last digit. ``clock_arc_second_simulation`` held all 28 figures, the worst at
        0.30 of the allowed error (CLK->Q_N fall_transition of ``sg13g2_dfrbp_1`` at 0.1 ns
        and 5.5 fF, 0.785 ps against 2.582 ps)
+   * - V
+     - ``.ci/run`` on a clean clone of ``19003dd`` with an empty HOME under ``taskset -c
+       0,1`` on an otherwise quiet machine; three ``cargo test`` files of the next change
+       ran on cores 2 and 3 during its signoff stage
+     - green in 2645 s: build 84 s, ``cargo test`` 1762 s beside the sample, sample 637 s
+       (1093 transients, 0.58 s a transient), round trip 3 s, shift register 1 s, signoff
+       795 s with the four faults caught (591 s). SIGNOFF OPEN: lock, rebuilt, reference,
+       spec (2 of 2), logic, arcs (60 of 60), goals and faults pass, and liberty is open on
+       the ``present`` rows of the cells not characterised. Constraint kit median 5.97% at
+       tt, verify ratios 0.375 (``sg13g2_dfrbp_1``) and 0.4375 (``sg13g2_dfrbpq_2``). The
+       longest ``cargo test`` files were ``measures_kept`` (290 s), ``session`` (178 s),
+       ``clear_arc`` (172 s), ``resume_width`` (126 s), ``clock_arc_second_simulation``
+       (82 s) and ``delay_convergence`` (76 s)

@@ -12,20 +12,20 @@ udlex characterises the sequential cells of the IHP SG13G2 standard-cell library
 | `make refit` | fits the sample again from its cached measurements and merges the library, without simulating |
 | `make fixture` | after `make lib`, writes the sample's constraint points, RESET_B arcs and pulse widths to `tests/cases/sample/` for CI |
 
-`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run under `taskset -c 0,1` while the tolerance study held the other six cores (run Q of `doc/design_review.rst`), in which the sample took 0.69 s a transient beside `cargo test`.
+`.ci/run` installs what is missing, builds, runs `cargo test` beside the sample characterisation, and then runs `make check`. It prints the time of each stage and the pending list. CI must end within 45 minutes on two cores when a transient takes 0.75 s, the slowest seen on a loaded machine. The table gives the stages of a clean-clone run of `19003dd` under `taskset -c 0,1` on an otherwise quiet machine (run V of `doc/design_review.rst`), in which the sample took 0.58 s a transient beside `cargo test`.
 
 | Stage | ngspice transients | Measured |
 |---|---|---|
-| build | | 102 s |
-| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1085 | 745 s |
-| `cargo test`, beside the sample | not counted | 1651 s |
+| build | | 84 s |
+| sample of `sg13g2_dfrbp_1`, beside `cargo test` | 1093 | 637 s |
+| `cargo test`, beside the sample | not counted | 1762 s |
 | round trip of the kit corners, shift register | | 4 s |
-| signoff: spec rows with the verify benches, logic and arcs checks | | 243 s of the 765 s below, run side by side |
-| signoff faults: three refits and the pass-device fault, each with its verify run | | 520 s |
-| signoff in all | | 765 s |
-| whole run | | 2523 s (42 minutes) |
+| signoff: spec rows with the verify benches, logic and arcs checks | | 202 s of the 795 s below, run side by side |
+| signoff faults: three refits and the pass-device fault, each with its verify run | | 591 s |
+| signoff in all | | 795 s |
+| whole run | | 2645 s (44 minutes) |
 
-`cargo test` sets the pace: its longest files are `measures_kept` (259 s), `session` (224 s), `resume_width` (128 s) and `resume` (101 s), which run whole sessions on small grids, kill them and resume them.
+`cargo test` sets the pace: its longest files are `measures_kept` (290 s), `session` (178 s), `clear_arc` (172 s) and `resume_width` (126 s). `measures_kept` runs sample sessions, one of them over the full delay grid of 72 transients, and kills some of them, `session` runs a whole cell on a small grid, and `resume_width` kills a session and resumes it. Run V left 55 s of the 45 minutes, so the hand-built decks of `clear_arc` and `clock_arc_second_simulation` now run at a 2 ps step and `delay_convergence` at 1 fF only. Run alone on two free cores, those three files took 56 s, 18 s and 25 s (run R).
 
 You need these tools on `PATH`: cargo, ngspice (45), yosys, sta (OpenSTA 3.1) and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason.
 
